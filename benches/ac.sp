@@ -1,0 +1,69 @@
+Semquell LNA small-signal testbench, nominal trim code
+
+.include $ROOT/spice/lna.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd iref 10u
+
+* SOURCE
+* 500 ohm source, noiseless here because its 290 K noise is added below
+vsrc src 0 dc 0 ac 1
+rs src sx 500 noisy=0
+cblk sx in 1n
+
+* LOADS
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+* TRIM, NOMINAL CODE 5
+vtrim_hi trim_hi 0 {vdd}
+rtrim0 trim_hi trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 trim_hi trim2 1k
+rtrim3 0 trim3 1k
+
+xdut vdd vss in outp outn iref trim0 trim1 trim2 trim3 lna
+
+.control
+op
+
+* RESPONSE
+ac dec 100 1e5 1e9
+let h = mag(v(outp) - v(outn))
+meas ac h7 find h at=7e6
+meas ac hmax max h
+let hcut = hmax / sqrt(2)
+meas ac f3db when h=hcut fall=1
+meas ac hpeak max h from=7e6 to=1e9
+
+* FIGURES AT 7 MHZ
+ac lin 1 7e6 7e6
+let hd = v(outp) - v(outn)
+let gain = db(hd)
+let cm = db((v(outp) + v(outn)) / 2 / hd)
+let iin = (v(sx) - v(in)) * j(2 * pi * 7e6 * 1e-9)
+let zin = v(in) / iin
+let s11 = db((zin - 500) / (zin + 500))
+
+* NOISE AT 7 MHZ
+noise v(outp,outn) vsrc lin 1 7e6 7e6
+let nsrc = 4 * 1.380649e-23 * 290 * 500 * mag(ac2.hd)^2
+let nf = 10 * log10(1 + onoise_spectrum^2 / nsrc)
+
+let f3db_mhz = ac1.f3db / 1e6
+* the 7 MHz point itself bounds the peak from below
+let hpeak_all = ac1.hpeak
+if hpeak_all < ac1.h7
+  let hpeak_all = ac1.h7
+end
+let peaking = db(hpeak_all / ac1.h7)
+echo "gain_db = $&ac2.gain"
+echo "f3db_mhz = $&f3db_mhz"
+echo "nf_db = $&nf"
+echo "s11_db = $&ac2.s11"
+echo "cm_db = $&ac2.cm"
+echo "peaking_db = $&peaking"
+.endc
+.end

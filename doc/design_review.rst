@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked cases by hand with the PDK's model parameters and ran no simulation. A second reading of the plan found one more case (R9). Each finding below that held was fixed in the plan before design work started, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trim criterion. Ranking the codes by source-referred noise keeps falling past cancellation (up to a = 1.6, because the load and follower terms shrink as the gain rises), so it picks code 15 at every corner and leaves the output common mode at -19 dB at tt. Ranking by total output noise with a noisy termination picks code 0.
+     - Blocks rows
+     - The search ranks codes by M1's own contribution to the differential output noise at 7 MHz, input terminated in 500 ohm. It is zero at a = 1 for any input match. Equal contributions go to the lower code.
+     - ``tests/test_trim.py`` (known answer, ties both ways, source-referred against M1 share, garbled and missing logs); rows ``trim_range`` and ``trim_range_mismatch``
+   * - R2
+     - Trim window. gm2 at a fixed current falls 16 to 19 % from tt to ss_hot, and the Cc2 divider (about 0.85) was left out. Cancellation needed 1.23 of the nominal current at tt and 1.5 at ss_hot, against a top code of 1.30.
+     - Blocks rows
+     - gm2 = n/(Rs k_c), and the window spans 0.75 to 1.45 of the tt cancellation current, so tt lands near code 5, ff_cold near 2 and ss_hot near 12.
+     - Rows ``trim_range`` at four corners and ``trim_range_mismatch`` over 30 seeds
+   * - R3
+     - CS headroom. I2 R_CS reaches 1.5 to 1.6 V at ss_hot after trim (R_CG/Rs = 21.2 with res high at 85 C) and at ss_cold code 15, so M2 is left with 0.1 to 0.2 V.
+     - Blocks rows
+     - A pfet bleed into dcs takes about 40 % of the tt current, so (I2 - I_bleed) R_CS stays at or below 1.2 V. R_CS parallel ro2 is counted in the gain.
+     - Row ``saturation`` at ss_cold over 16 codes
+   * - R4
+     - M2 flicker noise. At L = 0.15 um the BSIM4 flicker model gives 2 to 7 times M2's channel noise at 7 MHz (NF 3.3 to 4.8 dB at tt). At L = 0.5 um the Miller capacitance swamps a 10 pF Cc2.
+     - Blocks rows
+     - M2 at L = 0.5 um with Cc2 near 40 pF, and a flicker line in the noise budget.
+     - Rows ``noise_figure`` and ``noise_figure_typical``; the noise summary in the README
+   * - R5
+     - vbcg stack. An M1 replica fed by a mirror and standing on an M3 replica sits wherever the two currents' mismatch puts it (45 mV per 1 %), or at a diode's Vds (V(in) near 0.87 V). At ss_cold M1 or M3 leaves saturation.
+     - Blocks rows
+     - The M1 replica stands on a poly resistor, so V(in) = I R tracks Rdeg. vbsrc comes from an M3 diode over its own Rdeg copy.
+     - Row ``saturation``; the ``sat`` bench prints V(in)
+   * - R6
+     - Idle DAC legs. Legs cut off by series switches sit at Vds = 0 below code 15, so the margin is about -100 mV at ss_cold.
+     - Blocks rows
+     - Each leg is steered between the output and a dump diode, so every unit source conducts at every code.
+     - Row ``saturation`` over 16 codes
+   * - R7
+     - CG output resistance. R_CG parallel ro1 (1 + m) costs 1.2 to 2.2 dB for gm1 ro1 of 50 to 25, taking the gain at ff_cold to 19.2 to 20.2 dB and lowering g_in.
+     - Costs margin
+     - M1 at L = 0.5 um with gm1 ro1 above 100, counted in the gain and match budgets.
+     - Rows ``gain`` at ff_cold and ``s11``
+   * - R8
+     - Layout fault. Swapping two identical unit segments between R_CG and R_CS leaves both counts unchanged after series merging, so LVS still matches and the planted fault is never caught.
+     - Wastes CI
+     - Plant an R_CS strap moved onto an end dummy, which LVS sees as three units against two.
+     - The layout fault entry (not built yet, listed in ``signoff/pending``)
+   * - R9
+     - Bandwidth reference. Referred to the 7 MHz gain, a dominant pole at 11.5 MHz (1.37 dB down at 7 MHz) reads as sqrt(11.5^2 + 2 x 7^2) = 15.2 MHz and passes the 15 MHz row.
+     - Blocks rows
+     - f-3dB is referred to the maximum differential gain over a sweep from 100 kHz, and the first crossing 3 dB below it above the maximum is taken.
+     - ``tests/test_trim.py`` (one-pole case at 11.5 MHz); row ``bandwidth``
+
+Found while the plan was written: a resistor's instance ``temp=`` is off by 27 C in ngspice's noise, so the source resistor is noiseless in the noise benches and its 290 K noise is added by formula.

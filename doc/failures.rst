@@ -1,0 +1,24 @@
+Design failures
+===============
+
+Each entry is a failure met in simulation while the first cut was built, with its cause and the fix that went in.
+
+Common-gate input lost its match
+--------------------------------
+
+With the M1 replica standing on 90 kohm and no capacitor on vbcg, the input conductance at tt was 0.5 mS instead of 2 mS and the dcg gain fell by 9 dB. The replica presents about 100 kohm at vbcg, so M1's gate followed the input through Cgs and M1 stopped acting as a common-gate device. The vbcg line now ends in a MIM capacitor of about 10 times M1's Cgs, which holds the gate at AC ground at 7 MHz.
+
+DAC unit current 66 % high
+--------------------------
+
+Unit sources of W = 1 um against a W = 10 um diode gave 0.83 uA instead of 0.5 uA, because of the narrow-width shift of the pfet threshold. M2 then ran at 664 uA with dcs at 0.41 V, out of the trim window. The units are now W = 2 um, L = 4 um, and the vbunit diode is built from ten identical unit instances.
+
+Bleed current low
+-----------------
+
+The bleed built as a 34:1 copy of a W = 2 um diode carried 129 uA instead of 170 uA at tt, so dcs fell to 0.32 V at ss_cold and code 15 and the gain above code 12 dropped. The bleed was widened to W = 104 um, which puts dcs at 0.46 V in that case.
+
+Power taken before the bias settled
+-----------------------------------
+
+Averaged from 80 to 100 us after the ramp, the supply power still read 0.5 % above its final value, because the coupling and filter networks settle with a time constant near 20 us. The average is now taken from 130 to 150 us, and the bench prints the drift against 110 to 120 us.

@@ -1,0 +1,196 @@
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import netlist
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+CODES = range(16)
+TOP = "lna"
+INSTANCE = "xdut"
+TOP_NETS = ["vdd", "vss", "in", "outp", "outn", "iref", "trim0", "trim1", "trim2", "trim3"]
+SOURCE_OHMS = 500.0
+
+ERROR = re.compile(r"^\s*(?:(?:error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file|"
+                   r"^\s*too (?:few|many) parameters for subcircuit|could not find a valid modelname|"
+                   r"warning from checkvalid|is not available or has zero length|no such vector", re.I | re.M)
+FALLBACK = re.compile(r"transient op", re.I)
+VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Setting:
+    root: Path
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+
+    @property
+    def top_file(self):
+        return self.root / "spice" / f"{TOP}.spice"
+
+
+def setting_from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not environment.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this through signoff, or set them by hand")
+    setting = Setting(Path.cwd(), Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
+                      Path(environment["SIGNOFF_NETLIST"]), environment.get("SIGNOFF_CORNER", "?"))
+    for path in (setting.header, setting.netlist, setting.top_file):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    setting.folder.mkdir(parents=True, exist_ok=True)
+    return setting
+
+
+def read_circuit(setting):
+    """Subcircuits of the cells and the top, and every transistor under the amplifier."""
+    subcircuits = netlist.read(setting.netlist, setting.top_file)
+    try:
+        transistors = netlist.flatten(subcircuits, TOP, INSTANCE, TOP_NETS)
+    except netlist.MissingCell as error:
+        raise BenchError(f"{error}: the bench's cell list must name every leaf cell under {TOP}") from None
+    return subcircuits, transistors
+
+
+def bits(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def testbench(setting, title):
+    """Cards around the amplifier. The trim bits are parameters so that alterparam and reset step the code in one run."""
+    lines = [
+        title,
+        f'.include "{setting.header}"',
+        f'.include "{setting.netlist}"',
+        f'.include "{setting.top_file}"',
+        "",
+        "* SUPPLIES AND REFERENCE",
+        ".param bit0=0 bit1=0 bit2=0 bit3=0",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "ireference vdd iref 10u",
+        "",
+        "* SOURCE",
+        "vsrc src 0 dc 0 ac 1",
+        f"rsource src source_out {SOURCE_OHMS:g} noisy=0",
+        "cblock source_out in_feed 1n",
+        "vin in_feed in 0",
+        "",
+        "* TRIM BITS",
+    ]
+    for bit in range(4):
+        lines += [f"vtrim{bit} trim_drive{bit} 0 {{vdd*bit{bit}}}", f"rtrim{bit} trim_drive{bit} trim{bit} 1k"]
+    lines += [
+        "",
+        "* AMPLIFIER AND LOADS",
+        f"{INSTANCE} {' '.join(TOP_NETS)} {TOP}",
+        "cloadp outp 0 10p",
+        "cloadn outn 0 10p",
+    ]
+    return lines
+
+
+def select_code(code):
+    """Control lines that set the trim bits of one code and rebuild the circuit."""
+    return [*(f"alterparam bit{bit}={value}" for bit, value in enumerate(bits(code))), "reset"]
+
+
+def run(setting, name, deck, minutes):
+    """Write the deck and its .spiceinit into the run folder, run ngspice there and return the log text."""
+    folder = setting.folder
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    deck_path.write_text("\n".join(deck) + "\n")
+    log_path.unlink(missing_ok=True)
+    with open(folder / f"{name}.out", "w") as output:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                  stdout=output, stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"ngspice ran longer than {minutes} minutes on {deck_path}") from None
+    text = read_log(log_path)
+    console = (folder / f"{name}.out").read_text(errors="replace")
+    check_log(console, folder / f"{name}.out")
+    check_log(text, log_path)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log_path}")
+    return text
+
+
+def read_log(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read the log {path}: {error.strerror}") from None
+    if not text.strip():
+        raise BenchError(f"the log {path} is empty")
+    return text
+
+
+def check_log(text, where="the log"):
+    found = ERROR.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise BenchError(f"ngspice reported an error in {where}: {line[:200]}")
+
+
+def blocks(text, marker):
+    """Split a log at the lines 'MARKER CODE' into {code: lines}. A code that appears twice is an error."""
+    found, current = {}, None
+    pattern = re.compile(rf"^{re.escape(marker)} (\d+)\s*$")
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            current = int(match[1])
+            if current in found:
+                raise BenchError(f"code {current} appears twice in the log")
+            found[current] = []
+        elif current is not None:
+            found[current].append(line)
+    return found
+
+
+def values(lines):
+    """{name: word} of the lines 'name = word' that print writes; a complex value reads 're,im'."""
+    found = {}
+    for line in lines:
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = match[2]
+    return found
+
+
+def number(word, name="value"):
+    parts = word.split(",")
+    try:
+        if len(parts) == 1:
+            value = float(parts[0])
+        elif len(parts) == 2:
+            value = complex(float(parts[0]), float(parts[1]))
+        else:
+            raise ValueError
+    except ValueError:
+        raise BenchError(f"{name} = {word} is not a number") from None
+    if not math.isfinite(abs(value)):
+        raise BenchError(f"{name} is {word}")
+    return value
+
+
+def need(found, name, code, real=False):
+    if name not in found:
+        raise BenchError(f"code {code}: {name} is missing from the log")
+    value = number(found[name], f"code {code}: {name}")
+    if real and isinstance(value, complex):
+        raise BenchError(f"code {code}: {name} = {found[name]} should be real")
+    return value

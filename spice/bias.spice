@@ -1,0 +1,96 @@
+.subckt bias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink
+
+* REFERENCE MIRROR
+* 5 uA units, two in the diode for the 10 uA reference
+xnref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnunit dunit iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbleed dbleed iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnfeed dfeed iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* PFET FEEDS
+* Wide and long for a Vdsat near 0.1 V, because the vbcg and vbf stacks leave
+* about 0.3 V across these pfets at 1.71 V and 0 C.
+xpfeed dfeed dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpsrc dsrc dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpcg dcg dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpfol vbf dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* CURRENT SOURCE REPLICA
+* one 10 um finger of M3 at 5 uA on 4 x 15 k in series, so M3 runs at 88 uA on its 3.4 k
+xnsrc dsrc dsrc ssrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrsrc1 ssrc rsrc1 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrsrc2 rsrc1 rsrc2 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrsrc3 rsrc2 rsrc3 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrsrc4 rsrc3 vss vss sky130_fd_pr__res_high_po w=1.41 l=64
+
+* vbsrc filter, 800 k and 3 pF (70 kHz)
+xrfsrc dsrc vbsrc vss sky130_fd_pr__res_high_po w=0.35 l=800
+xcfsrc1 vbsrc vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcfsrc2 vbsrc vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* COMMON GATE REPLICA
+* M1 current density at 5 uA, on 90 k (6 units in series), so V(in) = 5 uA x 90 k
+xncg dcg dcg scg vss sky130_fd_pr__nfet_01v8 w=13.6 l=0.5 ad=3.94 as=3.94 pd=27.78 ps=27.78
+xrcg1 scg rcg1 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrcg2 rcg1 rcg2 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrcg3 rcg2 rcg3 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrcg4 rcg3 rcg4 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrcg5 rcg4 rcg5 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrcg6 rcg5 vss vss sky130_fd_pr__res_high_po w=1.41 l=64
+
+* vbcg filter, 100 k and 30 pF
+* M1 couples about 1.5 pF of the input onto vbcg, so the gate needs 30 pF
+* to follow the input by less than 5 % at 7 MHz and keep the input match.
+xrfcg dcg vbcg vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcfcg vss vbcg vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* DAC UNIT DIODE
+* 10 DAC units at 5 uA, 0.5 uA each
+xpunit1 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit2 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit3 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit4 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit5 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit6 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit7 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit8 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit9 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpunit10 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vbunit filter, 600 k and 1.5 pF to vdd
+xrfunit dunit vbunit vss sky130_fd_pr__res_high_po w=0.35 l=600
+xcfunit vbunit vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* BLEED DIODE
+* 5 uA for 170 uA in the 68 um bleed. W is 1.4, not 2, because the bleed's
+* 17 um fingers carry about 25 % less current per um than a 2 um device.
+xpbleed dbleed dbleed vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+
+* vbp filter, 800 k and 3 pF to vdd (70 kHz)
+xrfbleed dbleed vbp vss sky130_fd_pr__res_high_po w=0.35 l=800
+xcfbleed1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcfbleed2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* FOLLOWER REPLICA
+* One follower finger on one sink finger, both at 5 uA. The follower runs its
+* fingers at 5x this density, so each output settles up to 60 mV below vbsink
+* and the vbf stack keeps 0.3 V for its pfet at 1.71 V and 0 C.
+xnfol vbf vbf dsink vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsink dsink dsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbsink filter, 600 k and 1.5 pF, the sink gates add about 2 pF
+xrfsink dsink vbsink vss sky130_fd_pr__res_high_po w=0.35 l=600
+xcfsink vbsink vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* WIRE LOADS
+cw_dfeed dfeed vss 10f
+cw_dsrc dsrc vss 5f
+cw_ssrc ssrc vss 10f
+cw_dcg dcg vss 5f
+cw_scg scg vss 10f
+cw_dunit dunit vss 10f
+cw_dbleed dbleed vss 5f
+cw_dsink dsink vss 5f
+cw_vbf vbf vss 5f
+.ends bias

@@ -1,0 +1,69 @@
+# Trim search and saturation check
+
+We measure the trim of the noise-cancelling stage and the saturation of the amplifier with two small Python programs that signoff runs as command benches, once per corner and mismatch sample. Each program writes one ngspice deck around `lna`, steps the 16 trim codes with `alterparam` and `reset` inside that one run, so a mismatch sample keeps its draw across the codes, and prints its figures as `name = number` lines at the end. Lines that start with `#` are notes and are not judged.
+
+The deck includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `spice/lna.spice` from the project root, and ngspice runs in `$SIGNOFF_DIR` with its own `.spiceinit`. The bench's `cell` list in the configuration must name every leaf cell under `lna`, because the cells come only from `$SIGNOFF_NETLIST`.
+
+## Testbench
+
+| Element | Value |
+| --- | --- |
+| vdd, vss | `{vdd}` from the corner, and 0 V |
+| iref | 10 uA from vdd |
+| Source | `vsrc` (ac 1) through 500 ohm, noiseless, and 1 nF into `in` |
+| Input current probe | 0 V source `vin` between the 1 nF and `in` |
+| trim0 to trim3 | 0 V or vdd through 1 kohm, one parameter per bit |
+| Loads | 10 pF from outp and from outn to ground |
+
+## Trim search
+
+`python3 -m semquell.trim` runs, at every code, an AC point at 7 MHz, an AC sweep from 100 kHz to 1 GHz with 100 points a decade, and a 7 MHz noise analysis of v(outp, outn) with the per-generator summary. The code chosen is the one with the least output noise from M1, which is the point where the CS stage cancels the channel noise of the CG device. Values within a relative 1e-9 are a tie, and the lower code wins.
+
+M1 is found by its nets, never by name. It is every transistor inside `cg_stage` with drain and source on `dcg` and `in`, in either order, so a device split by extraction is summed as a whole. A piece of an RC-extracted net (`dcg__*`) counts as the net. Its noise is the sum of the powers of every generator of every M1 device.
+
+| Figure | Definition |
+| --- | --- |
+| `code` | Chosen trim code, 0 to 15 |
+| `gain_db` | 20 log10 of \|v(outp) - v(outn)\| over the source EMF at 7 MHz |
+| `f3db_mhz` | First frequency above the peak of the sweep where the differential gain is 3.01 dB below that peak, interpolated in dB over log frequency |
+| `nf_db` | 10 log10(1 + Nout / (4 k 290 K 500 ohm \|H\|^2)), with Nout the output noise power density and H the gain from the EMF, both at 7 MHz |
+| `s11_db` | 20 log10 \|(Zin - 500) / (Zin + 500)\|, Zin = v(in) / i(in) at the pin |
+| `cm_db` | 20 log10 \|(v(outp) + v(outn)) / 2\| over \|v(outp) - v(outn)\| at 7 MHz |
+
+The figures are those of the chosen code. `trim_codes.csv` in the run folder holds them for all 16 codes, with M1's share and the total output noise, for the datasheet.
+
+## Saturation check
+
+`python3 -m semquell.sat` runs an operating point at each code and reads `vds` and `vdsat` of every transistor with `print @device[...]`. The margin is |vds| - |vdsat|, because pfets and devices drawn with drain and source swapped read negative. `margin_mv` is the least margin over every checked transistor and every code, `vin_v` is v(in) at the code that sets it, and a `#` line names the device and the code.
+
+A transistor is left out by its nets alone:
+
+| Class | Rule |
+| --- | --- |
+| Switch or logic | Gate on a net whose name, at any level of the hierarchy, starts with `trim` or `sel` or ends with `_b` |
+| MOS capacitor | Drain and source on one net |
+| Held off | Gate on its own source |
+
+Diode-connected transistors stay in the check, so a diode that carries no current at some code (an idle dump diode, say) shows up as a small negative margin. `sat_devices.csv` lists the least margin and its code for each checked transistor, and the class of each one left out.
+
+## Failures
+
+Either program exits with 1 and a message on stderr when:
+
+- A signoff variable is missing, or a cell under `lna` is not defined.
+- ngspice exits non-zero, prints an error, or runs longer than 25 minutes (trim) or 15 minutes (sat).
+- A code, a value or an M1 noise generator is missing from the log, or a value is not a number.
+- The sweep never falls 3 dB below its peak.
+- An operating point fell back to ngspice's transient operating point. This fails both programs.
+
+## Running by hand
+
+```
+SIGNOFF_DIR=/tmp/trim SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=cells.spice python3 -m semquell.trim
+```
+
+The header can be a `.lib` of `sky130.lib.spice` with a section, `.temp` and `.param vdd=...`. The command runs from the project root. `signoff sim signoff/lna.toml trim --corner tt` does the same with the configured cells.
+
+## Tests
+
+`python3 -m pytest -q tests` checks the figures, the choice and the log readers against small logs in `tests/cases`. `tests/test_ngspice.py` runs both programs on a small stand-in circuit (`tests/cases/standin`) with the SKY130 models, which takes about 20 s.
