@@ -32,11 +32,30 @@ op
 * RESPONSE
 ac dec 100 1e5 1e9
 let h = mag(v(outp) - v(outn))
+let f = real(frequency)
 meas ac h7 find h at=7e6
-meas ac hmax max h
-let hcut = hmax / sqrt(2)
-meas ac f3db when h=hcut fall=1
 meas ac hpeak max h from=7e6 to=1e9
+
+* f-3dB, first crossing 3 dB below the passband peak, above the peak
+let peak = 0
+let k = 1
+while k < length(h)
+  if h[k] > h[peak]
+    let peak = k
+  end
+  let k = k + 1
+end
+let hcut = h[peak] / sqrt(2)
+let f3db = 0
+let k = peak + 1
+while k < length(h)
+  if h[k] < hcut
+    let ratio = (db(hcut) - db(h[k - 1])) / (db(h[k]) - db(h[k - 1]))
+    let f3db = 10^(log10(f[k - 1]) + ratio * (log10(f[k]) - log10(f[k - 1])))
+    break
+  end
+  let k = k + 1
+end
 
 * FIGURES AT 7 MHZ
 ac lin 1 7e6 7e6
@@ -60,7 +79,11 @@ if hpeak_all < ac1.h7
 end
 let peaking = db(hpeak_all / ac1.h7)
 echo "gain_db = $&ac2.gain"
-echo "f3db_mhz = $&f3db_mhz"
+if ac1.f3db > 0
+  echo "f3db_mhz = $&f3db_mhz"
+else
+  echo "# no -3 dB crossing below 1 GHz, so f3db_mhz is not given"
+end
 echo "nf_db = $&nf"
 echo "s11_db = $&ac2.s11"
 echo "cm_db = $&ac2.cm"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked cases by hand with the PDK's model parameters and ran no simulation. A second reading of the plan found one more case (R9). Each finding below that held was fixed in the plan before design work started, and no requirement was eased.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked cases by hand with the PDK's model parameters and ran no simulation. R1 to R8 were fixed in the plan before design work started. A second reading of the plan found R9, which was fixed in the bandwidth measurement before the first bench landed. No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Trim criterion. Ranking the codes by source-referred noise keeps falling past cancellation (up to a = 1.6, because the load and follower terms shrink as the gain rises), so it picks code 15 at every corner and leaves the output common mode at -19 dB at tt. Ranking by total output noise with a noisy termination picks code 0.
      - Blocks rows
      - The search ranks codes by M1's own contribution to the differential output noise at 7 MHz, input terminated in 500 ohm. It is zero at a = 1 for any input match. Equal contributions go to the lower code.
-     - ``tests/test_trim.py`` (known answer, ties both ways, source-referred against M1 share, garbled and missing logs); rows ``trim_range`` and ``trim_range_mismatch``
+     - ``test_m1_share_wins_over_source_referred_noise``, ``test_ties_go_to_the_lower_code``, ``test_garbled_log_fails`` and ``test_missing_log_fails`` in ``tests/test_trim.py``; rows ``trim_range`` and ``trim_range_mismatch``
    * - R2
      - Trim window. gm2 at a fixed current falls 16 to 19 % from tt to ss_hot, and the Cc2 divider (about 0.85) was left out. Cancellation needed 1.23 of the nominal current at tt and 1.5 at ss_hot, against a top code of 1.30.
      - Blocks rows
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - M2 flicker noise. At L = 0.15 um the BSIM4 flicker model gives 2 to 7 times M2's channel noise at 7 MHz (NF 3.3 to 4.8 dB at tt). At L = 0.5 um the Miller capacitance swamps a 10 pF Cc2.
      - Blocks rows
      - M2 at L = 0.5 um with Cc2 near 40 pF, and a flicker line in the noise budget.
-     - Rows ``noise_figure`` and ``noise_figure_typical``; the noise summary in the README
+     - Rows ``noise_figure`` and ``noise_figure_typical``; the noise summary in the README (M2 flicker is 24 % of the amplifier's output noise at tt, above the budget, and NF is 2.78 dB)
    * - R5
      - vbcg stack. An M1 replica fed by a mirror and standing on an M3 replica sits wherever the two currents' mismatch puts it (45 mV per 1 %), or at a diode's Vds (V(in) near 0.87 V). At ss_cold M1 or M3 leaves saturation.
      - Blocks rows
@@ -56,6 +56,6 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Bandwidth reference. Referred to the 7 MHz gain, a dominant pole at 11.5 MHz (1.37 dB down at 7 MHz) reads as sqrt(11.5^2 + 2 x 7^2) = 15.2 MHz and passes the 15 MHz row.
      - Blocks rows
      - f-3dB is referred to the maximum differential gain over a sweep from 100 kHz, and the first crossing 3 dB below it above the maximum is taken.
-     - ``tests/test_trim.py`` (one-pole case at 11.5 MHz); row ``bandwidth``
+     - ``test_f3db_refers_to_the_peak_not_the_7mhz_value`` in ``tests/test_trim.py``; the ``ac`` bench and the trim search both refer f-3dB to the peak; row ``bandwidth``
 
 Found while the plan was written: a resistor's instance ``temp=`` is off by 27 C in ngspice's noise, so the source resistor is noiseless in the noise benches and its 290 K noise is added by formula.

@@ -16,9 +16,19 @@ Unit sources of W = 1 um against a W = 10 um diode gave 0.83 uA instead of 0.5 u
 Bleed current low
 -----------------
 
-The bleed built as a 34:1 copy of a W = 2 um diode carried 129 uA instead of 170 uA at tt, so dcs fell to 0.32 V at ss_cold and code 15 and the gain above code 12 dropped. The bleed was widened to W = 104 um, which puts dcs at 0.46 V in that case.
+The bleed built as a 34:1 copy of a W = 2 um diode carried 129 uA instead of 170 uA at tt, so dcs fell to 0.32 V at ss_cold and code 15 and the gain above code 12 dropped. The bleed's 17 um fingers carry about 25 % less current per um than the 2 um diode. The diode is now W = 1.4 um, which gives 164 to 175 uA over the corners.
 
 Power taken before the bias settled
 -----------------------------------
 
 Averaged from 80 to 100 us after the ramp, the supply power still read 0.5 % above its final value, because the coupling and filter networks settle with a time constant near 20 us. The average is now taken from 130 to 150 us, and the bench prints the drift against 110 to 120 us.
+
+Idle dump diode at code 15
+--------------------------
+
+At code 15 every leg is steered to the output, so the dump diode carried no current and read a Vds - Vdsat of -22 to -46 mV, which fails the saturation row. One unit source now feeds the dump at every code.
+
+Output common mode close to its limit at ss_hot
+-----------------------------------------------
+
+With M1 at W = 120 um and 80 uA, g_in Rs was 0.82 at tt and about 0.74 at ss_hot, so the output common mode after trim was -26.6 dB at tt and -22.1 dB at ss_hot against the -20 dB row. The CG and CS branches were balanced in gain only as far as g_in Rs is from 1. M1 is now 240 um wide at 88 uA (Rdeg lowered to 3.4 k), which gives -33.9 dB at tt and -24.6 dB at ss_hot. The M1 replica in the bias block was widened to keep M1's current density.

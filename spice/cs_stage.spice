@@ -1,11 +1,11 @@
 .subckt cs_stage vdd in dcs vbcs vbp vss
 
 * COMMON-SOURCE CANCELLING DEVICE
-* 40 fingers of 13.5 um, a 40:1 copy of the replica in the trim DAC
+* 40 fingers of 13.5 um, 42 times the replica diode in the trim DAC
 * L = 0.5 keeps its flicker noise at 7 MHz below its channel noise
 xm2 dcs gcs vss vss sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=40 ad=78.3 as=82.2 pd=555.8 ps=583.5
 
-* input coupling, 22 x 1.8 pF, so the divider against M2's gate stays near 0.85
+* input coupling, 22 x 1.8 pF, so the divider against M2's gate stays near 0.9
 xcc2 in gcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
 * gate bias from the DAC replica, about 150 k

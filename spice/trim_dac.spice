@@ -1,8 +1,8 @@
 .subckt trim_dac vdd vss vbunit trim0 trim1 trim2 trim3 vbcs
 
 * M2 REPLICA
-* one 13.5 um finger of M2, so M2 carries 40 times the DAC current
-xmrep vbcs vbcs vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 ad=3.92 as=3.92 pd=28.6 ps=28.6
+* 12.8 um against M2's 540 um, so M2 carries 42 times the DAC current and tt cancels at code 5
+xmrep vbcs vbcs vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 ad=3.71 as=3.71 pd=26.2 ps=26.2
 
 * BASE CURRENT
 * 16 units of 0.5 uA, 0.75 of the current that cancels at tt
