@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met in simulation while the first cut was built, with its cause and the fix that went in.
+Each entry is a failure met in simulation while the first cut was built, with its cause and the fix that went in. The figures come from ngspice runs made by hand on the schematics during the design (operating points and 16-code AC and noise sweeps at the named corner, some with an ideal stand-in for the bias block), not from CI. Figures after a fix come from `signoff run signoff/lna.toml` where the row exists.
 
 Common-gate input lost its match
 --------------------------------
