@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met in simulation while the first cut was built, with its cause and the fix that went in. The figures come from ngspice runs made by hand on the schematics during the design (operating points and 16-code AC and noise sweeps at the named corner, some with an ideal stand-in for the bias block), not from CI. Figures after a fix come from `signoff run signoff/lna.toml` where the row exists.
+Each entry is a failure met in simulation while the first cut was built, with its cause and the fix that went in. The figures come from ngspice runs made by hand on the schematics during the design (operating points and 16-code AC and noise sweeps at the named corner, some with an ideal stand-in for the bias block), not from CI. Figures after a fix come from ``signoff run signoff/lna.toml`` where the row exists.
 
 Common-gate input lost its match
 --------------------------------
 
-With the M1 replica standing on 90 kohm and no capacitor on vbcg, the input conductance at tt was 0.5 mS instead of 2 mS and the dcg gain fell by 9 dB. The replica presents about 100 kohm at vbcg, so M1's gate followed the input through Cgs and M1 stopped acting as a common-gate device. The vbcg line now ends in a MIM capacitor of about 10 times M1's Cgs, which holds the gate at AC ground at 7 MHz.
+With the M1 replica standing on 90 kohm and no capacitor on vbcg, the input conductance at tt was 0.5 mS instead of 2 mS and the dcg gain fell by 9 dB. The replica presents about 100 kohm at vbcg, so M1's gate followed the input through Cgs and M1 stopped acting as a common-gate device. The vbcg line now ends in an nfet MOS capacitor of about 30 pF, some 20 times M1's Cgs, which holds the gate at AC ground at 7 MHz.
 
 DAC unit current 66 % high
 --------------------------
