@@ -17,10 +17,10 @@ cblk sx in 1n
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-* TRIM, NOMINAL CODE 5
+* TRIM, NOMINAL CODE 6
 vtrim_hi trim_hi 0 {vdd}
-rtrim0 trim_hi trim0 1k
-rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+rtrim1 trim_hi trim1 1k
 rtrim2 trim_hi trim2 1k
 rtrim3 0 trim3 1k
 

@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the requirements and the plan. They worked cases by hand with the PDK's model parameters and ran no simulation. R1 to R8 were fixed in the plan before design work started. A second reading of the plan found R9, which was fixed in the bandwidth measurement before the first bench landed. No requirement was eased.
 
+R10 to R13 come from the second round, after the first cut had been measured on its schematics with 30 fixed seeds at every corner. The revised plan for the trim window, the replica, the layout and the per-block configurations was read again by one reviewer who had only the requirements, the plan and the locked limits.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 10 28 22
@@ -20,7 +22,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - R2
      - Trim window. gm2 at a fixed current falls 16 to 19 % from tt to ss_hot, and the Cc2 divider (about 0.85) was left out. Cancellation needed 1.23 of the nominal current at tt and 1.5 at ss_hot, against a top code of 1.30.
      - Blocks rows
-     - gm2 = n/(Rs k_c), and the window spans 0.75 to 1.45 of the tt cancellation current, so tt lands near code 5, ff_cold near 2 and ss_hot near 12.
+     - gm2 = n/(Rs k_c), and the window spans 0.75 to 1.45 of the tt cancellation current, so tt lands near code 5, ff_cold near 2 and ss_hot near 12. The window was widened again under R10.
      - Rows ``trim_range`` at four corners and ``trim_range_mismatch`` over 30 seeds
    * - R3
      - CS headroom. I2 R_CS reaches 1.5 to 1.6 V at ss_hot after trim (R_CG/Rs = 21.2 with res high at 85 C) and at ss_cold code 15, so M2 is left with 0.1 to 0.2 V.
@@ -31,7 +33,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - M2 flicker noise. At L = 0.15 um the BSIM4 flicker model gives 2 to 7 times M2's channel noise at 7 MHz (NF 3.3 to 4.8 dB at tt). At L = 0.5 um the Miller capacitance swamps a 10 pF Cc2.
      - Blocks rows
      - M2 at L = 0.5 um with Cc2 near 40 pF, and a flicker line in the noise budget.
-     - Rows ``noise_figure`` and ``noise_figure_typical``; the noise summary in the README (M2 flicker is 24 % of the amplifier's output noise at tt, above the budget, and NF is 2.78 dB)
+     - Rows ``noise_figure`` and ``noise_figure_typical``; the noise summary in the README (M2 flicker is 25 % of the amplifier's output noise at tt on the extracted core, above the budget, and NF is 2.77 dB)
    * - R5
      - vbcg stack. An M1 replica fed by a mirror and standing on an M3 replica sits wherever the two currents' mismatch puts it (45 mV per 1 %), or at a diode's Vds (V(in) near 0.87 V). At ss_cold M1 or M3 leaves saturation.
      - Blocks rows
@@ -51,11 +53,31 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Layout fault. Swapping two identical unit segments between R_CG and R_CS leaves both counts unchanged after series merging, so LVS still matches and the planted fault is never caught.
      - Wastes CI
      - Plant an R_CS strap moved onto an end dummy, which LVS sees as three units against two.
-     - The layout fault entry (not built yet, listed in ``signoff/pending``)
+     - The ``rcs_strap_on_dummy`` fault in ``signoff/loads.toml``, which turns ``lvs`` from passing to failing
    * - R9
      - Bandwidth reference. Referred to the 7 MHz gain, a dominant pole at 11.5 MHz (1.37 dB down at 7 MHz) reads as sqrt(11.5^2 + 2 x 7^2) = 15.2 MHz and passes the 15 MHz row.
      - Blocks rows
      - f-3dB is referred to the maximum differential gain over a sweep from 100 kHz, and the first crossing 3 dB below it above the maximum is taken.
      - ``test_f3db_refers_to_the_peak_not_the_7mhz_value`` in ``tests/test_trim.py``; the ``ac`` bench and the trim search both refer f-3dB to the peak; row ``bandwidth``
+   * - R10
+     - Trim window under mismatch. With 30 seeds, ff_cold chose codes 0 to 4 (seed 27 at code 0, so cancellation may lie below the window) and ss_hot 10 to 14, with a spread of about 1 code (4.8 % of the cancellation current) at every corner.
+     - Blocks rows
+     - We switched mismatch on one block at a time (30 seeds at tt, cancellation point fitted between codes). The 42:1 mirror from a single 12.8 um replica gave 0.70 code and the 5 uA reference mirror into the DAC 0.45 code, against 0.13 code or less for anything else. The replica is now four of M2's own fingers in cs_stage (10:1), the reference units are L = 4 um with eleven of them feeding the DAC diode, and the window is 12 base units plus 15 steps of 2.62 uA (0.67 to 1.5 of the tt current). The fitted spread fell to about 0.3 code. On the extracted core the seeds choose 3 to 4 at ff_cold and 10 to 12 at ss_hot (``make test``).
+     - Rows ``trim_range_mismatch`` and ``output_cm_mismatch`` at all four corners, 30 seeds each; the crossing runs (``make crossings``)
+   * - R11
+     - Fixed bleed against the wider window. The wider window adds 0.1 to 0.15 V across R_CS at ss_cold and code 15, and at code 0 with res low at ss and 0 C the bleed's own Vsd nears its Vdsat.
+     - Costs margin
+     - We kept the fixed bleed, because the sat runs show every device saturated at both cases. On the extracted core the least margin is 92 mV at ss_cold (set by M3), and over the crossings it is 43 mV (M3 at ss, 85 C, res low). The bleed itself keeps 110 mV at code 0 there and 137 mV at ss, 0 C, res low.
+     - Row ``saturation`` at ss_cold over 16 codes; the ``sat`` bench at every crossing corner in ``crossings/lna.toml``
+   * - R12
+     - A schematic patch stops reaching a drawn block. Once loads is drawn the models configuration simulates its extracted netlist, so the R_CS half-segment patch on the schematic alone changes nothing that is simulated.
+     - Wastes CI
+     - The patch now changes both the schematic and the layout script, and the fault's build remakes the layout, so LVS still matches and the extracted R_CS halves.
+     - The ``rcs_half_segments`` fault entry, which turns ``trim_range`` from passing to failing
+   * - R13
+     - Neighbours of a block's own configuration. A configuration that lists only cs_stage hands the trim search a netlist without the other blocks, and once blocks are drawn no estimate covers the wires between them.
+     - Blocks rows
+     - The trim bench's command names the neighbours' files (drawn blocks as their extracted netlists from ``make extract``, the others as schematics). A missing file, or a block defined in two files, stops the search. The wires between blocks are estimated once, as capacitors on the nets of ``lna.spice``.
+     - ``tests/test_bench.py``; the rows of ``signoff/cg_stage.toml``, ``cs_stage.toml``, ``trim_dac.toml`` and ``loads.toml`` at four corners
 
 Found while the plan was written: a resistor's instance ``temp=`` is off by 27 C in ngspice's noise, so the source resistor is noiseless in the noise benches and its 290 K noise is added by formula.

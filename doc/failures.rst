@@ -32,3 +32,13 @@ Output common mode close to its limit at ss_hot
 -----------------------------------------------
 
 With M1 at W = 120 um and 80 uA, g_in Rs was 0.82 at tt and about 0.74 at ss_hot, so the output common mode after trim was -26.6 dB at tt and -22.1 dB at ss_hot against the -20 dB row. The CG and CS branches were balanced in gain only as far as g_in Rs is from 1. M1 is now 240 um wide at 88 uA (Rdeg lowered to 3.4 k), which gives -33.9 dB at tt and -24.6 dB at ss_hot. The M1 replica in the bias block was widened to keep M1's current density.
+
+Trim window missed under mismatch at ff_cold
+--------------------------------------------
+
+With 30 fixed seeds at every corner, ff_cold chose codes 0 to 4 and ss_hot 10 to 14 (``signoff sim signoff/lna.toml trim`` at each corner on the first cut). The cancellation current spread by about one code. Runs with mismatch switched on in one block at a time (``mc_mm_switch`` set to 0 in the others, 30 seeds at tt, the cancellation point fitted to M1's noise between codes) named two causes. The single 12.8 um replica that M2 mirrored 42:1 gave 0.70 code, and the 5 uA reference mirror that fed the DAC gave 0.45 code. M2, the loads and the DAC units gave 0.13 code or less each. The replica is now four of M2's own fingers in cs_stage, the reference units are 5/4 um instead of 5/2 um with five of them feeding the DAC, and the window is 12 base units plus 15 steps of 2.5 uA, from 0.67 to 1.5 of the tt current. On the schematics the spread is now about 0.33 code, and tt cancels at code 6, so the nominal code moved from 5 to 6.
+
+Window off centre on the extracted core
+---------------------------------------
+
+With the four core blocks drawn and extracted, the cancellation point moved up by 0.7 to 1.1 code at every corner (30 seeds a corner with ``signoff sim signoff/lna.toml trim``, fitted between codes: ff_cold 3.4 to 4.5, ss_hot 11.4 to 13.3). The extracted cs_stage puts about 0.35 pF of bottom-plate capacitance on M2's gate and some 80 fF on dcs, and the per-finger devices of the extraction differ slightly from the schematic's lumped ones. Seeds at ss_hot then chose code 13, one short of the window's end. The DAC unit diode in the bias block now has 21 units fed by 11 reference units, so each DAC unit carries 2.62 uA instead of 2.5 uA. That moved every corner down by about one code, and the window's centre now lies between ff_cold and ss_hot. The supply power at code 15 rose from 2.45 mW to 2.55 mW.

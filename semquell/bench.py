@@ -1,3 +1,4 @@
+import argparse
 import dataclasses
 import math
 import os
@@ -33,20 +34,37 @@ class Setting:
     header: Path
     netlist: Path
     corner: str
+    cells: list = dataclasses.field(default_factory=list)   # netlists of the blocks that signoff does not supply
 
     @property
     def top_file(self):
         return self.root / "spice" / f"{TOP}.spice"
 
 
-def setting_from_environment(environment=None):
+def arguments(argv=None):
+    """The command line of a bench: --cells names netlist files of blocks that the configuration does not list."""
+    parser = _Arguments(add_help=False, allow_abbrev=False)
+    parser.add_argument("--cells", nargs="+", default=[])
+    found, unknown = parser.parse_known_args(argv)
+    if unknown:
+        raise BenchError(f"unknown arguments: {' '.join(unknown)}")
+    return found
+
+
+class _Arguments(argparse.ArgumentParser):
+    def error(self, message):
+        raise BenchError(f"command line: {message}")
+
+
+def setting_from_environment(environment=None, cells=()):
     environment = os.environ if environment is None else environment
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not environment.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; run this through signoff, or set them by hand")
     setting = Setting(Path.cwd(), Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
-                      Path(environment["SIGNOFF_NETLIST"]), environment.get("SIGNOFF_CORNER", "?"))
-    for path in (setting.header, setting.netlist, setting.top_file):
+                      Path(environment["SIGNOFF_NETLIST"]), environment.get("SIGNOFF_CORNER", "?"),
+                      [Path(cell).resolve() for cell in cells])
+    for path in (setting.header, setting.netlist, setting.top_file, *setting.cells):
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     setting.folder.mkdir(parents=True, exist_ok=True)
@@ -54,8 +72,18 @@ def setting_from_environment(environment=None):
 
 
 def read_circuit(setting):
-    """Subcircuits of the cells and the top, and every transistor under the amplifier."""
-    subcircuits = netlist.read(setting.netlist, setting.top_file)
+    """Subcircuits of the cells and the top, and every transistor under the amplifier.
+
+    A block defined in two of the netlist files is an error, so that a drawn block can never
+    be simulated from a stale or schematic copy by accident.
+    """
+    owner = {}
+    for path in (setting.netlist, *setting.cells):
+        for name in netlist.read(path):
+            if name in owner:
+                raise BenchError(f"{name} is defined in both {owner[name]} and {path}")
+            owner[name] = path
+    subcircuits = netlist.read(setting.netlist, *setting.cells, setting.top_file)
     try:
         transistors = netlist.flatten(subcircuits, TOP, INSTANCE, TOP_NETS)
     except netlist.MissingCell as error:
@@ -73,6 +101,7 @@ def testbench(setting, title):
         title,
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
+        *(f'.include "{path}"' for path in setting.cells),
         f'.include "{setting.top_file}"',
         "",
         "* SUPPLIES AND REFERENCE",

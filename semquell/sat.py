@@ -113,7 +113,7 @@ def write_table(path, points, checked, left_out):
 
 def main():
     try:
-        setting = bench.setting_from_environment()
+        setting = bench.setting_from_environment(cells=bench.arguments().cells)
         _, transistors = bench.read_circuit(setting)
         checked, left_out = split(transistors)
         devices = [transistor.device for transistor in checked]

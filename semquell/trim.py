@@ -204,7 +204,7 @@ def write_table(path, results, chosen):
 
 def main():
     try:
-        setting = bench.setting_from_environment()
+        setting = bench.setting_from_environment(cells=bench.arguments().cells)
         subcircuits, _ = bench.read_circuit(setting)
         devices = m1_devices(subcircuits)
         text = bench.run(setting, "trim", deck(setting), MINUTES)

@@ -15,10 +15,4 @@ xrdeg2 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=58
 xrdeg3 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=58
 xrdeg4 sdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=58
 
-* WIRE LOADS
-cw_in in vss 30f
-cw_dcg dcg vss 15f
-cw_sdeg sdeg vss 10f
-cw_vbcg vbcg vss 10f
-cw_vbsrc vbsrc vss 10f
 .ends cg_stage

@@ -1,9 +1,13 @@
 .subckt cs_stage vdd in dcs vbcs vbp vss
 
 * COMMON-SOURCE CANCELLING DEVICE
-* 40 fingers of 13.5 um, 42 times the replica diode in the trim DAC
+* 40 fingers of 13.5 um, ten times the replica
 * L = 0.5 keeps its flicker noise at 7 MHz below its channel noise
 xm2 dcs gcs vss vss sky130_fd_pr__nfet_01v8 w=540 l=0.5 nf=40 ad=78.3 as=82.2 pd=555.8 ps=583.5
+
+* REPLICA DIODE
+* four of M2's own fingers, drawn at the centre of its array, take the DAC current
+xmrep vbcs vbcs vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=4 ad=7.83 as=11.75 pd=55.2 ps=82.7
 
 * input coupling, 22 x 1.8 pF, so the divider against M2's gate stays near 0.9
 xcc2 in gcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
@@ -15,9 +19,4 @@ xrb2 vbcs gcs vss sky130_fd_pr__res_high_po w=0.35 l=160
 * about 40 % of M2 current at tt, so R_CS drops at most 1.2 V at ss and code 15
 xmb dcs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=1 nf=4 ad=9.9 as=14.8 pd=70.3 ps=105.5
 
-* WIRE LOADS
-cw_gcs gcs vss 30f
-cw_dcs dcs vss 20f
-cw_vbcs vbcs vss 10f
-cw_vbp vbp vss 10f
 .ends cs_stage

@@ -6,4 +6,19 @@ xdac vdd vss vbunit trim0 trim1 trim2 trim3 vbcs trim_dac
 xbias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink bias
 xfolp vdd vss dcg outp vbf vbsink follower
 xfoln vdd vss dcs outn vbf vbsink follower
+
+* WIRES BETWEEN BLOCKS
+* Route lengths for the blocks in one row, 430 um long (bias, trim_dac, cs_stage,
+* loads, cg_stage, with the followers above the loads), at 0.1 fF/um on metal2
+* and metal3. The drawn blocks carry their own wiring in their extracted netlists.
+cw_in in vss 30f        $ 300 um, cg_stage to the Cc2 bus at the top of cs_stage
+cw_dcg dcg vss 15f      $ 150 um, loads to cg_stage and the outp follower
+cw_dcs dcs vss 15f      $ 150 um, loads to cs_stage and the outn follower
+cw_vbcs vbcs vss 18f    $ 180 um, trim_dac across cs_stage to its pin
+cw_vbcg vbcg vss 40f    $ 400 um, bias to cg_stage at the far end
+cw_vbsrc vbsrc vss 40f  $ 400 um
+cw_vbunit vbunit vss 6f $ 60 um, bias to trim_dac
+cw_vbp vbp vss 30f      $ 300 um, bias to the bleed in cs_stage
+cw_vbf vbf vss 35f      $ 350 um, bias to both followers
+cw_vbsink vbsink vss 35f
 .ends lna

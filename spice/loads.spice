@@ -16,8 +16,4 @@ xrcs2 ncs1 dcs vss sky130_fd_pr__res_high_po w=2.85 l=10.15
 * DUMMIES
 xrdum1 vdd vdd vss sky130_fd_pr__res_high_po w=2.85 l=10.15
 xrdum2 vdd vdd vss sky130_fd_pr__res_high_po w=2.85 l=10.15
-
-* WIRE LOADS
-cw_dcg dcg vss 20f
-cw_dcs dcs vss 20f
 .ends loads

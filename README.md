@@ -27,54 +27,86 @@ Noise cancellation holds when k_c gm2 R_CS = R_CG / Rs, with k_c the divider of 
 | iref | input | 10 uA reference current flowing into the pin |
 | trim3..trim0 | input | static CMOS trim code, trim3 the MSB |
 
-The nominal trim code is 5, the code that cancels at tt.
+The nominal trim code is 6, the code that cancels at tt.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | CG stage | `spice/cg_stage.spice` | M1, input current source M3 with its degeneration |
-| CS stage | `spice/cs_stage.spice` | M2, Cc2, gate bias resistor, pfet bleed |
+| CS stage | `spice/cs_stage.spice` | M2 and its replica diode (four of M2's fingers), Cc2, gate bias resistor, pfet bleed |
 | Loads | `spice/loads.spice` | R_CG (7 units) and R_CS (2 units) of res_high_po, with dummies |
-| Trim DAC | `spice/trim_dac.spice` | 16 base units, binary legs steered to the output or a dump, the M2 replica diode |
+| Trim DAC | `spice/trim_dac.spice` | 12 base units and binary legs of 2.62 uA units, each leg steered to vbcs or to a dump diode |
 | Bias | `spice/bias.spice` | reference mirror, M1 and M3 replicas, DAC and bleed bias, follower bias, filters |
 | Follower | `spice/follower.spice` | AC coupling, nfet_01v8_lvt follower, sink |
 | Top | `spice/lna.spice` | the blocks above, one follower on each drain |
 
+## Layout
+
+The two gain stages, the trim DAC and the loads are drawn, each by one Magic script in `layout/` that places the PDK's device generators and paints the straps between them. `make layout` writes the GDS into `build/layout/`. The plot below is made by `make plot` (`layout/plot.py`) from those files.
+
+![Core layout](doc/layout.png)
+
+| Block | Matching | Area (um2) |
+|---|---|---|
+| cg_stage | M1 (24 fingers) over M3 (16 fingers), a tied-off dummy finger at each end of both, the four Rdeg segments side by side | 2260 |
+| cs_stage | one row of 46 fingers: a dummy, 20 of M2, the 4 replica fingers at the centre, 20 of M2, a dummy; Cc2 as 22 identical 30 x 30 um MIM units; the bleed apart | 25315 |
+| trim_dac | the 28 unit pfets in a 7 x 4 common-centroid array inside a ring of 26 dummies, switches and inverters below | 1947 |
+| loads | one row of 11 identical segments, D A A A B A B A A A D (A of R_CG, B of R_CS, D dummy) | 700 |
+
+The areas are the `CELL.area_um2` figures of the block configurations in `signoff/`. Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires between blocks are estimated in `spice/lna.spice` for the blocks placed in one row. Bias and followers are not drawn yet and stay schematic, with estimated wire loads.
+
 ## Results
 
-All figures below come from one `signoff run signoff/lna.toml` (the run inside `make test`) on the schematics, with the estimated wire loads, at the four corners of the specification. "Worst" is the worst corner, or the worst of the 30 fixed-seed mismatch samples at tt. "After trim" means at the code that the trim search picked in that run.
+All figures below come from one `make test` run (its `signoff run signoff/lna.toml` and the four block runs) on the current sources, at the four corners of the specification. The four core blocks are simulated from their extracted netlists (Magic, capacitance only) and bias and followers from their schematics. signoff labels such rows "met on the schematic", because two blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
 
 | Row | Figure | Limit | Worst | Where | Trim | Netlist |
 |---|---|---|---|---|---|---|
-| gain | differential gain from the source at 7 MHz | at least 20 dB | 22.2 dB | ff_cold | after | schematic |
-| bandwidth | upper -3 dB frequency | at least 15 MHz | 42.5 MHz | ss_hot | after | schematic |
-| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 2.94 dB | ss_hot | after | schematic |
-| s11 | input S11 at 7 MHz | at most -10 dB | -16.6 dB | ss_hot | after | schematic |
-| output_cm | output common mode over differential | at most -20 dB | -24.6 dB | ss_hot | after | schematic |
-| output_cm_mismatch | the same, 30 samples | at most -20 dB | -30.3 dB | tt | after | schematic |
-| trim_range | chosen code | 1 to 14 | 2 to 12 | ff_cold, ss_hot | after | schematic |
-| trim_range_mismatch | chosen code, 30 samples | 1 to 14 | 3 to 7 | tt | after | schematic |
-| power | supply power at code 15 | at most 3 mW | 2.30 mW | tt | code 15 | schematic |
-| saturation | least Vds - Vdsat over 16 codes | at least 0 mV | 91.8 mV | ss_cold | every code | schematic |
-| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 23.7 dB | tt | code 5 | schematic |
-| function | the same at every corner | at least 20 dB | 22.6 dB | ff_cold | code 5 | schematic |
-| stability | peaking above the 7 MHz gain | 0 to 1 dB | 0 dB | every corner | code 5 | schematic |
+| gain | differential gain from the source at 7 MHz | at least 20 dB | 22.19 dB | ff_cold | after | core extracted |
+| bandwidth | upper -3 dB frequency | at least 15 MHz | 40.0 MHz | ss_hot | after | core extracted |
+| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 2.93 dB | ss_hot | after | core extracted |
+| s11 | input S11 at 7 MHz | at most -10 dB | -16.3 dB | ss_hot | after | core extracted |
+| output_cm | output common mode over differential | at most -20 dB | -25.1 dB | ss_hot | after | core extracted |
+| output_cm_mismatch | the same, 30 samples at each corner | at most -20 dB | -24.3 dB | ss_hot | after | core extracted |
+| trim_range | chosen code | 1 to 14 | 3 to 11 | ff_cold, ss_hot | after | core extracted |
+| trim_range_mismatch | chosen code, 30 samples at each corner | 1 to 14 | 3 to 12 | ff_cold, ss_hot | after | core extracted |
+| power | supply power at code 15 | at most 3 mW | 2.55 mW | tt | code 15 | core extracted |
+| saturation | least Vds - Vdsat over 16 codes | at least 0 mV | 92.2 mV | ss_cold | every code | core extracted |
+| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 23.7 dB | tt | code 6 | core extracted |
+| function | the same at every corner | at least 20 dB | 22.7 dB | ff_cold | code 6 | core extracted |
+| stability | peaking above the 7 MHz gain | 0 to 1 dB | 0 dB | every corner | code 6 | core extracted |
 | model | model against transistors | at most 0.5 dB | not built | | | |
-| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.78 dB | tt | after | schematic |
-| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -46.6 dBc | tt | code 5 | schematic |
+| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.77 dB | tt | after | core extracted |
+| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -47.1 dBc | tt | code 6 | core extracted |
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`. No row is judged on an extracted layout yet.
+The chosen codes over the 30 seeds are 5 to 6 at tt, 5 to 6 at ss_cold, 10 to 12 at ss_hot and 3 to 4 at ff_cold, against 6, 6, 11 and 3 without mismatch. Each drawn block also passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration, with one row judged with that block extracted and its neighbours as named in the bench's command:
 
-At tt and code 5 the ac bench's per-generator noise summary (`noise ... 1`, run by hand from the `signoff sim signoff/lna.toml ac --corner tt` deck) gives F - 1 = 0.90. M2 makes 68 % of the amplifier's own output noise (43 % channel noise, 24 % flicker), the M3 source and its degeneration 15 %, the bleed 5 % and R_CG 6 %. M1's residue at the chosen code is under 0.5 %.
+| Configuration | Row | Worst | Where |
+|---|---|---|---|
+| `signoff/cg_stage.toml` | s11 | -16.3 dB | ss_hot |
+| `signoff/cs_stage.toml` | noise_figure | 2.93 dB | ss_hot |
+| `signoff/trim_dac.toml` | trim_range | codes 3 to 11 | ff_cold, ss_hot |
+| `signoff/loads.toml` | gain | 22.19 dB | ff_cold |
+
+Three planted faults are caught. R_CS built from one of its two segments, planted in both the schematic and the layout script, pushes the code to 15 at tt and fails trim_range in `signoff/lna.toml`. An R_CS strap moved onto an end dummy fails LVS in `signoff/loads.toml`.
+
+The crossings of the specification's ranges that the four corners leave out (ss at 0 C and at 85 C with res low, ff at 85 C and 1.71 V with res low and high, ff at 0 C and 1.71 V, and ss_hot) are run outside CI by `make crossings`, with every row above that the trim search, the ac bench and the sat bench give, and 30 seeds at each. Their table is `crossings/results.md`. Every row is met there. The worst noise figure is 3.30 dB (ss, 85 C, res low), the least saturation margin 43 mV (M3 at the same corner) and the chosen codes span 3 to 12.
+
+Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
+
+At tt and code 6 the ac bench's per-generator noise summary (`noise ... 1`, run by hand on the deck that `signoff sim signoff/lna.toml ac --corner tt` writes, with the core extracted) gives F - 1 = 0.89. M2 makes 69 % of the amplifier's own output noise (of which flicker is 25 points), M3 and its degeneration 17 %, the loads 8 %, the bleed 4 % and the followers 1 %. M1's residue at the chosen code is 0.6 %.
 
 ## Running it
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool installed on the design machines. Python 3.11 with pytest runs the trim search tests.
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool installed on the design machines. Python 3.11 with pytest runs the tests of the trim search, the saturation check and the crossings table.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench once at tt on the schematics (`signoff sim`), results in `build/characterise/` |
-| `make test` | pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | runs the Magic scripts in `layout/`, GDS in `build/layout/` |
+| `make extract` | extracts the drawn blocks (`signoff extract`) into `build/extracted/`, for the block configurations |
+| `make` | the two above, then every bench once at tt (`signoff sim`), results in `build/characterise/` |
+| `make test` | pytest, then layout and extraction, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossings` | the crossing corners outside CI, and `crossings/results.md` from that run |
+| `make plot` | `doc/layout.png` from the GDS files, with KLayout's Python (`$PYTHON_EXE`) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.

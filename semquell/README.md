@@ -2,7 +2,15 @@
 
 We measure the trim of the noise-cancelling stage and the saturation of the amplifier with two small Python programs that signoff runs as command benches, once per corner and mismatch sample. Each program writes one ngspice deck around `lna`, steps the 16 trim codes with `alterparam` and `reset` inside that one run, so a mismatch sample keeps its draw across the codes, and prints its figures as `name = number` lines at the end. Lines that start with `#` are notes and are not judged.
 
-The deck includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `spice/lna.spice` from the project root, and ngspice runs in `$SIGNOFF_DIR` with its own `.spiceinit`. The bench's `cell` list in the configuration must name every leaf cell under `lna`, because the cells come only from `$SIGNOFF_NETLIST`.
+The deck includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the files named by `--cells` and `spice/lna.spice` from the project root, and ngspice runs in `$SIGNOFF_DIR` with its own `.spiceinit`. Every leaf cell under `lna` must come from `$SIGNOFF_NETLIST` (the bench's `cell` list) or from a `--cells` file.
+
+A drawn block's own configuration lists that block alone, so its trim bench names the neighbours on the command line, drawn ones as their extracted netlists and the others as schematics:
+
+```
+python3 -m semquell.trim --cells build/extracted/cg_stage.spice build/extracted/loads.spice build/extracted/trim_dac.spice spice/bias.spice spice/follower.spice
+```
+
+A named file that does not exist, or a block that two of the files define, stops the bench. `make extract` writes the extracted netlists.
 
 ## Testbench
 
@@ -50,7 +58,7 @@ Diode-connected transistors stay in the check, so a diode that carries no curren
 
 Either program exits with 1 and a message on stderr when:
 
-- A signoff variable is missing, or a cell under `lna` is not defined.
+- A signoff variable is missing, a `--cells` file is missing, a cell under `lna` is not defined, or a cell is defined in two files.
 - ngspice exits non-zero, prints an error, or runs longer than 25 minutes (trim) or 15 minutes (sat).
 - A code, a value or an M1 noise generator is missing from the log, or a value is not a number.
 - The sweep never falls 3 dB below its peak.
@@ -66,4 +74,4 @@ The header can be a `.lib` of `sky130.lib.spice` with a section, `.temp` and `.p
 
 ## Tests
 
-`python3 -m pytest -q tests` checks the figures, the choice and the log readers against small logs in `tests/cases`. `tests/test_ngspice.py` runs both programs on a small stand-in circuit (`tests/cases/standin`) with the SKY130 models, which takes about 20 s.
+`python3 -m pytest -q tests` checks the figures, the choice and the log readers against small logs in `tests/cases`. `tests/test_bench.py` covers the `--cells` files. `tests/test_ngspice.py` runs both programs on a small stand-in circuit (`tests/cases/standin`) with the SKY130 models, which takes about 20 s.
