@@ -88,7 +88,7 @@ The chosen codes over the 30 seeds are 5 to 6 at tt, 5 to 6 at ss_cold, 10 to 12
 | `signoff/trim_dac.toml` | trim_range | codes 3 to 11 | ff_cold, ss_hot |
 | `signoff/loads.toml` | gain | 22.19 dB | ff_cold |
 
-Three planted faults are caught. R_CS built from one of its two segments, planted in both the schematic and the layout script, pushes the code to 15 at tt and fails trim_range in `signoff/lna.toml`. An R_CS strap moved onto an end dummy fails LVS in `signoff/loads.toml`.
+Both planted faults are caught. R_CS built from one of its two segments, planted in both the schematic and the layout script, pushes the code to 15 at tt and fails trim_range in `signoff/lna.toml`. An R_CS strap moved onto an end dummy fails LVS in `signoff/loads.toml`.
 
 The crossings of the specification's ranges that the four corners leave out (ss at 0 C and at 85 C with res low, ff at 85 C and 1.71 V with res low and high, ff at 0 C and 1.71 V, and ss_hot) are run outside CI by `make crossings`, with every row above that the trim search, the ac bench and the sat bench give, and 30 seeds at each. Their table is `crossings/results.md`. Every row is met there. The worst noise figure is 3.30 dB (ss, 85 C, res low), the least saturation margin 43 mV (M3 at the same corner) and the chosen codes span 3 to 12.
 
