@@ -77,13 +77,15 @@ def read_circuit(setting):
     A block defined in two of the netlist files is an error, so that a drawn block can never
     be simulated from a stale or schematic copy by accident.
     """
-    owner = {}
+    subcircuits, owner = {}, {}
     for path in (setting.netlist, *setting.cells):
-        for name in netlist.read(path):
+        for name, cell in netlist.read(path).items():
             if name in owner:
                 raise BenchError(f"{name} is defined in both {owner[name]} and {path}")
             owner[name] = path
-    subcircuits = netlist.read(setting.netlist, *setting.cells, setting.top_file)
+            subcircuits[name] = cell
+    for name, cell in netlist.read(setting.top_file).items():
+        subcircuits.setdefault(name, cell)
     try:
         transistors = netlist.flatten(subcircuits, TOP, INSTANCE, TOP_NETS)
     except netlist.MissingCell as error:

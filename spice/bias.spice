@@ -2,7 +2,7 @@
 
 * REFERENCE MIRROR
 * 5 uA units, two in the diode for the 10 uA reference. L = 4 puts them in strong
-* inversion, so the DAC current, eleven units, follows iref within about 1 %.
+* inversion, which cuts the mismatch of the DAC current (eleven units) against iref.
 xnref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnunit1 dunit iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
