@@ -67,8 +67,8 @@ R10 to R13 come from the second round, after the first cut had been measured on 
    * - R11
      - Fixed bleed against the wider window. The wider window adds 0.1 to 0.15 V across R_CS at ss_cold and code 15, and at code 0 with res low at ss and 0 C the bleed's own Vsd nears its Vdsat.
      - Costs margin
-     - We kept the fixed bleed, because the sat runs show every device saturated at both cases. On the extracted core the least margin is 92 mV at ss_cold (set by M3), and over the crossings it is 43 mV (M3 at ss, 85 C, res low). The bleed itself keeps 110 mV at code 0 there and 137 mV at ss, 0 C, res low.
-     - Row ``saturation`` at ss_cold over 16 codes; the ``sat`` bench at every crossing corner in ``crossings/lna.toml``
+     - We first kept the fixed bleed, because the sat runs showed every device saturated in both cases. R14 later replaced it with a bleed that tracks the code.
+     - Row ``saturation`` at ss_cold over 16 codes; the ``sat`` bench at every crossing corner in ``crossings/crossings.toml``
    * - R12
      - A schematic patch stops reaching a drawn block. Once loads is drawn the models configuration simulates its extracted netlist, so the R_CS half-segment patch on the schematic alone changes nothing that is simulated.
      - Wastes CI
@@ -79,5 +79,27 @@ R10 to R13 come from the second round, after the first cut had been measured on 
      - Blocks rows
      - The trim bench's command names the neighbours' files (drawn blocks as their extracted netlists from ``make extract``, the others as schematics). A missing file, or a block defined in two files, stops the search. The wires between blocks are estimated once, as capacitors on the nets of ``lna.spice``.
      - ``tests/test_bench.py``; the rows of ``signoff/cg_stage.toml``, ``cs_stage.toml``, ``trim_dac.toml`` and ``loads.toml`` at four corners
+   * - R14
+     - Fixed bleed at 85 C and low supply. At tt, 85 C and 1.74 V, V(dcs) fell to 0.41 V at code 15 and M2's output conductance doubled over the window (84 to 189 uS), so the CS branch gain stopped rising above code 13. M1's share of the output noise was then flat within 2 % from code 11 to 15, and the search chose code 15 at 1.74 and 1.77 V, outside the window. The saturation margin was still 318 mV for M2, so the sat check did not see it.
+     - Blocks rows
+     - The bleed diode in bias is fed by one finger of M2 on vbcs, so the bleed follows M2's current over the codes (42 % of it at code 0 and 48 % at code 15 at tt). At the same point the search now chooses code 10, with a clear minimum, and every row holds. The output common mode at ss_hot moved from -25.1 to -23.1 dB, because the CS branch now reaches a = 1 there and the common mode takes its value at cancellation, set by the input match.
+     - ``make codes`` (``sweeps/code.md``), rows ``trim_range`` and ``output_cm`` at four corners and over 30 seeds
+   * - R15
+     - Tracking transistor headroom. xntrack stands under the bleed diode's Vsg, which is largest at ss_cold, and carries a little less than a quarter of the replica current there (channel-length modulation), so the bleed is lowest where headroom is tightest.
+     - Costs margin
+     - None needed. The sat run gives xntrack 213 mV at ss_cold and code 15, against about 130 mV by hand.
+     - Row ``saturation`` at ss_cold over 16 codes, which covers xntrack
+   * - R16
+     - Bleed ratio drift. The 3 um diode and the bleed's 17 um fingers differ in threshold, so the bleed's share of M2's current rises with the code. By hand it is 0.47 to 0.51, and the worst bleed saturation margin is at ff_cold and code 0.
+     - Costs margin
+     - Kept as it is. The model fixture's operating points give a share of 0.42 at code 0 to 0.48 at code 15 at tt, and the bleed keeps 255 mV at ff_cold and code 0. A diode drawn as one unit of the bleed's own fingers, beside them in cs_stage, would fix the ratio, and is left for the layout of bias.
+     - ``signoff sim signoff/lna.toml sat --corner ff_cold`` (run by hand); the ``sat`` bench at the crossings
+   * - R17
+     - Top of the window at ss_hot. With a bleed share near 0.35 the CS branch gain would roll over again near code 14 at ss_hot.
+     - Costs margin
+     - None needed, since the share is above 0.42. The trim search's table at ss_hot shows the gain rising at every code, from 23.2 dB at code 0 to 25.4 dB at code 15.
+     - ``trim_codes.csv`` of the trim bench at ss_hot; rows ``trim_range`` and ``trim_range_mismatch``
+
+R14 comes from the chosen-code sweep over temperature and supply, outside CI. The change it brought, a bleed that tracks the code, was read again by one reviewer who had only the requirements, the plan, the locked limits, the PDK and the schematics, and who worked by hand. R15 to R17 are that reviewer's findings. All three cost margin only, and none blocks a row. The same reading found three stale comments (the wire on vbcs, the bleed's share and the diode's width), which were corrected.
 
 Found while the plan was written: a resistor's instance ``temp=`` is off by 27 C in ngspice's noise, so the source resistor is noiseless in the noise benches and its 290 K noise is added by formula.

@@ -42,3 +42,23 @@ Window off centre on the extracted core
 ---------------------------------------
 
 With the four core blocks drawn and extracted, the cancellation point moved up by 0.7 to 1.1 code at every corner (30 seeds a corner with ``signoff sim signoff/lna.toml trim``, fitted between codes: ff_cold 3.4 to 4.5, ss_hot 11.4 to 13.3). The extracted cs_stage puts about 0.35 pF of bottom-plate capacitance on M2's gate and some 80 fF on dcs, and the per-finger devices of the extraction differ slightly from the schematic's lumped ones. Seeds at ss_hot then chose code 13, one short of the window's end. The DAC unit diode in the bias block now has 21 units fed by 11 reference units, so each DAC unit carries 2.62 uA instead of 2.5 uA. That moved every corner down by about one code, and the window's centre now lies between ff_cold and ss_hot. The supply power at code 15 rose from 2.45 mW to 2.55 mW.
+
+Code 15 at 85 C and low supply
+------------------------------
+
+The chosen-code sweep over temperature and supply (``make codes``, tt process, core extracted) chose code 15 at 85 C and 1.74 and 1.77 V, outside the 1 to 14 window, although every device was saturated. With the fixed 170 uA bleed, V(dcs) fell to 0.41 V at code 15 and M2's output conductance rose from 84 to 189 uS over the window, so k_c gm2 (R_CS parallel ro2) stopped rising above code 13 and M1's share of the output noise lay within 2 % of its least value from code 11 to 15. The bleed diode is now fed by one finger of M2 on vbcs instead of a fixed reference unit, so the bleed follows the code. At the same point the search now chooses code 10, and V(dcs) at code 15 and tt is 0.83 V. Design review case R14 has the figures.
+
+Model gain 2 % low from the follower fixture
+--------------------------------------------
+
+The model's first fit, made with both followers driven in phase in the block fixture, gave a differential gain 0.17 dB below the transistors at every code (tt), while the fixture's own admittances, solved by hand as a network, matched the transistors within 0.001 dB once the followers were driven in antiphase. The two followers share vbf and vbsink, whose filters are no AC ground at 7 MHz, so in phase the sink line moved and each follower's output conductance read high. The fixture now drives the two followers in antiphase, as the amplifier does.
+
+Model gain off at the ends of the window
+----------------------------------------
+
+With M2's output conductance fitted as a straight line in the code, the model's gain was up to 0.17 dB off at codes 0 and 15 (tt), because that conductance rises faster than linearly as V(dcs) falls. The fit is now quadratic in the code, and the follower's input conductance (R_f seen through Cc_f, about 2 uS, which loads R_CG by 2 %) was added at each drain. The largest gain error over the 16 codes fell to 0.02 dB at tt.
+
+Model HD2 3.6 dB high
+---------------------
+
+The first fit of M2's curvature came from a DC sweep of its gate with the drain held, and the model's HD2 at 100 mV was -43.6 dBc against -47.3 dBc on the transistors (tt). Almost all of the HD2 comes from M2, and in use its drain swings against the gate, which lowers the effective curvature. The sweep now drives R_CS as in use, and the load line's curvature is taken back through (1 + go2 R_CS), which gives -47.2 dBc. The followers' current into 10 pF added HD3 that the model lacked (transistors -80.4 dBc, and -88.7 dBc with 1 pF loads), so a sweep of the follower output with its gate at rest now gives the output stage's curvature too.

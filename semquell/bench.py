@@ -12,6 +12,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 CODES = range(16)
 TOP = "lna"
 INSTANCE = "xdut"
+MODEL_INSTANCE = "ndut"
 TOP_NETS = ["vdd", "vss", "in", "outp", "outn", "iref", "trim0", "trim1", "trim2", "trim3"]
 SOURCE_OHMS = 500.0
 
@@ -93,18 +94,51 @@ def read_circuit(setting):
     return subcircuits, transistors
 
 
+def circuit_files(setting):
+    """Include cards of the blocks that the run supplies, and of those named on the command line."""
+    return [f'.include "{setting.netlist}"', *(f'.include "{path}"' for path in setting.cells)]
+
+
+def trim_drive():
+    """The trim bits, from parameters bit0 to bit3 through 1 kohm, so that alterparam can step the code."""
+    lines = []
+    for bit in range(4):
+        lines += [f"vtrim{bit} trim_drive{bit} 0 {{vdd*bit{bit}}}", f"rtrim{bit} trim_drive{bit} trim{bit} 1k"]
+    return lines
+
+
+def columns(text, what, least=2):
+    """The two columns of a wrdata file with a header line."""
+    firsts, seconds = [], []
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise BenchError(f"{what}: line '{line.strip()}' does not hold two columns")
+        firsts.append(number(words[0], f"{what}: first column"))
+        seconds.append(number(words[1], f"{what}: second column"))
+    if len(firsts) < least:
+        raise BenchError(f"{what} holds {len(firsts)} points, fewer than {least}")
+    return firsts, seconds
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def testbench(setting, title):
-    """Cards around the amplifier. The trim bits are parameters so that alterparam and reset step the code in one run."""
+def testbench(setting, title, model=None):
+    """Cards around the amplifier. The trim bits are parameters so that alterparam and reset step the code in one run.
+
+    With model = (card lines, model name) the amplifier is the Verilog-A model instead of the transistors.
+    """
+    circuit = [*circuit_files(setting), f'.include "{setting.top_file}"']
+    if model:
+        circuit = list(model[0])
     lines = [
         title,
         f'.include "{setting.header}"',
-        f'.include "{setting.netlist}"',
-        *(f'.include "{path}"' for path in setting.cells),
-        f'.include "{setting.top_file}"',
+        *circuit,
         "",
         "* SUPPLIES AND REFERENCE",
         ".param bit0=0 bit1=0 bit2=0 bit3=0",
@@ -119,13 +153,10 @@ def testbench(setting, title):
         "vin in_feed in 0",
         "",
         "* TRIM BITS",
-    ]
-    for bit in range(4):
-        lines += [f"vtrim{bit} trim_drive{bit} 0 {{vdd*bit{bit}}}", f"rtrim{bit} trim_drive{bit} trim{bit} 1k"]
-    lines += [
+        *trim_drive(),
         "",
         "* AMPLIFIER AND LOADS",
-        f"{INSTANCE} {' '.join(TOP_NETS)} {TOP}",
+        f"{MODEL_INSTANCE} {' '.join(TOP_NETS)} {model[1]}" if model else f"{INSTANCE} {' '.join(TOP_NETS)} {TOP}",
         "cloadp outp 0 10p",
         "cloadn outn 0 10p",
     ]

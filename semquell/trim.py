@@ -81,18 +81,7 @@ def m1_noise(densities, devices, code="?"):
 
 def read_sweep(text, code="?"):
     """Frequencies and gain magnitudes of a wrdata file with a header line."""
-    frequencies, magnitudes = [], []
-    for line in text.splitlines()[1:]:
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise BenchError(f"code {code}: sweep line '{line.strip()}' is not 'frequency magnitude'")
-        frequencies.append(bench.number(words[0], f"code {code}: sweep frequency"))
-        magnitudes.append(bench.number(words[1], f"code {code}: sweep magnitude"))
-    if len(frequencies) < 2:
-        raise BenchError(f"code {code}: the sweep holds {len(frequencies)} points")
-    return frequencies, magnitudes
+    return bench.columns(text, f"code {code}: sweep")
 
 
 def parse(text, sweeps, devices):
@@ -167,16 +156,7 @@ def deck(setting):
     lines += ["", ".control", "set numdgt=10", "set wr_singlescale", "set wr_vecnames"]
     for code in bench.CODES:
         lines += [
-            "",
-            f"echo {MARKER} {code}",
-            *bench.select_code(code),
-            f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
-            "let point_outp = v(outp)",
-            "let point_outn = v(outn)",
-            "let point_src = v(src)",
-            "let point_in = v(in)",
-            "let point_iin = i(vin)",
-            f"print {' '.join(POINT_VECTORS)}",
+            *signal_point(code),
             SWEEP,
             "let sweep_gain = mag(v(outp) - v(outn)) / mag(v(src))",
             f"wrdata {sweep_file(code)} sweep_gain",
@@ -186,6 +166,13 @@ def deck(setting):
         ]
     lines += [".endc", ".end"]
     return lines
+
+
+def signal_point(code, marker=MARKER):
+    """Control lines that select a code and print the 7 MHz response under its marker."""
+    return ["", f"echo {marker} {code}", *bench.select_code(code), f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
+            "let point_outp = v(outp)", "let point_outn = v(outn)", "let point_src = v(src)",
+            "let point_in = v(in)", "let point_iin = i(vin)", f"print {' '.join(POINT_VECTORS)}"]
 
 
 def sweep_file(code):

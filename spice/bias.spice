@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink
+.subckt bias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink vbcs
 
 * REFERENCE MIRROR
 * 5 uA units, two in the diode for the 10 uA reference. L = 4 puts them in strong
@@ -16,7 +16,6 @@ xnunit8 dunit iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10
 xnunit9 dunit iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnunit10 dunit iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnunit11 dunit iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnbleed dbleed iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnfeed dfeed iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PFET FEEDS
@@ -85,10 +84,11 @@ xrfunit dunit vbunit vss sky130_fd_pr__res_high_po w=0.35 l=600
 xcfunit vbunit vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * BLEED DIODE
-* 5 uA for 170 uA in the 68 um bleed. W is 1.4, not 2, because the bleed's
-* 17 um fingers carry about 25 % less current per um than a 2 um device.
-xpbleed dbleed dbleed vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
+* Fed by one finger of M2 on vbcs, so the bleed follows M2's current over the codes and dcs
+* keeps its headroom at code 15. The 3 um diode against the bleed's 17 um fingers gives
+* 42 % of M2's current at code 0 and 48 % at code 15 (tt), a drift of their thresholds.
+xntrack dbleed vbcs vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 ad=3.92 as=3.92 pd=27.58 ps=27.58
+xpbleed dbleed dbleed vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * vbp filter, 800 k and 3 pF to vdd (70 kHz)
 xrfbleed dbleed vbp vss sky130_fd_pr__res_high_po w=0.35 l=800
 xcfbleed1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27

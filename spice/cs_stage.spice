@@ -16,7 +16,7 @@ xcc2 in gcs sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 xrb2 vbcs gcs vss sky130_fd_pr__res_high_po w=0.35 l=160
 
 * BLEED
-* about 40 % of M2 current at tt, so R_CS drops at most 1.2 V at ss and code 15
+* 42 to 48 % of M2 current over the codes, biased from a finger of M2 in bias
 xmb dcs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=1 nf=4 ad=9.9 as=14.8 pd=70.3 ps=105.5
 
 .ends cs_stage

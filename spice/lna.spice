@@ -3,7 +3,7 @@ xcg in dcg vbcg vbsrc vss cg_stage
 xcs vdd in dcs vbcs vbp vss cs_stage
 xload vdd dcg dcs vss loads
 xdac vdd vss vbunit trim0 trim1 trim2 trim3 vbcs trim_dac
-xbias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink bias
+xbias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink vbcs bias
 xfolp vdd vss dcg outp vbf vbsink follower
 xfoln vdd vss dcs outn vbf vbsink follower
 
@@ -14,7 +14,7 @@ xfoln vdd vss dcs outn vbf vbsink follower
 cw_in in vss 30f        $ 300 um, cg_stage to the Cc2 bus at the top of cs_stage
 cw_dcg dcg vss 15f      $ 150 um, loads to cg_stage and the outp follower
 cw_dcs dcs vss 15f      $ 150 um, loads to cs_stage and the outn follower
-cw_vbcs vbcs vss 18f    $ 180 um, trim_dac across cs_stage to its pin
+cw_vbcs vbcs vss 24f    $ 180 um, trim_dac across cs_stage to its pin, and 60 um to bias
 cw_vbcg vbcg vss 40f    $ 400 um, bias to cg_stage at the far end
 cw_vbsrc vbsrc vss 40f  $ 400 um
 cw_vbunit vbunit vss 6f $ 60 um, bias to trim_dac

@@ -86,7 +86,7 @@ def test_m1_noise_adds_powers_of_every_generator_once():
         f"onoise.{M1[1]}.id": "1e-9",
         "onoise.m.xdut.xcg.xm3.msky130_fd_pr__nfet_01v8.id": "9e-9",
     }
-    assert trim.m1_noise(densities, M1) == pytest.approx(26e-18)
+    assert trim.m1_noise(densities, M1) == pytest.approx(26e-18, rel=1e-9, abs=0)
 
 
 def test_m1_noise_without_its_channel_generator_fails():
@@ -139,8 +139,8 @@ def test_log_gives_every_code_with_known_figures():
     assert eleven.s11_db == pytest.approx(20 * math.log10(1 / 9), abs=1e-9)
     assert eleven.cm_db == pytest.approx(20 * math.log10(0.005), abs=1e-9)
     assert eleven.f3db_mhz == pytest.approx(20.0, rel=0.02)
-    assert eleven.output_noise == pytest.approx(100 * SOURCE_NOISE, rel=1e-9)
-    assert results[6].m1_noise == pytest.approx(1e-18 + 1e-20 + 0.25e-18 + 0.25e-20, rel=1e-9)
+    assert eleven.output_noise == pytest.approx(100 * SOURCE_NOISE, rel=1e-9, abs=0)
+    assert results[6].m1_noise == pytest.approx(1e-18 + 1e-20 + 0.25e-18 + 0.25e-20, rel=1e-9, abs=0)
 
 
 def test_log_choice_follows_m1_not_the_total():

@@ -1,0 +1,315 @@
+import cmath
+import math
+from pathlib import Path
+
+import pytest
+
+from semquell import bench, model
+from semquell.bench import BenchError
+
+CASES = Path(__file__).parent / "cases"
+OMEGA = 2 * math.pi * model.SIGNAL_HZ
+
+# A common-gate stage and the other blocks with known elements, as the fixture would measure them
+GM1, GO1, GSRC, CX1, CIN, CD1 = 2.2e-3, 2.0e-5, 1.0e-5, 30e-15, 0.6e-12, 0.12e-12
+RCG, RCS = 9.1e3, 2.6e3
+TAU2, TAUF = 7e-6, 1.6e-6
+
+
+high_pass = model.high_pass
+
+
+def two_ports(code, hertz):
+    s = 2j * math.pi * hertz
+    k2 = 6e-3 + 4e-4 * code
+    go2 = 9e-5 + 6e-6 * code + 3e-7 * code * code
+    return {
+        "cg": [[GM1 + GO1 + GSRC + s * (CIN + CX1), -GO1 - s * CX1], [-(GM1 + GO1) - s * CX1, GO1 + s * (CX1 + CD1)]],
+        "cs": [[5e-6 + s * 1.5e-12, -s * 0.15e-12], [k2 * high_pass(hertz, TAU2) - s * 0.15e-12, go2 + s * 0.45e-12]],
+        "ld": [[1 / RCG, 0], [0, 1 / RCS]],
+        "fp": [[2e-6 + s * 60e-15, -s * 30e-15], [-4.4e-3 * high_pass(hertz, TAUF) - s * 30e-15, 5.2e-3 + s * 150e-15]],
+        "fn": [[2e-6 + s * 60e-15, -s * 30e-15], [-4.4e-3 * high_pass(hertz, TAUF) - s * 30e-15, 5.2e-3 + s * 150e-15]],
+    }
+
+
+def word(value):
+    value = complex(value)
+    return f"{value.real:.12e},{value.imag:.12e}"
+
+
+def fixture_log(codes=range(16), skip=None):
+    """A fixture log whose ports are driven through a 1 ohm sense, as the deck does."""
+    lines = ["Circuit: fixture", f"z_iref = {word(5000 - 4000j)}"]
+    for code in codes:
+        lines.append(f"{model.MARKER} {code}")
+        op = {"in": 0.45, "dcg": 1.8 - RCG * 88e-6, "dcs": 1.8 - RCS * (300e-6 + 20e-6 * code - 150e-6),
+              "outp": 0.63, "outn": 0.62, "iref": 0.72, "vbcs": 0.6 + 0.003 * code, "vbf": 1.3, "vdd": 1.8}
+        lines += [f"op_{name} = {value:.10e}" for name, value in op.items()]
+        supplies = {"cs": 150e-6 + 5e-6 * code, "loads": 0, "dac": 72e-6, "bias": 80e-6, "folp": 250e-6, "foln": 250e-6}
+        lines += [f"op_sup_{name} = {value:.10e}" for name, value in supplies.items()]
+        for band, hertz in model.FREQUENCIES.items():
+            matrices = two_ports(code, hertz)
+            for drive_index, drive in enumerate(model.DRIVES):
+                for block, ports in model.TWO_PORTS.items():
+                    y = matrices[block]
+                    # the driven port sees 1 V less its current through the sense
+                    drives = [1.0 if index == drive_index else 0.0 for index in range(2)]
+                    # solve v = drive - i, i = y v
+                    a = [[(1 if r == c else 0) + y[r][c] for c in range(2)] for r in range(2)]
+                    det = a[0][0] * a[1][1] - a[0][1] * a[1][0]
+                    v0 = (drives[0] * a[1][1] - a[0][1] * drives[1]) / det
+                    v1 = (a[0][0] * drives[1] - a[1][0] * drives[0]) / det
+                    for port, voltage in zip(ports, (v0, v1)):
+                        index = ports.index(port)
+                        current = y[index][0] * v0 + y[index][1] * v1
+                        name = f"{band}_{drive}_{port}"
+                        if name != skip:
+                            lines.append(f"v_{name} = {word(voltage)}")
+                        lines.append(f"i_{name} = {word(current)}")
+        noise = {"cg_in": 8e-12, "cg_dcg": 7e-12, "cs_in": 1e-13, "cs_dcs": 2e-11 + 1e-13 * code,
+                 "ld_dcg": 1.35e-12, "ld_dcs": math.sqrt(shape(model.SIGNAL_HZ)), "fp_out": 1.9e-11, "fn_out": 1.9e-11}
+        lines += [f"n_{port} = {value:.10e}" for port, value in noise.items()]
+        low = {port: (value, value) for port, value in noise.items()}
+        low["ld_dcs"] = tuple(math.sqrt(shape(hertz)) for hertz in model.NOISE_HZ)
+        low["cg_dcg"] = (1e-10, 7e-12)     # correlated bias noise can make the in-port difference negative
+        lines += [f"nlow_{port} = {values[0]:.10e}\nnmid_{port} = {values[1]:.10e}" for port, values in low.items()]
+    return "\n".join(lines) + "\n"
+
+
+def shape(hertz):
+    """A load's noise with known white, 1/f and 1/f^2 parts, A^2/Hz."""
+    return 6.25e-24 + 2e-17 / hertz + 3e-12 / hertz ** 2
+
+
+# SMALL-SIGNAL FIT
+
+def test_fit_recovers_known_elements():
+    data, impedance = model.parse_fixture(fixture_log())
+    fitted = model.fit_small_signal(data, impedance)
+    assert fitted["gm1"] == pytest.approx(GM1, rel=1e-6, abs=0)
+    assert fitted["go1"] == pytest.approx(GO1, rel=1e-6, abs=0)
+    assert fitted["cx1"] == pytest.approx(CX1, rel=1e-6, abs=0)
+    assert fitted["rcg"] == pytest.approx(RCG, rel=1e-6, abs=0)
+    assert fitted["rcs"] == pytest.approx(RCS, rel=1e-6, abs=0)
+    assert fitted["cdcg"] == pytest.approx(CD1, rel=1e-6, abs=0)
+    assert fitted["cin"] == pytest.approx(CIN + 1.5e-12 - 0.15e-12, rel=1e-6, abs=0)
+    assert fitted["gsrc"] == pytest.approx(GSRC + 5e-6, rel=1e-6, abs=0)
+    assert [fitted[f"k2_{k}"] for k in range(3)] == pytest.approx([6e-3, 4e-4, 0], abs=1e-9)
+    assert [fitted[f"go2_{k}"] for k in range(3)] == pytest.approx([9e-5, 6e-6, 3e-7], rel=1e-6, abs=0)
+    assert fitted["tau2"] == pytest.approx(TAU2, rel=1e-9, abs=0)
+    assert fitted["tauf"] == pytest.approx(TAUF, rel=1e-9, abs=0)
+    assert fitted["gof"] == pytest.approx(5.2e-3, rel=1e-6, abs=0)
+    assert fitted["af1"] == pytest.approx(4.4e-3 / 5.2e-3, rel=1e-9, abs=0)
+    assert fitted["cff"] == pytest.approx(30e-15, rel=1e-6, abs=0)
+    assert fitted["ginf"] == pytest.approx(2e-6, rel=1e-6, abs=0)
+
+
+def test_fit_of_dc_levels_and_noise():
+    data, impedance = model.parse_fixture(fixture_log())
+    fitted = model.fit_small_signal(data, impedance)
+    assert fitted["i1"] == pytest.approx(88e-6, rel=1e-6, abs=0)
+    assert [fitted["i2_0"], fitted["i2_1"]] == pytest.approx([300e-6, 25e-6], rel=1e-6, abs=0)
+    assert [fitted["ib_0"], fitted["ib_1"]] == pytest.approx([150e-6, 5e-6], rel=1e-6, abs=0)
+    assert fitted["iaux0"] == pytest.approx(652e-6, rel=1e-6, abs=0)
+    assert fitted["gref"] == pytest.approx((1 / (5000 - 4000j)).real, rel=1e-9, abs=0)
+    assert fitted["sn1"] + fitted["fn1"] / 7e6 + fitted["gn1"] / 49e12 == pytest.approx(49e-24, rel=1e-6, abs=0)
+    assert fitted["gn1"] > 0
+    assert fitted["snrcg"] == pytest.approx(1.35e-12 ** 2, rel=1e-6, abs=0)
+    assert (fitted["fnrcg"], fitted["gnrcg"]) == (0, 0)
+    assert (fitted["snrcs"], fitted["fnrcs"], fitted["gnrcs"]) == pytest.approx((6.25e-24, 2e-17, 3e-12), rel=1e-6, abs=0)
+    # the in-port difference is negative at 100 kHz, so that point is left out, and 7 MHz still holds
+    assert fitted["sn3"] + fitted["fn3"] / 7e6 + fitted["gn3"] / 49e12 == pytest.approx(64e-24 - 49e-24 + 1e-26, rel=1e-6, abs=0)
+
+
+def test_noise_shape_keeps_the_signal_point_and_no_negative_term():
+    falling = [(1e5, 1e-21), (1e6, 5e-23), (7e6, 4e-23)]
+    white, flicker, steep = model.noise_shape(falling)
+    assert min(white, flicker, steep) >= 0
+    assert white + flicker / 7e6 + steep / 49e12 == pytest.approx(4e-23, rel=1e-9, abs=0)
+    rising = [(1e5, 1e-23), (1e6, 2e-23), (7e6, 4e-23)]
+    assert model.noise_shape(rising) == pytest.approx([4e-23, 0, 0], rel=1e-9, abs=0)
+    with pytest.raises(BenchError):
+        model.noise_shape([(1e5, 1e-21), (1e6, 5e-23), (7e6, -4e-23)])
+
+
+def test_admittance_solve_undoes_the_sense():
+    y = [[1e-3 + 2e-4j, -3e-5], [-2e-3, 4e-5 + 1e-5j]]
+    voltages = [[0.99, -0.01], [0.002, 0.98]]
+    currents = [[sum(y[r][k] * voltages[k][c] for k in range(2)) for c in range(2)] for r in range(2)]
+    found = model.solve2(voltages, currents)
+    for r in range(2):
+        for c in range(2):
+            assert found[r][c] == pytest.approx(y[r][c], rel=1e-12, abs=1e-18)
+
+
+def test_high_pass_needs_a_leading_low_point():
+    assert model.high_pass_tau(high_pass(1e5, 2e-6), high_pass(7e6, 2e-6)) == pytest.approx(2e-6, rel=1e-9, abs=0)
+    assert model.high_pass_tau(high_pass(1e5, 5e-6), high_pass(7e6, 5e-6)) == pytest.approx(5e-6, rel=1e-9, abs=0)
+    low_pass = 1 / (1 + 2j * math.pi * 1e5 * 2e-6)
+    with pytest.raises(ValueError):
+        model.high_pass_tau(low_pass, 1 / (1 + 2j * math.pi * 7e6 * 2e-6))
+
+
+def test_missing_and_garbled_fixture_logs_fail():
+    with pytest.raises(BenchError):
+        model.parse_fixture(fixture_log(codes=range(15)))
+    with pytest.raises(BenchError):
+        model.parse_fixture(fixture_log(skip="signal_first_cg_in"))
+    garbled = fixture_log().replace("op_dcg = ", "op_dcg = 1.2.3e", 1)
+    with pytest.raises(BenchError):
+        model.parse_fixture(garbled)
+    with pytest.raises(BenchError):
+        model.parse_fixture("")
+
+
+# DC SWEEPS
+
+def test_taylor_terms_of_a_known_cubic():
+    xs = [0.5 + 0.001 * k for k in range(-20, 21)]
+    ys = [1 + 2 * (x - 0.5) - 30 * (x - 0.5) ** 2 + 400 * (x - 0.5) ** 3 for x in xs]
+    assert model.taylor(xs, ys, 0.5, 0.02) == pytest.approx([2, -30, 400], rel=1e-6, abs=0)
+    with pytest.raises(ValueError):
+        model.taylor(xs[:3], ys[:3], 0.5, 0.02)
+
+
+def test_sweep_columns_garbled_and_short_fail():
+    good = "v-sweep sweep_out\n" + "".join(f"{0.4 + 0.001 * k} {1e-4 * k}\n" for k in range(model.SWEEP_POINTS))
+    xs, ys = model.read_columns(good, "cg")
+    assert len(xs) == model.SWEEP_POINTS and ys[3] == pytest.approx(3e-4, rel=1e-9, abs=0)
+    with pytest.raises(BenchError):
+        model.read_columns(good.replace("0.403 ", "0.403 nan x "), "cg")
+    with pytest.raises(BenchError):
+        model.read_columns("\n".join(good.splitlines()[:10]), "cg")
+
+
+def test_dc_slope_must_agree_with_small_signal():
+    model.agrees(2.1e-3, 2.2e-3, "M1")
+    with pytest.raises(BenchError):
+        model.agrees(-2.2e-3, 2.2e-3, "M1")
+    with pytest.raises(BenchError):
+        model.agrees(1.1e-3, 2.2e-3, "M1")
+
+
+# MODEL LOG AND COMPARISON
+
+M1_SHARES = (math.sqrt(0.5), math.sqrt(0.3), math.sqrt(0.2))   # white, 1/f and 1/f^2 parts of M1's noise
+
+
+def model_log(gains, m1=None, garble=None):
+    lines = ["Circuit: model"]
+    for code, gain in gains.items():
+        lines += [f"{model.MARKER} {code}", f"point_outp = {word(gain / 2)}", f"point_outn = {word(-gain / 2)}",
+                  "point_src = 1.000000e+00,0.000000e+00", "onoise_spectrum = 1.0e-07",
+                  *(f"{name} = {(m1 or {}).get(code, 1e-9) * share:.9e}" for name, share in zip(model.M1_NOISE, M1_SHARES))]
+    text = "\n".join(lines) + "\n"
+    return text.replace("point_src = 1.0", f"point_src = {garble}", 1) if garble else text
+
+
+def transistors(gains, m1):
+    return {code: model.ModelResult(code, 20 * math.log10(gain), 3.0, m1[code]) for code, gain in gains.items()}
+
+
+def test_model_log_gives_gain_noise_figure_and_m1_noise():
+    results = model.parse_model(model_log({code: 10.0 for code in range(16)}, m1={4: 3e-9}))
+    assert results[4].gain_db == pytest.approx(20.0, rel=1e-9, abs=0)
+    assert results[4].m1_noise == pytest.approx(9e-18, rel=1e-9, abs=0)
+    source = 4 * 1.380649e-23 * 290 * 500 * 100
+    assert results[0].nf_db == pytest.approx(10 * math.log10(1 + 1e-14 / source), abs=1e-9)
+
+
+def test_transistor_log_sums_the_m1_generators():
+    device = "m.xdut.xcg.x1.msky130_fd_pr__nfet_01v8"
+    text = model_log({code: 10.0 for code in range(16)}).replace(
+        f"{model.M1_NOISE[0]} =", f"onoise.{device}.1overf = 4e-9\nonoise.{device}.id =")
+    results = model.parse_transistors(text, [device])
+    assert results[7].m1_noise == pytest.approx(0.5e-18 + 16e-18, rel=1e-9, abs=0)
+    with pytest.raises(BenchError):
+        model.parse_transistors(text, ["m.xdut.xcg.x2.msky130_fd_pr__nfet_01v8"])
+
+
+def test_missing_and_garbled_model_logs_fail():
+    with pytest.raises(BenchError):
+        model.parse_model(model_log({code: 10.0 for code in range(15)}))
+    with pytest.raises(BenchError):
+        model.parse_model(model_log({code: 10.0 for code in range(16)}, garble="x1"))
+    with pytest.raises(BenchError):
+        model.parse_model(model_log({code: 10.0 for code in range(16)}).replace(model.M1_NOISE[2], "onoise_other", 1))
+
+
+def test_worst_gain_error_in_both_orders():
+    m1 = {code: (code - 6) ** 2 + 1.0 for code in range(16)}
+    base = {code: 10.0 for code in range(16)}
+    for worst, other in ((3, 12), (12, 3)):
+        shifted = dict(base)
+        shifted[worst] = 10.0 * 10 ** (0.3 / 20)        # 0.3 dB high
+        shifted[other] = 10.0 * 10 ** (-0.2 / 20)       # 0.2 dB low
+        found = model.parse_model(model_log(shifted, m1={c: math.sqrt(v) for c, v in m1.items()}))
+        comparison = model.compare(found, transistors(base, m1))
+        assert comparison.worst_code == worst
+        assert comparison.gain_error_db == pytest.approx(0.3, abs=1e-9)
+        assert comparison.chosen == 6 and comparison.model_chosen == 6
+    low = dict(base)
+    low[9] = 10.0 * 10 ** (-0.45 / 20)
+    comparison = model.compare(model.parse_model(model_log(low)), transistors(base, m1))
+    assert comparison.worst_code == 9 and comparison.gain_error_db == pytest.approx(0.45, abs=1e-9)
+
+
+def test_model_code_is_its_own_m1_minimum():
+    m1 = {code: (code - 6) ** 2 + 1.0 for code in range(16)}
+    shifted = {code: math.sqrt((code - 8) ** 2 + 1.0) for code in range(16)}
+    found = model.parse_model(model_log({code: 10.0 for code in range(16)}, m1=shifted))
+    comparison = model.compare(found, transistors({code: 10.0 for code in range(16)}, m1))
+    assert (comparison.chosen, comparison.model_chosen) == (6, 8)
+
+
+def test_codes_must_match():
+    found = model.parse_model(model_log({code: 10.0 for code in range(16)}))
+    with pytest.raises(BenchError):
+        model.compare(found, transistors({code: 10.0 for code in range(15)}, {code: 1.0 for code in range(15)}))
+
+
+def test_card_refuses_a_missing_or_bad_parameter():
+    data, impedance = model.parse_fixture(fixture_log())
+    fitted = model.fit_small_signal(data, impedance)
+    fitted.update({name: 0.0 for name in model.PARAMETERS if name not in fitted})
+    lines = model.card(fitted)
+    assert lines[0] == f".model {model.CARD} {model.MODULE}" and len(lines) == len(model.PARAMETERS) + 1
+    del fitted["gm1"]
+    with pytest.raises(BenchError):
+        model.card(fitted)
+    fitted["gm1"] = float("nan")
+    with pytest.raises(BenchError):
+        model.card(fitted)
+
+
+def test_curvatures_come_back_through_the_load_and_dividers():
+    data, impedance = model.parse_fixture(fixture_log())
+    fitted = model.fit_small_signal(data, impedance)
+    points = [k / 20 for k in range(-20, 21)]
+    sweeps = {}
+    centre = data[0].op["in"]
+    xs = [centre + model.SWEEP_CG * p for p in points]
+    sweeps["cg"] = (xs, [88e-6 + (GM1 + GO1) * (centre - x) + 0.03 * (centre - x) ** 2 + 0.2 * (centre - x) ** 3 for x in xs])
+    divider = 0.85
+    for d in data:
+        k2 = fitted["k2_0"] + fitted["k2_1"] * d.code + fitted["k2_2"] * d.code ** 2
+        go2 = fitted["go2_0"] + fitted["go2_1"] * d.code + fitted["go2_2"] * d.code ** 2
+        load = 1 + go2 * fitted["rcs"]
+        gate = d.op["vbcs"]
+        xs = [gate + model.SWEEP_CS * p for p in points]
+        sweeps[f"cs_{d.code}"] = (xs, [(k2 / divider * (x - gate) + 0.05 * (x - gate) ** 2 - 0.4 * (x - gate) ** 3) / load for x in xs])
+    xs = [data[0].op["vbf"] + model.SWEEP_FOLLOWER * p for p in points]
+    sweeps["follower"] = (xs, [0.63 + fitted["af1"] / 0.9 * (x - 1.3) + 0.02 * (x - 1.3) ** 2 - 0.01 * (x - 1.3) ** 3 for x in xs])
+    xs = [data[0].op["outn"] + model.SWEEP_OUTPUT * p for p in points]
+    sweeps["output"] = (xs, [fitted["gof"] * (0.62 - x) + 0.04 * (0.62 - x) ** 2 + 0.1 * (0.62 - x) ** 3 for x in xs])
+    found = model.fit_nonlinear(dict(fitted), data, sweeps)
+    assert (found["gm1b"], found["gm1c"]) == pytest.approx((0.03, 0.2), rel=1e-6, abs=0)
+    assert found["k2b_0"] == pytest.approx(0.05 * divider ** 2, rel=1e-6, abs=0)
+    assert found["k2b_1"] == pytest.approx(0, abs=1e-9)
+    assert found["k2c_0"] == pytest.approx(-0.4 * divider ** 3, rel=1e-6, abs=0)
+    assert (found["af2"], found["af3"]) == pytest.approx((0.02 * 0.81, -0.01 * 0.729), rel=1e-6, abs=0)
+    assert (found["gof2"], found["gof3"]) == pytest.approx((0.04, 0.1), rel=1e-6, abs=0)
+    flipped = dict(sweeps)
+    flipped["output"] = (sweeps["output"][0], [-value for value in sweeps["output"][1]])
+    with pytest.raises(BenchError):
+        model.fit_nonlinear(dict(fitted), data, flipped)
