@@ -198,7 +198,7 @@ def plot_hd(data, output):
         axes.plot([row["amplitude_mv"] for row in transistor], [row[f"{name}_dbc"] for row in transistor], color=colour,
                   marker="o", fillstyle="none", linestyle="none", label=f"{name.upper()}, transistors")
     limit_marker(axes, HD2_AMPLITUDE_MV, limit("hd2", "max"), "max", f"HD2 limit at {HD2_AMPLITUDE_MV} mV")
-    axes.set(xlabel="Amplitude (mV)", ylabel="Harmonic (dBc)")
+    axes.set(xscale="log", xlabel="Differential output amplitude, peak (mV)", ylabel="Harmonic (dBc)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7)
     save(figure, output / "hd.png", footnote(figure, [(model_path, model_run), (transistor_path, transistor_run)]))

@@ -15,13 +15,13 @@ Mismatch rows give the least and greatest of 30 fixed seeds.
 
 | Row | Unit | ss_cold_rlow | ss_hot_rlow | ff_hot_lowv_rlow | ff_hot_lowv_rhigh | ff_cold_lowv | ss_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain | dB | 22.22 | 22.52 | 22.51 | 24.57 | 23.61 | 24.69 | met |
-| bandwidth | MHz | 52.41 | 46.32 | 47.05 | 40.81 | 48.99 | 40.01 | met |
-| noise_figure | dB | 2.754 | 3.296 | 3.26 | 2.884 | 2.584 | 2.932 | met |
-| s11 | dB | -25.16 | -20.64 | -20.39 | -15.73 | -23.87 | -16.34 | met |
-| output_cm | dB | -41.61 | -27.16 | -27.35 | -25.32 | -36.38 | -25.09 | met |
-| output_cm_mismatch | dB | -41.83 to -38.41 | -28.39 to -25.24 | -28.12 to -25.45 | -26.01 to -24.2 | -40.45 to -33.51 | -25.86 to -24.32 | met |
-| trim_range |  | 4 | 9 | 9 | 11 | 5 | 11 | met |
-| trim_range_mismatch |  | 3 to 5 | 8 to 10 | 9 to 10 | 10 to 11 | 4 to 5 | 10 to 12 | met |
+| gain | dB | 22.22 | 22.57 | 22.58 | 25.03 | 23.63 | 24.98 | met |
+| bandwidth | MHz | 52.43 | 46.35 | 47.03 | 40.26 | 48.98 | 39.76 | met |
+| noise_figure | dB | 2.754 | 3.308 | 3.277 | 2.945 | 2.59 | 2.991 | met |
+| s11 | dB | -25.16 | -20.62 | -20.36 | -15.65 | -23.84 | -16.29 | met |
+| output_cm | dB | -41.54 | -26.65 | -26.62 | -22.28 | -35.67 | -23.06 | met |
+| output_cm_mismatch | dB | -41.75 to -38.77 | -27.93 to -26.04 | -27.86 to -26.01 | -22.62 to -21.55 | -39.57 to -34.4 | -23.21 to -22.46 | met |
+| trim_range |  | 4 | 9 | 9 | 12 | 5 | 11 | met |
+| trim_range_mismatch |  | 3 to 5 | 8 to 9 | 8 to 9 | 11 to 13 | 4 to 5 | 11 to 12 | met |
 | saturation | mV | 55.9 | 43.2 | 46.7 | 84.7 | 78.3 | 80.7 | met |
 | stability | dB | 0 | 0 | 0 | 0 | 0 | 0 | met |
