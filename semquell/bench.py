@@ -132,9 +132,7 @@ def testbench(setting, title, model=None):
 
     With model = (card lines, model name) the amplifier is the Verilog-A model instead of the transistors.
     """
-    circuit = [*circuit_files(setting), f'.include "{setting.top_file}"']
-    if model:
-        circuit = list(model[0])
+    circuit = list(model[0]) if model else [*circuit_files(setting), f'.include "{setting.top_file}"']
     lines = [
         title,
         f'.include "{setting.header}"',
@@ -198,6 +196,13 @@ def read_log(path):
     if not text.strip():
         raise BenchError(f"the log {path} is empty")
     return text
+
+
+def written(path):
+    """Text of a file that a run should have written; a missing or empty file is an error."""
+    if not Path(path).is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    return read_log(path)
 
 
 def check_log(text, where="the log"):

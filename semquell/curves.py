@@ -30,15 +30,6 @@ def same_frequency(first, second):
 
 # FILES
 
-def read_text(path):
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path}")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise BenchError(f"{path} is empty")
-    return text
-
-
 def read_columns(text, names, grid, where):
     """{name: values} of a wrdata file with a header line, whose frequencies must be exactly the grid."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
@@ -174,7 +165,7 @@ def search(setting):
     text = bench.run(setting, "trim", trim.deck(setting), trim.MINUTES)
     if bench.FALLBACK.search(text):
         raise BenchError("an operating point of the trim search fell back to ngspice's transient operating point")
-    sweeps = {code: read_text(setting.folder / trim.sweep_file(code)) for code in bench.CODES}
+    sweeps = {code: bench.written(setting.folder / trim.sweep_file(code)) for code in bench.CODES}
     results = trim.parse(text, sweeps, devices)
     chosen = trim.choose(results.values())
     trim.write_table(setting.folder / "trim_codes.csv", results, chosen)
@@ -192,7 +183,7 @@ def main():
         if abs(gain - chosen.gain_db) > POINT_MATCH_DB:
             raise BenchError(f"code {chosen.code} gives {gain:.4f} dB at {trim.SIGNAL_HZ:g} Hz in the curves run "
                              f"and {chosen.gain_db:.4f} dB in the trim search")
-        rows = figures(read_text(setting.folder / GAIN_FILE), read_text(setting.folder / NOISE_FILE),
+        rows = figures(bench.written(setting.folder / GAIN_FILE), bench.written(setting.folder / NOISE_FILE),
                        decade_points(*SWEEP), decade_points(*NOISE_SWEEP))
         write_table(setting.folder / TABLE, rows)
     except (BenchError, netlist.NetlistError, ValueError, OSError) as error:

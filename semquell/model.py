@@ -1,4 +1,3 @@
-import cmath
 import dataclasses
 import math
 import sys
@@ -14,7 +13,6 @@ MARKER = "semquell model code"
 MINUTES = 20
 OSDI = "build/model/lna.osdi"
 MODULE = "lna"
-BLOCKS = ("cg_stage", "cs_stage", "loads", "trim_dac", "bias", "follower")
 
 # Each port of a measured block is cut from its net. An inductor keeps the DC path to the
 # neighbours and a 1 F capacitor drives the port at AC through a 1 ohm current sense.
@@ -106,7 +104,7 @@ def fixture_control():
                 lines += [f"print {' '.join(names)}", "destroy all"]
                 lines += [f"alter @vdrive_{port}[acmag] = 0" for port in driven]
         for port in NOISE_PORTS:
-            # two points make a second plot of integrated noise, so the spectra are one plot back
+            # the two-point run makes a second plot of integrated noise, so its spectra are one plot back
             lines += [f"noise v(a_{port},b_{port}) vdrive_{port} lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
                       f"let n_{port} = onoise_spectrum", f"print n_{port}", "destroy all",
                       f"noise v(a_{port},b_{port}) vdrive_{port} dec 1 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}", "setplot previous",
@@ -180,6 +178,13 @@ def polyfit(xs, ys, degree):
     size = degree + 1
     normal = [[sum(x ** (row + column) for x in xs) for column in range(size)] for row in range(size)]
     right = [sum(y * x ** row for x, y in zip(xs, ys)) for row in range(size)]
+    return solve(normal, right)
+
+
+def solve(matrix, right):
+    """x of matrix . x = right, by Gaussian elimination with partial pivoting."""
+    size = len(right)
+    normal, right = [list(row) for row in matrix], list(right)
     for pivot in range(size):
         best = max(range(pivot, size), key=lambda row: abs(normal[row][pivot]))
         if abs(normal[best][pivot]) < 1e-300:
@@ -265,22 +270,14 @@ def shape_fit(points, terms):
     normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
     vector = [sum(row[i] * target for row, target in zip(rows, right)) for i in range(size)]
     try:
-        solution = solve_square(normal, vector)
-    except ZeroDivisionError:
+        solution = solve(normal, vector)
+    except ValueError:
         return None
     coefficients = [0.0, 0.0, 0.0]
     for order, value in zip(rest, solution):
         coefficients[order] = value
     coefficients[head] = (last_value - sum(coefficients[order] * last_frequency ** -order for order in rest)) * last_frequency ** head
     return coefficients
-
-
-def solve_square(matrix, vector):
-    if len(matrix) == 1:
-        return [vector[0] / matrix[0][0]]
-    (a, b), (c, d) = matrix
-    determinant = a * d - b * c
-    return [(vector[0] * d - b * vector[1]) / determinant, (a * vector[1] - c * vector[0]) / determinant]
 
 
 def transconductances(two_port, feedthrough):
@@ -290,6 +287,15 @@ def transconductances(two_port, feedthrough):
 
 def by_code(values, degree):
     return polyfit([float(code) for code in bench.CODES], values, degree)
+
+
+def at_code(parameters, name, code):
+    """A parameter fitted as a polynomial in the code (name_0, name_1, ...), at one code."""
+    total, order = 0.0, 0
+    while f"{name}_{order}" in parameters:
+        total += parameters[f"{name}_{order}"] * code ** order
+        order += 1
+    return total
 
 
 def mean(values):
@@ -466,10 +472,9 @@ def fit_nonlinear(parameters, data, sweeps):
     seconds, thirds = [], []
     for d in data:
         xs, ys = sweeps[f"cs_{d.code}"]
-        go2 = parameters["go2_0"] + parameters["go2_1"] * d.code + parameters["go2_2"] * d.code ** 2
-        load = 1 + go2 * parameters["rcs"]
+        load = 1 + at_code(parameters, "go2", d.code) * parameters["rcs"]
         first, second, third = (value * load for value in taylor(xs, ys, d.op["vbcs"], SWEEP_CS))
-        small = parameters["k2_0"] + parameters["k2_1"] * d.code + parameters["k2_2"] * d.code ** 2
+        small = at_code(parameters, "k2", d.code)
         if not 0.5 < small / first < 1.0:
             raise BenchError(f"code {d.code}: the input divider kc = {small / first:.3f} is outside 0.5 to 1")
         divider = small / first
@@ -613,20 +618,18 @@ def write_codes(path, model, transistors):
 # MAIN
 
 def fit(setting):
-    """Fitted parameters at the run's corner, from the block fixture and the DC sweeps."""
+    """Fitted parameters at the run's corner, from the block fixture and the DC sweeps, also left as a card in the run folder."""
     text = bench.run(setting, "model_fixture", fixture(setting) + fixture_control(), MINUTES)
     if bench.FALLBACK.search(text):
         raise BenchError("a fixture operating point fell back to ngspice's transient operating point")
     data, impedance = parse_fixture(text)
     parameters = fit_small_signal(data, impedance)
     bench.run(setting, "model_sweeps", sweep_deck(setting, data), MINUTES)
-    sweeps = {}
-    for name in ["cg", "follower", "output", *(f"cs_{code}" for code in bench.CODES)]:
-        path = setting.folder / sweep_file(name)
-        if not path.is_file():
-            raise BenchError(f"ngspice wrote no {path}")
-        sweeps[name] = read_columns(path.read_text(errors="replace"), name)
-    return fit_nonlinear(parameters, data, sweeps)
+    sweeps = {name: read_columns(bench.written(setting.folder / sweep_file(name)), name)
+              for name in ["cg", "follower", "output", *(f"cs_{code}" for code in bench.CODES)]}
+    parameters = fit_nonlinear(parameters, data, sweeps)
+    (setting.folder / f"{CARD}.model").write_text("\n".join(card(parameters)) + "\n")
+    return parameters
 
 
 def osdi_file(setting):
@@ -650,7 +653,6 @@ def main():
         setting = bench.setting_from_environment(cells=bench.arguments().cells)
         osdi = osdi_file(setting)
         parameters = fit(setting)
-        (setting.folder / "lna_fit.model").write_text("\n".join(card(parameters)) + "\n")
         model = parse_model(bench.run(setting, "model", comparison_deck(setting, parameters, osdi), MINUTES))
         transistors = transistor_results(setting)
         comparison = compare(model, transistors)

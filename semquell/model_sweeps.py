@@ -51,10 +51,9 @@ def distortion_dbc(amplitudes):
 
 def tone_figures(path, name):
     """Output amplitude in mV and HD2, HD3 in dBc from a wrdata waveform of the differential output."""
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path}")
+    text = bench.written(path)
     try:
-        amplitudes = harmonics(*bench.columns(path.read_text(errors="replace"), f"waveform {name}"))
+        amplitudes = harmonics(*bench.columns(text, f"waveform {name}"))
         hd2, hd3 = distortion_dbc(amplitudes)
     except ValueError as error:
         raise BenchError(f"waveform {name}: {error}") from None
@@ -131,9 +130,7 @@ def transistor_tone_deck(setting, code, emf):
 # SWEEP TABLES
 
 def read_sweep(path, name):
-    if not path.is_file():
-        raise BenchError(f"ngspice wrote no {path}")
-    return bench.columns(path.read_text(errors="replace"), name)
+    return bench.columns(bench.written(path), name)
 
 
 def frequency_table(setting):
@@ -158,7 +155,6 @@ def main():
         setting = bench.setting_from_environment(cells=bench.arguments().cells)
         osdi = model.osdi_file(setting)
         parameters = model.fit(setting)
-        (setting.folder / "lna_fit.model").write_text("\n".join(model.card(parameters)) + "\n")
 
         # code chosen by the model, and its gain
         points = model.parse_model(bench.run(setting, "model", model.comparison_deck(setting, parameters, osdi), MINUTES))

@@ -197,12 +197,7 @@ def main():
         text = bench.run(setting, "trim", deck(setting), MINUTES)
         if bench.FALLBACK.search(text):
             raise BenchError("an operating point fell back to ngspice's transient operating point")
-        sweeps = {}
-        for code in bench.CODES:
-            path = setting.folder / sweep_file(code)
-            if not path.is_file():
-                raise BenchError(f"ngspice wrote no {path}")
-            sweeps[code] = path.read_text(errors="replace")
+        sweeps = {code: bench.written(setting.folder / sweep_file(code)) for code in bench.CODES}
         results = parse(text, sweeps, devices)
         chosen = choose(results.values())
         write_table(setting.folder / "trim_codes.csv", results, chosen)

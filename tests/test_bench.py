@@ -68,3 +68,11 @@ def test_command_line_of_a_bench():
         bench.arguments(["--cells"])
     with pytest.raises(BenchError, match="unknown arguments"):
         bench.arguments(["--cell", "a.spice"])
+
+
+def test_missing_and_empty_run_files_fail(tmp_path):
+    with pytest.raises(BenchError, match="wrote no"):
+        bench.written(tmp_path / "curves_ac.txt")
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(BenchError, match="empty"):
+        bench.written(tmp_path / "empty.txt")

@@ -87,14 +87,6 @@ def test_garbled_and_short_sweeps_fail():
         curves.figures(case("ac.txt"), case("noise.txt"), shifted, NOISE_GRID)
 
 
-def test_missing_and_empty_files_fail(tmp_path):
-    with pytest.raises(BenchError, match="wrote no"):
-        curves.read_text(tmp_path / "curves_ac.txt")
-    (tmp_path / "empty.txt").write_text("\n")
-    with pytest.raises(BenchError, match="empty"):
-        curves.read_text(tmp_path / "empty.txt")
-
-
 def test_point_gain_and_table(tmp_path):
     log = "point_outp = 1.5,0.5\npoint_outn = -1.5,-0.5\npoint_src = 1.0,0.0\n"
     assert curves.point_gain_db(log) == pytest.approx(20 * math.log10(abs(3 + 1j)))
