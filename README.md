@@ -119,7 +119,7 @@ Records too long for CI are make targets whose tables are committed with the run
 | `make crossings` | `crossings/results.md` | the crossings of the specification's ranges that the four corners leave out, with 30 seeds each |
 | `make curves` | `doc/data/` | gain, NF and S11 against frequency at the four corners after trim, and the codes over the seeds, for the datasheet |
 
-Their last runs, on commit ec921eb, all passed:
+Their last runs, on commit ec921eb, all passed. The figures below are after trim (at the code the search chose), with the core extracted and bias and followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
 
 - Over temperature and supply at tt, the search chooses 4 at 0 C to 9 at 85 C (1.8 V), and 10 at 85 C and 1.71 or 1.74 V. The worst NF is 3.13 dB and the worst output common mode -25.3 dB, both at 85 C.
 - Over the crossings, every row is met. The worst NF is 3.31 dB and the least saturation margin 43 mV (M3), both at ss, 85 C, res low. The output common mode is tightest at ff, 85 C, 1.71 V with res high, at -21.6 dB over the seeds, where the codes reach 13.
