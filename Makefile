@@ -3,13 +3,14 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac trim tran power sat model
+BENCHES := ac trim steps tran power sat supply tgc glitch model
 CORNER ?= tt
 DRAWN := cg_stage cs_stage trim_dac loads
+COMMIT := $(shell git rev-parse --short HEAD)
 
-.PHONY: all model characterise layout extract plot plots test pytest signoff crossings codes curves model-sweeps clean
+.PHONY: all model characterise layout extract plot plots test pytest signoff crossings codes curves model-sweeps rtl flow tgc-cells tgc-plot clean
 
-all: model layout extract characterise
+all: model layout extract rtl characterise
 
 # MODEL
 # OpenVAF leaves no file behind on a failed compile, so the rule checks for it.
@@ -41,6 +42,38 @@ doc/layout.png: layout/plot.py $(DRAWN:%=build/layout/%.gds)
 extract: layout
 	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
 
+# SEQUENCER NETLIST FOR D_COSIM
+# The cells' Verilog needs -s, or every library cell becomes a root and the VPI takes the first.
+CELLS_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+GATE_SIM := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELLS_HD)/verilog/primitives.v $(CELLS_HD)/verilog/sky130_fd_sc_hd.v
+
+rtl: build/rtl/tgc_sequencer_cosim.vvp build/rtl/logic_netlist.log build/rtl/reset_netlist.log
+
+build/rtl/tgc_sequencer_gl.v: rtl/tgc_sequencer.sv
+	@mkdir -p build/rtl
+	rm -f $@
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $<; synth -top tgc_sequencer -flatten; \
+		dfflibmap -liberty $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+		abc -liberty $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean -purge; write_verilog -noattr $@"
+
+build/rtl/tgc_sequencer_cosim.vvp: build/rtl/tgc_sequencer_gl.v rtl/tgc_sequencer_cosim.v
+	$(GATE_SIM) -s tgc_sequencer_cosim -o $@ $^
+
+# The self-checking bench and the reset test once more on the netlist that d_cosim runs.
+build/rtl/logic_netlist.log: build/rtl/tgc_sequencer_gl.v benches/tgc_sequencer_tb.sv
+	$(GATE_SIM) -s tgc_sequencer_tb -o build/rtl/logic_netlist.vvp benches/tgc_sequencer_tb.sv $<
+	vvp -n build/rtl/logic_netlist.vvp +seed=1 >$@
+	@grep -q "^failures = 0$$" $@ || { tail -20 $@; echo "the netlist fails the logic bench" >&2; rm -f $@; exit 1; }
+
+build/rtl/reset_netlist.log: build/rtl/tgc_sequencer_gl.v benches/tgc_sequencer_reset_tb.sv
+	$(GATE_SIM) -s tgc_sequencer_reset_tb -o build/rtl/reset_netlist.vvp benches/tgc_sequencer_reset_tb.sv $<
+	vvp -n build/rtl/reset_netlist.vvp >$@
+	@grep -q "^unknowns = 0$$" $@ && ! grep -q "^ERROR" $@ || { cat $@; echo "the netlist fails the reset test" >&2; rm -f $@; exit 1; }
+
+# SEQUENCER FLOW
+flow:
+	$(PYTHON) -m semquell.flow
+
 # CHARACTERISATION AT ONE CORNER
 characterise: model extract
 	mkdir -p build/characterise
@@ -56,7 +89,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: model extract
+signoff: model extract rtl
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # CROSSINGS, OUTSIDE CI
@@ -87,3 +120,14 @@ plots:
 
 clean:
 	rm -rf build
+
+# CHANNEL WITH THE SEQUENCER AS TRANSISTORS, OUTSIDE CI
+tgc-cells: extract rtl
+	signoff run sweeps/tgc_cells.toml; status=$$?; \
+	$(PYTHON) sweeps/tgc_cells_table.py build/signoff/tgc_cells sweeps/tgc_cells.md $(COMMIT) || exit 1; exit $$status
+
+# STEPPED TONE OF THE CHANNEL FOR THE DATASHEET, COMMITTED
+tgc-plot: extract rtl
+	signoff sim signoff/lna.toml tgc --corner tt --samples 0
+	$(PYTHON) doc/tgc_plot.py build/signoff/lna.sim.tgc/spec/tgc/tt/tgc_wave.txt doc/tgc_steps.png \
+		"signoff sim signoff/lna.toml tgc --corner tt on commit $(COMMIT), plotted by doc/tgc_plot.py (make tgc-plot)"

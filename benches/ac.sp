@@ -24,7 +24,16 @@ rtrim1 trim_hi trim1 1k
 rtrim2 trim_hi trim2 1k
 rtrim3 0 trim3 1k
 
-xdut vdd vss in outp outn iref trim0 trim1 trim2 trim3 lna
+* TIME-GAIN STEP 0
+rstep1 0 t1 1k
+rstep2 0 t2 1k
+rstep3 0 t3 1k
+rstep4 0 t4 1k
+rstep5 0 t5 1k
+rstep6 0 t6 1k
+rstep7 0 t7 1k
+
+xdut vdd vss in outp outn iref trim0 trim1 trim2 trim3 t1 t2 t3 t4 t5 t6 t7 lna
 
 .control
 op

@@ -8,8 +8,8 @@ vss vss 0 0
 iref vdd iref 10u
 
 * SOURCE
-* 7 mV peak gives about 100 mV peak differential output
-vsrc src 0 dc 0 sin(0 7m 7e6)
+* 3.4 mV peak gives about 100 mV peak differential output
+vsrc src 0 dc 0 sin(0 3.4m 7e6)
 rs src sx 500
 cblk sx in 1n
 
@@ -24,7 +24,16 @@ rtrim1 trim_hi trim1 1k
 rtrim2 trim_hi trim2 1k
 rtrim3 0 trim3 1k
 
-xdut vdd vss in outp outn iref trim0 trim1 trim2 trim3 lna
+* TIME-GAIN STEP 0
+rstep1 0 t1 1k
+rstep2 0 t2 1k
+rstep3 0 t3 1k
+rstep4 0 t4 1k
+rstep5 0 t5 1k
+rstep6 0 t6 1k
+rstep7 0 t7 1k
+
+xdut vdd vss in outp outn iref trim0 trim1 trim2 trim3 t1 t2 t3 t4 t5 t6 t7 lna
 
 .control
 save v(outp) v(outn)
@@ -47,7 +56,7 @@ meas tran is2 integ s2 from=$&tstart to=$&tstop
 meas tran ic2 integ c2 from=$&tstart to=$&tstop
 let first = 2 / (tstop - tstart) * sqrt(is1^2 + ic1^2)
 let second = 2 / (tstop - tstart) * sqrt(is2^2 + ic2^2)
-let gain = db(first / 7e-3)
+let gain = db(first / 3.4e-3)
 let hd2 = db(second / first)
 let out_mv = first * 1e3
 echo "out_mv = $&out_mv"

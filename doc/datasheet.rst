@@ -4,19 +4,19 @@ Semquell receive LNA
 Design
 ------
 
-Semquell is the receive low-noise amplifier of one channel of a CMUT probe ASIC. It is built in SKY130 with the 1.8 V devices only. It amplifies a band centred at 7 MHz from a 500 ohm source and drives a differential output with 10 pF on each side. Each output is a low-threshold source follower, AC-coupled to one drain of the input stage.
+Semquell is the receive low-noise amplifier of one channel of a CMUT probe ASIC. It is built in SKY130 with the 1.8 V devices only. It amplifies a band centred at 7 MHz from a 500 ohm source and drives a differential output with 10 pF on each side. The two drains of the input stage feed a time-gain stage with eight steps of 3 dB, AC-coupled, and each of its outputs drives a low-threshold source follower.
 
 The input stage is a single-ended to differential noise-cancelling balun. A common-gate nfet M1 at 88 uA matches the source (gm + gmb near 2.2 mS) and passes the signal to its drain load R_CG without inversion. A common-source nfet M2 takes the same input through Cc2 (about 40 pF) and inverts it onto R_CS, so the signal adds between the two drains, dcg and dcs. M1's channel noise current behaves differently. It flows out of dcg and into the input node, so it leaves a voltage of one sign at dcg and, after inversion by M2, a voltage of the same sign at dcs. The two cancel in the differential output when
 
 ::
 
-   k_c gm2 R_CS = R_CG / Rs
+   k_c gm2 Z_CS = R_CG / Rs,   Z_CS = R_CS || ro2 || r_bleed
 
-where k_c is the divider of Cc2 against M2's gate. At that point the differential gain from the source is R_CG / Rs times the follower loss, whatever the input match. Both loads are built from one 1.3 kohm resistor unit, 7 in series for R_CG (9.1 kohm) and 2 for R_CS, so R_CG / R_CS = 3.5 and cancellation needs k_c gm2 = 7 mS with the 500 ohm source. Equal gains in the two branches need the match condition g_in Rs = 1 as well, so the output common mode after trim is set by how far the input is from match.
+where k_c is the divider of Cc2 against M2's gate and Z_CS the whole resistance at dcs. At that point the differential gain from the source is R_CG / Rs times the time-gain stage's gain and the follower loss, whatever the input match. Both loads are built from one 1.3 kohm resistor unit, 7 in series for R_CG (9.1 kohm) and 2 for R_CS (2.6 kohm), so R_CG / R_CS = 3.5. M2's output resistance and the bleed's bring Z_CS down to about 2.15 kohm at tt, so cancellation needs k_c gm2 = 8.6 mS there (8.98 mS at ss_hot and 8.15 mS at ff_cold), not the 7 mS that R_CS alone would ask. The condition with R_CS alone would put the cancelling codes at 2, 5 and 0 to 1 at tt, ss_hot and ff_cold, where the search finds 6, 11 and 3. These figures come from the independent measurement of the third design review round (case R25). Equal gains in the two branches need the match condition g_in Rs = 1 as well, so the output common mode after trim is set by how far the input is from match.
 
 M2's own noise is not cancelled, and it dominates what the amplifier adds. At tt and code 6 it makes 68 % of the amplifier's own output noise (flicker 25 points of it), and M1's residue is 0.6 %. These shares come from ngspice's per-generator noise summary, run by hand on the deck that ``signoff sim signoff/lna.toml ac --corner tt`` writes on commit ec921eb, with the core extracted.
 
-The product k_c gm2 is fixed by a resistor ratio and by Rs, but gm2 at a fixed current is not. It falls 16 to 19 % from tt to ss_hot (design review, case R2), so M2's current is trimmed. A 4-bit current DAC feeds a replica diode made of four of M2's own fingers, and M2 (40 fingers) mirrors it 10:1. The DAC gives 12 base units plus 8, 4, 2 and 1 units switched by trim3 to trim0, each unit 2.62 uA, so the replica carries (12 + code) x 2.62 uA. A pfet bleed from vdd into dcs takes part of M2's current, so that R_CS carries only the rest and M2 keeps its headroom. The bleed is biased from one finger of M2 on vbcs, so it follows the code, from 42 % of M2's current at code 0 to 48 % at code 15 (tt).
+The product k_c gm2 is fixed by a resistor ratio and by Rs, but gm2 at a fixed current is not. At equal current it falls about 12 % from tt to ss_hot (design review, case R25; the hand estimate of case R2 was 16 to 19 %), so M2's current is trimmed. A 4-bit current DAC feeds a replica diode made of four of M2's own fingers, and M2 (40 fingers) mirrors it 10:1. The DAC gives 12 base units plus 8, 4, 2 and 1 units switched by trim3 to trim0, each unit 2.62 uA, so the replica carries (12 + code) x 2.62 uA. A pfet bleed from vdd into dcs takes part of M2's current, so that R_CS carries only the rest and M2 keeps its headroom. The bleed is biased from one finger of M2 on vbcs, so it follows the code, from 42 % of M2's current at code 0 to 48 % at code 15 (tt).
 
 The code is chosen by the trim search in simulation. It steps the 16 codes inside one ngspice run and ranks them by M1's own contribution to the differential output noise at 7 MHz, with the input terminated in 500 ohm. That contribution passes through zero at cancellation for any input match, so the code with the least of it is the code nearest the cancellation point. Equal values go to the lower code. Two plainer criteria miss the point (design review, case R1):
 
@@ -36,13 +36,13 @@ Block diagram
     src -1nF-+-- in --------------+---- Cc2 ----+
              |                   vss
            M3 + Rdeg (vbsrc)
-    dcg -- Cc_f --+-- lvt follower -- outp -- 10 pF
-    dcs -- Cc_f --+-- lvt follower -- outn -- 10 pF        bias: iref 10 uA -> vbsrc vbcg vbunit vbf vbsink; vbcs -> vbp
+    dcg -- Cc --+-- tgc_stage -- op -- lvt follower -- outp -- 10 pF
+    dcs -- Cc --+   t1..t7    -- on -- lvt follower -- outn -- 10 pF    bias: iref 10 uA -> vbsrc vbcg vbunit vbsink vbg vbt; vbcs -> vbp
 
 Pins
 ----
 
-The top cell is ``lna``, with its ports in the order vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3.
+The top cell is ``lna``, with its ports in the order vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3, t1, t2, t3, t4, t5, t6, t7.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,9 @@ The top cell is ``lna``, with its ports in the order vdd, vss, in, outp, outn, i
    * - trim3..trim0
      - input
      - static CMOS trim code, trim3 the MSB. The pins have no pull resistor, so each bit must be tied or driven.
+   * - t1..t7
+     - input
+     - time-gain step lines, CMOS levels from the sequencer. The step is the number of lines high (t1 first), each step 3 dB less gain. All low is step 0, the full gain. Each line drives one inverter of the stage, and must be tied or driven.
 
 Operating conditions
 --------------------
@@ -96,6 +99,8 @@ Operating conditions
      - 10 pF from each output to ground
    * - Trim
      - static code 0 to 15, nominal 6
+   * - Time-gain step
+     - 0 to 7, step 0 for every row of the specification
 
 We judge the specification at four corners of the SKY130 device models, with the resistor and capacitor corners moved with the process:
 
@@ -139,7 +144,7 @@ The two mismatch rows are judged over 30 fixed-seed samples at each of the four 
 Results
 -------
 
-Every figure below comes from one ``make test`` run on commit ec921eb (its ``signoff run`` of ``signoff/lna.toml``, which ended SIGNOFF PASS), at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias and the followers from their schematics with estimated wire loads. "After trim" means at the code that the trim search chose in the same run, at that corner or sample. The model rows compare the Verilog-A model, fitted in the same run, with those transistors.
+Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff run`` of ``signoff/lna.toml`` ended SIGNOFF PASS) on a clean clone of commit ae17e0c, at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each, with the time-gain stage at step 0 unless the row steps it. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics with estimated wire loads. "After trim" means at the code that the trim search chose in the same run, at that corner or sample.
 
 .. list-table::
    :header-rows: 1
@@ -154,43 +159,43 @@ Every figure below comes from one ``make test`` run on commit ec921eb (its ``sig
      - Bench
    * - gain
      - at least 20 dB
-     - 22.20 dB
+     - 27.75 dB
      - ff_cold
      - after
      - core extracted
      - trim
    * - bandwidth
      - at least 15 MHz
-     - 39.8 MHz
+     - 32.5 MHz
      - ss_hot
      - after
      - core extracted
      - trim
    * - noise_figure
      - at most 4.5 dB
-     - 2.99 dB
+     - 3.12 dB
      - ss_hot
      - after
      - core extracted
      - trim
    * - s11
      - at most -10 dB
-     - -16.3 dB
+     - -16.2 dB
      - ss_hot
      - after
      - core extracted
      - trim
    * - output_cm
      - at most -20 dB
-     - -23.1 dB
+     - -44.8 dB
      - ss_hot
      - after
      - core extracted
      - trim
    * - output_cm_mismatch
      - at most -20 dB
-     - -22.5 dB
-     - ss_hot, seed 3
+     - -42.5 dB
+     - ss_hot, sample 30
      - after
      - core extracted
      - trim, 30 seeds a corner
@@ -210,7 +215,7 @@ Every figure below comes from one ``make test`` run on commit ec921eb (its ``sig
      - trim, 30 seeds a corner
    * - power
      - at most 3 mW
-     - 2.64 mW
+     - 2.65 mW
      - tt
      - code 15
      - core extracted
@@ -224,14 +229,14 @@ Every figure below comes from one ``make test`` run on commit ec921eb (its ``sig
      - sat
    * - function_typical
      - at least 20 dB
-     - 23.8 dB
+     - 29.1 dB
      - tt
      - code 6
      - core extracted
      - tran
    * - function
      - at least 20 dB
-     - 22.7 dB
+     - 28.2 dB
      - ff_cold
      - code 6
      - core extracted
@@ -243,38 +248,80 @@ Every figure below comes from one ``make test`` run on commit ec921eb (its ``sig
      - code 6
      - core extracted
      - ac
+   * - tgc_function_typical
+     - at most 1 dB
+     - 0.025 dB
+     - tt
+     - code 6
+     - core extracted
+     - tgc
+   * - tgc_function
+     - at most 1 dB
+     - 0.216 dB
+     - ff_cold
+     - code 6
+     - core extracted
+     - tgc
+   * - logic_bench, logic_reset
+     - 0
+     - 0 and 0
+     -
+     -
+     - RTL
+     - logic, reset
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - routed sequencer
+     - flow
+   * - slack_slow, hold_slow
+     - at least 0
+     - 15.148 and 0.125 ns
+     - slow
+     -
+     - routed sequencer
+     - flow
+   * - slack_fast, hold_fast
+     - at least 0
+     - 18.511 and 0.148 ns
+     - fast
+     -
+     - routed sequencer
+     - flow
    * - model
      - at most 0.5 dB
-     - 0.012 dB
-     - ss_hot
+     - 0.019 dB
+     - ff_cold
      - all 16 codes
      - model and core extracted
      - model
    * - noise_figure_typical (stretch)
      - at most 3 dB
-     - 2.78 dB
+     - 2.91 dB
      - tt
      - after
      - core extracted
      - trim
    * - hd2 (stretch)
      - at most -40 dBc
-     - -46.5 dBc
+     - -52.8 dBc
      - tt
      - code 6
      - core extracted
      - tran
 
-Two more rows are our own. ``model_noise_figure`` holds the model's noise figure at the trim search's code to the transistors' within 0.5 dB (worst 0.042 dB, ff_cold), and ``model_trim_code`` requires the model to pick the same code as the trim search (it does at every corner). Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
+Our model rows hold the model to the same transistors: its noise figure at the trim search's code within 0.5 dB (worst 0.042 dB, ff_cold), its choice of code (the same at every corner), its fundamental at 0.05 to 0.2 V EMF within 1.5 dB (worst 0.41 dB, ss_hot) and its gain at each step within 0.5 dB (worst 0.015 dB, ss_cold). The ``startup`` row holds the constant-gm reference's current after vdd and iref ramp from zero to 2.5 to 8 uA, and it came up to 3.57 to 5.01 uA. Our rows for the steps, the glitch and the supply are given under Time-gain steps and Supply rejection. Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
 
-The same run signs off each drawn block in its own configuration, with DRC and LVS clean and one row judged with that block extracted: s11 -16.3 dB (cg_stage), noise figure 2.99 dB (cs_stage), codes 3 to 11 (trim_dac) and gain 22.20 dB (loads). Over the per-code tables of that run, all 16 codes at the 4 corners and in the 120 mismatch samples meet the gain, bandwidth, noise figure, S11 and output common-mode limits. The least margin is an output common mode of -20.9 dB at code 15 in one ss_hot sample.
+Each drawn block passes its own configuration in the same run, with DRC and LVS clean and one row judged with that block extracted: s11 -16.2 dB (cg_stage), noise figure 3.12 dB (cs_stage), codes 3 to 11 (trim_dac) and gain 27.75 dB (loads).
 
 Plots
 ~~~~~
 
 .. figure:: gain_nf.png
 
-   Differential gain from the source and noise figure against frequency, after trim, at the four corners, core extracted. Data: ``make curves`` (``signoff run sweeps/curves.toml``, commit ec921eb), copied by ``sweeps/collect.py`` into ``doc/data/curves_*.csv``. Plot: ``doc/plots.py`` (``make plots``).
+   Differential gain from the source and noise figure against frequency, after trim, at the four corners, core extracted. Data: ``make curves`` (``signoff run sweeps/curves.toml``, commit ae17e0c, step 0), copied by ``sweeps/collect.py`` into ``doc/data/curves_*.csv``. Plot: ``doc/plots.py`` (``make plots``).
 
 .. figure:: s11.png
 
@@ -282,11 +329,11 @@ Plots
 
 .. figure:: codes.png
 
-   Chosen code at each corner without mismatch, and the codes of the 30 mismatch samples, from the ``make test`` run on commit ec921eb (``doc/data/codes.csv``, written by ``sweeps/collect.py``), plotted by ``doc/plots.py``.
+   Chosen code at each corner without mismatch, and the codes of the 30 mismatch samples, from the ``.ci/run`` on a clean clone of commit ae17e0c (``doc/data/codes.csv``, written by ``sweeps/collect.py``), plotted by ``doc/plots.py``.
 
 .. figure:: hd.png
 
-   HD2 and HD3 of the model against differential output amplitude at tt and code 6, with the extracted transistors' transient at 100 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, commit ec921eb), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. Plot: ``doc/plots.py``.
+   HD2 and HD3 of the model against differential output amplitude at tt and code 6, with the extracted transistors' transient at 100 and 300 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, commit ae17e0c), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. Plot: ``doc/plots.py``.
 
 Trim
 ----
@@ -296,7 +343,7 @@ Finding the code in simulation
 
 The search is the ``trim`` bench. ``signoff sim signoff/lna.toml trim --corner tt`` runs it at one corner. It prints the chosen code with the gain, bandwidth, noise figure, S11 and output common mode at that code, and writes all 16 codes with M1's share and the total output noise into ``trim_codes.csv`` in the run folder. The codes are stepped with ``alterparam`` and ``reset`` in one ngspice run, so a mismatch sample keeps its draw across the codes. M1 is found by its nets, as every transistor in cg_stage with drain and source on dcg and in, so a device that extraction splits into fingers is summed as a whole.
 
-In the ``make test`` run on commit ec921eb (its ``signoff run signoff/lna.toml``) and in the ``make crossings`` run on the same sources, the search chose these codes:
+In the ``.ci/run`` on a clean clone of commit ae17e0c, with the time-gain stage, the search chose the codes below, the same as in the ``make test`` run on commit ec921eb before the stage. The crossings' codes come from the ``make crossings`` run on commit 6c36406, with the stage.
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +399,121 @@ Every Semquell noise figure in this datasheet comes from ngspice's ``.noise`` an
 
 N_out is the output noise density of the amplifier and H is the differential gain from the source EMF, both at 7 MHz. The source is kept out of the simulation because ngspice computes the noise of a resistor with an instance ``temp=`` at a temperature off by 27 C. Every other generator is in N_out, including flicker noise, the bias block and the followers.
 
+Time-gain steps
+---------------
+
+The echo falls with depth, so the gain after the amplifier rises with time after each transmit. A stage between the drains and the followers gives eight steps of 3 dB, from step 0 (t1 to t7 low, the full gain that every binding row is judged at) to step 7 (21 dB less). The sequencer of the Logic section steps it over a receive line.
+
+The stage takes dcg and dcs through 3 pF MIM capacitors onto the gates of an NMOS pair (12 fingers of 5/0.3 um a side), biased at vbg through 500 kohm. Each side has its own tail (vbt), so no DC current crosses the degeneration between the two sources, and a step moves no bias point. The tails and the pair's bias replica (vbg) take their current from a beta multiplier in the bias block, 88 uA a tail at tt, whose current is n Vt ln(8) / R_B with R_B of res_high_po. The pair's gm then follows the poly and the temperature of its own degeneration, whose step-0 value is only about half poly, so the steps hold where the poly is low or the pair hot. The beta multiplier has a trickle start-up of about 1 % from the reference feed. An lvt cascode with its gate on vdd sits on each drain, which keeps the pair's Miller capacitance off the coupling divider and off dcg and dcs (about 96 fF at a gate at step 0). The loads are 2.9 kohm of res_high_po to vdd, and the DC-coupled followers (150 uA each) take op and on. The side driven from dcs drains into op, so outp keeps the sign of dcg.
+
+The degeneration is a string of res_high_po segments in two mirrored halves, about 1.6 kohm at step 0 (two centre parts of 680 ohm and the on-resistance of the fourteen switches). Segment k, one part in each half, is shorted by its own pair of 60 um nfet switches while t_k is low. Step s therefore has segments 1 to s in the string, and each step opens or closes exactly one switch pair. The segments were sized from simulations of the stage in the channel at tt, because the switches, the body effect of the sources near 0.4 V and the sources' capacitance all move the steps away from the plain formula R_L / (n (R_deg / 2 + 1/gm)). The largest segments sit next to the sources. Each switch pair is driven from its t pin by its own long, weak inverter, whose edges of 2.5 to 3.5 ns spread the charge that a step injects.
+
+The stage adds about 5.6 dB at step 0 and costs 0.13 dB of noise figure at tt (2.78 dB before it, 2.91 dB with it, from the ``steps`` runs below against the ``make test`` run on commit ec921eb). It makes about 7 % of the amplifier's own output noise at tt. Power at code 15 at tt is 2.65 mW against 2.64 mW before the stage, because the followers' 2 x 250 uA became 2 x 150 uA and the stage's tails add 2 x 88 uA. The stage's pair also rejects the common mode that the noise-cancelling stage leaves, so the output common mode after trim fell from -23.1 dB to about -45 dB at ss_hot.
+
+Static steps at the trim code (the ``steps`` bench in the ``.ci/run`` on a clean clone of commit ae17e0c, core extracted, the other blocks schematic). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 14 14
+
+   * - Corner
+     - Code
+     - Worst step error
+     - Worst output common mode
+     - Least f-3dB
+     - NF at step 0
+   * - tt
+     - 6
+     - 0.057 dB
+     - -37.2 dB
+     - 38.2 MHz
+     - 2.91 dB
+   * - ss_cold
+     - 5
+     - 0.054 dB
+     - -37.0 dB
+     - 37.0 MHz
+     - 2.62 dB
+   * - ss_hot
+     - 11
+     - 0.176 dB
+     - -27.6 dB
+     - 32.5 MHz
+     - 3.12 dB
+   * - ff_cold
+     - 3
+     - 0.244 dB
+     - -46.7 dB
+     - 43.0 MHz
+     - 2.89 dB
+
+The same steps with the sequencer acting, in one transient of the whole channel (the ``tgc`` bench in the same run, code 6, 3 mV EMF at 7 MHz, first = 7, dwell = 40). Each step's tone is measured over its whole cycles after the first 250 ns of the step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 12
+
+   * - Corner
+     - Step 1
+     - Step 2
+     - Step 3
+     - Step 4
+     - Step 5
+     - Step 6
+     - Step 7
+     - Worst
+   * - tt
+     - +0.018
+     - +0.007
+     - -0.008
+     - -0.020
+     - -0.025
+     - -0.021
+     - -0.005
+     - 0.025 dB
+   * - ss_cold
+     - +0.048
+     - +0.060
+     - +0.064
+     - +0.070
+     - +0.082
+     - +0.095
+     - +0.107
+     - 0.107 dB
+   * - ss_hot
+     - +0.128
+     - +0.180
+     - +0.198
+     - +0.203
+     - +0.204
+     - +0.202
+     - +0.198
+     - 0.204 dB
+   * - ff_cold
+     - -0.079
+     - -0.142
+     - -0.183
+     - -0.207
+     - -0.216
+     - -0.207
+     - -0.174
+     - 0.216 dB
+
+The switches' resistance tracks neither the poly nor temperature, and the pair's gm follows its poly only as far as the constant-gm reference makes it, which leaves the steps up to 0.24 dB off at the four corners and up to 0.58 dB off over the crossings (ss, 85 C, res low; ``crossings/results.md``). The locked rows hold every step of the transient to 1 dB. Our own rows hold the static steps to 0.5 dB at tt, to 0.47 dB at ss_cold and ss_hot and to 0.35 dB at ff_cold (the first measurement plus at most 0.2 dB), the output common mode to -20 dB and f-3dB to 25 MHz at every step.
+
+A step glitch is the largest departure of the differential output from the tone that it settles to, within 200 ns of the step, with 1 mV EMF at 7 MHz (``glitch`` bench). The tone's phase is set from an AC point so that the output crosses zero at the steps, where the change of gain itself moves it least. A start switches every pair at once (step 0 to 7) and gave 1.40 to 1.57 mV over the four corners. Most of that is the step-0 tone (about 30 mV peak) passing zero at 1.1 mV/ns while the drivers' edges take 2.5 to 3.5 ns. One step (7 to 6) gave 0.39 to 0.47 mV. These come from the ``glitch`` bench in the ``.ci/run`` on commit ae17e0c, and our rows hold them to 2.5 mV and 0.6 mV, set from the first measurement (1.47 to 1.80 mV and 0.40 to 0.44 mV on commit 5687fa9, before the constant-gm reference).
+
+.. figure:: tgc_steps.png
+
+   The differential output of the ``tgc`` transient at tt: step 0, the start, then steps 7 down to 0 at 1 us a step.
+
+Supply rejection
+----------------
+
+Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the stage in place the figure is 65.3, 77.9, 57.8 and 54.3 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench in the ``.ci/run`` on commit ae17e0c), against our row of 50 dB. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
+
+The noise figure at tt is about 2.9 dB (F = 1.95), so the source's own 2.83 nV/sqrt(Hz) gives an input noise of 3.96 nV/sqrt(Hz) in all. Supply noise referred to the input must stay below 0.6 nV/sqrt(Hz) to cost less than 0.1 dB. At the row's 50 dB that allows about 190 nV/sqrt(Hz) on vdd at 7 MHz, and at the worst measured 54 dB about 300 nV/sqrt(Hz). The output common mode follows the supply much more closely (about 30 dB below the gain), because the stage's loads return to vdd, so a receiver must reject it.
+
 Changes from the 0.35 um resistive-feedback design
 --------------------------------------------------
 
@@ -401,84 +563,150 @@ Headroom at 1.8 V
 
 The thesis design runs from 3.3 V (section 3.1). Here the supply can be 1.71 V, and each branch stacks a resistor load over its transistor. In the CG branch, 88 uA in R_CG drops about 0.8 V, and the input node sits near 0.45 V, set by M3 and its degeneration. M1 keeps about 300 mV above its Vdsat at ss_cold (sat bench of the ``make test`` run). The CS branch takes the trim and runs nominally at 314 to 707 uA over the codes. In R_CS alone that would drop 1.5 to 1.6 V at ss_hot after trim and leave M2 0.1 to 0.2 V (design review, case R3). The pfet bleed from vdd into dcs supplies 40 to 49 % of M2's current over the codes and corners, so R_CS carries only the rest. The bleed is biased from a finger of M2 on vbcs, so it follows the code. With a fixed bleed, V(dcs) fell to 0.41 V at tt, 85 C, 1.74 V and code 15, M2's output conductance doubled over the window, and the search chose code 15 there (design review, case R14). With the tracking bleed, V(dcs) at code 15 and tt is 0.83 V.
 
-The two drains then sit at different DC levels, and dcs moves with code and corner, from 1.42 V (ff_cold, code 0) down to 0.64 V (ss_hot, code 15) in the model bench's operating points of the ``make test`` run. To give both followers the same bias at every code and corner, each drain is AC-coupled into its follower (3 pF and 500 kohm, a corner near 100 kHz), and both follower gates are biased from vbf.
+The two drains then sit at different DC levels, and dcs moves with code and corner, from 1.42 V (ff_cold, code 0) down to 0.64 V (ss_hot, code 15) in the model bench's operating points of the ``make test`` run. To give the next stage the same bias at every code and corner, each drain is AC-coupled (3 pF and 500 kohm, a corner near 100 kHz). The coupling first fed the followers' gates, biased from vbf, and now feeds the time-gain stage's pair, biased from vbg, whose outputs sit at one level and drive the followers directly.
 
 Followers for the 10 pF load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the thesis design the amplifier's own output drives 10 pF, and the load and the output conductance form the dominant pole (section 4.2). Its gain at 7 MHz, 20.04 dB, is already about 5 dB below its low-frequency gain of 25.00 dB (section 4.4). Here the gain comes from R_CG / Rs, so R_CG is large, and 10 pF on dcg alone would put the pole at 1 / (2 pi R_CG C_L), about 1.75 MHz for 9.1 kohm, below the signal band. Each drain therefore drives an nfet_01v8_lvt source follower of 10 fingers of 4 um at 250 uA, with gm near 4.9 mS, which moves the output pole to roughly gm / (2 pi C_L), near 80 MHz. The low-threshold device leaves room for the vbf bias stack at 1.71 V. The two followers draw 0.5 mA, 0.9 mW at 1.8 V, and make 2 % of the amplifier's output noise at tt (the noise summary named under Design).
+In the thesis design the amplifier's own output drives 10 pF, and the load and the output conductance form the dominant pole (section 4.2). Its gain at 7 MHz, 20.04 dB, is already about 5 dB below its low-frequency gain of 25.00 dB (section 4.4). Here the gain comes from R_CG / Rs, so R_CG is large, and 10 pF on dcg alone would put the pole at 1 / (2 pi R_CG C_L), about 1.75 MHz for 9.1 kohm, below the signal band. Each output is therefore an nfet_01v8_lvt source follower of 10 fingers of 4 um, which moves the output pole to roughly gm / (2 pi C_L). They first ran at 250 uA from the drains (gm near 4.9 mS, a pole near 80 MHz). Behind the time-gain stage, whose loads are 2.9 kohm, they run at 150 uA each (gm 2.7 to 3.3 mS over the corners), DC-coupled from the stage's outputs, and the two draw 0.3 mA.
 
 Trimmed cancellation
 ~~~~~~~~~~~~~~~~~~~~
 
-The resistive-feedback gain depends on a ratio, so process variation is expected to cancel (section 3.3.4). Semquell's gain after cancellation is also a ratio, R_CG / Rs, but reaching cancellation needs an absolute transconductance, k_c gm2 = (R_CG / R_CS) / Rs, from a device whose gm at a fixed current falls 16 to 19 % from tt to ss_hot (design review, case R2). In the ``make test`` run the cancelling current runs from 15 units at ff_cold (code 3) to 23 units at ss_hot (code 11), 0.83 to 1.28 of the 18 units at tt. M2's current is therefore set by the 4-bit DAC, with a window wide enough for mismatch as well.
+The resistive-feedback gain depends on a ratio, so process variation is expected to cancel (section 3.3.4). Semquell's gain after cancellation is also a ratio, R_CG / Rs, but reaching cancellation needs an absolute transconductance, k_c gm2 = (R_CG / Z_CS) / Rs, from a device whose gm at a fixed current falls about 12 % from tt to ss_hot (design review, case R25). In the ``make test`` run the cancelling current runs from 15 units at ff_cold (code 3) to 23 units at ss_hot (code 11), 0.83 to 1.28 of the 18 units at tt. M2's current is therefore set by the 4-bit DAC, with a window wide enough for mismatch as well.
 
 Verilog-A model
 ---------------
 
-``model/lna.va`` is a behavioural model of ``lna`` for channel simulations. Its pins are those of the top cell, in the same order. ``make model`` compiles it with OpenVAF into ``build/model/lna.osdi``, which ngspice loads with ``pre_osdi``, and an instance reads ``N1 vdd vss in outp outn iref trim0 trim1 trim2 trim3 lna_fit`` with a ``.model lna_fit lna`` card. Its parameters hold at one corner, so a card is fitted at each corner. The ``model`` bench writes the card it fitted into its run folder as ``lna_fit.model``.
+``model/lna.va`` is a behavioural model of ``lna`` for channel simulations. Its pins are those of the top cell, in the same order. ``make model`` compiles it with OpenVAF into ``build/model/lna.osdi``, which ngspice loads with ``pre_osdi``, and an instance reads ``N1 vdd vss in outp outn iref trim0 trim1 trim2 trim3 t1 t2 t3 t4 t5 t6 t7 lna_fit`` with a ``.model lna_fit lna`` card. Its parameters hold at one corner, so a card is fitted at each corner. The ``model`` bench writes the card it fitted into its run folder as ``lna_fit.model``.
 
 The model follows the circuit's own equations:
 
 - The input node carries M3's current with the input loss and capacitance (M1, M3 and Cc2 against M2's gate), about its bias point.
 - M1 is a current from dcg into ``in``, with second- and third-order terms in its gate-source voltage and its output conductance, into R_CG in parallel with C_dcg.
-- M2 is k_c gm2(code) times the input behind the Cc2 against R_b2 high-pass, with its curvature, into R_CS in parallel with ro2(code), C_dcs and the bleed(code). Its current, transconductance and output conductance are quadratic in the code, and the bleed linear.
-- Each follower is a gain with its curvature behind the Cc_f against R_f high-pass, with an output conductance that bends with the current it drives into the load.
-- The supply current is linear in the code, and ``iref`` is a conductance about its bias point. The bits are decoded against vdd/2 by a 20 mV wide step.
-- Noise is a current source at each of M1 (dcg to ``in``), M3 with Rdeg, M2 with the bleed, R_CG, R_CS and each follower output, each with a white, a 1/f and a 1/f^2 density.
+- M2 is k_c gm2(code) times the input behind the Cc2 against R_b2 high-pass, with its curvature, into R_CS in parallel with ro2(code), C_dcs and the bleed(code). Its current, transconductance and output conductance are quadratic in the code, its second- and third-order terms cubic, and the bleed linear.
+- The time-gain stage loads each drain with the gate resistor seen through its coupling capacitor and with the pair's input capacitance. Behind the coupling high-pass it is a differential transconductance, one value for each step, with second- and third-order terms from step 0 scaled with the step's gain, and a common-mode transconductance, into the load and cascode at op and on.
+- Each follower is a gain with its curvature from op or on, with an output conductance that bends with the current it drives into the load.
+- The supply current is linear in the code, and ``iref`` is a conductance about its bias point. The trim bits and the t lines are decoded against vdd/2 by a 20 mV wide step, and the step is the number of t lines high.
+- Noise is a current source at each of M1 (dcg to ``in``), M3 with Rdeg, M2 with the bleed, R_CG, R_CS and each follower output, each with a white, a 1/f and a 1/f^2 density. The stage's noise is one source from op to on, fitted at step 0 and scaled at each other step by the ratio measured at 7 MHz.
+- At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, each side of the time-gain stage carries between zero and both tails' current, each follower's level stays within the rails and a follower pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond.
 
-The bench fits every parameter at its own corner in every run. It wires the blocks as in the top cell and cuts each measured port out of its net. An inductor keeps the DC path to the neighbours, and a 1 F capacitor drives the port through a 1 ohm current sense. The two followers are driven in antiphase, as in use, because they share bias lines that are no AC ground at 7 MHz. The bench takes each block's two-port admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. M2 is swept driving R_CS, so that the drain's own swing is in its curvature. It then runs the model and the extracted transistors at the 16 codes.
+The bench fits every parameter at its own corner in every run. It wires the blocks as in the top cell and cuts each measured port out of its net. An inductor keeps the DC path to the neighbours, and a 1 F capacitor drives the port through a 1 ohm current sense. The two followers are driven in antiphase, as in use, because they share bias lines that are no AC ground at 7 MHz. The bench takes each block's two-port admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. M2 is swept driving R_CS, so that the drain's own swing is in its curvature. The time-gain stage is measured as a four-port at every step in a second run at code 0, with its differential output noise. The bench then runs the model and the extracted transistors at the 16 codes at step 0, and at the eight steps at the trim search's code (``model_steps``, at most 0.5 dB).
 
-In the ``make test`` run on commit ec921eb the model agreed with the transistors as follows:
+In the ``.ci/run`` on a clean clone of commit ae17e0c the model agreed with the transistors as follows:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 22 24 18 20
+   :widths: 14 18 18 16 18 16
 
    * - Corner
      - Gain, worst of 16 codes
      - NF at the chosen code
      - Code chosen
-     - HD2 at 100 mV (model, transistors)
+     - Fundamental, 0.05 to 0.2 V EMF
+     - Gain, worst of 8 steps
    * - tt
-     - 0.006 dB
+     - 0.017 dB
      - 0.031 dB
      - 6, the same
-     - -47.2, -47.3 dBc
+     - 0.36 dB
+     - 0.015 dB
    * - ss_cold
-     - 0.008 dB
+     - 0.015 dB
      - 0.028 dB
      - 5, the same
-     - -48.3, -48.1 dBc
+     - 0.32 dB
+     - 0.015 dB
    * - ss_hot
-     - 0.012 dB
-     - 0.028 dB
+     - 0.017 dB
+     - 0.027 dB
      - 11, the same
-     - -51.1, -50.6 dBc
+     - 0.41 dB
+     - 0.014 dB
    * - ff_cold
-     - 0.006 dB
+     - 0.019 dB
      - 0.042 dB
      - 3, the same
-     - -44.9, -45.1 dBc
+     - 0.31 dB
+     - 0.013 dB
 
-The HD2 column comes from the ``make model-sweeps`` run on the same commit (``sweeps/model.md``). At tt and code 6 the model's gain stays within 0.3 dB of the transistors from 100 kHz to 100 MHz, and its noise figure within 0.2 dB from 300 kHz to 100 MHz. At 100 kHz the model's NF reads 31.5 dB against 29.9 dB.
+The model has been compared with the transistors at large signal for 7 MHz tones of up to 0.2 V EMF from 500 ohm at the trim search's code and step 0. There the fundamental's gain agrees within 1.5 dB, the ``model_compression`` row, and within 0.41 dB in the run of the table. Before the model had the time-gain stage (``signoff sim signoff/lna.toml model`` at each corner on commit d607d19) the worst differences were 0.48 to 1.07 dB, each at 0.2 V EMF. Beyond 0.2 V EMF the model is bounded but not verified. At tt and code 6 the model's gain lies within 0.04 dB of the transistors from 100 kHz to 31.6 MHz and 0.47 dB below them at 100 MHz, and its noise figure within 0.17 dB from 1 MHz to 100 MHz. Below 1 MHz its noise figure reads high, 13.9 against 13.2 dB at 316 kHz and 31.4 against 29.9 dB at 100 kHz (``make model-sweeps`` against ``make curves``, both on commit ae17e0c).
 
 The model does not cover these:
 
-- HD3 is 2 to 5 dB off at three corners and 18 dB low at ss_hot, where it lies near -80 dBc on the transistors.
+- HD2 is not verified at ss_hot. In the ``make model-sweeps`` run on commit ae17e0c, which checks 100 and about 300 mV of differential output against the transistors' transient, the model's HD2 lies within 1 dB and its HD3 within 3 dB at tt, ss_cold and ff_cold. At ss_hot its HD3 agrees within 1 dB, but its HD2 reads 2.0 to 2.3 dB low (-57.5 against -55.2 dBc at 100 mV), a cause we have not found.
 - The bias currents are those of a 10 uA reference, so the model does not follow iref. It has no supply rejection, no start-up and no mismatch.
 - Noise is placed per device. The correlated noise of the bias lines is lumped into M1's and M3's sources, which sets the 100 kHz figure above.
 
 Logic
 -----
 
-There is no logic in Semquell. The trim bits are static pins. Each one drives a leg's two steering switches, directly and through one inverter, and these are drawn as transistors inside trim_dac and checked by LVS with the rest of that block. There is therefore no RTL, no OpenROAD flow and no logic fault. signoff reports its logic, Liberty and timing-arc checks as not applicable, with that reason given in the configuration.
+The time-gain steps are driven by a small sequencer, ``rtl/tgc_sequencer.sv``, synthesised for sky130_fd_sc_hd. It sits beside the channels, one for many, and each channel takes its outputs on t1 to t7. Step s has t1 to ts high. The trim bits stay static pins, decoded inside trim_dac by transistors that LVS checks with the rest of that block.
 
-The faults planted for CI are two circuit faults and one layout fault:
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Use
+   * - clk
+     - input
+     - 40 MHz
+   * - rst_n
+     - input
+     - asserted low asynchronously, released on the second clock edge after it rises
+   * - start
+     - input
+     - asynchronous, from the transmit controller, through two synchroniser flip-flops
+   * - dwell[9:0]
+     - input
+     - clocks per step, static while a line runs, 0 acts as 1
+   * - first[2:0]
+     - input
+     - step loaded by a start, static while a line runs
+   * - t[7:1]
+     - output
+     - registered thermometer of the step, to the channels' t1 to t7
+
+After reset the step is 0. A start that the synchroniser first samples high at clock edge n loads ``first`` at edge n + 2. The step then falls by one every ``dwell`` clocks and holds at 0 until the next start, and a start during a line restarts it from ``first``. The thermometer register is the step itself, so t comes straight from flip-flops. With first = 7 and dwell = 40 a line takes 8 us from the start to step 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Limit
+     - Value
+   * - failures of the self-checking bench (Icarus, seeds 1 to 3, 200 000 clocks each)
+     - 0
+     - 0
+   * - outputs x or z after reset, every other input unknown
+     - 0
+     - 0
+   * - routing DRC, antenna and unrouted nets after the stock OpenROAD flow
+     - 0
+     - 0
+   * - setup and hold slack, slow corner (ss, 100 C, 1.60 V), 40 MHz, 5 % derate
+     - at least 0
+     - 15.148 ns and 0.125 ns
+   * - setup and hold slack, fast corner (ff, -40 C, 1.95 V)
+     - at least 0
+     - 18.511 ns and 0.148 ns
+   * - cells without taps and fill, of which flip-flops
+     -
+     - 156, 22
+
+These come from ``signoff sim signoff/lna.toml logic``, ``reset`` and ``flow`` on commit a8dd773, and the same benches pass in every ``make test`` run since. The slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast.
+
+In the channel's transient the sequencer runs as its synthesised netlist with the kit's cell Verilog in Icarus, through ngspice's d_cosim, and its outputs reach the stage's own drivers through 1 kohm with 0.2 ns edges (the ``tgc`` bench, see Time-gain steps). ``make tgc-cells`` runs the same transient with the cells as transistors from the kit's cell netlists, outside CI, and records its result in ``sweeps/tgc_cells.md``.
+
+The faults planted for CI are two circuit faults, one layout fault and one logic fault:
 
 - R_CS built from one of its two units, in both the schematic and the layout script. Cancellation then needs twice the transconductance, and the search picks code 15, which fails trim_range.
-- The loads wired to the wrong drains in the top cell. Every block stays as it was, so the model, fitted from the blocks, still puts R_CG on dcg, and it differs from the transistors by 8.6 to 14.7 dB, which fails the model row.
+- The loads wired to the wrong drains in the top cell. Every block stays as it was, so the model, fitted from the blocks, still puts R_CG on dcg, and it disagrees with the transistors, which fails the model row.
 - An R_CS strap moved onto an end dummy, which makes R_CS three units in the layout against two in the schematic and fails LVS of loads.
+- The sequencer's dwell count reloaded with dwell instead of dwell - 1, so every step lasts one clock too long, which the logic bench counts.
 
 Layout
 ------
@@ -493,8 +721,8 @@ The core is drawn and extracted. Each of cg_stage, cs_stage, trim_dac and loads 
      - Arrangement
      - Area (um2)
    * - cg_stage
-     - M1 (24 fingers) over M3 (16 fingers), with a tied-off dummy finger at each end of both, and the four Rdeg segments side by side
-     - 2260
+     - M1 (24 fingers) over M3 (16 fingers), each with a dummy finger at each end of its own diffusion, tied off as a shorted device, and the four Rdeg segments side by side
+     - 2262
    * - cs_stage
      - one row of 46 fingers (a dummy, 20 of M2, the 4 replica fingers at the centre, 20 of M2, a dummy), Cc2 as 22 identical 30 x 30 um MIM units, and the bleed apart
      - 25315
@@ -505,9 +733,9 @@ The core is drawn and extracted. Each of cg_stage, cs_stage, trim_dac and loads 
      - one row of 11 identical segments, D A A A B A B A A A D (A of R_CG, B of R_CS, D dummy)
      - 700
 
-The areas are the cell areas that signoff reports for each block in the ``make test`` run, 30223 um2 for the drawn core. Each block passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration in that run. Every substrate tap is on vss and every n-well on vdd.
+The areas are the cell areas that signoff reports for each block in the ``make test`` run, 30225 um2 for the drawn core. Each block passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration in that run. Every substrate tap is on vss and every n-well on vdd.
 
-The bias block and the two followers are not drawn yet. They are simulated from their schematics, and the wires between blocks are estimated as capacitors on the nets of the top cell, for the blocks placed in one row 430 um long at 0.1 fF/um. The total area of the IP is not known until they are drawn.
+The bias block, the time-gain stage and the two followers are not drawn yet. They are simulated from their schematics, and the wires between blocks are estimated as capacitors on the nets of the top cell, for the blocks placed in one row 430 um long at 0.1 fF/um. The total area of the IP is not known until they are drawn.
 
 .. figure:: layout.png
 

@@ -103,3 +103,85 @@ R10 to R13 come from the second round, after the first cut had been measured on 
 R14 comes from the chosen-code sweep over temperature and supply, outside CI. The change it brought, a bleed that tracks the code, was read again by one reviewer who had only the requirements, the plan, the locked limits, the PDK and the schematics, and who worked by hand. R15 to R17 are that reviewer's findings. All three cost margin only, and none blocks a row. The same reading found three stale comments (the wire on vbcs, the bleed's share and the diode's width), which were corrected.
 
 Found while the plan was written: a resistor's instance ``temp=`` is off by 27 C in ngspice's noise, so the source resistor is noiseless in the noise benches and its 290 K noise is added by formula.
+
+Signed-off design, and the plan for time-gain steps
+----------------------------------------------------
+
+R18 to R26 come from a reading of the signed-off design by four reviewers, each in a clone of its own: the layout of the core, the circuit and its benches, the Verilog-A model, and an independent measurement with methods that the benches do not use (a noisy 290 K source, current injection for S11, a CMUT-like source, supply rejection, overload). Their measurements of NF and S11 agreed with the benches within 0.001 dB at tt, ss_hot and ff_cold. None of these findings breaks a locked row. R27 to R30 come from one reviewer who had the requirements and the plan for the time-gain stage, the sequencer and the drawing of the whole channel, and who worked them by hand. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The model has no large-signal limits. At tt, code 6, 7 MHz from 500 ohm, 0.1 V EMF gave 23.41 dB on the model against 21.80 dB on the transistors, and 0.2 V gave 23.33 against 17.00 dB, with outp swinging from -0.92 to +2.18 V on a 1.8 V supply. M1's current reached -754 uA at +200 mV on ``in``.
+     - High
+     - M1's and M2's branch currents are bounded smoothly at zero and above, and the followers' outputs within the rails. The datasheet states the input range over which the model was compared with the transistors.
+     - The model bench's large-signal comparison at 0.05, 0.1 and 0.2 V EMF at every corner, as a project row
+   * - R19
+     - M2's curvature was fitted as a straight line in the code. The bench's own per-code sweeps gave k2c = -0.067 A/V^3 at tt code 0 where the card had +0.054, the likely cause of HD3 errors of 2 to 18 dB in the long sweeps.
+     - Costs accuracy
+     - The curvature terms follow the code with a higher degree.
+     - ``make model-sweeps``, HD3 against the transistors at 100 mV
+   * - R20
+     - The model's tests missed the noise-figure error and factors of two. Replacing ``nf_error_db`` by 0 or taking it at code 0, doubling M2's or the followers' noise weights, a swapped ``cinf`` sign, ``cof`` times 2 and ``vin0`` times 2 all passed.
+     - Wastes CI
+     - Known-answer tests with unequal noise figures at the chosen code and elsewhere, and known answers for the card's noise densities, capacitances and levels.
+     - ``tests/test_model.py``
+   * - R21
+     - cs_stage took vdd for the bleed's sources through the guard ring's top and right sides, 0.23 um metal1 over 18 um. The bleed carries 337 uA at ss_hot and code 15, about 1.5 mA/um, above the 0.65 mA/um held for SKY130 metal1.
+     - Reliability
+     - The bleed's sources go up to metal2 strips and a 1 um metal2 band, and vdd comes in on a 1 um metal2 strap.
+     - The current-density table in the README, from an operating point at ss_hot and code 15; DRC and LVS in ``signoff/cs_stage.toml``
+   * - R22
+     - The R_CS series strap in loads was 0.5 um metal2, which carries 356 uA at ss_hot and code 15 (0.71 mA/um).
+     - Reliability
+     - A 1 um metal3 strap on via2 runs over the metal2 track.
+     - The same table; DRC and LVS in ``signoff/loads.toml``
+   * - R23
+     - cg_stage's dummies were one-finger devices of their own, 0.3 um from the arrays, so the end fingers still sat at a diffusion edge.
+     - Matching practice
+     - M1 and M3 are drawn with one more finger at each end of their own diffusion, tied off as shorted devices.
+     - DRC and LVS in ``signoff/cg_stage.toml``; the s11 row on the extracted block
+   * - R24
+     - Supply rejection was about 41 dB and nothing measured it. At tt dcg followed vdd by 0.90 and dcs by 0.74 (R_CS against ro2), and the followers passed the difference.
+     - Costs margin
+     - A 0.2 pF MIM from the bleed's gate line to vss lets the bleed's current rise with the supply, which makes up for ro2, so dcs follows vdd as dcg does. The datasheet gives the supply-noise budget.
+     - The ``supply`` bench and its project row (at least 50 dB at every corner)
+   * - R25
+     - The stated cancellation condition left out ro2 and the bleed. k_c gm2 at the cancelling code is 8.6 mS at tt (8.98 at ss_hot, 8.15 at ff_cold), not the 7 mS of R_CS alone, because the drain sees 2.15 kohm. gm2 at equal current falls 12 % from tt to ss_hot.
+     - Documents
+     - The datasheet and README state the condition with R_CS parallel ro2 parallel r_bleed and these figures.
+     - The datasheet
+   * - R26
+     - The model's HD3 at ss_hot is optimistic at large signal. At code 11 and 300 mV differential the transistors give HD2 -40.7 and HD3 -58.2 dBc, the model -41.6 and -72.4 dBc.
+     - Documents
+     - The model's HD is compared with the transistors at 300 mV as well as 100 mV, and marked as not verified where it is off.
+     - ``make model-sweeps`` (``sweeps/model.md``)
+   * - R27
+     - The time-gain stage's noise at step 0. With R_deg(0) = 3.2 kohm and the sources near 0.4 V (n near 1.35), the stage adds about 17 nV/sqrt(Hz) at its gates and takes NF at tt to about 3.1 dB, past the 3 dB stretch row.
+     - Costs margin
+     - R_deg(0) of about 1.6 kohm, at the cost of about +-0.15 V of linear range at step 0. With it, NF at tt after trim is 2.91 dB (``steps`` bench), so M2 was not lengthened.
+     - The NF rows at step 0; the ``steps`` bench's NF at every step
+   * - R28
+     - The stage's gain left out the body effect and the pair's Miller load. Cgd times (1 + G0) puts 0.30 to 0.36 pF at the gates, costs 0.8 to 1.0 dB of coupling and pulls the channel's f-3dB at ss_hot to about 24 MHz.
+     - Costs margin
+     - An LVT cascode on each drain of the pair, R_L sized with n and the coupling divider.
+     - The gain and bandwidth rows at step 0 and the ``steps`` bench's f-3dB row
+   * - R29
+     - Step accuracy at ss_hot. Switch resistance, the source and string capacitances, the Miller divider and the true 1/gms leave step 7 0.8 to 1.4 dB off at ss_hot with segments from the plain formula.
+     - Blocks the locked 1 dB row
+     - Segments sized from a tt simulation of the stage in place, the largest next to the sources, with the cascode of R28. The crossings then showed the steps 1.6 dB off at ss, 85 C with the poly low, because half of the step-0 degeneration is the pair's 1/gm and the switches. The tails now take their current from a constant-gm reference whose resistor is the same poly, which brought the worst over the corners and crossings to 0.58 dB.
+     - The ``steps`` bench at every corner, its project rows, and the locked ``tgc_function`` rows; the ``steps`` bench at the crossings (``make crossings``)
+   * - R30
+     - The sequencer as 2 300 cell transistors would take about 17 minutes a corner in the channel's transient.
+     - Wastes CI
+     - The synthesised netlist runs in Icarus through d_cosim in CI, and the transistor-level run of the cells is a make target with its result recorded.
+     - The ``tgc`` bench in CI; ``make tgc-cells``
+
+Found sound by the same reviewer: power at code 15 with the stage (about 1.49 mA), headroom at 1.71 V and 0 C, follower slew, dwell = 0, restart and the two-flop synchroniser, 40 MHz slack, and the area budget.

@@ -107,10 +107,20 @@ foreach k {0 2 4} {
     draw::rect metal1 [expr {$x - 0.115}] [expr {$yp + 8.6}] [expr {$x + 0.115}] [expr {$yp + 9.1}]
 }
 
+# Sources up to a metal2 band over the ring, and vdd down a 1 um metal2 strap on the right.
+# The bleed carries up to 0.35 mA, too much for the ring's 0.23 um metal1 sides.
+foreach k {0 2 4} {
+    set x [expr {$xp + ($k - 2) * 1.29}]
+    draw::rect metal2 [expr {$x - 0.25}] [expr {$yp - 7.5}] [expr {$x + 0.25}] [expr {$yp + 10.6}]
+    draw::contact via1 [expr {$x - 0.13}] [expr {$yp - 7.4}] [expr {$x + 0.13}] [expr {$yp + 8.2}]
+}
+draw::rect metal2 [expr {$xp - 2.83}] [expr {$yp + 9.6}] [expr {$xp + 4.6}] [expr {$yp + 10.6}]
+draw::rect metal2 [expr {$xp + 3.6}] 0 [expr {$xp + 4.6}] [expr {$yp + 10.6}]
+
 # drains
-draw::rect metal2 [expr {$xp - 1.49}] [expr {$yp - 7.5}] [expr {$xp + 1.49}] [expr {$yp + 8.3}]
 foreach k {1 3} {
     set x [expr {$xp + ($k - 2) * 1.29}]
+    draw::rect metal2 [expr {$x - 0.25}] [expr {$yp - 7.5}] [expr {$x + 0.25}] [expr {$yp + 8.3}]
     draw::contact via1 [expr {$x - 0.13}] [expr {$yp - 7.4}] [expr {$x + 0.13}] [expr {$yp + 8.2}]
 }
 
@@ -118,17 +128,21 @@ foreach k {1 3} {
 draw::rect metal1 [expr {$xp - 2.415}] [expr {$yp - 8.755}] [expr {$xp + 2.415}] [expr {$yp - 8.525}]
 draw::rect metal1 [expr {$xp - 0.4}] 0 [expr {$xp + 0.4}] [expr {$yp - 8.525}]
 
-# vdd from the ring's right side. The ring's top and side straps leave a
+# well ring tied to the vdd strap. The ring's top and side straps leave a
 # metal1 notch at their corner, which is filled.
 draw::rect metal1 [expr {$xp + 2.9}] [expr {$yp + 9.04}] [expr {$xp + 3.265}] [expr {$yp + 9.27}]
-draw::rect metal1 [expr {$xp + 3.035}] 0 [expr {$xp + 3.8}] [expr {$yp - 9.1}]
+draw::rect metal1 [expr {$xp + 3.035}] 0 [expr {$xp + 4.6}] [expr {$yp - 9.1}]
+draw::contact via1 [expr {$xp + 3.7}] 0.2 [expr {$xp + 4.5}] [expr {$yp - 9.3}]
 
 # DRAIN NODE
 # One metal3 strap from both M2 drain bands across the resistor to the bleed drains
-draw::rect metal3 [expr {[strip 2] - 0.2}] 23.5 [expr {$xp + 1.5}] 27.0
+draw::rect metal3 [expr {[strip 2] - 0.2}] 23.5 [expr {$xp + 1.8}] 27.0
 draw::contact via2 [strip 2] 23.7 [expr {$xn - 1.7}] 26.8
 draw::contact via2 [expr {$xn + 1.7}] 23.7 [strip 44] 26.8
-draw::contact via2 [expr {$xp - 1.4}] 23.7 [expr {$xp + 1.4}] 26.8
+foreach k {1 3} {
+    set x [expr {$xp + ($k - 2) * 1.29}]
+    draw::contact via2 [expr {$x - 0.14}] 23.7 [expr {$x + 0.14}] 26.8
+}
 draw::rect metal3 171.2 0 172.0 23.5
 
 # SUBSTRATE
@@ -139,7 +153,7 @@ draw::contact via1 140.2 1.1 145.8 1.9
 draw::rect metal1 [expr {$xr - 3.76}] 1.0 [expr {$xr - 3.53}] [expr {$yr - 12.5}]
 
 # PINS
-draw::pin vdd metal1 [expr {$xp + 3.035}] 0 [expr {$xp + 3.8}] 1.0 1
+draw::pin vdd metal2 [expr {$xp + 3.6}] 0 [expr {$xp + 4.6}] 1.0 1
 draw::pin in metal4 97.0 125.8 100.0 127.8 2
 draw::pin dcs metal3 171.2 0 172.0 1.0 3
 draw::pin vbcs metal2 180.3 0 180.8 1.0 4

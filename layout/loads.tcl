@@ -73,8 +73,16 @@ strap bottom 2 {7 8}
 strap top 2 {8 9}
 
 # R_CS
+# The series strap carries all of the R_CS current, so a 1 um metal3 strap doubles its metal2 track.
 supply top {4}
 strap bottom 3 {4 6}
+lassign [track bottom 3] bottom top
+set middle [expr {($bottom + $top) / 2.0}]
+foreach column {4 6} {
+    set x [column $column]
+    draw::contact via2 [expr {$x - 0.8}] [expr {$middle - 0.14}] [expr {$x + 0.8}] [expr {$middle + 0.14}]
+}
+draw::rect metal3 [expr {[column 4] - 1.0}] [expr {$middle - 0.5}] [expr {[column 6] + 1.0}] [expr {$middle + 0.5}]
 
 # DUMMIES
 supply top {0 10}

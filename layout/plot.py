@@ -5,8 +5,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-SCALE_PX_PER_UM = 2.0
+SCALE_PX_PER_UM = 4.0
 GAP_UM = 20.0
+LABEL_UM = 7.0
 
 
 CAPTION_LAYER = (255, 0)
@@ -18,6 +19,9 @@ def main(output, layer_properties, *gds_files):
     top = merged.create_cell("core")
     x_um = 0.0
     names = []
+    # Text is drawn as polygons, because the view's own text needs a font that the batch renderer may lack.
+    font = db.TextGenerator.default_generator()
+    captions = top.shapes(merged.layer(*CAPTION_LAYER))
     for path in gds_files:
         source = db.Layout()
         source.read(path)
@@ -27,15 +31,18 @@ def main(output, layer_properties, *gds_files):
         box = target.dbbox()
         top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x_um - box.left, -box.bottom)))
         names.append(f"{cell.name} ({box.width():.0f} x {box.height():.0f} um)")
-        x_um += box.width() + GAP_UM
+
+        # BLOCK LABEL
+        label = font.text(cell.name, merged.dbu, LABEL_UM)
+        label.move(int(x_um / merged.dbu), int(-1.6 * LABEL_UM / merged.dbu))
+        captions.insert(label)
+        x_um += max(box.width(), LABEL_UM * 0.8 * len(cell.name)) + GAP_UM
 
     # CAPTION
-    # drawn as polygons, because the view's own text needs a font that the batch renderer may lack
     caption = f"Core blocks as drawn by layout/*.tcl, rendered by layout/plot.py: {', '.join(names)}"
-    height_um = max(4.0, top.dbbox().height() / 40)
-    text = db.TextGenerator.default_generator().text(caption, merged.dbu, height_um)
-    text.move(0, int(-2.5 * height_um / merged.dbu))
-    top.shapes(merged.layer(*CAPTION_LAYER)).insert(text)
+    text = font.text(caption, merged.dbu, LABEL_UM * 0.6)
+    text.move(0, int(-3.4 * LABEL_UM / merged.dbu))
+    captions.insert(text)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

@@ -13,7 +13,8 @@ CODES = range(16)
 TOP = "lna"
 INSTANCE = "xdut"
 MODEL_INSTANCE = "ndut"
-TOP_NETS = ["vdd", "vss", "in", "outp", "outn", "iref", "trim0", "trim1", "trim2", "trim3"]
+STEP_LINES = range(1, 8)
+TOP_NETS = ["vdd", "vss", "in", "outp", "outn", "iref", "trim0", "trim1", "trim2", "trim3", *(f"t{line}" for line in STEP_LINES)]
 SOURCE_OHMS = 500.0
 
 ERROR = re.compile(r"^\s*(?:(?:error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -123,6 +124,32 @@ def columns(text, what, least=2):
     return firsts, seconds
 
 
+def step_drive():
+    """The time-gain lines, low from parameters line1 to line7 through 1 kohm, so that alterparam can step them."""
+    lines = []
+    for line in STEP_LINES:
+        lines += [f"vstep{line} step_drive{line} 0 {{vdd*line{line}}}", f"rstep{line} step_drive{line} t{line} 1k"]
+    return lines
+
+
+def named_columns(text, header, where):
+    """{name: values} of a wrdata file whose first line names its columns, all of them real numbers."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != header:
+        found = " ".join(lines[0]) if lines else ""
+        raise BenchError(f"{where}: the header is '{found}', not '{' '.join(header)}'")
+    columns = {name: [] for name in header}
+    for words in lines[1:]:
+        if len(words) != len(header):
+            raise BenchError(f"{where}: line '{' '.join(words)}' has {len(words)} columns, not {len(header)}")
+        for name, word in zip(header, words):
+            value = number(word, f"{where}: {name}")
+            if isinstance(value, complex):
+                raise BenchError(f"{where}: {name} = {word} should be real")
+            columns[name].append(value)
+    return columns
+
+
 def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
@@ -140,6 +167,7 @@ def testbench(setting, title, model=None):
         "",
         "* SUPPLIES AND REFERENCE",
         ".param bit0=0 bit1=0 bit2=0 bit3=0",
+        f".param {' '.join(f'line{line}=0' for line in STEP_LINES)}",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "ireference vdd iref 10u",
@@ -152,6 +180,9 @@ def testbench(setting, title, model=None):
         "",
         "* TRIM BITS",
         *trim_drive(),
+        "",
+        "* TIME-GAIN LINES, STEP 0",
+        *step_drive(),
         "",
         "* AMPLIFIER AND LOADS",
         f"{MODEL_INSTANCE} {' '.join(TOP_NETS)} {model[1]}" if model else f"{INSTANCE} {' '.join(TOP_NETS)} {TOP}",

@@ -32,20 +32,7 @@ def same_frequency(first, second):
 
 def read_columns(text, names, grid, where):
     """{name: values} of a wrdata file with a header line, whose frequencies must be exactly the grid."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    header = ["frequency", *names]
-    if not lines or [word.lower() for word in lines[0]] != header:
-        found = " ".join(lines[0]) if lines else ""
-        raise BenchError(f"{where}: the header is '{found}', not '{' '.join(header)}'")
-    columns = {name: [] for name in header}
-    for words in lines[1:]:
-        if len(words) != len(header):
-            raise BenchError(f"{where}: line '{' '.join(words)}' has {len(words)} columns, not {len(header)}")
-        for name, word in zip(header, words):
-            value = bench.number(word, f"{where}: {name}")
-            if isinstance(value, complex):
-                raise BenchError(f"{where}: {name} = {word} should be real")
-            columns[name].append(value)
+    columns = bench.named_columns(text, ["frequency", *names], where)
     frequencies = columns.pop("frequency")
     if len(frequencies) != len(grid):
         raise BenchError(f"{where}: {len(frequencies)} frequencies, where the sweep has {len(grid)}")

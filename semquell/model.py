@@ -10,6 +10,8 @@ LOW_HZ = 1e5
 NOISE_HZ = (1e5, 1e6)  # more noise points, for the 1/f and 1/f^2 parts of each density
 FREQUENCIES = {"low": LOW_HZ, "signal": SIGNAL_HZ}
 MARKER = "semquell model code"
+STEP_MARKER = "semquell model step"
+STEPS = range(8)
 MINUTES = 20
 OSDI = "build/model/lna.osdi"
 MODULE = "lna"
@@ -20,26 +22,40 @@ PORTS = {
     "cg_in": "in", "cg_dcg": "dcg",
     "cs_in": "in", "cs_dcs": "dcs",
     "ld_dcg": "dcg", "ld_dcs": "dcs",
-    "fp_gin": "dcg", "fp_out": None,
-    "fn_gin": "dcs", "fn_out": None,
+    "tg_dcg": "dcg", "tg_dcs": "dcs", "tg_op": "op", "tg_on": "on",
+    "fp_gin": "op", "fp_out": None,
+    "fn_gin": "on", "fn_out": None,
 }
 TWO_PORTS = {"cg": ("cg_in", "cg_dcg"), "cs": ("cs_in", "cs_dcs"), "ld": ("ld_dcg", "ld_dcs"),
              "fp": ("fp_gin", "fp_out"), "fn": ("fn_gin", "fn_out")}
 DRIVES = {"first": [ports[0] for ports in TWO_PORTS.values()], "second": [ports[1] for ports in TWO_PORTS.values()]}
-# The followers share vbf and vbsink, whose filters are no AC ground at 7 MHz, so they are
-# driven in antiphase as in use; in phase, the sink line moves and the gain reads 2 % low.
+# The followers share vbsink, whose filter is no AC ground at 7 MHz, so they are driven in
+# antiphase as in use; in phase, the sink line moves and the gain reads low.
 ANTIPHASE = ("fn_gin", "fn_out")
 NOISE_PORTS = ("cg_in", "cg_dcg", "cs_in", "cs_dcs", "ld_dcg", "ld_dcs", "fp_out", "fn_out")
-SUPPLIES = ("cs", "loads", "dac", "bias", "folp", "foln")
-OP_NETS = {"in": "p_cg_in", "dcg": "p_cg_dcg", "dcs": "p_cs_dcs", "outp": "p_fp_out", "outn": "p_fn_out",
-           "iref": "iref", "vbcs": "vbcs", "vbf": "vbf", "vdd": "vdd"}
+SUPPLIES = ("cs", "loads", "dac", "bias", "tgc", "folp", "foln")
+OP_NETS = {"in": "p_cg_in", "dcg": "p_cg_dcg", "dcs": "p_cs_dcs", "op": "p_tg_op", "on": "p_tg_on",
+           "outp": "p_fp_out", "outn": "p_fn_out", "iref": "iref", "vbcs": "vbcs", "vdd": "vdd"}
+
+# The stage is one four-port, each port driven alone, at each step. It is AC-coupled from
+# the drains, so code 0 serves every code.
+STAGE_PORTS = ("tg_dcg", "tg_dcs", "tg_op", "tg_on")
 
 # DC SWEEPS
 SWEEP_CG = 0.02       # V either side of the op, at M1's source
 SWEEP_CS = 0.02       # at M2's gate, through vbcs
-SWEEP_FOLLOWER = 0.2  # at the follower gate, through vbf
+SWEEP_FOLLOWER = 0.2  # at the follower gate
 SWEEP_OUTPUT = 0.03   # at the follower output, with its gate at rest
+SWEEP_STAGE = 0.1     # differential, at the time-gain pair's gates
 SWEEP_POINTS = 41
+REACH = 3             # each fitted cubic holds out to this many sweep spans, and runs on at its slope beyond
+
+# TONES
+TONE_EMFS = (0.05, 0.1, 0.2)  # V, source EMF through 500 ohm
+TONE_STEP = 1e-9
+TONE_STOP = 6e-6      # 8 us moves the gains by 0.05 dB or less and costs half as long again
+TONE_CYCLES = 10      # taken at the end of the run
+TONE_MARKER = "semquell model tone"
 
 
 # FIXTURE DECK
@@ -51,8 +67,13 @@ def fixture(setting):
         f'.include "{setting.header}"',
         *bench.circuit_files(setting),
         "",
+        "* Without a shunt of 1 Tohm at every node each operating point at ff_cold needs gmin",
+        "* stepping, which triples the fixture's run time there. The shunt moves the outputs by about 1 uV.",
+        ".option rshunt=1e12",
+        "",
         "* SUPPLIES AND REFERENCE",
         ".param bit0=0 bit1=0 bit2=0 bit3=0",
+        f".param {' '.join(f'line{line}=0' for line in bench.STEP_LINES)}",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "ireference vdd iref dc 10u ac 0",
@@ -61,14 +82,18 @@ def fixture(setting):
         "* TRIM BITS",
         *bench.trim_drive(),
         "",
+        "* TIME-GAIN LINES",
+        *bench.step_drive(),
+        "",
         "* BLOCKS",
-        "xbias sup_bias vss iref vbsrc vbcg vbunit vbp vbf vbsink vbcs bias",
+        "xbias sup_bias vss iref vbsrc vbcg vbunit vbp vbsink vbcs vbg vbt bias",
         "xdac sup_dac vss vbunit trim0 trim1 trim2 trim3 vbcs trim_dac",
         "xcg p_cg_in p_cg_dcg vbcg vbsrc vss cg_stage",
         "xcs sup_cs p_cs_in p_cs_dcs vbcs vbp vss cs_stage",
         "xld sup_loads p_ld_dcg p_ld_dcs vss loads",
-        "xfp sup_folp vss p_fp_gin p_fp_out vbf vbsink follower",
-        "xfn sup_foln vss p_fn_gin p_fn_out vbf vbsink follower",
+        f"xtg sup_tgc vss p_tg_dcg p_tg_dcs p_tg_op p_tg_on vbg vbt {' '.join(f't{line}' for line in bench.STEP_LINES)} tgc_stage",
+        "xfp sup_folp vss p_fp_gin p_fp_out vbsink follower",
+        "xfn sup_foln vss p_fn_gin p_fn_out vbsink follower",
         "",
         "* PORT FEEDS",
     ]
@@ -97,7 +122,7 @@ def fixture_control():
                 lines += [f"alter @vdrive_{port}[acphase] = 180" for port in driven if port in ANTIPHASE]
                 lines.append(f"ac lin 1 {hertz:g} {hertz:g}")
                 names = []
-                for port in PORTS:
+                for port in (port for ports in TWO_PORTS.values() for port in ports):
                     lines += [f"let v_{band}_{drive}_{port} = v(p_{port})",
                               f"let i_{band}_{drive}_{port} = v(b_{port}) - v(a_{port})"]
                     names += [f"v_{band}_{drive}_{port}", f"i_{band}_{drive}_{port}"]
@@ -114,6 +139,39 @@ def fixture_control():
     return lines
 
 
+def select_step(step):
+    """Control lines that raise t1 to t(step), lower the others and rebuild the circuit."""
+    if step not in STEPS:
+        raise BenchError(f"step {step} is outside 0 to 7")
+    return [*(f"alterparam line{line}={int(line <= step)}" for line in bench.STEP_LINES), "reset"]
+
+
+def stage_control():
+    """The stage's four-port at every step (at 100 kHz too at step 0), and its differential output noise."""
+    lines = ["", ".control", "set numdgt=10"]
+    for step in STEPS:
+        lines += ["", f"echo {STEP_MARKER} {step}", *select_step(step)]
+        bands = FREQUENCIES.items() if step == 0 else [("signal", SIGNAL_HZ)]
+        for band, hertz in bands:
+            for driven in STAGE_PORTS:
+                lines += [f"alter @vdrive_{driven}[acmag] = 1", f"ac lin 1 {hertz:g} {hertz:g}"]
+                names = []
+                for port in STAGE_PORTS:
+                    lines += [f"let sv_{band}_{driven}_{port} = v(p_{port})",
+                              f"let si_{band}_{driven}_{port} = v(b_{port}) - v(a_{port})"]
+                    names += [f"sv_{band}_{driven}_{port}", f"si_{band}_{driven}_{port}"]
+                lines += [f"print {' '.join(names)}", "destroy all", f"alter @vdrive_{driven}[acmag] = 0"]
+        # The b nodes sit on the drive sources, so v(a_tg_op, a_tg_on) is the differential current.
+        lines += [f"noise v(a_tg_op,a_tg_on) vdrive_tg_op lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
+                  "let sn_diff = onoise_spectrum", "print sn_diff", "destroy all"]
+        if step == 0:
+            lines += [f"noise v(a_tg_op,a_tg_on) vdrive_tg_op dec 1 {NOISE_HZ[0]:g} {NOISE_HZ[1]:g}", "setplot previous",
+                      "let snlow_diff = onoise_spectrum[0]", "let snmid_diff = onoise_spectrum[1]",
+                      "print snlow_diff snmid_diff", "destroy all"]
+    lines += [".endc", ".end"]
+    return lines
+
+
 # FIXTURE LOG
 
 @dataclasses.dataclass
@@ -123,6 +181,14 @@ class CodeData:
     y: dict         # {block: {band: 2 x 2 admittance matrix}}
     noise: dict     # {port: short-circuit noise current at 7 MHz, A/sqrt(Hz)}
     noise_low: dict  # {port: (the same at 100 kHz, at 1 MHz)}
+
+
+@dataclasses.dataclass
+class StepData:
+    step: int
+    y: dict         # {band: 4 x 4 admittance matrix over STAGE_PORTS}; 100 kHz at step 0 alone
+    noise: float    # differential short-circuit output noise current at 7 MHz, A/sqrt(Hz)
+    noise_low: tuple  # the same at 100 kHz and 1 MHz, step 0 alone
 
 
 def solve2(matrix, right):
@@ -145,6 +211,38 @@ def admittances(words, code):
             currents = [[complex(bench.need(words, f"i_{band}_{drive}_{port}", code)) for drive in DRIVES] for port in ports]
             found[block][band] = solve2(voltages, currents)
     return found
+
+
+def port_admittances(voltages, currents, what):
+    """Y of an n-port from [port][drive] voltages and currents: Y . V = I, one row at a time."""
+    transposed = [list(row) for row in zip(*voltages)]
+    try:
+        return [solve(transposed, list(row)) for row in currents]
+    except ValueError:
+        raise BenchError(f"{what}: the port drive matrix is singular") from None
+
+
+def parse_stage(text):
+    """[StepData] for the eight steps from the stage's log."""
+    found = bench.blocks(text, STEP_MARKER)
+    data = []
+    for step in STEPS:
+        if step not in found:
+            raise BenchError(f"step {step} is missing from the stage log")
+        words = bench.values(found[step])
+        where = f"step {step}"
+        y = {}
+        for band in (FREQUENCIES if step == 0 else ["signal"]):
+            voltages = [[complex(bench.need(words, f"sv_{band}_{driven}_{port}", where)) for driven in STAGE_PORTS] for port in STAGE_PORTS]
+            currents = [[complex(bench.need(words, f"si_{band}_{driven}_{port}", where)) for driven in STAGE_PORTS] for port in STAGE_PORTS]
+            y[band] = port_admittances(voltages, currents, where)
+        noise = bench.need(words, "sn_diff", where, real=True)
+        low = tuple(bench.need(words, name, where, real=True) for name in ("snlow_diff", "snmid_diff")) if step == 0 else ()
+        data.append(StepData(step, y, noise, low))
+    unknown = sorted(set(found) - set(STEPS))
+    if unknown:
+        raise BenchError(f"the stage log holds steps outside 0 to 7: {unknown}")
+    return data
 
 
 def parse_fixture(text):
@@ -353,16 +451,14 @@ def fit_small_signal(data, impedance):
 
     # FOLLOWERS
     parameters["cff"] = mean(-matrix[0][1].imag / omega for matrix in (fp, fn))
-    parameters["tauf"] = mean(high_pass_tau(*transconductances(y[block], parameters["cff"])) for block in ("fp", "fn"))
-    coupling = high_pass(SIGNAL_HZ, parameters["tauf"])
     parameters["gof"] = mean(matrix[1][1].real for matrix in (fp, fn))
-    transfer = [-((matrix[1][0] + 1j * omega * parameters["cff"]) / coupling).real for matrix in (fp, fn)]
+    transfer = [-(matrix[1][0] + 1j * omega * parameters["cff"]).real for matrix in (fp, fn)]
     parameters["af1"] = mean(transfer) / parameters["gof"]
     parameters["cof"] = mean(matrix[1][1].imag / omega for matrix in (fp, fn)) - parameters["cff"]
     parameters["cinf"] = mean(matrix[0][0].imag / omega for matrix in (fp, fn)) - parameters["cff"]
-    parameters["ginf"] = mean(matrix[0][0].real for matrix in (fp, fn))
     parameters["voutp0"] = mean(d.op["outp"] for d in data)
     parameters["voutn0"] = mean(d.op["outn"] for d in data)
+    parameters["isf"] = mean(d.op[f"sup_{name}"] for d in data for name in ("folp", "foln"))
 
     # NOISE
     # Each density is white plus 1/f plus 1/f^2 (R_b2 and R_f seen through their coupling
@@ -384,17 +480,73 @@ def fit_small_signal(data, impedance):
     return parameters
 
 
+def stage_modes(y):
+    """Per-side elements of the stage's four-port (dcg, dcs, op, on), averaged over its two halves.
+
+    differential is the current into op per volt of dcg - dcs, and common the current into
+    op and on together per volt of the inputs' mean.
+    """
+    return {
+        "input": (y[0][0] + y[1][1]) / 2,
+        "input_cross": (y[0][1] + y[1][0]) / 2,
+        "output": (y[2][2] + y[3][3]) / 2,
+        "differential": (y[2][0] - y[2][1] - y[3][0] + y[3][1]) / 4,
+        "common": (y[2][0] + y[2][1] + y[3][0] + y[3][1]) / 2,
+    }
+
+
+def fit_stage(steps, tail_current):
+    """The stage's parameters: coupling, input, one transconductance and noise ratio per step, output and noise."""
+    omega = 2 * math.pi * SIGNAL_HZ
+    if [d.step for d in steps] != list(STEPS):
+        raise BenchError(f"the stage fit needs steps 0 to 7 in order, not {[d.step for d in steps]}")
+    first = steps[0]
+    signal, low = stage_modes(first.y["signal"]), stage_modes(first.y["low"])
+    parameters = {}
+
+    # COUPLING AND INPUT
+    # The side driven from dcs drains op, so the current into op falls as dcg - dcs rises.
+    if not signal["differential"].real < 0:
+        raise BenchError(f"step 0: the stage's differential transconductance {-signal['differential']:.4g} S has the wrong sign")
+    parameters["taug"] = high_pass_tau(low["differential"], signal["differential"])
+    coupling = high_pass(SIGNAL_HZ, parameters["taug"])
+    parameters["cinx"] = -signal["input_cross"].imag / omega
+    parameters["gint"] = signal["input"].real / coupling.real
+    parameters["cint"] = (signal["input"].imag - parameters["gint"] * coupling.imag) / omega - parameters["cinx"]
+
+    # GAIN PER STEP, COMMON MODE AND OUTPUT
+    for d in steps:
+        forward = -stage_modes(d.y["signal"])["differential"] / coupling
+        if not forward.real > 0:
+            raise BenchError(f"step {d.step}: the stage's differential transconductance {forward:.4g} S has the wrong sign")
+        parameters[f"gt{d.step}"] = abs(forward)
+    common = signal["common"] / coupling
+    parameters["gcm"], parameters["ccm"] = common.real, common.imag / omega
+    parameters["got"] = signal["output"].real
+    parameters["cot"] = signal["output"].imag / omega
+    if not tail_current > 0:
+        raise BenchError(f"the stage's tail current {tail_current:.4g} A is not positive")
+    parameters["itl"] = tail_current
+
+    # NOISE
+    # A source from op to on of density S gives 4 S of differential short-circuit current.
+    points = list(zip((*NOISE_HZ, SIGNAL_HZ), [value ** 2 / 4 for value in (*first.noise_low, first.noise)]))
+    parameters["snt"], parameters["fnt"], parameters["gnt"] = noise_shape(points)
+    for d in steps[1:]:
+        parameters[f"rnt{d.step}"] = (d.noise / first.noise) ** 2
+    return parameters
+
+
 # DC SWEEPS
 
 def sweep_file(name):
     return f"model_sweep_{name}.txt"
 
 
-def sweep_deck(setting, data):
-    """Each branch alone with its ports held at the fixture's operating point, swept about it."""
-    op = data[0].op
-    lines = [
-        f"Semquell model fit, DC sweeps, corner {setting.corner}",
+def biased(setting, title, op):
+    """Title, models, cells, supplies and the bias block, with vbcs held at the fixture's operating point."""
+    return [
+        title,
         f'.include "{setting.header}"',
         *bench.circuit_files(setting),
         "",
@@ -402,9 +554,17 @@ def sweep_deck(setting, data):
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "ireference vdd iref 10u",
-        "xbias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink bias_vbcs bias",
+        "xbias vdd vss iref vbsrc vbcg vbunit vbp vbsink bias_vbcs vbg vbt bias",
         f"vhold_bias_vbcs bias_vbcs 0 dc {op['vbcs']:.9g}",
         "",
+    ]
+
+
+def sweep_deck(setting, data):
+    """Each branch alone with its ports held at the fixture's operating point, swept about it."""
+    op = data[0].op
+    lines = [
+        *biased(setting, f"Semquell model fit, DC sweeps, corner {setting.corner}", op),
         "* COMMON-GATE BRANCH",
         "xcg p_cg_in p_cg_dcg vbcg vbsrc vss cg_stage",
         f"vforce_cg_in p_cg_in 0 dc {op['in']:.9g}",
@@ -422,11 +582,10 @@ def sweep_deck(setting, data):
         "vmeter_cs_dcs p_ld_dcs p_cs_dcs 0",
         "",
         "* FOLLOWER",
-        "xfp vdd vss p_fp_gin p_fp_out p_fp_vbf vbsink follower",
-        f"vhold_fp_gin p_fp_gin 0 dc {op['dcg']:.9g}",
-        f"vforce_fp_vbf p_fp_vbf 0 dc {op['vbf']:.9g}",
-        "xfn vdd vss p_fn_gin p_fn_out vbf vbsink follower",
-        f"vhold_fn_gin p_fn_gin 0 dc {op['dcs']:.9g}",
+        "xfp vdd vss p_fp_gin p_fp_out vbsink follower",
+        f"vforce_fp_gin p_fp_gin 0 dc {op['op']:.9g}",
+        "xfn vdd vss p_fn_gin p_fn_out vbsink follower",
+        f"vhold_fn_gin p_fn_gin 0 dc {op['on']:.9g}",
         f"vforce_fn_out p_fn_out 0 dc {op['outn']:.9g}",
         "",
         ".control",
@@ -444,10 +603,42 @@ def sweep_deck(setting, data):
     for d in data:
         lines += [f"alter vforce_cs_vbcs dc = {d.op['vbcs']:.9g}", f"alter vhold_bias_vbcs dc = {d.op['vbcs']:.9g}"]
         lines += sweep("vforce_cs_vbcs", d.op["vbcs"], SWEEP_CS, "i(vmeter_cs_dcs)", f"cs_{d.code}")
-    lines += sweep("vforce_fp_vbf", op["vbf"], SWEEP_FOLLOWER, "v(p_fp_out)", "follower")
+    lines += sweep("vforce_fp_gin", op["op"], SWEEP_FOLLOWER, "v(p_fp_out)", "follower")
     lines += sweep("vforce_fn_out", op["outn"], SWEEP_OUTPUT, "i(vforce_fn_out)", "output")
     lines += [".endc", ".end"]
     return lines
+
+
+def stage_sweep_deck(setting, data):
+    """The time-gain pair at step 0, swept differentially at its gates."""
+    op = data[0].op
+    step = 2 * SWEEP_STAGE / (SWEEP_POINTS - 1)
+    return [
+        *biased(setting, f"Semquell model fit, time-gain pair sweep, corner {setting.corner}", op),
+        "* TIME-GAIN STAGE AT STEP 0",
+        "* The coupling capacitors block a DC sweep from dcg and dcs, so the gates are forced by",
+        "* their names inside the stage, about vbg. op and on are held, and their currents measured.",
+        "* Forced gates need gmin stepping at every point at ff_cold, which costs about 50 s in",
+        "* the deck of the other sweeps and 3 s in a deck of its own.",
+        f"xtg vdd vss p_tg_dcg p_tg_dcs p_tg_op p_tg_on vbg vbt {' '.join(['vss'] * len(bench.STEP_LINES))} tgc_stage",
+        f"vhold_tg_dcg p_tg_dcg 0 dc {op['dcg']:.9g}",
+        f"vhold_tg_dcs p_tg_dcs 0 dc {op['dcs']:.9g}",
+        f"vmeter_tg_op p_tg_op 0 dc {op['op']:.9g}",
+        f"vmeter_tg_on p_tg_on 0 dc {op['on']:.9g}",
+        "vforce_tg_gates tg_split 0 dc 0",
+        "bforce_tg_gate_g xtg.gate_g 0 v = v(vbg) + v(tg_split) / 2",
+        "bforce_tg_gate_s xtg.gate_s 0 v = v(vbg) - v(tg_split) / 2",
+        "",
+        ".control",
+        "set numdgt=10",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vforce_tg_gates {-SWEEP_STAGE:.9g} {SWEEP_STAGE + step / 2:.9g} {step:.9g}",
+        "let sweep_out = (i(vmeter_tg_op) - i(vmeter_tg_on)) / 2",
+        f"wrdata {sweep_file('stage')} sweep_out",
+        ".endc",
+        ".end",
+    ]
 
 
 def read_columns(text, name):
@@ -466,6 +657,7 @@ def fit_nonlinear(parameters, data, sweeps):
     first, second, third = taylor([-value for value in xs], ys, -data[0].op["in"], SWEEP_CG)
     agrees(first, parameters["gm1"] + parameters["go1"], "M1")
     parameters["gm1b"], parameters["gm1c"] = second, third
+    parameters["span1"] = REACH * SWEEP_CG
 
     # M2 against its gate along its load line. The model's drain term is linear, so
     # (1 + go2 R_CS) takes the load line's curvature back to M2's own; kc scales it to the input.
@@ -480,35 +672,54 @@ def fit_nonlinear(parameters, data, sweeps):
         divider = small / first
         seconds.append(second * divider ** 2)
         thirds.append(third * divider ** 3)
-    parameters["k2b_0"], parameters["k2b_1"] = by_code(seconds, 1)
-    parameters["k2c_0"], parameters["k2c_1"] = by_code(thirds, 1)
+    # M2's third-order term bends with the code as dcs falls, so a straight line misses it by 0.1 A/V^3.
+    for name, values in (("k2b", seconds), ("k2c", thirds)):
+        for order, value in enumerate(by_code(values, 3)):
+            parameters[f"{name}_{order}"] = value
+    parameters["span2"] = REACH * SWEEP_CS
 
-    # follower, from its gate, scaled to the drain by the coupling divider
+    # time-gain pair at step 0, against dcg - dcs through the coupling divider
+    xs, ys = sweeps["stage"]
+    first, second, third = taylor(xs, ys, 0.0, SWEEP_STAGE)
+    if not first > 0:
+        raise BenchError(f"the stage's sweep has the slope {first:.4g} A/V; are its gates still named gate_g and gate_s?")
+    divider = parameters["gt0"] / first
+    if not 0.8 < divider < 1.05:
+        raise BenchError(f"the stage's coupling divider {divider:.3f} is outside 0.8 to 1.05")
+    parameters["gtb"], parameters["gtc"] = second * divider ** 2, third * divider ** 3
+    parameters["spant"] = REACH * SWEEP_STAGE / divider
+
+    # follower, from its gate
     xs, ys = sweeps["follower"]
-    first, second, third = taylor(xs, ys, data[0].op["vbf"], SWEEP_FOLLOWER)
-    divider = parameters["af1"] / first
-    if not 0.5 < divider < 1.05:
-        raise BenchError(f"the follower's coupling divider {divider:.3f} is outside 0.5 to 1.05")
-    parameters["af2"], parameters["af3"] = second * divider ** 2, third * divider ** 3
+    first, second, third = taylor(xs, ys, data[0].op["op"], SWEEP_FOLLOWER)
+    agrees(first, parameters["af1"], "follower gain")
+    parameters["af2"], parameters["af3"] = second, third
+    parameters["spanf"] = REACH * SWEEP_FOLLOWER
 
     # follower output against u = its open-circuit level less V(out), i.e. the current it pushes out
     xs, ys = sweeps["output"]
     first, second, third = taylor([-value for value in xs], ys, -data[0].op["outn"], SWEEP_OUTPUT)
     agrees(first, parameters["gof"], "follower output")
     parameters["gof2"], parameters["gof3"] = second, third
+    parameters["spano"] = REACH * SWEEP_OUTPUT
     return parameters
 
 
 # MODEL DECK
 
 PARAMETERS = ("vdd0", "iaux0", "iaux1", "iref0", "vref0", "gref", "vin0", "cin", "gsrc",
-              "i1", "gm1", "gm1b", "gm1c", "go1", "cx1", "rcg", "cdcg",
-              "i2_0", "i2_1", "i2_2", "k2_0", "k2_1", "k2_2", "k2b_0", "k2b_1", "k2c_0", "k2c_1",
+              "i1", "gm1", "gm1b", "gm1c", "go1", "cx1", "rcg", "cdcg", "span1",
+              "i2_0", "i2_1", "i2_2", "k2_0", "k2_1", "k2_2", "k2b_0", "k2b_1", "k2b_2", "k2b_3",
+              "k2c_0", "k2c_1", "k2c_2", "k2c_3", "span2",
               "go2_0", "go2_1", "go2_2", "tau2", "cx2", "ib_0", "ib_1", "rcs", "cdcs",
-              "af1", "af2", "af3", "gof", "gof2", "gof3", "cof", "cff", "cinf", "ginf", "tauf", "voutp0", "voutn0",
-              "sn1", "sn3", "sn2_0", "sn2_1", "snrcg", "snrcs", "snf",
-              "fn1", "fn3", "fn2_0", "fn2_1", "fnrcg", "fnrcs", "fnf",
-              "gn1", "gn3", "gn2_0", "gn2_1", "gnrcg", "gnrcs", "gnf")
+              "taug", "gint", "cint", "cinx", *(f"gt{step}" for step in STEPS), "gtb", "gtc", "spant",
+              "gcm", "ccm", "itl", "got", "cot",
+              "af1", "af2", "af3", "gof", "gof2", "gof3", "isf", "spanf", "spano",
+              "cof", "cff", "cinf", "voutp0", "voutn0",
+              "sn1", "sn3", "sn2_0", "sn2_1", "snrcg", "snrcs", "snf", "snt",
+              "fn1", "fn3", "fn2_0", "fn2_1", "fnrcg", "fnrcs", "fnf", "fnt",
+              "gn1", "gn3", "gn2_0", "gn2_1", "gnrcg", "gnrcs", "gnf", "gnt",
+              *(f"rnt{step}" for step in STEPS[1:]))
 CARD = "lna_fit"
 M1_NOISE = tuple(f"onoise_{bench.MODEL_INSTANCE}_m1{part}" for part in ("", "_flicker", "_low"))
 
@@ -533,15 +744,19 @@ class ModelResult:
     m1_noise: float
 
 
+def subject(setting, what, parameters=None, osdi=None):
+    """Testbench and the start of its control block, around the model when parameters are given, else the transistors."""
+    if parameters is None:
+        lines = bench.testbench(setting, f"Semquell LNA transistors {what}, corner {setting.corner}") + ["", ".control"]
+    else:
+        lines = bench.testbench(setting, f"Semquell LNA model {what}, corner {setting.corner}", model=(card(parameters), CARD))
+        lines += ["", ".control", f"pre_osdi {osdi}"]
+    return lines + ["set numdgt=10"]
+
+
 def comparison_deck(setting, parameters=None, osdi=None):
     """Gain and noise at 7 MHz at the 16 codes, of the model when parameters are given, else of the transistors."""
-    if parameters is None:
-        lines = bench.testbench(setting, f"Semquell LNA transistors at 16 codes, corner {setting.corner}")
-        lines += ["", ".control"]
-    else:
-        lines = bench.testbench(setting, f"Semquell LNA model at 16 codes, corner {setting.corner}", model=(card(parameters), CARD))
-        lines += ["", ".control", f"pre_osdi {osdi}"]
-    lines.append("set numdgt=10")
+    lines = subject(setting, "at 16 codes", parameters, osdi)
     for code in bench.CODES:
         lines += [
             *trim.signal_point(code, MARKER),
@@ -615,6 +830,126 @@ def write_codes(path, model, transistors):
     path.write_text("\n".join(lines) + "\n")
 
 
+# STEPS
+
+def step_deck(setting, code, parameters=None, osdi=None):
+    """Gain at 7 MHz at each step and one code, of the model when parameters are given, else of the transistors."""
+    lines = subject(setting, "at eight steps", parameters, osdi) + bench.select_code(code)
+    for step in STEPS:
+        lines += ["", f"echo {STEP_MARKER} {step}", *select_step(step), f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
+                  "let point_outp = v(outp)", "let point_outn = v(outn)", "let point_src = v(src)",
+                  "print point_outp point_outn point_src", "destroy all"]
+    return lines + [".endc", ".end"]
+
+
+def parse_steps(text):
+    """{step: differential gain in dB} from a step deck's log."""
+    found = bench.blocks(text, STEP_MARKER)
+    gains = {}
+    for step in STEPS:
+        if step not in found:
+            raise BenchError(f"step {step} is missing from the log")
+        words = bench.values(found[step])
+        outp, outn, emf = (bench.need(words, name, f"step {step}") for name in ("point_outp", "point_outn", "point_src"))
+        if not abs(outp - outn) > 0 or not abs(emf) > 0:
+            raise BenchError(f"step {step}: there is no differential gain")
+        gains[step] = trim.gain_db(outp, outn, emf)
+    unknown = sorted(set(found) - set(STEPS))
+    if unknown:
+        raise BenchError(f"the log holds steps outside 0 to 7: {unknown}")
+    return gains
+
+
+def step_error(model_gains, transistor_gains):
+    """(largest |model - transistors| in dB, its step) over the eight steps. Equal errors go to the lower step."""
+    if sorted(model_gains) != list(STEPS) or sorted(transistor_gains) != list(STEPS):
+        raise BenchError(f"the model gives steps {sorted(model_gains)} and the transistors {sorted(transistor_gains)}")
+    errors = {step: abs(model_gains[step] - transistor_gains[step]) for step in STEPS}
+    if not all(math.isfinite(error) for error in errors.values()):
+        raise BenchError("a step's gain difference is not a number")
+    worst = max(STEPS, key=lambda step: (errors[step], -step))
+    return errors[worst], worst
+
+
+# TONES
+
+def harmonics(times, values, hertz=SIGNAL_HZ, cycles=TONE_CYCLES, orders=3):
+    """Peak amplitudes of the first harmonics over the last whole cycles, by correlation (trapezoids)."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("a waveform needs two or more points, one value for each time")
+    start = times[-1] - cycles / hertz
+    if times[0] > start + 1e-15:
+        raise ValueError(f"the waveform is shorter than {cycles} cycles")
+    points = [(t, v) for t, v in zip(times, values) if t >= start - 1e-15]
+    if len(points) < 20 * cycles * orders:
+        raise ValueError(f"{len(points)} points are too few for harmonic {orders}")
+    span = points[-1][0] - points[0][0]
+    amplitudes = []
+    for order in range(1, orders + 1):
+        omega = 2 * math.pi * hertz * order
+        sine = cosine = 0.0
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            width = (t1 - t0) / 2
+            sine += width * (v0 * math.sin(omega * t0) + v1 * math.sin(omega * t1))
+            cosine += width * (v0 * math.cos(omega * t0) + v1 * math.cos(omega * t1))
+        amplitudes.append(2 / span * math.hypot(sine, cosine))
+    return amplitudes
+
+
+def sine_source(lines, emf):
+    source = "vsrc src 0 dc 0 ac 1"
+    if source not in lines:
+        raise BenchError("the testbench has no source line to drive")
+    return [f"{source} sin(0 {emf:.9g} {SIGNAL_HZ:g})" if line == source else line for line in lines]
+
+
+def tone_file(name, index):
+    return f"tone_{name}_{index}.txt"
+
+
+def tone_deck(setting, code, name, parameters=None, osdi=None):
+    """The amplifier at one code, driven by a 7 MHz tone at each EMF in turn; the model when parameters are given."""
+    title = f"Semquell LNA {name}, large-signal tones, corner {setting.corner}"
+    if parameters is None:
+        lines = sine_source(bench.testbench(setting, title), TONE_EMFS[0]) + ["", ".control"]
+    else:
+        lines = sine_source(bench.testbench(setting, title, model=(card(parameters), CARD)), TONE_EMFS[0])
+        lines += ["", ".control", f"pre_osdi {osdi}"]
+    lines += ["set numdgt=10", "set wr_singlescale", "set wr_vecnames", *bench.select_code(code), "save v(outp) v(outn)"]
+    start = TONE_STOP - (TONE_CYCLES + 1) / SIGNAL_HZ
+    for index, emf in enumerate(TONE_EMFS):
+        lines += ["", f"echo {TONE_MARKER} {index}", f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]",
+                  f"tran {TONE_STEP:g} {TONE_STOP:g} {start:.9g} {TONE_STEP:g}", "linearize",
+                  "let tone_out = v(outp) - v(outn)", f"wrdata {tone_file(name, index)} tone_out", "destroy all"]
+    return lines + [".endc", ".end"]
+
+
+def tone_gains(folder, name):
+    """Gain of the fundamental in dB at each EMF, from the waveforms that a tone deck wrote."""
+    gains = []
+    for index, emf in enumerate(TONE_EMFS):
+        path = folder / tone_file(name, index)
+        try:
+            fundamental = harmonics(*bench.columns(bench.written(path), f"tone {path.name}"), orders=1)[0]
+        except ValueError as error:
+            raise BenchError(f"tone {path.name}: {error}") from None
+        if not fundamental > 0:
+            raise BenchError(f"tone {path.name}: the fundamental is zero")
+        gains.append(20 * math.log10(fundamental / emf))
+    return gains
+
+
+def compression_error(model_gains, transistor_gains):
+    """(largest |model - transistors| in dB, index of its EMF) over the tones."""
+    if len(model_gains) != len(TONE_EMFS) or len(transistor_gains) != len(TONE_EMFS):
+        raise BenchError(f"{len(model_gains)} model and {len(transistor_gains)} transistor tones, not {len(TONE_EMFS)}")
+    errors = [abs(m - t) for m, t in zip(model_gains, transistor_gains)]
+    if not all(math.isfinite(error) for error in errors):
+        raise BenchError("a tone's gain difference is not a number")
+    worst = max(range(len(errors)), key=lambda index: (errors[index], -index))
+    return errors[worst], worst
+
+
 # MAIN
 
 def fit(setting):
@@ -624,9 +959,14 @@ def fit(setting):
         raise BenchError("a fixture operating point fell back to ngspice's transient operating point")
     data, impedance = parse_fixture(text)
     parameters = fit_small_signal(data, impedance)
+    text = bench.run(setting, "model_stage", fixture(setting) + stage_control(), MINUTES)
+    if bench.FALLBACK.search(text):
+        raise BenchError("a stage operating point fell back to ngspice's transient operating point")
+    parameters.update(fit_stage(parse_stage(text), mean(d.op["sup_tgc"] for d in data) / 2))
     bench.run(setting, "model_sweeps", sweep_deck(setting, data), MINUTES)
+    bench.run(setting, "model_stage_sweep", stage_sweep_deck(setting, data), MINUTES)
     sweeps = {name: read_columns(bench.written(setting.folder / sweep_file(name)), name)
-              for name in ["cg", "follower", "output", *(f"cs_{code}" for code in bench.CODES)]}
+              for name in ["cg", "stage", "follower", "output", *(f"cs_{code}" for code in bench.CODES)]}
     parameters = fit_nonlinear(parameters, data, sweeps)
     (setting.folder / f"{CARD}.model").write_text("\n".join(card(parameters)) + "\n")
     return parameters
@@ -657,6 +997,23 @@ def main():
         transistors = transistor_results(setting)
         comparison = compare(model, transistors)
         write_codes(setting.folder / "model_codes.csv", model, transistors)
+
+        # steps and large-signal tones at the trim search's code
+        code = comparison.chosen
+        step_gains = {}
+        for name, arguments in (("model", (parameters, osdi)), ("transistors", ())):
+            text = bench.run(setting, f"{name}_steps", step_deck(setting, code, *arguments), MINUTES)
+            if bench.FALLBACK.search(text):
+                raise BenchError(f"an operating point of {name} steps fell back to ngspice's transient operating point")
+            step_gains[name] = parse_steps(text)
+        stepped, worst_step = step_error(step_gains["model"], step_gains["transistors"])
+        for name, arguments in (("model", (parameters, osdi)), ("transistors", ())):
+            text = bench.run(setting, f"{name}_tones", tone_deck(setting, code, name, *arguments), MINUTES)
+            if bench.FALLBACK.search(text):
+                raise BenchError(f"an operating point of {name} tones fell back to ngspice's transient operating point")
+        model_tones = tone_gains(setting.folder, "model")
+        transistor_tones = tone_gains(setting.folder, "transistors")
+        compression, worst_tone = compression_error(model_tones, transistor_tones)
     except (BenchError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -664,7 +1021,16 @@ def main():
     print(f"# worst gain at code {worst}: model {model[worst].gain_db:.3f} dB, transistors {transistors[worst].gain_db:.3f} dB")
     print(f"# chosen code: transistors {comparison.chosen}, model {comparison.model_chosen}")
     print(f"code_match = {int(comparison.chosen == comparison.model_chosen)}")
+    for emf, m, t in zip(TONE_EMFS, model_tones, transistor_tones):
+        print(f"# tone at code {code}, {emf:g} V EMF: model {m:.3f} dB, transistors {t:.3f} dB, difference {m - t:+.3f} dB")
+    print(f"# largest compression difference at {TONE_EMFS[worst_tone]:g} V EMF")
+    for step in STEPS:
+        print(f"# step {step} at code {code}: model {step_gains['model'][step]:.3f} dB, "
+              f"transistors {step_gains['transistors'][step]:.3f} dB")
+    print(f"# largest step difference at step {worst_step}")
     print(f"nf_error_db = {comparison.nf_error_db:.4f}")
+    print(f"compression_error_db = {compression:.4f}")
+    print(f"step_error_db = {stepped:.4f}")
     print(f"gain_error_db = {comparison.gain_error_db:.4f}")
     return 0
 

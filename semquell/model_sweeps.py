@@ -7,7 +7,7 @@ from .bench import BenchError
 SIGNAL_HZ = model.SIGNAL_HZ
 FREQUENCY_SWEEP = "dec 10 1e5 1e8"
 AMPLITUDES_MV = (10, 20, 50, 100, 200, 300)
-CHECK_MV = 100                    # amplitude of the transistor check
+CHECKS_MV = (100, 300)            # amplitudes of the transistor checks; the first gives the rows
 STEP = 0.5e-9
 STOP = 12e-6
 CYCLES = 10                       # taken at the end of the run, after the coupling networks settle
@@ -17,29 +17,6 @@ TONE_MARKER = "semquell tone"
 
 
 # HARMONICS
-
-def harmonics(times, values, hertz=SIGNAL_HZ, cycles=CYCLES, orders=3):
-    """Peak amplitudes of the first harmonics over the last whole cycles, by correlation (trapezoids)."""
-    if len(times) != len(values) or len(times) < 2:
-        raise ValueError("a waveform needs two or more points, one value for each time")
-    start = times[-1] - cycles / hertz
-    if times[0] > start + 1e-15:
-        raise ValueError(f"the waveform is shorter than {cycles} cycles")
-    points = [(t, v) for t, v in zip(times, values) if t >= start - 1e-15]
-    if len(points) < 20 * cycles * orders:
-        raise ValueError(f"{len(points)} points are too few for harmonic {orders}")
-    span = points[-1][0] - points[0][0]
-    amplitudes = []
-    for order in range(1, orders + 1):
-        omega = 2 * math.pi * hertz * order
-        sine = cosine = 0.0
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            width = (t1 - t0) / 2
-            sine += width * (v0 * math.sin(omega * t0) + v1 * math.sin(omega * t1))
-            cosine += width * (v0 * math.cos(omega * t0) + v1 * math.cos(omega * t1))
-        amplitudes.append(2 / span * math.hypot(sine, cosine))
-    return amplitudes
-
 
 def distortion_dbc(amplitudes):
     """HD2 and HD3 in dBc from the amplitudes of the first three harmonics."""
@@ -53,7 +30,7 @@ def tone_figures(path, name):
     """Output amplitude in mV and HD2, HD3 in dBc from a wrdata waveform of the differential output."""
     text = bench.written(path)
     try:
-        amplitudes = harmonics(*bench.columns(text, f"waveform {name}"))
+        amplitudes = model.harmonics(*bench.columns(text, f"waveform {name}"), cycles=CYCLES)
         hd2, hd3 = distortion_dbc(amplitudes)
     except ValueError as error:
         raise BenchError(f"waveform {name}: {error}") from None
@@ -104,26 +81,23 @@ def tone_lines(name):
             f"wrdata {tone_file(name)} tone_out", "destroy all"]
 
 
-def sine_source(lines, emf):
-    source = "vsrc src 0 dc 0 ac 1"
-    if source not in lines:
-        raise BenchError("the testbench has no source line to drive")
-    return [f"{source} sin(0 {emf:.9g} {SIGNAL_HZ:g})" if line == source else line for line in lines]
-
-
 def model_tone_deck(setting, parameters, osdi, code, emfs):
     """The model at one code, driven at each source amplitude in turn."""
-    lines = sine_source(model_setup(setting, parameters, osdi, f"Semquell LNA model, distortion, corner {setting.corner}"), 1e-3)
+    lines = model.sine_source(model_setup(setting, parameters, osdi, f"Semquell LNA model, distortion, corner {setting.corner}"), 1e-3)
     lines += bench.select_code(code)
     for index, emf in enumerate(emfs):
         lines += ["", f"echo {TONE_MARKER} {index}", f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]", *tone_lines(f"model_{index}")]
     return lines + [".endc", ".end"]
 
 
-def transistor_tone_deck(setting, code, emf):
-    lines = sine_source(bench.testbench(setting, f"Semquell LNA transistors, distortion, corner {setting.corner}"), emf)
+def transistor_tone_deck(setting, code, emfs):
+    """The transistors at one code, driven at each source amplitude in turn."""
+    lines = model.sine_source(bench.testbench(setting, f"Semquell LNA transistors, distortion, corner {setting.corner}"), emfs[0])
     lines += ["", ".control", "set numdgt=10", "set wr_singlescale", "set wr_vecnames", *bench.select_code(code),
-              "save v(outp) v(outn)", *tone_lines("transistors")]
+              "save v(outp) v(outn)"]
+    for index, emf in enumerate(emfs):
+        lines += ["", f"echo {TONE_MARKER} {index}", f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]",
+                  *tone_lines(f"transistors_{index}")]
     return lines + [".endc", ".end"]
 
 
@@ -167,24 +141,28 @@ def main():
         lines = ["code,frequency_hz,gain_db,nf_db"] + [f"{c},{f:.6g},{g:.4f},{n:.4f}" for c, f, g, n in rows]
         (setting.folder / "model_frequency.csv").write_text("\n".join(lines) + "\n")
 
-        # distortion against amplitude, and the transistors at 100 mV
+        # distortion against amplitude, and the transistors at the check amplitudes, at the model's source EMF
         emfs = [amplitude * 1e-3 / gain for amplitude in AMPLITUDES_MV]
         bench.run(setting, "model_tones", model_tone_deck(setting, parameters, osdi, code, emfs), MINUTES)
         tones = [tone_figures(setting.folder / tone_file(f"model_{index}"), f"model {index}") for index in range(len(emfs))]
-        bench.run(setting, "transistor_tone", transistor_tone_deck(setting, code, CHECK_MV * 1e-3 / gain), MINUTES)
-        check = tone_figures(setting.folder / tone_file("transistors"), "transistors")
-        lines = ["source,code,amplitude_mv,hd2_dbc,hd3_dbc"]
-        lines += [f"model,{code},{a:.3f},{h2:.3f},{h3:.3f}" for a, h2, h3 in tones]
-        lines.append(f"transistors,{code},{check[0]:.3f},{check[1]:.3f},{check[2]:.3f}")
+        text = bench.run(setting, "transistor_tones", transistor_tone_deck(setting, code, [emfs[AMPLITUDES_MV.index(mv)] for mv in CHECKS_MV]), MINUTES)
+        if bench.FALLBACK.search(text):
+            raise BenchError("the transistors' tone fell back to ngspice's transient operating point")
+        checks = [tone_figures(setting.folder / tone_file(f"transistors_{index}"), f"transistors {index}") for index in range(len(CHECKS_MV))]
+        lines = ["source,code,emf_v,amplitude_mv,hd2_dbc,hd3_dbc"]
+        lines += [f"model,{code},{emf:.6g},{a:.3f},{h2:.3f},{h3:.3f}" for emf, (a, h2, h3) in zip(emfs, tones)]
+        lines += [f"transistors,{code},{emfs[AMPLITUDES_MV.index(mv)]:.6g},{a:.3f},{h2:.3f},{h3:.3f}" for mv, (a, h2, h3) in zip(CHECKS_MV, checks)]
         (setting.folder / "model_distortion.csv").write_text("\n".join(lines) + "\n")
     except (BenchError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"model_sweeps: {error}", file=sys.stderr)
         return 1
-    at_check = tones[AMPLITUDES_MV.index(CHECK_MV)]
-    print(f"# model's code {code}; transistors at {check[0]:.1f} mV, model at {at_check[0]:.1f} mV")
-    print(f"hd2_dbc = {at_check[1]:.3f}")
-    print(f"transistor_hd2_dbc = {check[1]:.3f}")
-    print(f"# hd3: model {at_check[2]:.2f} dBc, transistors {check[2]:.2f} dBc")
+    for mv, check in zip(CHECKS_MV, checks):
+        at_check = tones[AMPLITUDES_MV.index(mv)]
+        print(f"# {mv} mV at the model's code {code}: transistors at {check[0]:.1f} mV, model at {at_check[0]:.1f} mV")
+        print(f"# hd2: model {at_check[1]:.2f} dBc, transistors {check[1]:.2f} dBc")
+        print(f"# hd3: model {at_check[2]:.2f} dBc, transistors {check[2]:.2f} dBc")
+    print(f"hd2_dbc = {tones[AMPLITUDES_MV.index(CHECKS_MV[0])][1]:.3f}")
+    print(f"transistor_hd2_dbc = {checks[0][1]:.3f}")
     return 0
 
 

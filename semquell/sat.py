@@ -7,7 +7,7 @@ from .bench import BenchError
 
 MARKER = "semquell sat code"
 MINUTES = 15
-LOGIC_NET = re.compile(r"(?:trim|sel)\w*|\w*_b")
+LOGIC_NET = re.compile(r"(?:trim|sel)\w*|\w*_b|t\d")
 
 
 @dataclasses.dataclass
@@ -46,6 +46,20 @@ def split(transistors):
         else:
             checked.append(transistor)
     return checked, left_out
+
+
+def reversed_diodes(points, transistors):
+    """Devices with the gate on the named source whose named source is the higher terminal at every code.
+
+    Extraction may name a diode's drain as its source, and such a device conducts as a diode,
+    so it is checked. Gate on the real (lower) source means held off.
+    """
+    found = []
+    for transistor in transistors:
+        sign = -1 if "pfet" in transistor.model else 1
+        if all(sign * points[code][1][transistor.device][0] < 0 for code in points):
+            found.append(transistor)
+    return found
 
 
 # LOG
@@ -116,11 +130,15 @@ def main():
         setting = bench.setting_from_environment(cells=bench.arguments().cells)
         _, transistors = bench.read_circuit(setting)
         checked, left_out = split(transistors)
-        devices = [transistor.device for transistor in checked]
-        if not devices:
+        gated = [transistor for transistor in transistors if left_out.get(transistor.device) == "held off"]
+        if not checked:
             raise BenchError("no transistor is meant to be saturated")
-        text = bench.run(setting, "sat", deck(setting, devices), MINUTES)
-        points = parse(text, devices)
+        printed = [transistor.device for transistor in checked + gated]
+        points = parse(bench.run(setting, "sat", deck(setting, printed), MINUTES), printed)
+        for transistor in reversed_diodes(points, gated):
+            checked.append(transistor)
+            del left_out[transistor.device]
+        devices = [transistor.device for transistor in checked]
         least = worst(points, devices)
         write_table(setting.folder / "sat_devices.csv", points, checked, left_out)
     except (BenchError, netlist.NetlistError, ValueError, OSError) as error:

@@ -151,8 +151,9 @@ def m1_devices(subcircuits):
     return devices
 
 
-def deck(setting):
-    lines = bench.testbench(setting, f"Semquell trim search, corner {setting.corner}")
+def deck(setting, after_noise=None, closing=(), title="Semquell trim search"):
+    """The search's deck. after_noise(code) gives lines to run on each code's noise plot, and closing lines follow the codes."""
+    lines = bench.testbench(setting, f"{title}, corner {setting.corner}")
     lines += ["", ".control", "set numdgt=10", "set wr_singlescale", "set wr_vecnames"]
     for code in bench.CODES:
         lines += [
@@ -162,9 +163,10 @@ def deck(setting):
             f"wrdata {sweep_file(code)} sweep_gain",
             f"noise v(outp,outn) vsrc lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g} 1",
             "print all",
+            *(after_noise(code) if after_noise else []),
             "destroy all",
         ]
-    lines += [".endc", ".end"]
+    lines += [*closing, ".endc", ".end"]
     return lines
 
 

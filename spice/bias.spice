@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vbsrc vbcg vbunit vbp vbf vbsink vbcs
+.subckt bias vdd vss iref vbsrc vbcg vbunit vbp vbsink vbcs vbg vbt
 
 * REFERENCE MIRROR
 * 5 uA units, two in the diode for the 10 uA reference. L = 4 puts them in strong
@@ -19,12 +19,27 @@ xnunit11 dunit iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=1
 xnfeed dfeed iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PFET FEEDS
-* Wide and long for a Vdsat near 0.1 V, because the vbcg and vbf stacks leave
+* Wide and long for a Vdsat near 0.1 V, because the vbcg and vbg stacks leave
 * about 0.3 V across these pfets at 1.71 V and 0 C.
 xpfeed dfeed dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpsrc dsrc dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xpcg dcg dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpfol vbf dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpsink dsink dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpgain dgain dgm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xptail dtail dgm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* CONSTANT-GM REFERENCE FOR THE TIME-GAIN STAGE
+* The pair's 1/gm sits in series with its poly degeneration, so a current fixed by iref lets the
+* steps shrink where the poly is low or the pair hot. A beta multiplier sets I = n Vt ln(8) / R_B
+* instead, and the pair's gm follows the poly and temperature of R_B.
+xpgm_a na dgm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xpgm_b dgm dgm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xngm_a na na vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xngm_b dgm na sgm vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=8 ad=3.48 as=4.35 pd=27.48 ps=34.35
+xrgm sgm vss vss sky130_fd_pr__res_high_po w=1.41 l=100
+
+* start-up, a trickle of about 1 % from the reference feed, so the loop cannot rest at zero
+xpstart na dfeed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CURRENT SOURCE REPLICA
 * one 10 um finger of M3 at 5 uA on 4 x 15 k in series, so M3 runs at 88 uA on its 3.4 k
@@ -94,16 +109,41 @@ xrfbleed dbleed vbp vss sky130_fd_pr__res_high_po w=0.35 l=800
 xcfbleed1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcfbleed2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* FOLLOWER REPLICA
-* One follower finger on one sink finger, both at 5 uA. The follower runs its
-* fingers at 5x this density, so each output settles up to 60 mV below vbsink
-* and the vbf stack keeps 0.3 V for its pfet at 1.71 V and 0 C.
-xnfol vbf vbf dsink vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* SUPPLY FEEDFORWARD
+* 0.2 pF of the filter goes to vss, so vbp follows vdd by about 93 % and the bleed's
+* current rises with the supply. That makes up for the current that ro2 takes from dcs,
+* and dcs follows vdd as closely as dcg does.
+xcfbleed3 vbp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* FOLLOWER SINK DIODE
 xnsink dsink dsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbsink filter, 600 k and 1.5 pF, the sink gates add about 2 pF
 xrfsink dsink vbsink vss sky130_fd_pr__res_high_po w=0.35 l=600
 xcfsink vbsink vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* TIME-GAIN PAIR REPLICA
+* One 5 um finger of the pair at the constant-gm current (4.4 uA at tt) on 6 x 15 k, so the pair's sources sit near 0.38 V
+xngain dgain dgain sgain vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrgain1 sgain rgain1 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain2 rgain1 rgain2 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain3 rgain2 rgain3 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain4 rgain3 rgain4 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain5 rgain4 rgain5 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain6 rgain5 vss vss sky130_fd_pr__res_high_po w=1.41 l=64
+
+* vbg filter, 100 k and 1.7 pF
+xrfgain dgain vbg vss sky130_fd_pr__res_high_po w=0.35 l=100
+xcfgain vss vbg vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* TIME-GAIN TAIL DIODE
+* one unit of the tails' 3/2 um fingers at the constant-gm current, so each tail of 20 units carries 88 uA at tt
+xntail dtail dtail stail vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrtail stail vss vss sky130_fd_pr__res_high_po w=1.41 l=86.8
+
+* vbt filter, 600 k and 1.5 pF
+xrftail dtail vbt vss sky130_fd_pr__res_high_po w=0.35 l=600
+xcftail vbt vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * WIRE LOADS
 cw_dfeed dfeed vss 10f
@@ -114,5 +154,11 @@ cw_scg scg vss 10f
 cw_dunit dunit vss 10f
 cw_dbleed dbleed vss 5f
 cw_dsink dsink vss 5f
-cw_vbf vbf vss 5f
+cw_dgain dgain vss 5f
+cw_sgain sgain vss 10f
+cw_dtail dtail vss 5f
+cw_na na vss 5f
+cw_dgm dgm vss 5f
+cw_sgm sgm vss 5f
+cw_stail stail vss 5f
 .ends bias

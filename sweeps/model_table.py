@@ -10,7 +10,8 @@ COMMAND = "signoff run sweeps/model.toml"
 TARGET = "make model-sweeps"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLUMNS_MHZ = (0.1, 0.316, 1, 3.16, 10, 31.6, 100)
-CHECK_MV = 100
+TOLERANCE_DB = {"hd2": 1.0, "hd3": 3.0}   # model against transistors, beyond which a check is unverified
+DISTORTION = ("source", "code", "emf_v", "amplitude_mv", "hd2_dbc", "hd3_dbc")
 
 
 class TableError(Exception):
@@ -74,13 +75,30 @@ def nearest(points, megahertz, path):
 
 
 def distortion(rows, path):
+    """(model rows, [(transistor row, model row at the same EMF)]) of one corner."""
     model = [row for row in rows if row["source"] == "model"]
     transistors = [row for row in rows if row["source"] == "transistors"]
-    if len(model) < 2 or len(transistors) != 1 or len(model) + 1 != len(rows):
-        raise TableError(f"{path} should hold model rows and one transistor row")
+    if len(model) < 2 or not transistors or len(model) + len(transistors) != len(rows):
+        raise TableError(f"{path} should hold model rows and transistor rows only")
     if len({row["code"] for row in rows}) != 1:
         raise TableError(f"{path} mixes codes")
-    return model, transistors[0]
+    pairs = []
+    for row in transistors:
+        same = [entry for entry in model if abs(entry["emf_v"] / row["emf_v"] - 1) < 1e-4]
+        if len(same) != 1:
+            raise TableError(f"{path}: {len(same)} model rows at the transistors' EMF {row['emf_v']:g} V")
+        pairs.append((row, same[0]))
+    return model, pairs
+
+
+def check(transistors, model):
+    """The worst harmonic outside its tolerance as (name, model less transistors), or None."""
+    misses = [(abs(model[f"{name}_dbc"] - transistors[f"{name}_dbc"]) - tolerance, name)
+              for name, tolerance in TOLERANCE_DB.items()]
+    excess, name = max(misses)
+    if excess <= 0:
+        return None
+    return name, model[f"{name}_dbc"] - transistors[f"{name}_dbc"]
 
 
 def report(run):
@@ -111,7 +129,7 @@ def markdown(run, verdict, when, describe):
              "# Long sweeps of the Verilog-A model", "",
              f"These tables come from the run of `{COMMAND}` (`{TARGET}`) of {when}, at `{describe}`, whose verdict was {verdict}. "
              "At each corner the model is fitted from that run's own block simulations, with the four core blocks extracted "
-             "and bias and followers from their schematics. Gain is the differential gain from the source EMF and NF the "
+             "and bias, the time-gain stage and the followers from their schematics. Gain is the differential gain from the source EMF and NF the "
              "noise figure with the source at 290 K, both from the model's `.noise` and AC analyses.", ""]
     checks = []
     for corner in CORNERS:
@@ -127,28 +145,35 @@ def markdown(run, verdict, when, describe):
                 lines.append(f"| {code} | " + " | ".join(cells) + " |")
             lines.append("")
         path = folder / "model_distortion.csv"
-        model, transistors = distortion(read_csv(path, ("source", "code", "amplitude_mv", "hd2_dbc", "hd3_dbc")), path)
-        lines += [f"## {corner}: distortion at code {int(transistors['code'])}", "",
+        model, pairs = distortion(read_csv(path, DISTORTION), path)
+        code = int(model[0]["code"])
+        lines += [f"## {corner}: distortion at code {code}", "",
                   "| Output (mV) | HD2 (dBc) | HD3 (dBc) |", "|---|---|---|"]
         lines += [f"| {row['amplitude_mv']:.0f} | {row['hd2_dbc']:.1f} | {row['hd3_dbc']:.1f} |" for row in model]
         lines.append("")
-        at_check = min(model, key=lambda row: abs(row["amplitude_mv"] - CHECK_MV))
-        checks.append(f"| {corner} | {int(transistors['code'])} | {at_check['hd2_dbc']:.1f} | {transistors['hd2_dbc']:.1f} | "
-                      f"{at_check['hd3_dbc']:.1f} | {transistors['hd3_dbc']:.1f} |")
+        for transistors, at_check in pairs:
+            miss = check(transistors, at_check)
+            verdict = "verified" if miss is None else f"unverified ({miss[0].upper()} {miss[1]:+.1f} dB)"
+            checks.append(f"| {corner} | {code} | {at_check['amplitude_mv']:.0f} | {at_check['hd2_dbc']:.1f} | {transistors['hd2_dbc']:.1f} | "
+                          f"{at_check['hd3_dbc']:.1f} | {transistors['hd3_dbc']:.1f} | {verdict} |")
     lines += ["## Distortion check against the transistors", "",
-              f"The transistors are run in transient at the model's code and at the source amplitude that gives {CHECK_MV} mV "
-              "of differential output on the model.", "",
-              "| Corner | Code | HD2 model | HD2 transistors | HD3 model | HD3 transistors |", "|---|---|---|---|---|---|", *checks, ""]
+              "The transistors are run in transient at the model's code and at the source amplitudes that give 100 and 300 mV "
+              "of differential output on the model. The model is verified at a point where its HD2 lies within "
+              f"{TOLERANCE_DB['hd2']:g} dB and its HD3 within {TOLERANCE_DB['hd3']:g} dB of the transistors'. "
+              "Elsewhere it is unverified, with the worse harmonic's error (model less transistors).", "",
+              "| Corner | Code | Output (mV) | HD2 model | HD2 transistors | HD3 model | HD3 transistors | Model |",
+              "|---|---|---|---|---|---|---|---|", *checks, ""]
     return "\n".join(lines)
 
 
 def plot_data(run, output, when, verdict, describe):
     """The tt distortion curve and its transistor point, for doc/plots.py."""
     path = Path(run) / "spec" / "model_sweeps" / "tt" / "model_distortion.csv"
-    model, transistors = distortion(read_csv(path, ("source", "code", "amplitude_mv", "hd2_dbc", "hd3_dbc")), path)
+    model, pairs = distortion(read_csv(path, DISTORTION), path)
+    transistors = [pair[0] for pair in pairs]
     first = f"# Made by sweeps/model_table.py from \"{COMMAND}\" of {when} (verdict {verdict}), git {describe}"
-    second = f"# corner tt, trim code {int(transistors['code'])}"
-    for name, rows in (("hd_model.csv", model), ("hd_transistor.csv", [transistors])):
+    second = f"# corner tt, trim code {int(model[0]['code'])}"
+    for name, rows in (("hd_model.csv", model), ("hd_transistor.csv", transistors)):
         body = [f"{row['amplitude_mv']:.3f},{row['hd2_dbc']:.3f},{row['hd3_dbc']:.3f}" for row in rows]
         (Path(output) / name).write_text("\n".join([first, second, "amplitude_mv,hd2_dbc,hd3_dbc", *body]) + "\n")
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from semquell import bench, model
+from semquell import bench, model, netlist
 from semquell.bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -13,7 +13,7 @@ OMEGA = 2 * math.pi * model.SIGNAL_HZ
 # A common-gate stage and the other blocks with known elements, as the fixture would measure them
 GM1, GO1, GSRC, CX1, CIN, CD1 = 2.2e-3, 2.0e-5, 1.0e-5, 30e-15, 0.6e-12, 0.12e-12
 RCG, RCS = 9.1e3, 2.6e3
-TAU2, TAUF = 7e-6, 1.6e-6
+TAU2 = 7e-6
 
 
 high_pass = model.high_pass
@@ -27,8 +27,8 @@ def two_ports(code, hertz):
         "cg": [[GM1 + GO1 + GSRC + s * (CIN + CX1), -GO1 - s * CX1], [-(GM1 + GO1) - s * CX1, GO1 + s * (CX1 + CD1)]],
         "cs": [[5e-6 + s * 1.5e-12, -s * 0.15e-12], [k2 * high_pass(hertz, TAU2) - s * 0.15e-12, go2 + s * 0.45e-12]],
         "ld": [[1 / RCG, 0], [0, 1 / RCS]],
-        "fp": [[2e-6 + s * 60e-15, -s * 30e-15], [-4.4e-3 * high_pass(hertz, TAUF) - s * 30e-15, 5.2e-3 + s * 150e-15]],
-        "fn": [[2e-6 + s * 60e-15, -s * 30e-15], [-4.4e-3 * high_pass(hertz, TAUF) - s * 30e-15, 5.2e-3 + s * 150e-15]],
+        "fp": [[s * 70e-15, -s * 30e-15], [-4.4e-3 - s * 30e-15, 5.2e-3 + s * 150e-15]],
+        "fn": [[s * 70e-15, -s * 30e-15], [-4.4e-3 - s * 30e-15, 5.2e-3 + s * 150e-15]],
     }
 
 
@@ -43,9 +43,10 @@ def fixture_log(codes=range(16), skip=None):
     for code in codes:
         lines.append(f"{model.MARKER} {code}")
         op = {"in": 0.45, "dcg": 1.8 - RCG * 88e-6, "dcs": 1.8 - RCS * (300e-6 + 20e-6 * code - 150e-6),
-              "outp": 0.63, "outn": 0.62, "iref": 0.72, "vbcs": 0.6 + 0.003 * code, "vbf": 1.3, "vdd": 1.8}
+              "outp": 0.63, "outn": 0.62, "iref": 0.72, "vbcs": 0.6 + 0.003 * code, "op": 1.51, "on": 1.5, "vdd": 1.8}
         lines += [f"op_{name} = {value:.10e}" for name, value in op.items()]
-        supplies = {"cs": 150e-6 + 5e-6 * code, "loads": 0, "dac": 72e-6, "bias": 80e-6, "folp": 250e-6, "foln": 250e-6}
+        supplies = {"cs": 150e-6 + 5e-6 * code, "loads": 0, "dac": 72e-6, "bias": 80e-6, "tgc": 199e-6,
+                    "folp": 240e-6, "foln": 260e-6}
         lines += [f"op_sup_{name} = {value:.10e}" for name, value in supplies.items()]
         for band, hertz in model.FREQUENCIES.items():
             matrices = two_ports(code, hertz)
@@ -66,8 +67,8 @@ def fixture_log(codes=range(16), skip=None):
                         if name != skip:
                             lines.append(f"v_{name} = {word(voltage)}")
                         lines.append(f"i_{name} = {word(current)}")
-        noise = {"cg_in": 8e-12, "cg_dcg": 7e-12, "cs_in": 1e-13, "cs_dcs": 2e-11 + 1e-13 * code,
-                 "ld_dcg": 1.35e-12, "ld_dcs": math.sqrt(shape(model.SIGNAL_HZ)), "fp_out": 1.9e-11, "fn_out": 1.9e-11}
+        noise = {"cg_in": 8e-12, "cg_dcg": 7e-12, "cs_in": 1e-13, "cs_dcs": math.sqrt(4e-22 + 4e-24 * code),
+                 "ld_dcg": 1.35e-12, "ld_dcs": math.sqrt(shape(model.SIGNAL_HZ)), "fp_out": 1.9e-11, "fn_out": 2.1e-11}
         lines += [f"n_{port} = {value:.10e}" for port, value in noise.items()]
         low = {port: (value, value) for port, value in noise.items()}
         low["ld_dcs"] = tuple(math.sqrt(shape(hertz)) for hertz in model.NOISE_HZ)
@@ -97,11 +98,11 @@ def test_fit_recovers_known_elements():
     assert [fitted[f"k2_{k}"] for k in range(3)] == pytest.approx([6e-3, 4e-4, 0], abs=1e-9)
     assert [fitted[f"go2_{k}"] for k in range(3)] == pytest.approx([9e-5, 6e-6, 3e-7], rel=1e-6, abs=0)
     assert fitted["tau2"] == pytest.approx(TAU2, rel=1e-9, abs=0)
-    assert fitted["tauf"] == pytest.approx(TAUF, rel=1e-9, abs=0)
     assert fitted["gof"] == pytest.approx(5.2e-3, rel=1e-6, abs=0)
     assert fitted["af1"] == pytest.approx(4.4e-3 / 5.2e-3, rel=1e-9, abs=0)
     assert fitted["cff"] == pytest.approx(30e-15, rel=1e-6, abs=0)
-    assert fitted["ginf"] == pytest.approx(2e-6, rel=1e-6, abs=0)
+    assert fitted["cinf"] == pytest.approx(40e-15, rel=1e-6, abs=0)
+    assert fitted["cof"] == pytest.approx(120e-15, rel=1e-6, abs=0)
 
 
 def test_fit_of_dc_levels_and_noise():
@@ -111,12 +112,21 @@ def test_fit_of_dc_levels_and_noise():
     assert [fitted["i2_0"], fitted["i2_1"]] == pytest.approx([300e-6, 25e-6], rel=1e-6, abs=0)
     assert [fitted["ib_0"], fitted["ib_1"]] == pytest.approx([150e-6, 5e-6], rel=1e-6, abs=0)
     assert fitted["iaux0"] == pytest.approx(652e-6, rel=1e-6, abs=0)
+    assert fitted["vin0"] == pytest.approx(0.45, rel=1e-9, abs=0)
+    assert (fitted["voutp0"], fitted["voutn0"]) == pytest.approx((0.63, 0.62), rel=1e-9, abs=0)
+    assert fitted["isf"] == pytest.approx(250e-6, rel=1e-9, abs=0)
+    assert fitted["vdd0"] == pytest.approx(1.8, rel=1e-9, abs=0)
     assert fitted["gref"] == pytest.approx((1 / (5000 - 4000j)).real, rel=1e-9, abs=0)
     assert fitted["sn1"] + fitted["fn1"] / 7e6 + fitted["gn1"] / 49e12 == pytest.approx(49e-24, rel=1e-6, abs=0)
     assert fitted["gn1"] > 0
     assert fitted["snrcg"] == pytest.approx(1.35e-12 ** 2, rel=1e-6, abs=0)
     assert (fitted["fnrcg"], fitted["gnrcg"]) == (0, 0)
     assert (fitted["snrcs"], fitted["fnrcs"], fitted["gnrcs"]) == pytest.approx((6.25e-24, 2e-17, 3e-12), rel=1e-6, abs=0)
+    # M2's density is linear in the code, and the follower's is the mean of the two outputs
+    assert (fitted["sn2_0"], fitted["sn2_1"]) == pytest.approx((4e-22, 4e-24), rel=1e-6, abs=0)
+    assert (fitted["fn2_0"], fitted["fn2_1"], fitted["gn2_0"], fitted["gn2_1"]) == pytest.approx((0, 0, 0, 0), abs=1e-30)
+    assert fitted["snf"] == pytest.approx((1.9e-11 ** 2 + 2.1e-11 ** 2) / 2, rel=1e-6, abs=0)
+    assert (fitted["fnf"], fitted["gnf"]) == (0, 0)
     # the in-port difference is negative at 100 kHz, so that point is left out, and 7 MHz still holds
     assert fitted["sn3"] + fitted["fn3"] / 7e6 + fitted["gn3"] / 49e12 == pytest.approx(64e-24 - 49e-24 + 1e-26, rel=1e-6, abs=0)
 
@@ -282,11 +292,21 @@ def test_card_refuses_a_missing_or_bad_parameter():
         model.card(fitted)
 
 
+THIRD_TERMS = (-0.07, -0.005, -0.0012, -0.0001)    # M2's third-order term at the gate, cubic in the code
+
+
+def THIRD(code):
+    return sum(term * code ** order for order, term in enumerate(THIRD_TERMS))
+
+
 def test_curvatures_come_back_through_the_load_and_dividers():
     data, impedance = model.parse_fixture(fixture_log())
     fitted = model.fit_small_signal(data, impedance)
+    fitted["gt0"] = 3.3e-4
     points = [k / 20 for k in range(-20, 21)]
     sweeps = {}
+    xs = [model.SWEEP_STAGE * p for p in points]
+    sweeps["stage"] = (xs, [1e-6 + 3.3e-4 / 0.97 * x + 2e-4 * x ** 2 - 0.02 * x ** 3 for x in xs])
     centre = data[0].op["in"]
     xs = [centre + model.SWEEP_CG * p for p in points]
     sweeps["cg"] = (xs, [88e-6 + (GM1 + GO1) * (centre - x) + 0.03 * (centre - x) ** 2 + 0.2 * (centre - x) ** 3 for x in xs])
@@ -297,19 +317,332 @@ def test_curvatures_come_back_through_the_load_and_dividers():
         load = 1 + go2 * fitted["rcs"]
         gate = d.op["vbcs"]
         xs = [gate + model.SWEEP_CS * p for p in points]
-        sweeps[f"cs_{d.code}"] = (xs, [(k2 / divider * (x - gate) + 0.05 * (x - gate) ** 2 - 0.4 * (x - gate) ** 3) / load for x in xs])
-    xs = [data[0].op["vbf"] + model.SWEEP_FOLLOWER * p for p in points]
-    sweeps["follower"] = (xs, [0.63 + fitted["af1"] / 0.9 * (x - 1.3) + 0.02 * (x - 1.3) ** 2 - 0.01 * (x - 1.3) ** 3 for x in xs])
+        third = THIRD(d.code)
+        sweeps[f"cs_{d.code}"] = (xs, [(k2 / divider * (x - gate) + 0.05 * (x - gate) ** 2 + third * (x - gate) ** 3) / load for x in xs])
+    xs = [data[0].op["op"] + model.SWEEP_FOLLOWER * p for p in points]
+    sweeps["follower"] = (xs, [0.63 + fitted["af1"] * (x - 1.51) + 0.02 * (x - 1.51) ** 2 - 0.01 * (x - 1.51) ** 3 for x in xs])
     xs = [data[0].op["outn"] + model.SWEEP_OUTPUT * p for p in points]
     sweeps["output"] = (xs, [fitted["gof"] * (0.62 - x) + 0.04 * (0.62 - x) ** 2 + 0.1 * (0.62 - x) ** 3 for x in xs])
     found = model.fit_nonlinear(dict(fitted), data, sweeps)
     assert (found["gm1b"], found["gm1c"]) == pytest.approx((0.03, 0.2), rel=1e-6, abs=0)
     assert found["k2b_0"] == pytest.approx(0.05 * divider ** 2, rel=1e-6, abs=0)
     assert found["k2b_1"] == pytest.approx(0, abs=1e-9)
-    assert found["k2c_0"] == pytest.approx(-0.4 * divider ** 3, rel=1e-6, abs=0)
-    assert (found["af2"], found["af3"]) == pytest.approx((0.02 * 0.81, -0.01 * 0.729), rel=1e-6, abs=0)
+    thirds = [found[f"k2c_{order}"] / divider ** 3 for order in range(4)]
+    assert thirds == pytest.approx(THIRD_TERMS, rel=1e-5, abs=1e-9)
+    assert [found[f"k2b_{order}"] for order in (2, 3)] == pytest.approx([0, 0], abs=1e-9)
+    assert (found["span1"], found["span2"], found["spano"]) == pytest.approx((0.06, 0.06, 0.09), rel=1e-9, abs=0)
+    assert found["spanf"] == pytest.approx(0.6, rel=1e-6, abs=0)
+    assert (found["af2"], found["af3"]) == pytest.approx((0.02, -0.01), rel=1e-6, abs=0)
     assert (found["gof2"], found["gof3"]) == pytest.approx((0.04, 0.1), rel=1e-6, abs=0)
+    assert (found["gtb"], found["gtc"]) == pytest.approx((2e-4 * 0.97 ** 2, -0.02 * 0.97 ** 3), rel=1e-6, abs=0)
+    assert found["spant"] == pytest.approx(0.3 / 0.97, rel=1e-6, abs=0)
+    reversed_stage = dict(sweeps)
+    reversed_stage["stage"] = (sweeps["stage"][0], [-value for value in sweeps["stage"][1]])
+    with pytest.raises(BenchError):
+        model.fit_nonlinear(dict(fitted), data, reversed_stage)
+    reversed_stage["stage"] = (sweeps["stage"][0], [1e-6 for value in sweeps["stage"][1]])
+    with pytest.raises(BenchError):
+        model.fit_nonlinear(dict(fitted), data, reversed_stage)
     flipped = dict(sweeps)
     flipped["output"] = (sweeps["output"][0], [-value for value in sweeps["output"][1]])
     with pytest.raises(BenchError):
         model.fit_nonlinear(dict(fitted), data, flipped)
+
+
+# NOISE FIGURE ERROR
+
+def results(nf, m1):
+    return {code: model.ModelResult(code, 20.0, nf[code], m1[code]) for code in range(16)}
+
+
+def test_nf_error_is_taken_at_the_transistors_code():
+    m1 = {code: (code - 6) ** 2 + 1.0 for code in range(16)}
+    model_m1 = {code: (code - 8) ** 2 + 1.0 for code in range(16)}
+    transistor_nf = {code: 3.0 + 0.05 * abs(code - 6) for code in range(16)}
+    for step in (0.2, -0.2):
+        model_nf = dict(transistor_nf)
+        model_nf[6] = transistor_nf[6] + step       # the chosen code
+        model_nf[0] = transistor_nf[0] + 0.9        # worse elsewhere, so the worst code is not the answer
+        model_nf[8] = transistor_nf[8] - 0.4        # the model's own code
+        comparison = model.compare(results(model_nf, model_m1), results(transistor_nf, m1))
+        assert (comparison.chosen, comparison.model_chosen) == (6, 8)
+        assert comparison.nf_error_db == pytest.approx(0.2, abs=1e-9)
+
+
+def test_nf_error_follows_the_chosen_code():
+    transistor_nf = {code: 2.5 + 0.1 * code for code in range(16)}
+    model_nf = {code: value + 0.01 * code for code, value in transistor_nf.items()}
+    for chosen in (3, 11):
+        m1 = {code: (code - chosen) ** 2 + 1.0 for code in range(16)}
+        comparison = model.compare(results(model_nf, m1), results(transistor_nf, m1))
+        assert comparison.chosen == chosen
+        assert comparison.nf_error_db == pytest.approx(0.01 * chosen, abs=1e-9)
+
+
+def test_nf_error_from_the_logs():
+    m1 = {code: math.sqrt((code - 6) ** 2 + 1.0) for code in range(16)}
+    found = model.parse_model(model_log({code: 10.0 for code in range(16)}, m1=m1))
+    transistor = transistors({code: 10.0 for code in range(16)}, {code: value ** 2 for code, value in m1.items()})
+    comparison = model.compare(found, transistor)
+    assert comparison.nf_error_db == pytest.approx(abs(found[6].nf_db - 3.0), abs=1e-9)
+    assert comparison.nf_error_db > 1
+
+
+# LARGE-SIGNAL TONES
+
+def waveform(path, amplitude, cycles=model.TONE_CYCLES + 1, step=model.TONE_STEP, harmonic=0.0):
+    stop = model.TONE_STOP
+    count = int(round(cycles / model.SIGNAL_HZ / step))
+    times = [stop - (count - k) * step for k in range(count + 1)]
+    omega = 2 * math.pi * model.SIGNAL_HZ
+    rows = [f"{time:.12e} {amplitude * math.sin(omega * time + 0.3) + harmonic * math.sin(3 * omega * time):.12e}" for time in times]
+    path.write_text("time tone_out\n" + "\n".join(rows) + "\n")
+
+
+def test_tone_gains_of_known_waveforms(tmp_path):
+    gains_db = (23.7, 21.9, 17.1)
+    for index, (emf, gain) in enumerate(zip(model.TONE_EMFS, gains_db)):
+        waveform(tmp_path / model.tone_file("transistors", index), emf * 10 ** (gain / 20), harmonic=0.05)
+    assert model.tone_gains(tmp_path, "transistors") == pytest.approx(gains_db, abs=0.01)
+
+
+def test_missing_short_and_garbled_tones_fail(tmp_path):
+    for index, emf in enumerate(model.TONE_EMFS):
+        waveform(tmp_path / model.tone_file("model", index), emf * 10)
+    model.tone_gains(tmp_path, "model")
+    (tmp_path / model.tone_file("model", 1)).unlink()
+    with pytest.raises(BenchError):
+        model.tone_gains(tmp_path, "model")
+    waveform(tmp_path / model.tone_file("model", 1), 1.0, cycles=model.TONE_CYCLES - 2)
+    with pytest.raises(BenchError):
+        model.tone_gains(tmp_path, "model")
+    waveform(tmp_path / model.tone_file("model", 1), 1.0)
+    path = tmp_path / model.tone_file("model", 1)
+    path.write_text(path.read_text().replace("e-06 ", "e-06 nan ", 1))
+    with pytest.raises(BenchError):
+        model.tone_gains(tmp_path, "model")
+    waveform(tmp_path / model.tone_file("model", 1), 0.0)
+    with pytest.raises(BenchError):
+        model.tone_gains(tmp_path, "model")
+
+
+def test_compression_error_in_both_orders():
+    transistors_db = [23.7, 21.9, 17.1]
+    for worst, other in ((1, 2), (2, 1)):
+        model_db = list(transistors_db)
+        model_db[worst] += 0.6
+        model_db[other] -= 0.4
+        assert model.compression_error(model_db, transistors_db) == pytest.approx((0.6, worst), abs=1e-9)
+        assert model.compression_error(transistors_db, model_db) == pytest.approx((0.6, worst), abs=1e-9)
+    assert model.compression_error(transistors_db, transistors_db) == (0, 0)
+
+
+def test_compression_error_needs_every_tone():
+    with pytest.raises(BenchError):
+        model.compression_error([23.7, 21.9], [23.7, 21.9, 17.1])
+    with pytest.raises(BenchError):
+        model.compression_error([23.7, float("nan"), 17.1], [23.7, 21.9, 17.1])
+
+
+def test_tone_deck_steps_the_emf_at_one_code():
+    setting = bench.Setting(Path("."), Path("run"), Path("header.spice"), Path("cells.spice"), "tt")
+    lines = model.tone_deck(setting, 6, "transistors")
+    assert "vsrc src 0 dc 0 ac 1 sin(0 0.05 7e+06)" in lines
+    assert [line for line in lines if line.startswith("alter @vsrc")] == [
+        f"alter @vsrc[sin] = [ 0 {emf:g} 7e+06 ]" for emf in model.TONE_EMFS]
+    assert "alterparam bit1=1" in lines and "alterparam bit2=1" in lines and "alterparam bit0=0" in lines
+    assert sum(line.startswith("tran ") for line in lines) == len(model.TONE_EMFS)
+    assert "save v(outp) v(outn)" in lines
+
+
+# TIME-GAIN STAGE
+
+STAGE = {"taug": 1.5e-6, "gint": 1.9e-6, "cint": 65e-15, "cinx": 12e-15, "gcm": 1.7e-5, "ccm": 0.87e-12,
+         "got": 3.45e-4, "cot": 19e-15}
+STAGE_GAINS = [3.3e-4 / 2 ** (step / 2) for step in model.STEPS]     # 3 dB a step
+STAGE_NOISE = [math.sqrt(4 * (1.2e-23 + 4e-17 / model.SIGNAL_HZ) * (1 - 0.06 * step)) for step in model.STEPS]
+
+
+def stage_matrix(step, hertz, gains=STAGE_GAINS, common=None):
+    """The four-port (dcg, dcs, op, on) of a stage with the model's own elements."""
+    s = 2j * math.pi * hertz
+    coupling = high_pass(hertz, STAGE["taug"])
+    inputs = STAGE["gint"] * coupling + s * (STAGE["cint"] + STAGE["cinx"])
+    differential = -gains[step] * coupling
+    common = (STAGE["gcm"] + s * STAGE["ccm"]) * coupling if common is None else common * coupling
+    output = STAGE["got"] + s * STAGE["cot"]
+    return [[inputs, -s * STAGE["cinx"], 0, 0],
+            [-s * STAGE["cinx"], inputs, 0, 0],
+            [differential + common / 2, -differential + common / 2, output, 0],
+            [-differential + common / 2, differential + common / 2, 0, output]]
+
+
+def stage_log(steps=model.STEPS, skip=None, **matrix_options):
+    """A stage log whose ports are driven one at a time through a 1 ohm sense, as the deck does."""
+    lines = ["Circuit: stage"]
+    for step in steps:
+        lines.append(f"{model.STEP_MARKER} {step}")
+        bands = model.FREQUENCIES.items() if step == 0 else [("signal", model.SIGNAL_HZ)]
+        for band, hertz in bands:
+            y = stage_matrix(step, hertz, **matrix_options)
+            system = [[(1 if row == column else 0) + y[row][column] for column in range(4)] for row in range(4)]
+            for index, driven in enumerate(model.STAGE_PORTS):
+                voltages = model.solve(system, [1.0 if port == index else 0.0 for port in range(4)])
+                for row, port in enumerate(model.STAGE_PORTS):
+                    name = f"{band}_{driven}_{port}"
+                    if name != skip:
+                        lines.append(f"sv_{name} = {word(voltages[row])}")
+                    lines.append(f"si_{name} = {word(sum(y[row][k] * voltages[k] for k in range(4)))}")
+        lines.append(f"sn_diff = {STAGE_NOISE[step]:.10e}")
+        if step == 0:
+            lines += [f"snlow_diff = {math.sqrt(4 * (1.2e-23 + 4e-17 / 1e5)):.10e}",
+                      f"snmid_diff = {math.sqrt(4 * (1.2e-23 + 4e-17 / 1e6)):.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_stage_gain_per_step_and_elements():
+    fitted = model.fit_stage(model.parse_stage(stage_log()), 99e-6)
+    assert [fitted[f"gt{step}"] for step in model.STEPS] == pytest.approx(STAGE_GAINS, rel=1e-6, abs=0)
+    for name, value in STAGE.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=0), name
+    assert fitted["itl"] == 99e-6
+
+
+def test_stage_gain_follows_its_own_step():
+    halved = [gain / 2 if step == 5 else gain for step, gain in enumerate(STAGE_GAINS)]
+    fitted = model.fit_stage(model.parse_stage(stage_log(gains=halved)), 99e-6)
+    assert fitted["gt5"] == pytest.approx(STAGE_GAINS[5] / 2, rel=1e-6, abs=0)
+    assert fitted["gt4"] == pytest.approx(STAGE_GAINS[4], rel=1e-6, abs=0)
+
+
+def test_stage_with_a_swapped_sign_fails():
+    with pytest.raises(BenchError):
+        model.fit_stage(model.parse_stage(stage_log(gains=[-gain for gain in STAGE_GAINS])), 99e-6)
+    flipped = [-gain if step == 3 else gain for step, gain in enumerate(STAGE_GAINS)]
+    with pytest.raises(BenchError):
+        model.fit_stage(model.parse_stage(stage_log(gains=flipped)), 99e-6)
+    with pytest.raises(BenchError):
+        model.fit_stage(model.parse_stage(stage_log()), 0.0)
+
+
+def test_stage_common_mode_gain():
+    for common in (2.4e-5, -2.4e-5):
+        fitted = model.fit_stage(model.parse_stage(stage_log(common=common)), 99e-6)
+        assert (fitted["gcm"], fitted["ccm"]) == pytest.approx((common, 0), rel=1e-6, abs=1e-20)
+    modes = model.stage_modes(stage_matrix(0, model.SIGNAL_HZ, common=3e-5))
+    coupling = high_pass(model.SIGNAL_HZ, STAGE["taug"])
+    assert modes["common"] == pytest.approx(3e-5 * coupling, rel=1e-9, abs=0)
+    assert modes["differential"] == pytest.approx(-STAGE_GAINS[0] * coupling, rel=1e-9, abs=0)
+
+
+def test_stage_noise_per_step():
+    fitted = model.fit_stage(model.parse_stage(stage_log()), 99e-6)
+    assert (fitted["snt"], fitted["fnt"], fitted["gnt"]) == pytest.approx((1.2e-23, 4e-17, 0), rel=1e-6, abs=1e-30)
+    assert [fitted[f"rnt{step}"] for step in model.STEPS[1:]] == pytest.approx(
+        [1 - 0.06 * step for step in model.STEPS[1:]], rel=1e-9, abs=0)
+
+
+def test_missing_and_garbled_stage_logs_fail():
+    with pytest.raises(BenchError):
+        model.parse_stage(stage_log(steps=range(7)))
+    with pytest.raises(BenchError):
+        model.parse_stage(stage_log(skip="signal_tg_op_tg_dcs"))
+    with pytest.raises(BenchError):
+        model.parse_stage(stage_log(skip="low_tg_dcg_tg_dcg"))
+    with pytest.raises(BenchError):
+        model.parse_stage(stage_log().replace("sn_diff = ", "sn_diff = 1.2.3e", 1))
+    with pytest.raises(BenchError):
+        model.parse_stage(stage_log().replace("snlow_diff", "snother_diff"))
+    with pytest.raises(BenchError):
+        model.parse_stage(stage_log() + f"{model.STEP_MARKER} 8\n")
+    with pytest.raises(BenchError):
+        model.parse_stage("")
+    with pytest.raises(BenchError):
+        model.fit_stage(model.parse_stage(stage_log())[1:], 99e-6)
+
+
+def test_step_decode_is_a_thermometer():
+    for step in model.STEPS:
+        lines = model.select_step(step)
+        high = [line for line in range(1, 8) if f"alterparam line{line}=1" in lines]
+        low = [line for line in range(1, 8) if f"alterparam line{line}=0" in lines]
+        assert high == list(range(1, step + 1)) and low == list(range(step + 1, 8))
+        assert lines[-1] == "reset"
+    for step in (-1, 8):
+        with pytest.raises(BenchError):
+            model.select_step(step)
+
+
+def step_log(gains, garble=None):
+    lines = ["Circuit: steps"]
+    for step, gain in gains.items():
+        lines += [f"{model.STEP_MARKER} {step}", f"point_outp = {word(gain / 2)}", f"point_outn = {word(-gain / 2)}",
+                  "point_src = 1.000000e+00,0.000000e+00"]
+    text = "\n".join(lines) + "\n"
+    return text.replace("point_outp = ", f"point_outp = {garble}", 1) if garble else text
+
+
+def test_step_gains_from_the_log():
+    gains = model.parse_steps(step_log({step: 30.0 / 2 ** (step / 2) for step in model.STEPS}))
+    assert [gains[step] for step in model.STEPS] == pytest.approx(
+        [20 * math.log10(30.0) - 3.0103 * step for step in model.STEPS], abs=1e-3)
+    with pytest.raises(BenchError):
+        model.parse_steps(step_log({step: 30.0 for step in range(7)}))
+    with pytest.raises(BenchError):
+        model.parse_steps(step_log({step: 30.0 for step in model.STEPS}, garble="x"))
+    with pytest.raises(BenchError):
+        model.parse_steps(step_log({**{step: 30.0 for step in model.STEPS}, 3: 0.0}))
+
+
+def test_step_error_worst_in_both_orders():
+    transistors_db = {step: 29.5 - 3.0 * step for step in model.STEPS}
+    for worst, other in ((2, 6), (6, 2)):
+        model_db = dict(transistors_db)
+        model_db[worst] += 0.3
+        model_db[other] -= 0.2
+        assert model.step_error(model_db, transistors_db) == pytest.approx((0.3, worst), abs=1e-9)
+        assert model.step_error(transistors_db, model_db) == pytest.approx((0.3, worst), abs=1e-9)
+    assert model.step_error(transistors_db, transistors_db) == (0, 0)
+
+
+def test_step_error_needs_every_step():
+    transistors_db = {step: 29.5 - 3.0 * step for step in model.STEPS}
+    with pytest.raises(BenchError):
+        model.step_error({step: value for step, value in transistors_db.items() if step != 7}, transistors_db)
+    with pytest.raises(BenchError):
+        model.step_error({**transistors_db, 4: float("nan")}, transistors_db)
+
+
+def test_step_deck_steps_the_lines_at_one_code():
+    setting = bench.Setting(Path("."), Path("run"), Path("header.spice"), Path("cells.spice"), "tt")
+    lines = model.step_deck(setting, 6)
+    assert "alterparam bit1=1" in lines and "alterparam bit2=1" in lines and "alterparam bit0=0" in lines
+    assert sum(line.startswith("ac ") for line in lines) == len(model.STEPS)
+    markers = [index for index, line in enumerate(lines) if line.startswith(f"echo {model.STEP_MARKER} ")]
+    assert [lines[index].split()[-1] for index in markers] == [str(step) for step in model.STEPS]
+    for step, index in zip(model.STEPS, markers):
+        assert lines[index + 1:index + 9] == model.select_step(step)
+
+
+# FIXTURE WIRING
+
+def test_fixture_instances_match_the_block_ports():
+    """Every block in the fixture and the DC sweeps takes as many nodes as its schematic has ports."""
+    root = Path(__file__).resolve().parent.parent
+    blocks = {}
+    for path in sorted((root / "spice").glob("*.spice")):
+        blocks.update(netlist.read(path))
+    setting = bench.Setting(root, Path("run"), Path("header.spice"), Path("cells.spice"), "tt")
+    data, _ = model.parse_fixture(fixture_log())
+    found = set()
+    for deck in (model.fixture(setting), model.sweep_deck(setting, data), model.stage_sweep_deck(setting, data)):
+        for line in deck:
+            words = line.split()
+            if words and words[0].lower().startswith("x"):
+                cell = words[-1].lower()
+                assert cell in blocks, line
+                assert len(words) - 2 == len(blocks[cell].ports), line
+                found.add(cell)
+    assert found == {"bias", "trim_dac", "cg_stage", "cs_stage", "loads", "tgc_stage", "follower"}
+    top = blocks["lna"]
+    assert [port.lower() for port in top.ports] == [net.lower() for net in bench.TOP_NETS]

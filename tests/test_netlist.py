@@ -52,7 +52,7 @@ def test_flatten_names_devices_as_ngspice_does():
     assert leg.device == "m.xdut.xdac.xb2.xms.msky130_fd_pr__pfet_01v8"
     assert leg.nets == {"d": "xdut.csb", "g": "xdut.xdac.xb2.trim_b", "s": "xdut.xdac.xb2.leg", "b": "vdd"}
     assert transistors["xdut.xdac.xb2.xinvn"].aliases["g"] == ["trim", "trim2", "trim2", "trim2"]
-    assert len(transistors) == 36
+    assert len(transistors) == 43
 
 
 def test_flatten_fails_on_a_missing_cell():
@@ -78,6 +78,6 @@ def test_m1_is_found_in_an_extracted_cell_with_pieces_of_nets():
 
 def test_m1_missing_fails():
     subcircuits = netlist.parse(".subckt cg_stage in dcg vbcg vbsrc vss\nx1 dcg vbcg vss vss sky130_fd_pr__nfet_01v8\n.ends\n"
-                                ".subckt lna vdd vss in outp outn iref trim0 trim1 trim2 trim3\nxcg in dcg vbcg vbsrc vss cg_stage\n.ends\n")
+                                ".subckt lna vdd vss in outp outn iref trim0 trim1 trim2 trim3 t1 t2 t3 t4 t5 t6 t7\nxcg in dcg vbcg vbsrc vss cg_stage\n.ends\n")
     with pytest.raises(bench.BenchError):
         trim.m1_devices(subcircuits)

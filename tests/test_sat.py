@@ -42,8 +42,27 @@ def test_capacitors_and_off_devices_are_left_out_and_diodes_kept():
     assert sat.excluded(held) == "held off"
 
 
-def test_sel_and_inverted_nets_count_at_any_level():
-    names = {"sel_hi": "switch or logic", "enable_b": "switch or logic", "vbias": None, "bias_bx": None}
+def gated(model):
+    return netlist.Transistor(f"m.{model}", "x", f"sky130_fd_pr__{model}_01v8", "cell", {"d": "a", "g": "k", "s": "k", "b": "vss"},
+                              {"d": ["a"], "g": ["k"], "s": ["k"], "b": ["vss"]})
+
+
+@pytest.mark.parametrize("model, vds, diode", [("nfet", -0.6, True), ("nfet", 0.6, False), ("pfet", 0.6, True), ("pfet", -0.6, False)])
+def test_a_diode_named_drain_for_source_is_checked(model, vds, diode):
+    device = gated(model)
+    values = {code: (0.3, {device.device: (vds, 0.1 if vds > 0 else -0.1)}) for code in range(16)}
+    assert sat.reversed_diodes(values, [device]) == ([device] if diode else [])
+
+
+def test_a_device_reversed_at_one_code_only_stays_held_off():
+    device = gated("nfet")
+    values = {code: (0.3, {device.device: (-0.6 if code else 0.2, 0.1)}) for code in range(16)}
+    assert sat.reversed_diodes(values, [device]) == []
+
+
+def test_sel_inverted_and_step_nets_count_at_any_level():
+    names = {"sel_hi": "switch or logic", "enable_b": "switch or logic", "t3": "switch or logic", "vbias": None, "bias_bx": None,
+             "tail": None}
     for name, reason in names.items():
         transistor = netlist.Transistor("m.x", "x", "sky130_fd_pr__nfet_01v8", "cell", {"d": "a", "g": "xdut.g", "s": "vss", "b": "vss"},
                                         {"d": ["a"], "g": ["g", name], "s": ["vss"], "b": ["vss"]})
@@ -54,7 +73,8 @@ def test_amplifier_devices_are_checked():
     checked, left_out = sat.split(standin().values())
     names = {transistor.instance for transistor in checked}
     assert {"xdut.xcg.xm1a", "xdut.xcg.xm1b", "xdut.xcg.xmb", "xdut.xcs.xm2", "xdut.xload.xsin"} <= names
-    assert len(checked) + len(left_out) == 36
+    assert len(checked) + len(left_out) == 43
+    assert left_out["m.xdut.xstep4.xsw.msky130_fd_pr__nfet_01v8"] == "switch or logic"
 
 
 # MARGIN

@@ -52,3 +52,9 @@ xb1 vdd vss pb csb trim1 trim_leg scale=2
 xb2 vdd vss pb csb trim2 trim_leg scale=4
 xb3 vdd vss pb csb trim3 trim_leg scale=8
 .ends trim_dac
+
+* a crude gain step: each line high shunts the outputs through a switch and 2 k
+.subckt step_shunt outp outn line vss
+xsw outp line mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr mid outn vss sky130_fd_pr__res_high_po w=0.35 l=2.15
+.ends step_shunt

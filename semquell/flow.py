@@ -1,0 +1,101 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from .bench import BenchError, read_log
+
+SCRIPT = Path("flow/run.sh")
+WORK = Path("build/flow")
+CORNERS = ("slow", "fast")
+PERIOD_NS = 25.0
+MINUTES = 30
+COUNTS = ("drc_violations", "antenna_violations", "unrouted_nets", "cells", "flip_flops")
+MEASURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def parse_measure(text, corner, what=None):
+    """The figures of one corner's measurement. Every line must be there once, and a slack must be finite and under the period."""
+    what = what or f"the {corner} measurement"
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line.strip())
+        if not match:
+            continue
+        if match[1] in found:
+            raise BenchError(f"{what}: {match[1]} appears twice")
+        found[match[1]] = match[2]
+    if found.get("measured") != corner:
+        raise BenchError(f"{what}: measured = {found.get('measured', 'nothing')}, {corner} expected")
+    figures = {}
+    for name in ("setup_slack_ns", "hold_slack_ns", *COUNTS):
+        if name not in found:
+            raise BenchError(f"{what}: {name} missing")
+        try:
+            figures[name] = float(found[name]) if name.endswith("_ns") else int(found[name])
+        except ValueError:
+            raise BenchError(f"{what}: {name} = {found[name]} is not a number") from None
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        # An unconstrained design reports a huge slack, so one beyond the period is refused.
+        if not math.isfinite(figures[name]) or abs(figures[name]) >= PERIOD_NS:
+            raise BenchError(f"{what}: {name} = {found[name]} is no constrained path's slack")
+    if any(figures[name] < 0 for name in COUNTS):
+        raise BenchError(f"{what}: a count is negative")
+    return figures
+
+
+def combine(measured):
+    """One set of figures from the corners. The layout is the same at both, so its counts must agree."""
+    first, *others = (measured[corner] for corner in CORNERS)
+    for other in others:
+        for name in COUNTS:
+            if other[name] != first[name]:
+                raise BenchError(f"{name} differs between the corners: {first[name]} and {other[name]}")
+    result = {"violations": first["drc_violations"] + first["antenna_violations"] + first["unrouted_nets"]}
+    for corner in CORNERS:
+        result[f"setup_slack_{corner}_ns"] = measured[corner]["setup_slack_ns"]
+        result[f"hold_slack_{corner}_ns"] = measured[corner]["hold_slack_ns"]
+    return first, result
+
+
+def run():
+    if not SCRIPT.is_file():
+        raise BenchError(f"{SCRIPT} does not exist")
+    began = time.monotonic()
+    try:
+        done = subprocess.run(["sh", str(SCRIPT)], stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"the flow ran longer than {MINUTES} minutes") from None
+    seconds = time.monotonic() - began
+    if done.returncode != 0:
+        raise BenchError(f"{SCRIPT} exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}; "
+                         f"logs in {WORK}")
+    measured = {corner: parse_measure(read_log(WORK / f"measure_{corner}.log"), corner) for corner in CORNERS}
+    keep = os.environ.get("SIGNOFF_DIR")
+    if keep:
+        Path(keep).mkdir(parents=True, exist_ok=True)
+        for corner in CORNERS:
+            shutil.copy(WORK / f"measure_{corner}.log", Path(keep) / f"measure_{corner}.log")
+    return measured, seconds
+
+
+def main():
+    try:
+        measured, seconds = run()
+        counts, result = combine(measured)
+    except (BenchError, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print(f"# {counts['cells']} cells, {counts['flip_flops']} flip-flops, flow and measurement {seconds:.0f} s")
+    print(f"# {counts['drc_violations']} DRC, {counts['antenna_violations']} antenna, {counts['unrouted_nets']} unrouted")
+    for name, value in result.items():
+        print(f"{name} = {value}" if name == "violations" else f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

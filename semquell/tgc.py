@@ -1,0 +1,201 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import bench, cells, model, netlist, steptone
+from .bench import BenchError
+
+COSIM = Path("build/rtl/tgc_sequencer_cosim.vvp")
+CELL_NETLIST = Path("build/rtl/tgc_sequencer_gl.v")
+CELL_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+SEQUENCER_INPUTS = ["clk", "rst_n", "start", *(f"dwell{bit}" for bit in range(9, -1, -1)), *(f"first{bit}" for bit in range(2, -1, -1))]
+LINES = list(bench.STEP_LINES)
+NOMINAL_CODE = 6
+CLOCK_NS = 25.0
+DWELL = 40
+FIRST = 7
+EDGE = 0.2e-9             # logic edges into the stage's drivers
+STEP = 0.5e-9
+SEQUENCE_EMF = 3e-3       # about 55 mV differential at the stage's gates at step 0, inside its linear range
+SEQUENCE_START = 2e-6
+SEQUENCE_STOP = 10.2e-6
+GLITCH_EMF = 1e-3
+GLITCH_START = 2e-6       # every line rises at once: step 0 to step 7
+GLITCH_STEP = 3.5e-6      # t7 falls: step 7 to step 6
+GLITCH_STOP = 5e-6
+WAVE = "tgc_wave.txt"
+MINUTES = {"sequence": 20, "glitch": 10, "cells": 60}
+
+
+# WAVEFORMS
+
+def read_wave(text, names, where="waveform"):
+    """{name: values} of a wrdata file with wr_singlescale and wr_vecnames: a time column, then one column a name."""
+    columns = bench.named_columns(text, ["time", *names], where)
+    if len(columns["time"]) < 100:
+        raise BenchError(f"{where}: {len(columns['time'])} points are too few")
+    if any(later <= earlier for earlier, later in zip(columns["time"], columns["time"][1:])):
+        raise BenchError(f"{where}: the times do not rise")
+    return columns
+
+
+def step_figures(columns, threshold):
+    """(errors by step, worst step, worst error) from a waveform of the output and the seven lines."""
+    lines = [columns[f"line{line}"] for line in LINES]
+    try:
+        sequence = steptone.intervals(columns["time"], lines, threshold)
+        steps = steptone.step_tones(columns["time"], columns["out"], sequence)
+        if sorted(each.step for each in steps) != list(range(FIRST + 1)):
+            raise ValueError(f"the steps seen are {[each.step for each in steps]}, not {FIRST} down to 0")
+        errors = steptone.step_errors_db(steps)
+        worst_step, worst = steptone.worst_error(errors)
+    except ValueError as error:
+        raise BenchError(f"step sequence: {error}") from None
+    return errors, worst_step, worst, steps
+
+
+def glitch_figures(columns):
+    """Glitches in volts at the start (every pair switches) and at the single step after it."""
+    try:
+        return (steptone.glitch(columns["time"], columns["out"], GLITCH_START),
+                steptone.glitch(columns["time"], columns["out"], GLITCH_STEP))
+    except ValueError as error:
+        raise BenchError(f"glitch: {error}") from None
+
+
+# DECKS
+
+def channel(setting, title, emf):
+    """The amplifier at the nominal code with a tone, and the time-gain lines left for the caller to drive."""
+    lines = model.sine_source(bench.testbench(setting, title), emf)
+    driven = [line for line in lines if line.startswith("vstep")]
+    if len(driven) != len(LINES):
+        raise BenchError("the testbench does not drive the seven time-gain lines")
+    lines = [line for line in lines if not line.startswith("vstep")]
+    code = bench.bits(NOMINAL_CODE)
+    return [line.replace(".param bit0=0 bit1=0 bit2=0 bit3=0", ".param " + " ".join(f"bit{bit}={code[bit]}" for bit in range(4)))
+            for line in lines]
+
+
+def input_levels(vdd):
+    """Sources of the sequencer's inputs: a 40 MHz clock, reset released at 100 ns, start, and static dwell and first."""
+    high = f"{vdd:g}"
+    rise = f"{EDGE:g}"
+    half = CLOCK_NS / 2 * 1e-9 - EDGE
+    lines = [f"vclk clk 0 pulse(0 {high} 10n {rise} {rise} {half:g} {CLOCK_NS:g}n)",
+             f"vrst rst_n 0 pwl(0 0 100n 0 {100e-9 + EDGE:g} {high})",
+             f"vstart start 0 pwl(0 0 {SEQUENCE_START:g} 0 {SEQUENCE_START + EDGE:g} {high})"]
+    lines += [f"vdwell{bit} dwell{bit} 0 {high if DWELL >> bit & 1 else 0}" for bit in range(10)]
+    lines += [f"vfirst{bit} first{bit} 0 {high if FIRST >> bit & 1 else 0}" for bit in range(3)]
+    return lines
+
+
+def cosim_lines(root, vdd):
+    vvp = root / COSIM
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} does not exist; make rtl builds it")
+    digital = [f"{name}_d" for name in SEQUENCER_INPUTS]
+    outputs = [f"line{line}_d" for line in reversed(LINES)]
+    return [
+        "* SEQUENCER, SYNTHESISED NETLIST IN ICARUS",
+        *input_levels(vdd),
+        f"abridge [{' '.join(SEQUENCER_INPUTS)}] [{' '.join(digital)}] logic_in",
+        f"asequencer [{' '.join(digital)}] [{' '.join(outputs)}] sequencer",
+        f"adrive [{' '.join(outputs)}] [{' '.join(f'step_drive{line}' for line in reversed(LINES))}] logic_out",
+        f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g}",
+        f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={EDGE:g} t_fall={EDGE:g}",
+        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+    ]
+
+
+def cell_lines(root, vdd, folder):
+    """The sequencer's cells as transistors, from the kit's cell netlists."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
+    verilog = root / CELL_NETLIST
+    for path in (library, verilog):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    try:
+        subcircuit = cells.convert(verilog.read_text(), library.read_text(), "tgc_sequencer_cells")
+    except cells.CellError as error:
+        raise BenchError(f"sequencer cells: {error}") from None
+    (folder / "sequencer_cells.spice").write_text("\n".join(subcircuit) + "\n")
+    ports = subcircuit[0].split()[2:]
+    names = {**{f"dwell_{bit}": f"dwell{bit}" for bit in range(10)}, **{f"first_{bit}": f"first{bit}" for bit in range(3)},
+             **{f"t_{line}": f"step_drive{line}" for line in LINES}}
+    return ["* SEQUENCER, KIT CELLS AS TRANSISTORS", *input_levels(vdd), f'.include "{library}"',
+            f'.include "{folder / "sequencer_cells.spice"}"', f"xsequencer {' '.join(names.get(port, port) for port in ports)} tgc_sequencer_cells"]
+
+
+def record(stop, name=WAVE, prelude=()):
+    saves = " ".join(["v(outp)", "v(outn)", *(f"v(t{line})" for line in LINES)])
+    lets = [f"let line{line} = v(t{line})" for line in LINES]
+    return [".control", *prelude, f"save {saves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", "linearize", "let out = v(outp) - v(outn)", *lets,
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {name} out {' '.join(f'line{line}' for line in LINES)}", ".endc", ".end"]
+
+
+def sequence_deck(setting, vdd, transistors=False):
+    kind = "cells as transistors" if transistors else "synthesised netlist in Icarus"
+    lines = channel(setting, f"Semquell channel with its time-gain sequencer ({kind}), corner {setting.corner}", SEQUENCE_EMF)
+    lines += ["", *(cell_lines(setting.root, vdd, setting.folder) if transistors else cosim_lines(setting.root, vdd)), ""]
+    return lines + record(SEQUENCE_STOP)
+
+
+def glitch_deck(setting, vdd):
+    lines = channel(setting, f"Semquell channel, glitch of a start and of one step, corner {setting.corner}", GLITCH_EMF)
+    high, rise = f"{vdd:g}", f"{EDGE:g}"
+    lines += ["", "* TIME-GAIN LINES: ALL RISE, THEN T7 FALLS"]
+    for line in LINES:
+        fall = f" {GLITCH_STEP:g} {high} {GLITCH_STEP + EDGE:g} 0" if line == FIRST else ""
+        lines.append(f"vline{line} step_drive{line} 0 pwl(0 0 {GLITCH_START:g} 0 {GLITCH_START + EDGE:g} {high}{fall})")
+    # The tone's phase is set from an AC point at step 0 so that the output crosses zero at both steps,
+    # where the change of gain alone moves it least.
+    phase = ["ac lin 1 7e6 7e6", "let lag = -180 / pi * cph(v(outp) - v(outn))",
+             f"alter @vsrc[sin] = [ 0 {GLITCH_EMF:g} {steptone.SIGNAL_HZ:g} 0 0 $&lag ]"]
+    return lines + ["", *record(GLITCH_STOP, prelude=phase)]
+
+
+# MAIN
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m semquell.tgc", allow_abbrev=False)
+    parser.add_argument("run", choices=("sequence", "glitch", "cells"))
+    return parser.parse_known_args(argv)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        found, rest = arguments(argv)
+        setting = bench.setting_from_environment(cells=bench.arguments(rest).cells)
+        bench.read_circuit(setting)
+        vdd = bench.number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
+        if found.run == "glitch":
+            bench.run(setting, "glitch", glitch_deck(setting, vdd), MINUTES["glitch"])
+            start, step = glitch_figures(read_wave(bench.written(setting.folder / WAVE), ["out", *(f"line{line}" for line in LINES)]))
+        else:
+            deck = sequence_deck(setting, vdd, transistors=found.run == "cells")
+            text = bench.run(setting, found.run, deck, MINUTES[found.run])
+            if "mismatched" in text.lower():
+                raise BenchError("d_cosim reports mismatched input or output counts")
+            columns = read_wave(bench.written(setting.folder / WAVE), ["out", *(f"line{line}" for line in LINES)])
+            errors, worst_step, worst, steps = step_figures(columns, vdd / 2)
+    except (BenchError, netlist.NetlistError, OSError) as error:
+        print(f"tgc: {error}", file=sys.stderr)
+        return 1
+    except SystemExit as error:
+        return error.code
+    if found.run == "glitch":
+        print(f"glitch_start_mv = {start * 1e3:.4f}")
+        print(f"glitch_step_mv = {step * 1e3:.4f}")
+        return 0
+    for each in sorted(steps, key=lambda each: each.step):
+        print(f"# step {each.step}: {each.amplitude * 1e3:.3f} mV peak, error {errors[each.step]:+.3f} dB")
+    print(f"# worst at step {worst_step}, {worst:+.3f} dB")
+    print(f"worst_step_error_db = {abs(worst):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+from pathlib import Path
+
+import pytest
+
+from semquell import flow
+from semquell.bench import BenchError
+
+CASES = Path(__file__).parent / "cases" / "logic"
+
+
+def measured(name, corner):
+    return flow.parse_measure((CASES / name).read_text(), corner)
+
+
+def test_measurements_of_both_corners():
+    counts, result = flow.combine({"slow": measured("measure_slow.log", "slow"), "fast": measured("measure_fast.log", "fast")})
+    assert counts["cells"] == 156 and counts["flip_flops"] == 22
+    assert result["violations"] == 0
+    assert result["setup_slack_slow_ns"] == pytest.approx(15.148, abs=1e-3)
+    assert result["hold_slack_slow_ns"] == pytest.approx(0.125, abs=1e-3)
+    assert result["setup_slack_fast_ns"] == pytest.approx(18.511, abs=1e-3)
+    assert result["hold_slack_fast_ns"] == pytest.approx(0.148, abs=1e-3)
+
+
+def test_violations_add_up():
+    slow = measured("measure_slow.log", "slow") | {"drc_violations": 3, "antenna_violations": 1}
+    fast = measured("measure_fast.log", "fast") | {"drc_violations": 3, "antenna_violations": 1}
+    assert flow.combine({"slow": slow, "fast": fast})[1]["violations"] == 4
+
+
+def test_counts_that_differ_between_corners_fail():
+    fast = measured("measure_fast.log", "fast") | {"unrouted_nets": 2}
+    with pytest.raises(BenchError, match="unrouted_nets differs"):
+        flow.combine({"slow": measured("measure_slow.log", "slow"), "fast": fast})
+
+
+def test_log_of_the_other_corner_fails():
+    with pytest.raises(BenchError, match="measured = slow, fast expected"):
+        measured("measure_slow.log", "fast")
+
+
+def test_log_without_a_section_fails():
+    with pytest.raises(BenchError, match="antenna_violations missing"):
+        measured("measure_cut.log", "fast")
+
+
+def test_unconstrained_slack_fails():
+    with pytest.raises(BenchError, match="no constrained path"):
+        measured("measure_unconstrained.log", "slow")
+
+
+def test_missing_flow_script_prints_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert flow.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "flow/run.sh does not exist" in captured.err
+
+
+def test_missing_measurement_fails(tmp_path, monkeypatch):
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "run.sh").write_text("exit 0\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(BenchError, match="cannot read"):
+        flow.run()

@@ -1,0 +1,90 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from semquell import tgc
+from semquell.bench import BenchError
+
+CASES = Path(__file__).parent / "cases" / "tgc"
+NAMES = ["out", *(f"line{line}" for line in range(1, 8))]
+HZ = 7e6
+
+
+def staircase(gains_db, first=7, dwell=1e-6, step=1e-9, start=2e-6, peak=0.08):
+    """Columns of a run: step 0 until start, then first down to 0 a dwell each, with the given gain at each step."""
+    columns = {name: [] for name in ["time", *NAMES]}
+    count = round((start + (first + 1) * dwell) / step)
+    for index in range(count + 1):
+        t = index * step
+        slot = -1 if t < start else min(int((t - start) / dwell), first)
+        current = 0 if slot < 0 else first - slot
+        gain = gains_db[0] if slot < 0 else gains_db[current]
+        columns["time"].append(t)
+        columns["out"].append(peak * 10 ** (gain / 20) * math.sin(2 * math.pi * HZ * t))
+        for line in range(1, 8):
+            columns[f"line{line}"].append(1.8 if line <= current else 0.0)
+    return columns
+
+
+def test_exact_steps_give_no_error():
+    errors, worst_step, worst, steps = tgc.step_figures(staircase([-3 * step for step in range(8)]), 0.9)
+    assert abs(worst) < 0.02
+    assert len(steps) == 8
+
+
+def test_a_step_off_is_found_with_its_size():
+    gains = [-3 * step for step in range(8)]
+    gains[5] -= 0.8
+    errors, worst_step, worst, _ = tgc.step_figures(staircase(gains), 0.9)
+    assert worst_step == 5
+    assert worst == pytest.approx(-0.8, abs=0.02)
+
+
+def test_a_sequence_that_stops_short_fails():
+    columns = staircase([-3 * step for step in range(8)])
+    stop = round(7e-6 / 1e-9)
+    short = {name: values[:stop] for name, values in columns.items()}
+    with pytest.raises(BenchError, match="steps seen"):
+        tgc.step_figures(short, 0.9)
+
+
+def test_glitch_at_the_start_and_the_step():
+    quarter = 0.25 / HZ
+    columns = staircase([0.0] * 8, dwell=1.5e-6, first=7, peak=0.008)
+    columns["out"] = [v + (4e-3 if abs(t - tgc.GLITCH_START - quarter) < 1.5e-9 else 0) - (1e-3 if abs(t - tgc.GLITCH_STEP - quarter) < 1.5e-9 else 0)
+                      for t, v in zip(columns["time"], columns["out"])]
+    start, step = tgc.glitch_figures(columns)
+    assert start == pytest.approx(4e-3, rel=0.05)
+    assert step == pytest.approx(1e-3, rel=0.05)
+
+
+def test_a_wave_file_is_read_by_its_header():
+    columns = tgc.read_wave((CASES / "short_wave.txt").read_text(), NAMES)
+    assert len(columns["time"]) == 120
+    assert columns["out"][5] == pytest.approx(0.01 * math.sin(2 * math.pi * HZ * 5e-9))
+
+
+def test_a_wrong_header_fails():
+    with pytest.raises(BenchError, match="header"):
+        tgc.read_wave((CASES / "short_wave.txt").read_text(), list(reversed(NAMES)))
+
+
+def test_a_garbled_wave_fails():
+    with pytest.raises(BenchError):
+        tgc.read_wave((CASES / "garbled_wave.txt").read_text(), NAMES)
+
+
+def test_a_missing_or_short_wave_fails(tmp_path):
+    text = (CASES / "short_wave.txt").read_text()
+    with pytest.raises(BenchError, match="too few"):
+        tgc.read_wave("\n".join(text.splitlines()[:50]), NAMES)
+    with pytest.raises(BenchError):
+        tgc.read_wave("", NAMES)
+
+
+def test_times_that_do_not_rise_fail():
+    lines = (CASES / "short_wave.txt").read_text().splitlines()
+    lines[10], lines[11] = lines[11], lines[10]
+    with pytest.raises(BenchError, match="rise"):
+        tgc.read_wave("\n".join(lines), NAMES)

@@ -11,11 +11,13 @@ Semquell is the receive low-noise amplifier of one channel of a CMUT ultrasound 
  src -1nF-+-- in --------------+---- Cc2 ----+
           |                   vss
         M3 + Rdeg (vbsrc)
- dcg -- Cc_f --+-- lvt follower -- outp -- 10 pF
- dcs -- Cc_f --+-- lvt follower -- outn -- 10 pF        bias: iref 10 uA -> vbsrc vbcg vbunit vbf vbsink; vbcs -> vbp
+ dcg -- Cc --+-- tgc_stage -- op -- lvt follower -- outp -- 10 pF
+ dcs -- Cc --+   t1..t7    -- on -- lvt follower -- outn -- 10 pF    bias: iref 10 uA -> vbsrc vbcg vbunit vbsink vbg vbt; vbcs -> vbp
 ```
 
-Noise cancellation holds when k_c gm2 R_CS = R_CG / Rs, with k_c the divider of Cc2 against M2's gate. After trim the differential gain from the source is R_CG / Rs times the follower loss, whatever the input match. Equal branch gains need the match condition as well, so the output common mode after trim is set by how far g_in Rs is from 1.
+The time-gain stage, a degenerated NMOS pair, takes the two drains through its own coupling capacitors and gives eight steps of 3 dB by opening switches across its degeneration string. Step 0 (t1..t7 low) is the full gain, and the configuration of every bench except `steps`.
+
+Noise cancellation holds when k_c gm2 Z_CS = R_CG / Rs, with k_c the divider of Cc2 against M2's gate and Z_CS = R_CS ∥ ro2 ∥ r_bleed the whole resistance at dcs (about 2.15 kohm against R_CS's 2.6 kohm at tt, so k_c gm2 is near 8.6 mS at the cancelling code). After trim the differential gain from the source is R_CG / Rs times the time-gain stage's gain and the follower loss, whatever the input match. Equal branch gains need the match condition as well, so the output common mode after trim is set by how far g_in Rs is from 1.
 
 ## Pins
 
@@ -26,6 +28,7 @@ Noise cancellation holds when k_c gm2 R_CS = R_CG / Rs, with k_c the divider of 
 | outp, outn | output | differential output, 10 pF each |
 | iref | input | 10 uA reference current flowing into the pin |
 | trim3..trim0 | input | static CMOS trim code, trim3 the MSB |
+| t1..t7 | input | time-gain step lines, CMOS levels; the step is the number of lines high, each step 3 dB less gain, all low for the full gain |
 
 The nominal trim code is 6, the code that cancels at tt. The datasheet, `doc/datasheet.rst`, gives the trim procedure and every figure with the run that made it.
 
@@ -37,9 +40,10 @@ The nominal trim code is 6, the code that cancels at tt. The datasheet, `doc/dat
 | CS stage | `spice/cs_stage.spice` | M2 and its replica diode (four of M2's fingers), Cc2, gate bias resistor, pfet bleed |
 | Loads | `spice/loads.spice` | R_CG (7 units) and R_CS (2 units) of res_high_po, with dummies |
 | Trim DAC | `spice/trim_dac.spice` | 12 base units and binary legs of 2.62 uA units, each leg steered to vbcs or to a dump diode |
-| Bias | `spice/bias.spice` | reference mirror, M1 and M3 replicas, DAC bias, the bleed's bias from one finger of M2 on vbcs, follower bias, filters |
-| Follower | `spice/follower.spice` | AC coupling, nfet_01v8_lvt follower, sink |
-| Top | `spice/lna.spice` | the blocks above, one follower on each drain |
+| Bias | `spice/bias.spice` | reference mirror, M1 and M3 replicas, DAC bias, the bleed's bias from one finger of M2 on vbcs, a constant-gm reference (beta multiplier) feeding the time-gain pair replica (vbg) and tail diode (vbt), follower sink bias, filters |
+| Time-gain stage | `spice/tgc_stage.spice` | AC coupling from dcg and dcs, cascoded NMOS pair on two tails, switched degeneration string with its switch drivers, loads |
+| Follower | `spice/follower.spice` | nfet_01v8_lvt follower DC-coupled from the stage, sink |
+| Top | `spice/lna.spice` | the blocks above, the time-gain stage on the drains and one follower on each of its outputs |
 
 ## Layout
 
@@ -49,64 +53,125 @@ The two gain stages, the trim DAC and the loads are drawn, each by one Magic scr
 
 | Block | Matching | Area (um2) |
 |---|---|---|
-| cg_stage | M1 (24 fingers) over M3 (16 fingers), a tied-off dummy finger at each end of both, the four Rdeg segments side by side | 2260 |
+| cg_stage | M1 (24 fingers) over M3 (16 fingers), each with a dummy finger at each end of its own diffusion, tied off as a shorted device, the four Rdeg segments side by side | 2262 |
 | cs_stage | one row of 46 fingers: a dummy, 20 of M2, the 4 replica fingers at the centre, 20 of M2, a dummy; Cc2 as 22 identical 30 x 30 um MIM units; the bleed apart | 25315 |
 | trim_dac | the 28 unit pfets in a 7 x 4 common-centroid array inside a ring of 26 dummies, switches and inverters below | 1947 |
 | loads | one row of 11 identical segments, D A A A B A B A A A D (A of R_CG, B of R_CS, D dummy) | 700 |
 
-The areas are the `CELL.area_um2` figures of the block configurations in `signoff/`. Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires between blocks are estimated in `spice/lna.spice` for the blocks placed in one row. Bias and followers are not drawn yet and stay schematic, with estimated wire loads.
+The areas are the `CELL.area_um2` figures of the block configurations in `signoff/`.
+
+Every strap of the drawn core that carries more than 100 uA is listed below with its current at ss_hot and code 15, the highest currents of the window, from one operating point on the schematics (the deck that `signoff sim signoff/lna.toml sat --corner ss_hot --schematic` writes, set to code 15 and printing the drain currents). Densities are held at or below 0.65 mA/um on metal1 and metal2. Where metal2 and metal3 run in parallel, the current is split by their sheet resistances (0.125 and 0.047 ohm/sq). cg_stage and trim_dac carry at most 86 uA and 73 uA and have no such strap.
+
+| Block | Strap | Layer | Width (um) | Current (uA) | Density (mA/um) |
+|---|---|---|---|---|---|
+| cs_stage | M2 and replica sources to vss | metal2 | 5.6 | 763 | 0.14 |
+| cs_stage | vss strap to the pin | metal2 | 6.0 | 763 | 0.13 |
+| cs_stage | M2 drain band, each half | metal2 | 5.5 | 347 | 0.06 |
+| cs_stage | drain node, M2 bands to the bleed and the dcs pin | metal3 | 3.5 | 693 | 0.20 |
+| cs_stage | dcs pin | metal3 | 0.8 | 356 | 0.45 |
+| cs_stage | bleed source strip, centre (two fingers) | metal2 | 0.5 | 169 | 0.34 |
+| cs_stage | bleed drain strip, each (two fingers) | metal2 | 0.5 | 169 | 0.34 |
+| cs_stage | bleed source band | metal2 | 1.0 | 337 | 0.34 |
+| cs_stage | vdd strap to the pin | metal2 | 1.0 | 337 | 0.34 |
+| loads | vdd rail, pin to R_CG and R_CS | metal2 | 1.0 | 442 | 0.44 |
+| loads | R_CS head to the rail | metal2 | 2.0 | 356 | 0.18 |
+| loads | R_CS series strap | metal2 under metal3 | 0.5 and 1.0 | 56 and 300 | 0.11 and 0.30 |
+| loads | dcs output | metal3 | 1.0 | 356 | 0.36 |
+
+Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires between blocks are estimated in `spice/lna.spice` for the blocks placed in one row. Bias, the time-gain stage and the followers are not drawn yet and stay schematic, with estimated wire loads.
 
 ## Results
 
-All figures below come from one `make test` run (its `signoff run signoff/lna.toml` and the four block runs) on commit ec921eb, at the four corners of the specification. The four core blocks are simulated from their extracted netlists (Magic, capacitance only) and bias and followers from their schematics. signoff labels such rows "met on the schematic", because two blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
+The figures below come from one `.ci/run` (`make test`) on a clean clone of commit ae17e0c, at the four corners of the specification, with the time-gain stage at step 0 unless a row says otherwise. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics. signoff labels such rows "met on the schematic", because three blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
 
 | Row | Figure | Limit | Worst | Where | Trim | Netlist |
 |---|---|---|---|---|---|---|
-| gain | differential gain from the source at 7 MHz | at least 20 dB | 22.20 dB | ff_cold | after | core extracted |
-| bandwidth | upper -3 dB frequency | at least 15 MHz | 39.8 MHz | ss_hot | after | core extracted |
-| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 2.99 dB | ss_hot | after | core extracted |
-| s11 | input S11 at 7 MHz | at most -10 dB | -16.3 dB | ss_hot | after | core extracted |
-| output_cm | output common mode over differential | at most -20 dB | -23.1 dB | ss_hot | after | core extracted |
-| output_cm_mismatch | the same, 30 samples at each corner | at most -20 dB | -22.5 dB | ss_hot | after | core extracted |
+| gain | differential gain from the source at 7 MHz | at least 20 dB | 27.75 dB | ff_cold | after | core extracted |
+| bandwidth | upper -3 dB frequency | at least 15 MHz | 32.5 MHz | ss_hot | after | core extracted |
+| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 3.12 dB | ss_hot | after | core extracted |
+| s11 | input S11 at 7 MHz | at most -10 dB | -16.2 dB | ss_hot | after | core extracted |
+| output_cm | output common mode over differential | at most -20 dB | -44.8 dB | ss_hot | after | core extracted |
+| output_cm_mismatch | the same, 30 samples at each corner | at most -20 dB | -42.5 dB | ss_hot | after | core extracted |
 | trim_range | chosen code | 1 to 14 | 3 to 11 | ff_cold, ss_hot | after | core extracted |
 | trim_range_mismatch | chosen code, 30 samples at each corner | 1 to 14 | 3 to 12 | ff_cold, ss_hot | after | core extracted |
-| power | supply power at code 15 | at most 3 mW | 2.64 mW | tt | code 15 | core extracted |
+| power | supply power at code 15 | at most 3 mW | 2.65 mW | tt | code 15 | core extracted |
 | saturation | least Vds - Vdsat over 16 codes | at least 0 mV | 92.2 mV | ss_cold | every code | core extracted |
-| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 23.8 dB | tt | code 6 | core extracted |
-| function | the same at every corner | at least 20 dB | 22.7 dB | ff_cold | code 6 | core extracted |
+| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 29.1 dB | tt | code 6 | core extracted |
+| function | the same at every corner | at least 20 dB | 28.2 dB | ff_cold | code 6 | core extracted |
 | stability | peaking above the 7 MHz gain | 0 to 1 dB | 0 dB | every corner | code 6 | core extracted |
-| model | model against transistors, gain at 7 MHz, worst of 16 codes | at most 0.5 dB | 0.012 dB | ss_hot | every code | model and core extracted |
-| model_noise_figure | model against transistors, NF at the chosen code | at most 0.5 dB | 0.042 dB | ff_cold | after | model and core extracted |
-| model_trim_code | the model picks the trim search's code | the same code | the same at every corner | every corner | after | model and core extracted |
-| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.78 dB | tt | after | core extracted |
-| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -46.5 dBc | tt | code 6 | core extracted |
+| tgc_function_typical | step error with the sequencer acting | at most 1 dB | 0.025 dB | tt | code 6 | core extracted |
+| tgc_function | the same at every corner | at most 1 dB | 0.216 dB | ff_cold | code 6 | core extracted |
+| logic_bench, logic_reset | sequencer bench failures, unknowns after reset | 0 | 0, 0 | | | RTL |
+| flow_violations | DRC, antenna and routing violations | 0 | 0 | | | routed sequencer |
+| slack_slow, hold_slow | setup and hold slack at the slow corner | at least 0 | 15.148 ns, 0.125 ns | | | routed sequencer |
+| slack_fast, hold_fast | setup and hold slack at the fast corner | at least 0 | 18.511 ns, 0.148 ns | | | routed sequencer |
+| model | model against transistors, gain at 7 MHz, worst of 16 codes | at most 0.5 dB | 0.019 dB | ff_cold | every code | model and core extracted |
+| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.91 dB | tt | after | core extracted |
+| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -52.8 dBc | tt | code 6 | core extracted |
 
-The two model rows beyond the gain are the project's own. They hold the model's noise figure to the same 0.5 dB as its gain, and its choice of code to the trim search's, because integrators will trim in their own simulations.
+Our own rows, from the same run:
 
-The chosen codes over the 30 seeds are 5 to 6 at tt, 5 at ss_cold, 11 to 12 at ss_hot and 3 to 4 at ff_cold, against 6, 5, 11 and 3 without mismatch. Each drawn block also passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration, with one row judged with that block extracted and its neighbours as named in the bench's command:
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| step_accuracy_typical | static step error at the trim code | at most 0.5 dB | 0.057 dB | tt |
+| step_accuracy_slow | the same at ss_cold and ss_hot | at most 0.47 dB | 0.176 dB | ss_hot |
+| step_accuracy_fast | the same at ff_cold | at most 0.35 dB | 0.244 dB | ff_cold |
+| step_output_cm | output common mode, worst step | at most -20 dB | -27.6 dB | ss_hot |
+| step_bandwidth | f-3dB, least of the steps | at least 25 MHz | 32.5 MHz | ss_hot |
+| glitch_start | departure from the settled tone within 200 ns of a start | at most 2.5 mV | 1.57 mV | tt |
+| glitch_step | the same for one step | at most 0.6 mV | 0.47 mV | ss_cold |
+| supply_rejection | differential output from vdd ripple, referred to the gain | at least 50 dB | 54.3 dB | ff_cold |
+| startup | constant-gm reference's current after vdd and iref ramp from zero | 2.5 to 8 uA | 3.57 to 5.01 uA | ss_cold, ff_cold |
+| model_noise_figure | model against transistors, NF at the chosen code | at most 0.5 dB | 0.042 dB | ff_cold |
+| model_trim_code | the model picks the trim search's code | the same code | the same at every corner | every corner |
+| model_compression | model against transistors, fundamental at 0.05 to 0.2 V EMF | at most 1.5 dB | 0.41 dB | ss_hot |
+| model_steps | model against transistors, gain at each step | at most 0.5 dB | 0.015 dB | ss_cold |
+
+
+The chosen codes over the 30 seeds reach 3 at ff_cold and 12 at ss_hot, against 6, 5, 11 and 3 without mismatch at tt, ss_cold, ss_hot and ff_cold. Each drawn block also passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration, with one row judged with that block extracted and its neighbours as named in the bench's command. From the same `.ci/run`, all four SIGNOFF PASS, as did `signoff/lna.toml`:
 
 | Configuration | Row | Worst | Where |
 |---|---|---|---|
-| `signoff/cg_stage.toml` | s11 | -16.3 dB | ss_hot |
-| `signoff/cs_stage.toml` | noise_figure | 2.99 dB | ss_hot |
+| `signoff/cg_stage.toml` | s11 | -16.2 dB | ss_hot |
+| `signoff/cs_stage.toml` | noise_figure | 3.12 dB | ss_hot |
 | `signoff/trim_dac.toml` | trim_range | codes 3 to 11 | ff_cold, ss_hot |
-| `signoff/loads.toml` | gain | 22.20 dB | ff_cold |
+| `signoff/loads.toml` | gain | 27.75 dB | ff_cold |
 
-All three planted faults are caught:
+![Stepped tone](doc/tgc_steps.png)
+
+All four planted faults are caught:
 
 - R_CS built from one of its two segments, planted in both the schematic and the layout script, pushes the code to 15 at every corner and fails trim_range in `signoff/lna.toml`.
-- The loads wired to the wrong drains in the top cell leave every block as it was, so the model, fitted from the blocks, still puts R_CG on dcg. It then differs from the transistors by 8.6 to 14.7 dB and fails the model row.
+- The loads wired to the wrong drains in the top cell leave every block as it was, so the model, fitted from the blocks, still puts R_CG on dcg, and it disagrees with the transistors on the model row.
 - An R_CS strap moved onto an end dummy fails LVS in `signoff/loads.toml`.
+- The sequencer's dwell count reloaded with dwell instead of dwell - 1 fails the logic bench.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
 
-At tt and code 6 the ac bench's per-generator noise summary (`noise ... 1`, run by hand on the deck that `signoff sim signoff/lna.toml ac --corner tt` writes, with the core extracted) gives F - 1 = 0.90. M2 makes 68 % of the amplifier's own output noise (of which flicker is 25 points), cg_stage 17 % (M3 and its degeneration, with M1's residue of 0.6 %), the loads 7 %, the bleed 4 %, the followers 2 % and the bias block 1 %.
+Before the time-gain stage (commit ec921eb, core extracted) the ac bench's per-generator noise summary at tt and code 6 (`noise ... 1`, run by hand on the deck that `signoff sim signoff/lna.toml ac --corner tt` writes) gave F - 1 = 0.90. M2 made 68 % of the amplifier's own output noise (of which flicker was 25 points), cg_stage 17 % (M3 and its degeneration, with M1's residue of 0.6 %), the loads 7 %, the bleed 4 %, the followers 2 % and the bias block 1 %. With the stage (commit ffc007a, same method), the stage makes about 7 % and M2's flicker 24 %, and NF at tt after trim rose from 2.78 to 2.91 dB.
 
 ## Model
 
-`model/lna.va` is a Verilog-A model of the whole amplifier with the pins of `spice/lna.spice`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`, which ngspice loads with `pre_osdi`). It follows the circuit's equations: g_in + jwC_in at `in` about its bias point, the common-gate branch current into R_CG parallel C_dcg with M1's output resistance, the cancelling branch k_c gm2(code) into R_CS parallel ro2 parallel C_dcs with the bleed, each follower as a gain behind a coupling high-pass with an output conductance, and the supply current by code. The trim bits are decoded against vdd/2. The main noise generators are current sources with fitted white, 1/f and 1/f^2 densities, and each branch has second- and third-order terms.
+`model/lna.va` is a Verilog-A model of the whole amplifier with the pins of `spice/lna.spice`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`, which ngspice loads with `pre_osdi`). It follows the circuit's equations: g_in + jwC_in at `in` about its bias point, the common-gate branch current into R_CG parallel C_dcg with M1's output resistance, the cancelling branch k_c gm2(code) into R_CS parallel ro2 parallel C_dcs with the bleed, the time-gain stage, each follower as a gain from op or on with an output conductance, and the supply current by code. The stage loads each drain with its input admittance (the gate resistor seen through the coupling capacitor, the pair's input capacitance, and a capacitance between dcg and dcs). Behind its coupling high-pass it has one differential transconductance for each step, a common-mode transconductance, and the load and cascode at op and on as a conductance and capacitance. The trim bits and the t lines are decoded against vdd/2, and the step is the number of t lines high. The main noise generators are current sources with fitted white, 1/f and 1/f^2 densities. The stage's noise is one source from op to on, fitted at step 0 and scaled by its measured ratio at each other step. Each branch of the core has second- and third-order terms (M2's cubic in the code). The stage's are fitted at step 0 from a DC sweep of the pair's gates in a deck of its own, which forces the gates by their names inside the stage because the coupling capacitors block a sweep from the drains. They are scaled with each step's gain as degeneration divides them.
 
-The `model` bench (`semquell/model.py`) fits the parameters at its own corner in every run. It wires the blocks as in the top cell, cuts each measured port out of its net (an inductor keeps the DC path, a 1 F capacitor drives the port through a 1 ohm sense), and takes each block's admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. It then runs the model and the transistors at the 16 codes and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. The card it fitted is left in the run folder as `lna_fit.model`.
+At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, each side of the time-gain stage carries between zero and both tails' current, each follower's level stays within the rails and it pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond, through a limiter with no second- or third-order term.
+
+The `model` bench (`semquell/model.py`) fits the parameters at its own corner in every run. Its fixture is a copy of the top cell without the wire capacitors between blocks, and with 1 Tohm from every node to ground (`.option rshunt`), without which every operating point at ff_cold needs gmin stepping. It cuts each measured port out of its net (an inductor keeps the DC path, a 1 F capacitor drives the port through a 1 ohm sense), and takes each block's admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. The time-gain stage is measured in a second run of the same fixture at code 0, because it is AC-coupled from the drains. There each of its four ports (dcg, dcs, op, on) is driven alone at every step at 7 MHz, and at 100 kHz at step 0 for the coupling high-pass, and the differential short-circuit noise between op and on is taken at every step.
+
+The bench then runs the model and the transistors at the 16 codes at step 0 and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. At that code it steps t1..t7 with alterparam on both, as the `steps` bench does, and prints the largest difference in the 7 MHz gain over the eight steps as `step_error_db` (row `model_steps`, at most 0.5 dB). Last, it runs a 7 MHz tone through 500 ohm at 0.05, 0.1 and 0.2 V EMF at that code and step 0 on both, and prints the largest difference in the fundamental's gain as `compression_error_db` (row `model_compression`, at most 1.5 dB). The card it fitted is left in the run folder as `lna_fit.model`.
+
+Since the model gained the stage we have run the bench at each corner on commit 42e3234 (`signoff sim signoff/lna.toml model --corner CORNER --samples 0`, core extracted, bias, tgc_stage and followers from schematics). Every model row is met there:
+
+| Corner | Gain, worst of 16 codes | NF at the chosen code | Code, both | Compression | Steps, worst of 8 |
+|---|---|---|---|---|---|
+| tt | 0.0175 dB | 0.0222 dB | 6 | 0.367 dB | 0.0152 dB |
+| ss_cold | 0.0167 dB | 0.0200 dB | 5 | 0.464 dB | 0.0164 dB |
+| ss_hot | 0.0181 dB | 0.0209 dB | 11 | 0.458 dB | 0.0145 dB |
+| ff_cold | 0.0186 dB | 0.0297 dB | 3 | 0.312 dB | 0.0131 dB |
+
+The bench took 70 to 111 s a corner in those runs, on a shared machine.
+
+With `tests/faults/loads_swapped_drains.patch` applied to copies of commits deb0ec4, 7773f7a and 42e3234, the bench at tt gave a gain error of 13.2 dB (code 15), a step error of 11.4 dB and code 6 against the trim search's 12, so the fault fails the model row by a real disagreement.
 
 ## Long sweeps
 
@@ -114,20 +179,70 @@ Records too long for CI are make targets whose tables are committed with the run
 
 | Command | Table | What |
 |---|---|---|
-| `make model-sweeps` | `sweeps/model.md` | gain and NF of the model from 100 kHz to 100 MHz at every code and corner, and HD2 and HD3 against output amplitude (10 to 300 mV), checked against the transistors' transient at 100 mV |
+| `make model-sweeps` | `sweeps/model.md` | gain and NF of the model from 100 kHz to 100 MHz at every code and corner, and HD2 and HD3 against output amplitude (10 to 300 mV), checked against the transistors' transient at 100 and 300 mV |
 | `make codes` | `sweeps/code.md` | the trim search on the transistors from 0 to 85 C in 5 C steps, and from 1.71 to 1.89 V at 0, 27 and 85 C |
 | `make crossings` | `crossings/results.md` | the crossings of the specification's ranges that the four corners leave out, with 30 seeds each |
 | `make curves` | `doc/data/` | gain, NF and S11 against frequency at the four corners after trim, and the codes over the seeds, for the datasheet |
+| `make tgc-cells` | `sweeps/tgc_cells.md` | the `tgc` transient at tt with the sequencer's cells as transistors, from the kit's cell netlists |
 
-Their last runs, on commit ec921eb, all passed. The figures below are after trim (at the code the search chose), with the core extracted and bias and followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
+`make tgc-cells` last ran on commit d904d51 and passed. Its transient took 1323 s at tt on a loaded machine (875 s on 5687fa9), against about 55 s for the same run with the sequencer in Icarus, and gave a worst step error of 0.025 dB, as the `tgc` bench did at tt in the CI run on ae17e0c. `make model-sweeps` last ran on commit ae17e0c, with the stage and its constant-gm reference, and passed. `make crossings` last ran on commit 6c36406, with the stage and its constant-gm reference, and passed. `make curves` last ran on ae17e0c, with both, and passed. `make codes` last ran on commit ec921eb, before the stage, and passed, and has not been run on the channel with the stage. The figures below are after trim (at the code the search chose), with the core extracted and bias and followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
 
-- Over temperature and supply at tt, the search chooses 4 at 0 C to 9 at 85 C (1.8 V), and 10 at 85 C and 1.71 or 1.74 V. The worst NF is 3.13 dB and the worst output common mode -25.3 dB, both at 85 C.
-- Over the crossings, every row is met. The worst NF is 3.31 dB and the least saturation margin 43 mV (M3), both at ss, 85 C, res low. The output common mode is tightest at ff, 85 C, 1.71 V with res high, at -21.6 dB over the seeds, where the codes reach 13.
-- The model's HD2 at 100 mV lies within 0.5 dB of the transistors' at every corner (-44.9 to -51.1 dBc). Its HD3 is 2 to 5 dB off at three corners and 18 dB low at ss_hot, where the transistors give -80.9 dBc.
+- Before the stage (commit ec921eb), over temperature and supply at tt, the search chose 4 at 0 C to 9 at 85 C (1.8 V), and 10 at 85 C and 1.71 or 1.74 V. The worst NF was 3.13 dB and the worst output common mode -25.3 dB, both at 85 C.
+- Over the crossings (`make crossings` on commit 6c36406, with the stage), every row is met. The worst NF is 3.48 dB and the least saturation margin 43 mV (M3), both at ss, 85 C, res low, where the static steps are also at their worst, 0.58 dB against the locked 1 dB. The output common mode is tightest at ff, 85 C, 1.71 V with res high, at -42.5 dB over the seeds, where the codes reach 13.
+- In the model sweeps' run on commit ae17e0c, the model's HD2 lies within 1 dB and its HD3 within 3 dB of the transistors' at 100 and about 300 mV at tt, ss_cold and ff_cold. At ss_hot its HD2 reads 2.0 to 2.3 dB low, so that corner is marked unverified.
+
+`sweeps/model.md` still holds that run, from before the time-gain stage. Since the model gained the stage we have run the model sweeps bench at step 0 at each corner on commit 7773f7a with `signoff sim sweeps/model.toml model_sweeps --corner CORNER --samples 0`, which writes no table, and not `make model-sweeps`. At tt it was run again on commit 42e3234, and every figure below moved by 0.03 dB or less. At the model's code, against the transistors' transient:
+
+| Corner | Code | HD2 at 100 mV | HD3 at 100 mV | HD2 at 300 mV | HD3 at 300 mV |
+|---|---|---|---|---|---|
+| tt | 6 | -52.9, -53.0 dBc | -61.4, -61.7 dBc | -43.5, -43.7 dBc | -42.3, -41.4 dBc |
+| ss_cold | 5 | -54.2, -53.4 dBc | -63.9, -64.3 dBc | -44.7, -44.0 dBc | -44.9, -44.3 dBc |
+| ss_hot | 11 | -57.6, -54.5 dBc | -64.4, -64.8 dBc | -48.1, -45.2 dBc | -45.6, -44.9 dBc |
+| ff_cold | 3 | -50.6, -50.6 dBc | -57.2, -57.4 dBc | -41.3, -41.4 dBc | -37.6, -36.8 dBc |
+
+Each cell gives the model first. The time-gain pair now sets the channel's HD3, and the model follows it within 0.9 dB. Its HD2 reads 3.0 to 3.1 dB low at ss_hot, a gap whose cause is still open (see `doc/failures.rst`).
+
+## Sequencer
+
+`rtl/tgc_sequencer.sv` sets the time-gain step of the channel over each receive line. It is synthesised for sky130_fd_sc_hd and sits beside the channels, one for many, which take its outputs on their pins t1 to t7. Step s has t1 to ts high.
+
+| Port | Direction | Use |
+|---|---|---|
+| clk | input | 40 MHz |
+| rst_n | input | asserted low asynchronously, released on the second clock edge after it rises |
+| start | input | asynchronous, from the transmit controller, through two synchroniser flip-flops |
+| dwell[9:0] | input | clocks per step, static while a line runs, 0 acts as 1 |
+| first[2:0] | input | step loaded by a start, static while a line runs |
+| t[7:1] | output | registered thermometer of the step |
+
+After reset the step is 0. A start that the synchroniser first samples high at clock edge n loads first at edge n + 2. The step then falls by one every dwell clocks (at least one) and holds at 0 until the next start, and a start during a line restarts it from first. The thermometer register is the step itself, so a step is a shift and t comes straight from flip-flops. A start already high when reset is released counts as a start, because the synchroniser leaves reset at 0.
+
+| Bench | Command | What it checks |
+|---|---|---|
+| logic | `python3 -m semquell.logic bench` | `benches/tgc_sequencer_tb.sv` against its own model of the step sequence, seeds 1 to 3, 200 000 clocks each: random starts, restarts in a line, dwell 0 to 1023 with 0 and 1 weighted, first 0 to 7, reset in a line. A case that a seed never reached counts as a failure |
+| reset | `python3 -m semquell.logic reset` | `benches/tgc_sequencer_reset_tb.sv`: t after reset from power-up and in a line, with clk and every other input x |
+| flow | `python3 -m semquell.flow` | `flow/run.sh`: the stock OpenROAD flow for sky130hd into `build/flow/`, then `flow/measure.tcl` at the slow and the fast corner, each in its own session |
+
+The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit. The SDC (`flow/tgc_sequencer.sdc`) sets 5 % early and late derates and budgets 5 ns of each clock period for the ports, counted from the mean clock arrival. The measurement counts routing DRC entries, antenna violations and unrouted nets. Its slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast. The figures below come from `signoff sim signoff/lna.toml flow --corner tt` on commit a8dd773.
+
+| Figure | Limit | Value |
+|---|---|---|
+| violations | 0 | 0 |
+| setup slack, slow | at least 0 | 15.148 ns |
+| hold slack, slow | at least 0 | 0.125 ns |
+| setup slack, fast | at least 0 | 18.511 ns |
+| hold slack, fast | at least 0 | 0.148 ns |
+| cells, without taps and fill | | 156 |
+| flip-flops | | 22 |
+| flow and measurement time, two cores | | 72 s |
+
+The logic and reset benches gave failures = 0 and unknowns = 0 in the same commit's `signoff sim` runs. The planted fault `tests/faults/dwell_one_long.patch` reloads the dwell count with dwell instead of dwell - 1. A `signoff run --only faults` on commit 92be5af, with that fault alone in a copy of `signoff/lna.toml`, caught it by 19 145 failures of the logic bench.
+
+`make rtl` synthesises the sequencer with Yosys (tt Liberty) into `build/rtl/tgc_sequencer_gl.v` and compiles it with the kit's cell Verilog behind `rtl/tgc_sequencer_cosim.v` into `build/rtl/tgc_sequencer_cosim.vvp`, for ngspice's d_cosim (`simulation="ivlng"`). It also reruns the logic bench (seed 1) and the reset test on that netlist. The wrapper has one input vector, clk rst_n start dwell9 ... dwell0 first2 first1 first0, and one output vector, t7 ... t1, both in the order of d_cosim's nodes. We ran it by hand in an ngspice deck with adc_bridge thresholds at 0.9 V and dac_bridge levels of 0 and 1.8 V. It stepped t from 7 to 0 at three clocks a step with first = 7 and dwell = 3, and from 6 at two clocks with first = 6 and dwell = 2. That deck is not committed.
 
 ## Running it
 
-The project needs ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool installed on the design machines. Python 3.11 with pytest and matplotlib (`requirements.txt`) runs the tests of the benches, the model fit and the table and plot scripts.
+The project needs ngspice, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys with its slang front end, the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool installed on the design machines. Python 3.11 with pytest and matplotlib (`requirements.txt`) runs the tests of the benches, the model fit and the table and plot scripts.
 
 | Command | What it does |
 |---|---|
@@ -136,8 +251,11 @@ The project needs ngspice, OpenVAF, Magic, netgen, KLayout, the SKY130 PDK under
 | `make extract` | extracts the drawn blocks (`signoff extract`) into `build/extracted/`, for the block configurations |
 | `make` | the three above, then every bench once at tt (`signoff sim`), results in `build/characterise/` |
 | `make test` | pytest, then layout and extraction, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make crossings`, `make codes`, `make model-sweeps`, `make curves` | the long sweeps above, outside CI |
+| `make crossings`, `make codes`, `make model-sweeps`, `make curves`, `make tgc-cells` | the long sweeps above, outside CI |
+| `make tgc-plot` | the `tgc` bench at tt, and `doc/tgc_steps.png` from its waveform |
 | `make plots` | the datasheet's curves in `doc/` from `doc/data/`, with matplotlib |
 | `make plot` | `doc/layout.png` from the GDS files, with KLayout's Python (`$PYTHON_EXE`) |
+| `make rtl` | the sequencer's netlist and its d_cosim `.vvp` in `build/rtl/`, with the bench and reset test rerun on that netlist |
+| `make flow` | the sequencer's OpenROAD flow and its measurement (`python3 -m semquell.flow`), results in `build/flow/` |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.

@@ -1,13 +1,13 @@
-# Trim search and saturation check
+# Trim search, time-gain steps and saturation check
 
-We measure the trim of the noise-cancelling stage and the saturation of the amplifier with two small Python programs that signoff runs as command benches, once per corner and mismatch sample. Each program writes one ngspice deck around `lna`, steps the 16 trim codes with `alterparam` and `reset` inside that one run, so a mismatch sample keeps its draw across the codes, and prints its figures as `name = number` lines at the end. Lines that start with `#` are notes and are not judged.
+We measure the trim of the noise-cancelling stage, the time-gain steps and the saturation of the amplifier with three small Python programs that signoff runs as command benches, once per corner and mismatch sample. Each program writes one ngspice deck around `lna`, steps the 16 trim codes with `alterparam` and `reset` inside that one run, so a mismatch sample keeps its draw across the codes, and prints its figures as `name = number` lines at the end. Lines that start with `#` are notes and are not judged.
 
 The deck includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, the files named by `--cells` and `spice/lna.spice` from the project root, and ngspice runs in `$SIGNOFF_DIR` with its own `.spiceinit`. Every leaf cell under `lna` must come from `$SIGNOFF_NETLIST` (the bench's `cell` list) or from a `--cells` file.
 
 A drawn block's own configuration lists that block alone, so its trim bench names the neighbours on the command line, drawn ones as their extracted netlists and the others as schematics:
 
 ```
-python3 -m semquell.trim --cells build/extracted/cg_stage.spice build/extracted/loads.spice build/extracted/trim_dac.spice spice/bias.spice spice/follower.spice
+python3 -m semquell.trim --cells build/extracted/cg_stage.spice build/extracted/loads.spice build/extracted/trim_dac.spice spice/bias.spice spice/tgc_stage.spice spice/follower.spice
 ```
 
 A named file that does not exist, or a block that two of the files define, stops the bench. `make extract` writes the extracted netlists.
@@ -21,6 +21,7 @@ A named file that does not exist, or a block that two of the files define, stops
 | Source | `vsrc` (ac 1) through 500 ohm, noiseless, and 1 nF into `in` |
 | Input current probe | 0 V source `vin` between the 1 nF and `in` |
 | trim0 to trim3 | 0 V or vdd through 1 kohm, one parameter per bit |
+| t1 to t7 | 0 V through 1 kohm (step 0), one parameter per line |
 | Loads | 10 pF from outp and from outn to ground |
 
 ## Trim search
@@ -40,6 +41,21 @@ M1 is found by its nets, never by name. It is every transistor inside `cg_stage`
 
 The figures are those of the chosen code. `trim_codes.csv` in the run folder holds them for all 16 codes, with M1's share and the total output noise, for the datasheet.
 
+## Time-gain steps
+
+`python3 -m semquell.steps` writes the trim search's deck, codes and analyses unchanged, and appends to the same ngspice run the eight steps at the code that the search picks. ngspice picks that code itself from M1's generators after each code's noise analysis, by the search's rule, so that a mismatch sample keeps its draw. Python then parses the search as `semquell.trim` does and stops if its choice differs from the code that ngspice stepped.
+
+At each step s (t1 to ts high) the bench runs the 7 MHz point, the sweep and a 7 MHz noise analysis, with the definitions of the trim search.
+
+| Figure | Definition |
+| --- | --- |
+| `worst_step_error_db` | Largest \|G(s) - (G(0) - 3 s dB)\| over steps 0 to 7, G the differential gain from the EMF at 7 MHz |
+| `worst_cm_db` | Highest `cm_db` over the steps |
+| `least_f3db_mhz` | Lowest `f3db_mhz` over the steps |
+| `nf_step0_db` | `nf_db` at step 0 |
+
+Each step's gain, error, noise figure, common mode and f-3dB are printed as `#` notes and written to `steps.csv` in the run folder. The bench fails on every condition that fails the trim search, and when the log holds the steps' start, the code or a step other than once.
+
 ## Saturation check
 
 `python3 -m semquell.sat` runs an operating point at each code and reads `vds` and `vdsat` of every transistor with `print @device[...]`. The margin is |vds| - |vdsat|, because pfets and devices drawn with drain and source swapped read negative. `margin_mv` is the least margin over every checked transistor and every code, `vin_v` is v(in) at the code that sets it, and a `#` line names the device and the code.
@@ -48,21 +64,21 @@ A transistor is left out by its nets alone:
 
 | Class | Rule |
 | --- | --- |
-| Switch or logic | Gate on a net whose name, at any level of the hierarchy, starts with `trim` or `sel` or ends with `_b` |
+| Switch or logic | Gate on a net whose name, at any level of the hierarchy, starts with `trim` or `sel`, ends with `_b`, or is a time-gain line (`t1` to `t7`) |
 | MOS capacitor | Drain and source on one net |
-| Held off | Gate on its own source |
+| Held off | Gate on its own source, where that source is the lower terminal (for a pfet, the higher) at some code. A device whose gate sits on the named source while that source is the other way round at every code is a diode whose drain and source the extractor swapped, and it is checked |
 
 Diode-connected transistors stay in the check, so a diode that carries no current at some code (an idle dump diode, say) shows up as a small negative margin. `sat_devices.csv` lists the least margin and its code for each checked transistor, and the class of each one left out.
 
 ## Failures
 
-Either program exits with 1 and a message on stderr when:
+Each program exits with 1 and a message on stderr when:
 
 - A signoff variable is missing, a `--cells` file is missing, a cell under `lna` is not defined, or a cell is defined in two files.
-- ngspice exits non-zero, prints an error, or runs longer than 25 minutes (trim) or 15 minutes (sat).
+- ngspice exits non-zero, prints an error, or runs longer than 25 minutes (trim), 30 minutes (steps) or 15 minutes (sat).
 - A code, a value or an M1 noise generator is missing from the log, or a value is not a number.
 - The sweep never falls 3 dB below its peak.
-- An operating point fell back to ngspice's transient operating point. This fails both programs.
+- An operating point fell back to ngspice's transient operating point. This fails every program.
 
 ## Running by hand
 
@@ -74,4 +90,19 @@ The header can be a `.lib` of `sky130.lib.spice` with a section, `.temp` and `.p
 
 ## Tests
 
-`python3 -m pytest -q tests` checks the figures, the choice and the log readers against small logs in `tests/cases`. `tests/test_bench.py` covers the `--cells` files. `tests/test_ngspice.py` runs both programs on a small stand-in circuit (`tests/cases/standin`) with the SKY130 models, which takes about 20 s.
+`python3 -m pytest -q tests` checks the figures, the choice and the log readers against small logs in `tests/cases`. `tests/test_bench.py` covers the `--cells` files. `tests/test_ngspice.py` runs the three programs on a small stand-in circuit (`tests/cases/standin`, whose step lines shunt the outputs) with the SKY130 models, which takes about 40 s.
+
+## Sequencer benches
+
+`python3 -m semquell.logic bench` compiles `benches/tgc_sequencer_tb.sv` with the RTL in Icarus (`iverilog -g2012`) and runs it with seeds 1, 2 and 3 for 200 000 clocks each. It prints the sum of the three `failures` counts. `python3 -m semquell.logic reset` runs `benches/tgc_sequencer_reset_tb.sv` once and prints `unknowns`. Both work in `$SIGNOFF_DIR`, or in `build/logic` by hand.
+
+`python3 -m semquell.flow` runs `flow/run.sh` from the project root and reads the two measurement logs that it leaves in `build/flow/`. It prints `violations` (routing DRC entries, antenna violations and unrouted nets), the setup and hold slack of each corner, and a note with the cell and flip-flop count and the wall time.
+
+Each exits with 1 and prints no figure when:
+
+- iverilog, vvp, the flow or a measurement exits non-zero, or runs longer than its time-out (5 minutes a simulation, 30 minutes for the flow).
+- A log is missing or empty, a figure is missing, appears twice or is not a number.
+- The bench ran another number of clocks than asked, or its `failures` disagrees with its FAIL lines. The reset test prints an ERROR line or an `unknowns` that disagrees with its UNKNOWN lines.
+- A slack is not finite or lies a whole period or more from zero, which is what an unconstrained design reports, or the two corners count different violations or cells.
+
+`tests/test_logic.py` and `tests/test_flow.py` check these readers against logs in `tests/cases/logic`.
