@@ -144,7 +144,7 @@ The two mismatch rows are judged over 30 fixed-seed samples at each of the four 
 Results
 -------
 
-Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff run`` of ``signoff/lna.toml`` ended SIGNOFF PASS) on a clean clone of commit ae17e0c, at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each, with the time-gain stage at step 0 unless the row steps it. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics with estimated wire loads. "After trim" means at the code that the trim search chose in the same run, at that corner or sample.
+Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff run`` of ``signoff/lna.toml`` ended SIGNOFF PASS) on a clean clone of commit 95aed97, at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each, with the time-gain stage at step 0 unless the row steps it. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics with estimated wire loads. "After trim" means at the code that the trim search chose in the same run, at that corner or sample.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,7 @@ Plots
 
 .. figure:: gain_nf.png
 
-   Differential gain from the source and noise figure against frequency, after trim, at the four corners, core extracted. Data: ``make curves`` (``signoff run sweeps/curves.toml``, commit ae17e0c, step 0), copied by ``sweeps/collect.py`` into ``doc/data/curves_*.csv``. Plot: ``doc/plots.py`` (``make plots``).
+   Differential gain from the source and noise figure against frequency, after trim, at the four corners, core extracted. Data: ``make curves`` (``signoff run sweeps/curves.toml``, commit 95aed97, step 0), copied by ``sweeps/collect.py`` into ``doc/data/curves_*.csv``. Plot: ``doc/plots.py`` (``make plots``).
 
 .. figure:: s11.png
 
@@ -329,11 +329,11 @@ Plots
 
 .. figure:: codes.png
 
-   Chosen code at each corner without mismatch, and the codes of the 30 mismatch samples, from the ``.ci/run`` on a clean clone of commit ae17e0c (``doc/data/codes.csv``, written by ``sweeps/collect.py``), plotted by ``doc/plots.py``.
+   Chosen code at each corner without mismatch, and the codes of the 30 mismatch samples, from the ``.ci/run`` on a clean clone of commit 95aed97 (``doc/data/codes.csv``, written by ``sweeps/collect.py``), plotted by ``doc/plots.py``.
 
 .. figure:: hd.png
 
-   HD2 and HD3 of the model against differential output amplitude at tt and code 6, with the extracted transistors' transient at 100 and 300 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, commit ae17e0c), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. Plot: ``doc/plots.py``.
+   HD2 and HD3 of the model against differential output amplitude at tt and code 6, with the extracted transistors' transient at 100 and 300 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, commit 95aed97), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. Plot: ``doc/plots.py``.
 
 Trim
 ----
@@ -343,7 +343,7 @@ Finding the code in simulation
 
 The search is the ``trim`` bench. ``signoff sim signoff/lna.toml trim --corner tt`` runs it at one corner. It prints the chosen code with the gain, bandwidth, noise figure, S11 and output common mode at that code, and writes all 16 codes with M1's share and the total output noise into ``trim_codes.csv`` in the run folder. The codes are stepped with ``alterparam`` and ``reset`` in one ngspice run, so a mismatch sample keeps its draw across the codes. M1 is found by its nets, as every transistor in cg_stage with drain and source on dcg and in, so a device that extraction splits into fingers is summed as a whole.
 
-In the ``.ci/run`` on a clean clone of commit ae17e0c, with the time-gain stage, the search chose the codes below, the same as in the ``make test`` run on commit ec921eb before the stage. The crossings' codes come from the ``make crossings`` run on commit 6c36406, with the stage.
+In the ``.ci/run`` on a clean clone of commit 95aed97, with the time-gain stage, the search chose the codes below, the same as in the ``make test`` run on commit ec921eb before the stage. The crossings' codes come from the ``make crossings`` run on commit 95aed97, with the stage.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +368,7 @@ In the ``.ci/run`` on a clean clone of commit ae17e0c, with the time-gain stage,
      - 4 to 12
      - 3 to 13
 
-The code follows temperature more than process. At tt and 1.8 V it rises from 4 at 0 C to 9 at 85 C, about one step every 15 C, and supply moves it by one at most (``make codes``, ``sweeps/code.md``, which also runs 1.71 to 1.89 V at 0, 27 and 85 C). The highest code over all runs, 13, comes from mismatch seeds at ff, 85 C, 1.71 V with resistors and capacitors high, where the output common mode is also tightest (-21.6 dB, ``crossings/results.md``).
+The code follows temperature more than process. At tt and 1.8 V it rises from 4 at 0 C to 9 at 85 C, about one step every 15 C, and supply moves it by one at most (``make codes``, ``sweeps/code.md``, which also runs 1.71 to 1.89 V at 0, 27 and 85 C). The highest code over all runs, 13, comes from mismatch seeds at ff, 85 C, 1.71 V with resistors and capacitors high, where the output common mode is also tightest (-42.5 dB, ``crossings/results.md``). Both runs are on commit 95aed97, with the time-gain stage.
 
 Window and its ends
 ~~~~~~~~~~~~~~~~~~~
@@ -385,7 +385,7 @@ M1's share of the output noise cannot be separated from the other generators at 
 - With no knowledge of the die's process or temperature, use the nominal code 6, the code that cancels at tt.
 - Where the process corner and operating temperature of a die are known, the code that the search chose at the nearest corner can be used instead.
 
-Neither choice breaks a limit in the runs made so far. In the per-code tables of the ``make test`` run, every one of the 16 codes meets the gain, bandwidth, noise figure, S11 and output common-mode limits at all four corners and in all 120 mismatch samples. The same holds over the 186 runs of ``make crossings``, where the least margin is an output common mode of -20.5 dB at code 15 (ff, 85 C, 1.71 V, resistors high, one seed). Code 6 is never more than 0.08 dB of noise figure behind the chosen code in those runs. The saturation check covers every code too, at ss_cold and at the crossings. The transient, stability and HD2 rows were run at code 6 only, and the power row at code 15.
+Neither choice breaks a limit in the runs made so far. In the trim bench's per-code tables (``trim_codes.csv``) of the ``.ci/run`` on commit 95aed97, every one of the 16 codes meets the gain, bandwidth, noise figure, S11 and output common-mode limits at all four corners and in all 120 mismatch samples. The same holds over the 186 runs of ``make crossings`` on the same commit, where the least margin is a noise figure of 3.67 dB at code 0 (ss, 85 C, resistors low, one seed), and the output common mode stays at or below -41.5 dB at every code. Code 6 is never more than 0.10 dB of noise figure behind the chosen code in the crossings and 0.08 dB in the CI run. The saturation check covers every code too, at ss_cold and at the crossings. The transient, stability and HD2 rows were run at code 6 only, and the power row at code 15.
 
 Noise figure
 ~~~~~~~~~~~~
@@ -410,7 +410,7 @@ The degeneration is a string of res_high_po segments in two mirrored halves, abo
 
 The stage adds about 5.6 dB at step 0 and costs 0.13 dB of noise figure at tt (2.78 dB before it, 2.91 dB with it, from the ``steps`` runs below against the ``make test`` run on commit ec921eb). It makes about 7 % of the amplifier's own output noise at tt. Power at code 15 at tt is 2.65 mW against 2.64 mW before the stage, because the followers' 2 x 250 uA became 2 x 150 uA and the stage's tails add 2 x 88 uA. The stage's pair also rejects the common mode that the noise-cancelling stage leaves, so the output common mode after trim fell from -23.1 dB to about -45 dB at ss_hot.
 
-Static steps at the trim code (the ``steps`` bench in the ``.ci/run`` on a clean clone of commit ae17e0c, core extracted, the other blocks schematic). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
+Static steps at the trim code (the ``steps`` bench in the ``.ci/run`` on a clean clone of commit 95aed97, core extracted, the other blocks schematic). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +501,7 @@ The same steps with the sequencer acting, in one transient of the whole channel 
 
 The switches' resistance tracks neither the poly nor temperature, and the pair's gm follows its poly only as far as the constant-gm reference makes it, which leaves the steps up to 0.24 dB off at the four corners and up to 0.58 dB off over the crossings (ss, 85 C, res low; ``crossings/results.md``). The locked rows hold every step of the transient to 1 dB. Our own rows hold the static steps to 0.5 dB at tt, to 0.47 dB at ss_cold and ss_hot and to 0.35 dB at ff_cold (the first measurement plus at most 0.2 dB), the output common mode to -20 dB and f-3dB to 25 MHz at every step.
 
-A step glitch is the largest departure of the differential output from the tone that it settles to, within 200 ns of the step, with 1 mV EMF at 7 MHz (``glitch`` bench). The tone's phase is set from an AC point so that the output crosses zero at the steps, where the change of gain itself moves it least. A start switches every pair at once (step 0 to 7) and gave 1.40 to 1.57 mV over the four corners. Most of that is the step-0 tone (about 30 mV peak) passing zero at 1.1 mV/ns while the drivers' edges take 2.5 to 3.5 ns. One step (7 to 6) gave 0.39 to 0.47 mV. These come from the ``glitch`` bench in the ``.ci/run`` on commit ae17e0c, and our rows hold them to 2.5 mV and 0.6 mV, set from the first measurement (1.47 to 1.80 mV and 0.40 to 0.44 mV on commit 5687fa9, before the constant-gm reference).
+A step glitch is the largest departure of the differential output from the tone that it settles to, within 200 ns of the step, with 1 mV EMF at 7 MHz (``glitch`` bench). The tone's phase is set from an AC point so that the output crosses zero at the steps, where the change of gain itself moves it least. A start switches every pair at once (step 0 to 7) and gave 1.40 to 1.57 mV over the four corners. Most of that is the step-0 tone (about 30 mV peak) passing zero at 1.1 mV/ns while the drivers' edges take 2.5 to 3.5 ns. One step (7 to 6) gave 0.39 to 0.47 mV. These come from the ``glitch`` bench in the ``.ci/run`` on commit 95aed97, and our rows hold them to 2.5 mV and 0.6 mV, set from the first measurement (1.47 to 1.80 mV and 0.40 to 0.44 mV on an earlier state of this work, whose commit did not land, before the constant-gm reference).
 
 .. figure:: tgc_steps.png
 
@@ -510,7 +510,7 @@ A step glitch is the largest departure of the differential output from the tone 
 Supply rejection
 ----------------
 
-Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the stage in place the figure is 65.3, 77.9, 57.8 and 54.3 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench in the ``.ci/run`` on commit ae17e0c), against our row of 50 dB. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
+Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the stage in place the figure is 65.3, 77.9, 57.8 and 54.3 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench in the ``.ci/run`` on commit 95aed97), against our row of 50 dB. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
 
 The noise figure at tt is about 2.9 dB (F = 1.95), so the source's own 2.83 nV/sqrt(Hz) gives an input noise of 3.96 nV/sqrt(Hz) in all. Supply noise referred to the input must stay below 0.6 nV/sqrt(Hz) to cost less than 0.1 dB. At the row's 50 dB that allows about 190 nV/sqrt(Hz) on vdd at 7 MHz, and at the worst measured 54 dB about 300 nV/sqrt(Hz). The output common mode follows the supply much more closely (about 30 dB below the gain), because the stage's loads return to vdd, so a receiver must reject it.
 
@@ -593,7 +593,7 @@ The model follows the circuit's own equations:
 
 The bench fits every parameter at its own corner in every run. It wires the blocks as in the top cell and cuts each measured port out of its net. An inductor keeps the DC path to the neighbours, and a 1 F capacitor drives the port through a 1 ohm current sense. The two followers are driven in antiphase, as in use, because they share bias lines that are no AC ground at 7 MHz. The bench takes each block's two-port admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. M2 is swept driving R_CS, so that the drain's own swing is in its curvature. The time-gain stage is measured as a four-port at every step in a second run at code 0, with its differential output noise. The bench then runs the model and the extracted transistors at the 16 codes at step 0, and at the eight steps at the trim search's code (``model_steps``, at most 0.5 dB).
 
-In the ``.ci/run`` on a clean clone of commit ae17e0c the model agreed with the transistors as follows:
+In the ``.ci/run`` on a clean clone of commit 95aed97 the model agreed with the transistors as follows:
 
 .. list-table::
    :header-rows: 1
@@ -630,11 +630,11 @@ In the ``.ci/run`` on a clean clone of commit ae17e0c the model agreed with the 
      - 0.31 dB
      - 0.013 dB
 
-The model has been compared with the transistors at large signal for 7 MHz tones of up to 0.2 V EMF from 500 ohm at the trim search's code and step 0. There the fundamental's gain agrees within 1.5 dB, the ``model_compression`` row, and within 0.41 dB in the run of the table. Before the model had the time-gain stage (``signoff sim signoff/lna.toml model`` at each corner on commit d607d19) the worst differences were 0.48 to 1.07 dB, each at 0.2 V EMF. Beyond 0.2 V EMF the model is bounded but not verified. At tt and code 6 the model's gain lies within 0.04 dB of the transistors from 100 kHz to 31.6 MHz and 0.47 dB below them at 100 MHz, and its noise figure within 0.17 dB from 1 MHz to 100 MHz. Below 1 MHz its noise figure reads high, 13.9 against 13.2 dB at 316 kHz and 31.4 against 29.9 dB at 100 kHz (``make model-sweeps`` against ``make curves``, both on commit ae17e0c).
+The model has been compared with the transistors at large signal for 7 MHz tones of up to 0.2 V EMF from 500 ohm at the trim search's code and step 0. There the fundamental's gain agrees within 1.5 dB, the ``model_compression`` row, and within 0.41 dB in the run of the table. Before the model had the time-gain stage (``signoff sim signoff/lna.toml model`` at each corner on an earlier state of this work, whose commit did not land) the worst differences were 0.48 to 1.07 dB, each at 0.2 V EMF. Beyond 0.2 V EMF the model is bounded but not verified. At tt and code 6 the model's gain lies within 0.04 dB of the transistors from 100 kHz to 31.6 MHz and 0.47 dB below them at 100 MHz, and its noise figure within 0.17 dB from 1 MHz to 100 MHz. Below 1 MHz its noise figure reads high, 13.9 against 13.2 dB at 316 kHz and 31.4 against 29.9 dB at 100 kHz (``make model-sweeps`` against ``make curves``, both on commit 95aed97).
 
 The model does not cover these:
 
-- HD2 is not verified at ss_hot. In the ``make model-sweeps`` run on commit ae17e0c, which checks 100 and about 300 mV of differential output against the transistors' transient, the model's HD2 lies within 1 dB and its HD3 within 3 dB at tt, ss_cold and ff_cold. At ss_hot its HD3 agrees within 1 dB, but its HD2 reads 2.0 to 2.3 dB low (-57.5 against -55.2 dBc at 100 mV), a cause we have not found.
+- HD2 is not verified at ss_hot. In the ``make model-sweeps`` run on commit 95aed97, which checks 100 and about 300 mV of differential output against the transistors' transient, the model's HD2 lies within 1 dB and its HD3 within 3 dB at tt, ss_cold and ff_cold. At ss_hot its HD3 agrees within 1 dB, but its HD2 reads 2.0 to 2.3 dB low (-57.5 against -55.2 dBc at 100 mV), a cause we have not found.
 - The bias currents are those of a 10 uA reference, so the model does not follow iref. It has no supply rejection, no start-up and no mismatch.
 - Noise is placed per device. The correlated noise of the bias lines is lumped into M1's and M3's sources, which sets the 100 kHz figure above.
 
@@ -697,7 +697,7 @@ After reset the step is 0. A start that the synchroniser first samples high at c
      -
      - 156, 22
 
-These come from ``signoff sim signoff/lna.toml logic``, ``reset`` and ``flow`` on commit a8dd773, and the same benches pass in every ``make test`` run since. The slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast.
+These come from the ``logic``, ``reset`` and ``flow`` benches in the ``.ci/run`` on a clean clone of commit 95aed97. The slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast.
 
 In the channel's transient the sequencer runs as its synthesised netlist with the kit's cell Verilog in Icarus, through ngspice's d_cosim, and its outputs reach the stage's own drivers through 1 kohm with 0.2 ns edges (the ``tgc`` bench, see Time-gain steps). ``make tgc-cells`` runs the same transient with the cells as transistors from the kit's cell netlists, outside CI, and records its result in ``sweeps/tgc_cells.md``.
 

@@ -71,12 +71,12 @@ The first run of the supply bench (10 mV at 7 MHz on vdd through 1 ohm, input te
 Model ran away at large signal
 ------------------------------
 
-Each branch of the model was a cubic fitted over +-20 to +-30 mV and open beyond it, so at tt and code 6 a 0.2 V EMF tone gave 23.3 dB of gain on the model against 17.0 dB on the transistors, with outp swinging from -0.92 to +2.18 V and M1's current reaching -754 uA (design review, third round, DR18). M1's and M2's currents are now bounded smoothly between zero and the current that pulls their drain down to their source's rest level, the bleed stops at vdd, each follower's open-circuit level stays within the rails, and a follower pulls down at most its sink current. Each cubic holds out to three sweep spans (less where its slope would fall below half) and runs on at its small-signal slope beyond. The limiter, v / (1 + (v/span)^4)^(1/4), has no second- or third-order term, so the gain, NF and low-level HD are unchanged (gain error 0.006 dB and NF error 0.031 dB at tt, as before). With ``signoff sim signoff/lna.toml model`` at each corner on commit d607d19, the fundamental's gain at 0.05, 0.1 and 0.2 V EMF now lies within 0.48 dB of the transistors at tt, 0.94 dB at ss_cold, 1.07 dB at ss_hot and 0.35 dB at ff_cold, the worst always at 0.2 V EMF, where the model compresses slightly more than the transistors.
+Each branch of the model was a cubic fitted over +-20 to +-30 mV and open beyond it, so at tt and code 6 a 0.2 V EMF tone gave 23.3 dB of gain on the model against 17.0 dB on the transistors, with outp swinging from -0.92 to +2.18 V and M1's current reaching -754 uA (design review, third round, DR18). M1's and M2's currents are now bounded smoothly between zero and the current that pulls their drain down to their source's rest level, the bleed stops at vdd, each follower's open-circuit level stays within the rails, and a follower pulls down at most its sink current. Each cubic holds out to three sweep spans (less where its slope would fall below half) and runs on at its small-signal slope beyond. The limiter, v / (1 + (v/span)^4)^(1/4), has no second- or third-order term, so the gain, NF and low-level HD are unchanged (gain error 0.006 dB and NF error 0.031 dB at tt, as before). With ``signoff sim signoff/lna.toml model`` at each corner on an earlier state of this work, whose commit did not land, the fundamental's gain at 0.05, 0.1 and 0.2 V EMF now lies within 0.48 dB of the transistors at tt, 0.94 dB at ss_cold, 1.07 dB at ss_hot and 0.35 dB at ff_cold, the worst always at 0.2 V EMF, where the model compresses slightly more than the transistors.
 
 M2's curvature as a straight line in the code
 ---------------------------------------------
 
-The bench's per-code sweeps of M2 give a third-order term that bends with the code, from -0.066 A/V^3 at code 0 to -0.89 A/V^3 at code 15 (tt, referred to the input), but it was fitted as a straight line, which missed by up to 0.16 A/V^3 and had the wrong sign at code 0. The second- and third-order terms are now cubic in the code, which leaves 0.005 A/V^3 or less. HD3 did not come closer to the transistors, however. In the ``make model-sweeps`` run on commit 7e8a87c the model's HD3 at 100 mV reads -77.3 dBc against -80.4 dBc at tt (it was -78.3 dBc with the straight line) and -79.5 against -85.7 dBc at ss_cold, so M2's static curvature is not what sets the HD3 error. The cause is still open, and the long-sweep table marks those points unverified.
+The bench's per-code sweeps of M2 give a third-order term that bends with the code, from -0.066 A/V^3 at code 0 to -0.89 A/V^3 at code 15 (tt, referred to the input), but it was fitted as a straight line, which missed by up to 0.16 A/V^3 and had the wrong sign at code 0. The second- and third-order terms are now cubic in the code, which leaves 0.005 A/V^3 or less. HD3 did not come closer to the transistors, however. In a ``make model-sweeps`` run on an earlier state of this work, whose commit did not land, the model's HD3 at 100 mV reads -77.3 dBc against -80.4 dBc at tt (it was -78.3 dBc with the straight line) and -79.5 against -85.7 dBc at ss_cold, so M2's static curvature is not what sets the HD3 error. The cause is still open, and the long-sweep table marks those points unverified.
 
 Time-gain segments from the plain formula
 -----------------------------------------
@@ -106,18 +106,18 @@ The two centre parts of the string, drawn as 2.95 um segments for 680 ohm each, 
 Model HD3 with the time-gain stage
 ----------------------------------
 
-The first model of the stage bounded each side's current between zero and both tails' current with the limiter u / (1 + u^4)^(1/4), which has no third-order term, and had no curvature of its own. In ``signoff sim sweeps/model.toml model_sweeps --corner tt`` on commit deb0ec4 the model's HD3 at 100 mV read -80.1 dBc against -61.7 dBc on the transistors, because the pair now sets the channel's HD3. The coupling capacitors block a DC sweep from dcg and dcs, so the sweep deck now forces the pair's gates by their names inside the stage (``xtg.gate_g`` and ``xtg.gate_s``) about vbg, with op and on held, and the second- and third-order terms are fitted at step 0 and scaled with each step's gain. That gave -60.3 dBc at 100 mV but -36.6 dBc against -41.4 dBc at 300 mV (commit 92897e2), because the limiter's fifth-order term added to the cubic at about 0.6 of the tail current. The limiter is now u / (1 + u^8)^(1/8), and the same run on commit 7773f7a gives -61.4 against -61.7 dBc at 100 mV and -42.3 against -41.4 dBc at 300 mV.
+The first model of the stage bounded each side's current between zero and both tails' current with the limiter u / (1 + u^4)^(1/4), which has no third-order term, and had no curvature of its own. In ``signoff sim sweeps/model.toml model_sweeps --corner tt`` on an earlier state of this work, whose commit did not land, the model's HD3 at 100 mV read -80.1 dBc against -61.7 dBc on the transistors, because the pair now sets the channel's HD3. The coupling capacitors block a DC sweep from dcg and dcs, so the sweep deck now forces the pair's gates by their names inside the stage (``xtg.gate_g`` and ``xtg.gate_s``) about vbg, with op and on held, and the second- and third-order terms are fitted at step 0 and scaled with each step's gain. That gave -60.3 dBc at 100 mV but -36.6 dBc against -41.4 dBc at 300 mV (a later state, whose commit did not land either), because the limiter's fifth-order term added to the cubic at about 0.6 of the tail current. The limiter is now u / (1 + u^8)^(1/8), and the same run on a third such state gives -61.4 against -61.7 dBc at 100 mV and -42.3 against -41.4 dBc at 300 mV.
 
-The same runs at the other corners on commit 7773f7a put the model's HD3 within 0.9 dB of the transistors' at 100 and 300 mV at every corner, and its HD2 within 0.8 dB except at ss_hot. There the model reads -57.6 dBc against -54.5 dBc at 100 mV and -48.1 against -45.2 dBc at 300 mV. The stage's fitted second-order term is near zero, as the pair is symmetric, so the transistors' extra HD2 is likely a product of the common mode that the drains leave at ss_hot with the differential signal in the pair, which the model's linear common-mode path does not have. This has not been checked, and the gap is not fixed.
+The same runs at the other corners on that third state put the model's HD3 within 0.9 dB of the transistors' at 100 and 300 mV at every corner, and its HD2 within 0.8 dB except at ss_hot. There the model reads -57.6 dBc against -54.5 dBc at 100 mV and -48.1 against -45.2 dBc at 300 mV. The stage's fitted second-order term is near zero, as the pair is symmetric, so the transistors' extra HD2 is likely a product of the common mode that the drains leave at ss_hot with the differential signal in the pair, which the model's linear common-mode path does not have. This has not been checked, and the gap is not fixed.
 
 Model bench slow at ff_cold
 ---------------------------
 
-With the stage in, the model bench took 194 s at ff_cold against 83 s at tt (``signoff sim signoff/lna.toml model`` at each corner, commit 7773f7a). Every operating point of the block fixture needed gmin stepping there (62 s of fixture against 22 s at tt), and so did every point of every DC sweep once the pair's gates were forced in the shared sweep deck (60 s against 4 s). The fixture now puts 1 Tohm from every node to ground (``.option rshunt=1e12``), which lets Newton converge directly and moves the outputs' operating point by about 1 uV, and the pair is swept in a deck of its own with the bias block, where gmin stepping costs 2 s. The bench then took 79 s at ff_cold, with the same figures, and 95 s in the run on commit 42e3234 with other jobs on the machine. The transistors' own testbench still needs gmin stepping at every operating point at ff_cold, which the other benches also pay.
+With the stage in, the model bench took 194 s at ff_cold against 83 s at tt (``signoff sim signoff/lna.toml model`` at each corner, on an earlier state of this work, whose commit did not land). Every operating point of the block fixture needed gmin stepping there (62 s of fixture against 22 s at tt), and so did every point of every DC sweep once the pair's gates were forced in the shared sweep deck (60 s against 4 s). The fixture now puts 1 Tohm from every node to ground (``.option rshunt=1e12``), which lets Newton converge directly and moves the outputs' operating point by about 1 uV, and the pair is swept in a deck of its own with the bias block, where gmin stepping costs 2 s. The bench then took 79 s at ff_cold, with the same figures, and 95 s in a later run of the same state with other jobs on the machine. The transistors' own testbench still needs gmin stepping at every operating point at ff_cold, which the other benches also pay.
 
 Steps shrank at low poly and high temperature
 ---------------------------------------------
 
-The crossings run (``make crossings`` on commit 56222c0) held the static steps to the locked 1 dB limit and found 1.61 dB at ss, 85 C, res low, 1.34 dB at ff, 85 C, 1.71 V, res low and 0.83 dB at ss, 0 C, res low, every step short of its 3 dB. Hand runs of the steps bench at tt with res low and res high gave +0.74 and -0.47 dB at step 7. About half of the stage's degeneration at step 0 is not poly: the pair's 1/gm (near 500 ohm a side against 680 ohm of poly) and the switches. The segments were fitted at tt, so a lower poly value or a lower gm at 85 C left each added segment too small a share. Raising the tails' current alone made it worse (3.0 dB at ss, 85 C, res low), because the sources fell and the tails lost their output resistance. The stage's tails and its pair replica are now fed from a beta multiplier in bias, whose current is n Vt ln(8) / R_B with R_B of the same poly, so the pair's gm follows the poly and temperature of its degeneration. With ideal sources scaled that way the error at ss, 85 C, res low fell to 0.87 dB, and with the beta multiplier and the segments lengthened by 6 % (refitted at tt) the steps bench gives at most 0.24 dB at the four corners and 0.58 dB over the crossings and at tt with res low and high (hand runs of ``signoff sim ... steps``). The reference runs at 4.4 uA at tt, so the tails carry 88 uA instead of 100 uA, NF at tt stays at 2.91 dB and the power at code 15 fell from 2.68 to 2.65 mW. The beta multiplier has a zero-current state, so it has a trickle start-up from the reference feed, and the power bench, which ramps vdd and iref from zero, now checks its current.
+The crossings run (``make crossings`` on an earlier state of this work, whose commit did not land) held the static steps to the locked 1 dB limit and found 1.61 dB at ss, 85 C, res low, 1.34 dB at ff, 85 C, 1.71 V, res low and 0.83 dB at ss, 0 C, res low, every step short of its 3 dB. Hand runs of the steps bench at tt with res low and res high gave +0.74 and -0.47 dB at step 7. About half of the stage's degeneration at step 0 is not poly: the pair's 1/gm (near 500 ohm a side against 680 ohm of poly) and the switches. The segments were fitted at tt, so a lower poly value or a lower gm at 85 C left each added segment too small a share. Raising the tails' current alone made it worse (3.0 dB at ss, 85 C, res low), because the sources fell and the tails lost their output resistance. The stage's tails and its pair replica are now fed from a beta multiplier in bias, whose current is n Vt ln(8) / R_B with R_B of the same poly, so the pair's gm follows the poly and temperature of its degeneration. With ideal sources scaled that way the error at ss, 85 C, res low fell to 0.87 dB, and with the beta multiplier and the segments lengthened by 6 % (refitted at tt) the steps bench gives at most 0.24 dB at the four corners and 0.58 dB over the crossings and at tt with res low and high (hand runs of ``signoff sim ... steps``). The reference runs at 4.4 uA at tt, so the tails carry 88 uA instead of 100 uA, NF at tt stays at 2.91 dB and the power at code 15 fell from 2.68 to 2.65 mW. The beta multiplier has a zero-current state, so it has a trickle start-up from the reference feed, and the power bench, which ramps vdd and iref from zero, now checks its current.
 
 The first tuning of R_B was made in hand runs without ngspice's hsa compatibility mode, which signoff and the benches use, and the reference came out 8 % lower than planned (4.43 against 4.80 uA). Hand runs now set ``ngbehavior=hsa`` as the benches do.

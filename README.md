@@ -82,7 +82,7 @@ Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires 
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`) on a clean clone of commit ae17e0c, at the four corners of the specification, with the time-gain stage at step 0 unless a row says otherwise. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics. signoff labels such rows "met on the schematic", because three blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
+The figures below come from one `.ci/run` (`make test`) on a clean clone of commit 95aed97, at the four corners of the specification, with the time-gain stage at step 0 unless a row says otherwise. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics. signoff labels such rows "met on the schematic", because three blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
 
 | Row | Figure | Limit | Worst | Where | Trim | Netlist |
 |---|---|---|---|---|---|---|
@@ -148,7 +148,7 @@ All four planted faults are caught:
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
 
-Before the time-gain stage (commit ec921eb, core extracted) the ac bench's per-generator noise summary at tt and code 6 (`noise ... 1`, run by hand on the deck that `signoff sim signoff/lna.toml ac --corner tt` writes) gave F - 1 = 0.90. M2 made 68 % of the amplifier's own output noise (of which flicker was 25 points), cg_stage 17 % (M3 and its degeneration, with M1's residue of 0.6 %), the loads 7 %, the bleed 4 %, the followers 2 % and the bias block 1 %. With the stage (commit ffc007a, same method), the stage makes about 7 % and M2's flicker 24 %, and NF at tt after trim rose from 2.78 to 2.91 dB.
+Before the time-gain stage (commit ec921eb, core extracted) the ac bench's per-generator noise summary at tt and code 6 (`noise ... 1`, run by hand on the deck that `signoff sim signoff/lna.toml ac --corner tt` writes) gave F - 1 = 0.90. M2 made 68 % of the amplifier's own output noise (of which flicker was 25 points), cg_stage 17 % (M3 and its degeneration, with M1's residue of 0.6 %), the loads 7 %, the bleed 4 %, the followers 2 % and the bias block 1 %. With the stage (commit 95aed97, the same method on the ac deck of its `.ci/run`), the stage makes 7.2 %, cs_stage (M2 and the bleed) 68.8 % with 23.7 points of flicker, cg_stage 16.0 %, the loads 6.9 % and bias and the followers 1.1 %, and NF at tt after trim rose from 2.78 to 2.91 dB.
 
 ## Model
 
@@ -160,18 +160,18 @@ The `model` bench (`semquell/model.py`) fits the parameters at its own corner in
 
 The bench then runs the model and the transistors at the 16 codes at step 0 and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. At that code it steps t1..t7 with alterparam on both, as the `steps` bench does, and prints the largest difference in the 7 MHz gain over the eight steps as `step_error_db` (row `model_steps`, at most 0.5 dB). Last, it runs a 7 MHz tone through 500 ohm at 0.05, 0.1 and 0.2 V EMF at that code and step 0 on both, and prints the largest difference in the fundamental's gain as `compression_error_db` (row `model_compression`, at most 1.5 dB). The card it fitted is left in the run folder as `lna_fit.model`.
 
-Since the model gained the stage we have run the bench at each corner on commit 42e3234 (`signoff sim signoff/lna.toml model --corner CORNER --samples 0`, core extracted, bias, tgc_stage and followers from schematics). Every model row is met there:
+In the `.ci/run` on a clean clone of commit 95aed97 (core extracted, bias, tgc_stage and followers from schematics) every model row is met:
 
 | Corner | Gain, worst of 16 codes | NF at the chosen code | Code, both | Compression | Steps, worst of 8 |
 |---|---|---|---|---|---|
-| tt | 0.0175 dB | 0.0222 dB | 6 | 0.367 dB | 0.0152 dB |
-| ss_cold | 0.0167 dB | 0.0200 dB | 5 | 0.464 dB | 0.0164 dB |
-| ss_hot | 0.0181 dB | 0.0209 dB | 11 | 0.458 dB | 0.0145 dB |
-| ff_cold | 0.0186 dB | 0.0297 dB | 3 | 0.312 dB | 0.0131 dB |
+| tt | 0.0169 dB | 0.0312 dB | 6 | 0.362 dB | 0.0146 dB |
+| ss_cold | 0.0154 dB | 0.0278 dB | 5 | 0.316 dB | 0.0151 dB |
+| ss_hot | 0.0173 dB | 0.0271 dB | 11 | 0.410 dB | 0.0137 dB |
+| ff_cold | 0.0186 dB | 0.0419 dB | 3 | 0.312 dB | 0.0131 dB |
 
-The bench took 70 to 111 s a corner in those runs, on a shared machine.
+The bench took 3.7 to 6.3 minutes a corner in that run, with the other benches sharing the machine's eight cores.
 
-With `tests/faults/loads_swapped_drains.patch` applied to copies of commits deb0ec4, 7773f7a and 42e3234, the bench at tt gave a gain error of 13.2 dB (code 15), a step error of 11.4 dB and code 6 against the trim search's 12, so the fault fails the model row by a real disagreement.
+In the same run the fault `tests/faults/loads_swapped_drains.patch`, applied to a copy, gave gain errors of 8.6 to 14.7 dB over the four corners (14.7 dB at ss_hot), so the fault fails the model row by a real disagreement.
 
 ## Long sweeps
 
@@ -185,22 +185,22 @@ Records too long for CI are make targets whose tables are committed with the run
 | `make curves` | `doc/data/` | gain, NF and S11 against frequency at the four corners after trim, and the codes over the seeds, for the datasheet |
 | `make tgc-cells` | `sweeps/tgc_cells.md` | the `tgc` transient at tt with the sequencer's cells as transistors, from the kit's cell netlists |
 
-`make tgc-cells` last ran on commit d904d51 and passed. Its transient took 1323 s at tt on a loaded machine (875 s on 5687fa9), against about 55 s for the same run with the sequencer in Icarus, and gave a worst step error of 0.025 dB, as the `tgc` bench did at tt in the CI run on ae17e0c. `make model-sweeps` last ran on commit ae17e0c, with the stage and its constant-gm reference, and passed. `make crossings` last ran on commit 6c36406, with the stage and its constant-gm reference, and passed. `make curves` last ran on ae17e0c, with both, and passed. `make codes` last ran on commit ec921eb, before the stage, and passed, and has not been run on the channel with the stage. The figures below are after trim (at the code the search chose), with the core extracted and bias and followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
+`make tgc-cells` last ran on commit 95aed97 and passed. Its transient took 1357 s at tt, with another sweep on the machine during its first minute only, against about 55 s for the same run with the sequencer in Icarus, and gave a worst step error of 0.025 dB, as the `tgc` bench did at tt in the CI run on 95aed97. `make model-sweeps`, `make crossings`, `make curves` and `make codes` last ran on commit 95aed97, with the stage and its constant-gm reference, and passed. The model sweeps' table reads `95aed97-dirty` because `make curves` had rewritten `doc/data/` in the same clone just before it. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
 
-- Before the stage (commit ec921eb), over temperature and supply at tt, the search chose 4 at 0 C to 9 at 85 C (1.8 V), and 10 at 85 C and 1.71 or 1.74 V. The worst NF was 3.13 dB and the worst output common mode -25.3 dB, both at 85 C.
-- Over the crossings (`make crossings` on commit 6c36406, with the stage), every row is met. The worst NF is 3.48 dB and the least saturation margin 43 mV (M3), both at ss, 85 C, res low, where the static steps are also at their worst, 0.58 dB against the locked 1 dB. The output common mode is tightest at ff, 85 C, 1.71 V with res high, at -42.5 dB over the seeds, where the codes reach 13.
-- In the model sweeps' run on commit ae17e0c, the model's HD2 lies within 1 dB and its HD3 within 3 dB of the transistors' at 100 and about 300 mV at tt, ss_cold and ff_cold. At ss_hot its HD2 reads 2.0 to 2.3 dB low, so that corner is marked unverified.
+- Over temperature and supply at tt (`make codes`), the search chose 4 at 0 C to 9 at 85 C (1.8 V), and 10 at 85 C and 1.71 or 1.74 V, the same codes as before the stage (commit ec921eb). The worst NF is 3.27 dB, at 85 C, against 3.13 dB before the stage, and the worst output common mode -48.1 dB, at 85 C and 1.71 V, against -25.3 dB before it.
+- Over the crossings (`make crossings`), every row is met. The worst NF is 3.48 dB and the least saturation margin 43 mV (M3), both at ss, 85 C, res low, where the static steps are also at their worst, 0.58 dB against the locked 1 dB. The output common mode is tightest at ff, 85 C, 1.71 V with res high, at -42.5 dB over the seeds, where the codes reach 13.
+- In the model sweeps (`sweeps/model.md`), the model's HD2 lies within 1 dB and its HD3 within 3 dB of the transistors' at 100 and about 300 mV at tt, ss_cold and ff_cold. At ss_hot its HD2 reads 2.0 to 2.3 dB low, so that corner is marked unverified.
 
-`sweeps/model.md` still holds that run, from before the time-gain stage. Since the model gained the stage we have run the model sweeps bench at step 0 at each corner on commit 7773f7a with `signoff sim sweeps/model.toml model_sweeps --corner CORNER --samples 0`, which writes no table, and not `make model-sweeps`. At tt it was run again on commit 42e3234, and every figure below moved by 0.03 dB or less. At the model's code, against the transistors' transient:
+At the model's code, against the transistors' transient, from the same table:
 
 | Corner | Code | HD2 at 100 mV | HD3 at 100 mV | HD2 at 300 mV | HD3 at 300 mV |
 |---|---|---|---|---|---|
-| tt | 6 | -52.9, -53.0 dBc | -61.4, -61.7 dBc | -43.5, -43.7 dBc | -42.3, -41.4 dBc |
-| ss_cold | 5 | -54.2, -53.4 dBc | -63.9, -64.3 dBc | -44.7, -44.0 dBc | -44.9, -44.3 dBc |
-| ss_hot | 11 | -57.6, -54.5 dBc | -64.4, -64.8 dBc | -48.1, -45.2 dBc | -45.6, -44.9 dBc |
+| tt | 6 | -52.7, -52.7 dBc | -58.2, -58.5 dBc | -43.3, -43.5 dBc | -38.9, -38.0 dBc |
+| ss_cold | 5 | -53.6, -52.9 dBc | -55.9, -56.1 dBc | -44.3, -43.8 dBc | -36.2, -35.4 dBc |
+| ss_hot | 11 | -57.5, -55.2 dBc | -60.9, -61.2 dBc | -48.1, -46.1 dBc | -42.1, -41.1 dBc |
 | ff_cold | 3 | -50.6, -50.6 dBc | -57.2, -57.4 dBc | -41.3, -41.4 dBc | -37.6, -36.8 dBc |
 
-Each cell gives the model first. The time-gain pair now sets the channel's HD3, and the model follows it within 0.9 dB. Its HD2 reads 3.0 to 3.1 dB low at ss_hot, a gap whose cause is still open (see `doc/failures.rst`).
+Each cell gives the model first, and the 300 mV columns are at 285 to 291 mV. The time-gain pair now sets the channel's HD3, and the model follows it within 0.9 dB. Its HD2 reads 2.0 to 2.3 dB low at ss_hot, a gap whose cause is still open (see `doc/failures.rst`).
 
 ## Sequencer
 
@@ -223,7 +223,7 @@ After reset the step is 0. A start that the synchroniser first samples high at c
 | reset | `python3 -m semquell.logic reset` | `benches/tgc_sequencer_reset_tb.sv`: t after reset from power-up and in a line, with clk and every other input x |
 | flow | `python3 -m semquell.flow` | `flow/run.sh`: the stock OpenROAD flow for sky130hd into `build/flow/`, then `flow/measure.tcl` at the slow and the fast corner, each in its own session |
 
-The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit. The SDC (`flow/tgc_sequencer.sdc`) sets 5 % early and late derates and budgets 5 ns of each clock period for the ports, counted from the mean clock arrival. The measurement counts routing DRC entries, antenna violations and unrouted nets. Its slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast. The figures below come from `signoff sim signoff/lna.toml flow --corner tt` on commit a8dd773.
+The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit. The SDC (`flow/tgc_sequencer.sdc`) sets 5 % early and late derates and budgets 5 ns of each clock period for the ports, counted from the mean clock arrival. The measurement counts routing DRC entries, antenna violations and unrouted nets. Its slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast. The figures below come from the `flow` bench in the `.ci/run` on a clean clone of commit 95aed97.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -234,9 +234,9 @@ The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Li
 | hold slack, fast | at least 0 | 0.148 ns |
 | cells, without taps and fill | | 156 |
 | flip-flops | | 22 |
-| flow and measurement time, two cores | | 72 s |
+| flow and measurement time, two cores, other benches running beside it | | 161 s |
 
-The logic and reset benches gave failures = 0 and unknowns = 0 in the same commit's `signoff sim` runs. The planted fault `tests/faults/dwell_one_long.patch` reloads the dwell count with dwell instead of dwell - 1. A `signoff run --only faults` on commit 92be5af, with that fault alone in a copy of `signoff/lna.toml`, caught it by 19 145 failures of the logic bench.
+The logic and reset benches gave failures = 0 and unknowns = 0 in the same run. The planted fault `tests/faults/dwell_one_long.patch` reloads the dwell count with dwell instead of dwell - 1. The same run caught it by 19 145 failures of the logic bench.
 
 `make rtl` synthesises the sequencer with Yosys (tt Liberty) into `build/rtl/tgc_sequencer_gl.v` and compiles it with the kit's cell Verilog behind `rtl/tgc_sequencer_cosim.v` into `build/rtl/tgc_sequencer_cosim.vvp`, for ngspice's d_cosim (`simulation="ivlng"`). It also reruns the logic bench (seed 1) and the reset test on that netlist. The wrapper has one input vector, clk rst_n start dwell9 ... dwell0 first2 first1 first0, and one output vector, t7 ... t1, both in the order of d_cosim's nodes. We ran it by hand in an ngspice deck with adc_bridge thresholds at 0.9 V and dac_bridge levels of 0 and 1.8 V. It stepped t from 7 to 0 at three clocks a step with first = 7 and dwell = 3, and from 6 at two clocks with first = 6 and dwell = 2. That deck is not committed.
 

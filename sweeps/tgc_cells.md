@@ -1,6 +1,6 @@
 # Channel with its sequencer as transistors
 
-Written by `sweeps/tgc_cells_table.py` from `make tgc-cells` (`signoff run sweeps/tgc_cells.toml`) on commit d904d51. The sequencer's synthesised netlist runs as the kit's standard cells in transistors, in the same transient as the `tgc` bench of `signoff/lna.toml` (7 MHz tone of 3 mV EMF through 500 ohm, code 6, first = 7, dwell = 40). The core is extracted, bias, tgc_stage and the followers are schematics.
+Written by `sweeps/tgc_cells_table.py` from `make tgc-cells` (`signoff run sweeps/tgc_cells.toml`) on commit 95aed97. The sequencer's synthesised netlist runs as the kit's standard cells in transistors, in the same transient as the `tgc` bench of `signoff/lna.toml` (7 MHz tone of 3 mV EMF through 500 ohm, code 6, first = 7, dwell = 40). The core is extracted, bias, tgc_stage and the followers are schematics.
 
 Verdict: PASS
 
