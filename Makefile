@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac trim steps tran power sat supply tgc glitch model
 CORNER ?= tt
 DRAWN := cg_stage cs_stage trim_dac loads
-COMMIT := $(shell git rev-parse --short HEAD)
+COMMIT = $(shell git rev-parse --short HEAD)
 
 .PHONY: all model characterise layout extract plot plots test pytest signoff crossings codes curves model-sweeps rtl flow tgc-cells tgc-plot clean
 

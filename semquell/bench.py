@@ -23,6 +23,7 @@ ERROR = re.compile(r"^\s*(?:(?:error|fatal)\b(?!\s*=)|error:)|simulation\(s\) ab
                    r"warning from checkvalid|is not available or has zero length|no such vector", re.I | re.M)
 FALLBACK = re.compile(r"transient op", re.I)
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+ASSIGNMENT = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 class BenchError(Exception):
@@ -154,8 +155,8 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def testbench(setting, title, model=None):
-    """Cards around the amplifier. The trim bits are parameters so that alterparam and reset step the code in one run.
+def testbench(setting, title, model=None, code=0):
+    """Cards around the amplifier at a code. The trim bits are parameters so that alterparam and reset step the code in one run.
 
     With model = (card lines, model name) the amplifier is the Verilog-A model instead of the transistors.
     """
@@ -166,7 +167,7 @@ def testbench(setting, title, model=None):
         *circuit,
         "",
         "* SUPPLIES AND REFERENCE",
-        ".param bit0=0 bit1=0 bit2=0 bit3=0",
+        f".param {' '.join(f'bit{bit}={value}' for bit, value in enumerate(bits(code)))}",
         f".param {' '.join(f'line{line}=0' for line in STEP_LINES)}",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -243,8 +244,8 @@ def check_log(text, where="the log"):
         raise BenchError(f"ngspice reported an error in {where}: {line[:200]}")
 
 
-def blocks(text, marker):
-    """Split a log at the lines 'MARKER CODE' into {code: lines}. A code that appears twice is an error."""
+def blocks(text, marker, label="code"):
+    """Split a log at the lines 'MARKER N' into {N: lines}. An N that appears twice is an error; label names N in it."""
     found, current = {}, None
     pattern = re.compile(rf"^{re.escape(marker)} (\d+)\s*$")
     for line in text.splitlines():
@@ -252,7 +253,7 @@ def blocks(text, marker):
         if match:
             current = int(match[1])
             if current in found:
-                raise BenchError(f"code {current} appears twice in the log")
+                raise BenchError(f"{label} {current} appears twice in the log")
             found[current] = []
         elif current is not None:
             found[current].append(line)
@@ -266,6 +267,19 @@ def values(lines):
         match = VALUE.match(line)
         if match:
             found[match[1].lower()] = match[2]
+    return found
+
+
+def assignments(text, what, names=None):
+    """{name: word} of the lines 'name = word' of a tool's log, of the given names or of all. A name twice is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = ASSIGNMENT.match(line.strip())
+        if not match or (names is not None and match[1] not in names):
+            continue
+        if match[1] in found:
+            raise BenchError(f"{what}: {match[1]} appears twice")
+        found[match[1]] = match[2]
     return found
 
 
@@ -285,10 +299,11 @@ def number(word, name="value"):
     return value
 
 
-def need(found, name, code, real=False):
+def need(found, name, code, real=False, label="code"):
+    """The number printed as name in the block of code N; label names N in the errors."""
     if name not in found:
-        raise BenchError(f"code {code}: {name} is missing from the log")
-    value = number(found[name], f"code {code}: {name}")
+        raise BenchError(f"{label} {code}: {name} is missing from the log")
+    value = number(found[name], f"{label} {code}: {name}")
     if real and isinstance(value, complex):
-        raise BenchError(f"code {code}: {name} = {found[name]} should be real")
+        raise BenchError(f"{label} {code}: {name} = {found[name]} should be real")
     return value

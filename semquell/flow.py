@@ -1,13 +1,12 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from .bench import BenchError, read_log
+from .bench import BenchError, assignments, read_log
 
 SCRIPT = Path("flow/run.sh")
 WORK = Path("build/flow")
@@ -15,20 +14,12 @@ CORNERS = ("slow", "fast")
 PERIOD_NS = 25.0
 MINUTES = 30
 COUNTS = ("drc_violations", "antenna_violations", "unrouted_nets", "cells", "flip_flops")
-MEASURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def parse_measure(text, corner, what=None):
     """The figures of one corner's measurement. Every line must be there once, and a slack must be finite and under the period."""
     what = what or f"the {corner} measurement"
-    found = {}
-    for line in text.splitlines():
-        match = MEASURE.match(line.strip())
-        if not match:
-            continue
-        if match[1] in found:
-            raise BenchError(f"{what}: {match[1]} appears twice")
-        found[match[1]] = match[2]
+    found = assignments(text, what)
     if found.get("measured") != corner:
         raise BenchError(f"{what}: measured = {found.get('measured', 'nothing')}, {corner} expected")
     figures = {}

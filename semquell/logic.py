@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .bench import BenchError, read_log
+from .bench import BenchError, assignments, read_log
 
 RTL = Path("rtl/tgc_sequencer.sv")
 BENCH = Path("benches/tgc_sequencer_tb.sv")
@@ -13,7 +13,6 @@ RESET_BENCH = Path("benches/tgc_sequencer_reset_tb.sv")
 SEEDS = (1, 2, 3)
 CYCLES = 200000
 MINUTES = 5
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 # LOGS
@@ -21,16 +20,11 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 def figures(text, names, what):
     """{name: int} of the lines 'name = N' in a log. Each name must appear exactly once, as a whole number."""
     found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match[1] not in names:
-            continue
-        if match[1] in found:
-            raise BenchError(f"{what}: {match[1]} appears twice")
+    for name, word in assignments(text, what, names).items():
         try:
-            found[match[1]] = int(match[2])
+            found[name] = int(word)
         except ValueError:
-            raise BenchError(f"{what}: {match[1]} = {match[2]} is not a whole number") from None
+            raise BenchError(f"{what}: {name} = {word} is not a whole number") from None
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"{what}: {', '.join(missing)} missing")

@@ -224,20 +224,21 @@ def port_admittances(voltages, currents, what):
 
 def parse_stage(text):
     """[StepData] for the eight steps from the stage's log."""
-    found = bench.blocks(text, STEP_MARKER)
+    found = bench.blocks(text, STEP_MARKER, label="step")
     data = []
     for step in STEPS:
         if step not in found:
             raise BenchError(f"step {step} is missing from the stage log")
         words = bench.values(found[step])
-        where = f"step {step}"
         y = {}
         for band in (FREQUENCIES if step == 0 else ["signal"]):
-            voltages = [[complex(bench.need(words, f"sv_{band}_{driven}_{port}", where)) for driven in STAGE_PORTS] for port in STAGE_PORTS]
-            currents = [[complex(bench.need(words, f"si_{band}_{driven}_{port}", where)) for driven in STAGE_PORTS] for port in STAGE_PORTS]
-            y[band] = port_admittances(voltages, currents, where)
-        noise = bench.need(words, "sn_diff", where, real=True)
-        low = tuple(bench.need(words, name, where, real=True) for name in ("snlow_diff", "snmid_diff")) if step == 0 else ()
+            voltages = [[complex(bench.need(words, f"sv_{band}_{driven}_{port}", step, label="step")) for driven in STAGE_PORTS]
+                        for port in STAGE_PORTS]
+            currents = [[complex(bench.need(words, f"si_{band}_{driven}_{port}", step, label="step")) for driven in STAGE_PORTS]
+                        for port in STAGE_PORTS]
+            y[band] = port_admittances(voltages, currents, f"step {step}")
+        noise = bench.need(words, "sn_diff", step, real=True, label="step")
+        low = tuple(bench.need(words, name, step, real=True, label="step") for name in ("snlow_diff", "snmid_diff")) if step == 0 else ()
         data.append(StepData(step, y, noise, low))
     unknown = sorted(set(found) - set(STEPS))
     if unknown:
@@ -844,13 +845,13 @@ def step_deck(setting, code, parameters=None, osdi=None):
 
 def parse_steps(text):
     """{step: differential gain in dB} from a step deck's log."""
-    found = bench.blocks(text, STEP_MARKER)
+    found = bench.blocks(text, STEP_MARKER, label="step")
     gains = {}
     for step in STEPS:
         if step not in found:
             raise BenchError(f"step {step} is missing from the log")
         words = bench.values(found[step])
-        outp, outn, emf = (bench.need(words, name, f"step {step}") for name in ("point_outp", "point_outn", "point_src"))
+        outp, outn, emf = (bench.need(words, name, step, label="step") for name in ("point_outp", "point_outn", "point_src"))
         if not abs(outp - outn) > 0 or not abs(emf) > 0:
             raise BenchError(f"step {step}: there is no differential gain")
         gains[step] = trim.gain_db(outp, outn, emf)

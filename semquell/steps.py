@@ -2,11 +2,11 @@ import dataclasses
 import math
 import sys
 
-from . import bench, netlist, trim
+from . import bench, netlist, steptone, trim
 from .bench import BenchError
+from .steptone import STEP_DB
 
 STEPS = range(8)
-STEP_DB = 3.0
 START = "semquell steps start"
 CHOICE = "semquell steps code"
 MARKER = "semquell steps step"
@@ -37,7 +37,9 @@ def step_errors(gains):
 
 def worst_error(results):
     """The step whose error is largest in magnitude. Equal magnitudes go to the lower step."""
-    return max(sorted(results, key=lambda result: result.step), key=lambda result: abs(result.error_db))
+    by_step = {result.step: result for result in results}
+    step, _ = steptone.worst_error({step: result.error_db for step, result in by_step.items()})
+    return by_step[step]
 
 
 def worst_common_mode(results):
@@ -70,7 +72,7 @@ def code_in_run(text):
 
 def parse(text, sweeps):
     """[StepResult] of the steps' part of the log and {step: sweep text}. Every step must be there."""
-    found = blocks(text)
+    found = bench.blocks(text, MARKER, label="step")
     rows = []
     for step in STEPS:
         if step not in found:
@@ -78,8 +80,8 @@ def parse(text, sweeps):
         if step not in sweeps:
             raise BenchError(f"step {step} has no gain sweep")
         words = bench.values(found[step])
-        outp, outn, emf = (need(words, name, step) for name in POINT_VECTORS)
-        output_noise = need(words, "onoise_spectrum", step, real=True) ** 2
+        outp, outn, emf = (bench.need(words, name, step, label="step") for name in POINT_VECTORS)
+        output_noise = bench.need(words, "onoise_spectrum", step, real=True, label="step") ** 2
         try:
             gain = abs(outp - outn) / abs(emf)
             rows.append((step, trim.gain_db(outp, outn, emf), trim.noise_figure_db(output_noise, gain),
@@ -96,22 +98,6 @@ def parse(text, sweeps):
             if not math.isfinite(value):
                 raise BenchError(f"step {result.step}: {name} is {value}")
     return results
-
-
-def need(words, name, step, real=False):
-    if name not in words:
-        raise BenchError(f"step {step}: {name} is missing from the log")
-    value = bench.number(words[name], f"step {step}: {name}")
-    if real and isinstance(value, complex):
-        raise BenchError(f"step {step}: {name} = {words[name]} should be real")
-    return value
-
-
-def blocks(text):
-    try:
-        return bench.blocks(text, MARKER)
-    except BenchError as error:
-        raise BenchError(str(error).replace("code", "step", 1)) from None
 
 
 # DECK

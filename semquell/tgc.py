@@ -25,6 +25,7 @@ GLITCH_START = 2e-6       # every line rises at once: step 0 to step 7
 GLITCH_STEP = 3.5e-6      # t7 falls: step 7 to step 6
 GLITCH_STOP = 5e-6
 WAVE = "tgc_wave.txt"
+WAVE_COLUMNS = ["out", *(f"line{line}" for line in LINES)]   # after the time column
 MINUTES = {"sequence": 20, "glitch": 10, "cells": 60}
 
 
@@ -68,14 +69,11 @@ def glitch_figures(columns):
 
 def channel(setting, title, emf):
     """The amplifier at the nominal code with a tone, and the time-gain lines left for the caller to drive."""
-    lines = model.sine_source(bench.testbench(setting, title), emf)
+    lines = model.sine_source(bench.testbench(setting, title, code=NOMINAL_CODE), emf)
     driven = [line for line in lines if line.startswith("vstep")]
     if len(driven) != len(LINES):
         raise BenchError("the testbench does not drive the seven time-gain lines")
-    lines = [line for line in lines if not line.startswith("vstep")]
-    code = bench.bits(NOMINAL_CODE)
-    return [line.replace(".param bit0=0 bit1=0 bit2=0 bit3=0", ".param " + " ".join(f"bit{bit}={code[bit]}" for bit in range(4)))
-            for line in lines]
+    return [line for line in lines if not line.startswith("vstep")]
 
 
 def input_levels(vdd):
@@ -132,7 +130,7 @@ def record(stop, name=WAVE, prelude=()):
     saves = " ".join(["v(outp)", "v(outn)", *(f"v(t{line})" for line in LINES)])
     lets = [f"let line{line} = v(t{line})" for line in LINES]
     return [".control", *prelude, f"save {saves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", "linearize", "let out = v(outp) - v(outn)", *lets,
-            "set wr_singlescale", "set wr_vecnames", f"wrdata {name} out {' '.join(f'line{line}' for line in LINES)}", ".endc", ".end"]
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {name} {' '.join(WAVE_COLUMNS)}", ".endc", ".end"]
 
 
 def sequence_deck(setting, vdd, transistors=False):
@@ -173,13 +171,13 @@ def main(argv=None):
         vdd = bench.number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
         if found.run == "glitch":
             bench.run(setting, "glitch", glitch_deck(setting, vdd), MINUTES["glitch"])
-            start, step = glitch_figures(read_wave(bench.written(setting.folder / WAVE), ["out", *(f"line{line}" for line in LINES)]))
+            start, step = glitch_figures(read_wave(bench.written(setting.folder / WAVE), WAVE_COLUMNS))
         else:
             deck = sequence_deck(setting, vdd, transistors=found.run == "cells")
             text = bench.run(setting, found.run, deck, MINUTES[found.run])
             if "mismatched" in text.lower():
                 raise BenchError("d_cosim reports mismatched input or output counts")
-            columns = read_wave(bench.written(setting.folder / WAVE), ["out", *(f"line{line}" for line in LINES)])
+            columns = read_wave(bench.written(setting.folder / WAVE), WAVE_COLUMNS)
             errors, worst_step, worst, steps = step_figures(columns, vdd / 2)
     except (BenchError, netlist.NetlistError, OSError) as error:
         print(f"tgc: {error}", file=sys.stderr)
