@@ -121,3 +121,8 @@ Steps shrank at low poly and high temperature
 The crossings run (``make crossings`` on an earlier state of this work, whose commit did not land) held the static steps to the locked 1 dB limit and found 1.61 dB at ss, 85 C, res low, 1.34 dB at ff, 85 C, 1.71 V, res low and 0.83 dB at ss, 0 C, res low, every step short of its 3 dB. Hand runs of the steps bench at tt with res low and res high gave +0.74 and -0.47 dB at step 7. About half of the stage's degeneration at step 0 is not poly: the pair's 1/gm (near 500 ohm a side against 680 ohm of poly) and the switches. The segments were fitted at tt, so a lower poly value or a lower gm at 85 C left each added segment too small a share. Raising the tails' current alone made it worse (3.0 dB at ss, 85 C, res low), because the sources fell and the tails lost their output resistance. The stage's tails and its pair replica are now fed from a beta multiplier in bias, whose current is n Vt ln(8) / R_B with R_B of the same poly, so the pair's gm follows the poly and temperature of its degeneration. With ideal sources scaled that way the error at ss, 85 C, res low fell to 0.87 dB, and with the beta multiplier and the segments lengthened by 6 % (refitted at tt) the steps bench gives at most 0.24 dB at the four corners and 0.58 dB over the crossings and at tt with res low and high (hand runs of ``signoff sim ... steps``). The reference runs at 4.4 uA at tt, so the tails carry 88 uA instead of 100 uA, NF at tt stays at 2.91 dB and the power at code 15 fell from 2.68 to 2.65 mW. The beta multiplier has a zero-current state, so it has a trickle start-up from the reference feed, and the power bench, which ramps vdd and iref from zero, now checks its current.
 
 The first tuning of R_B was made in hand runs without ngspice's hsa compatibility mode, which signoff and the benches use, and the reference came out 8 % lower than planned (4.43 against 4.80 uA). Hand runs now set ``ngbehavior=hsa`` as the benches do.
+
+The tgc bench in a folder with capitals
+---------------------------------------
+
+``.ci/run`` on a clone in a folder that ``mktemp -d`` named with capitals failed both tgc rows: ngspice lowercases the whole d_cosim card, ``sim_args`` included, so Icarus was asked for ``/tmp/tmp.p5ozrsqydw/...`` and could not open it. Every earlier clean clone had a lowercase path, so the fault had not shown. The bench now copies the sequencer's program into its run folder, where ngspice runs, and names the copy ``sequencer.vvp``. A pytest case checks the card from a root with capitals, and ``signoff sim signoff/lna.toml tgc --corner tt`` in that clone then gave 0.0247 dB, as before.

@@ -1,5 +1,6 @@
 import argparse
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ from . import bench, cells, model, netlist, steptone
 from .bench import BenchError
 
 COSIM = Path("build/rtl/tgc_sequencer_cosim.vvp")
+COSIM_COPY = "sequencer.vvp"
 CELL_NETLIST = Path("build/rtl/tgc_sequencer_gl.v")
 CELL_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 SEQUENCER_INPUTS = ["clk", "rst_n", "start", *(f"dwell{bit}" for bit in range(9, -1, -1)), *(f"first{bit}" for bit in range(2, -1, -1))]
@@ -89,10 +91,16 @@ def input_levels(vdd):
     return lines
 
 
-def cosim_lines(root, vdd):
+def cosim_lines(root, vdd, folder):
+    """The sequencer in Icarus through d_cosim, on a copy of its program in the run folder.
+
+    ngspice lowercases the model card, sim_args too, so the card names the copy by a lowercase
+    name relative to the run folder, where ngspice runs, and not by its path.
+    """
     vvp = root / COSIM
     if not vvp.is_file():
         raise BenchError(f"{vvp} does not exist; make rtl builds it")
+    shutil.copyfile(vvp, folder / COSIM_COPY)
     digital = [f"{name}_d" for name in SEQUENCER_INPUTS]
     outputs = [f"line{line}_d" for line in reversed(LINES)]
     return [
@@ -103,7 +111,7 @@ def cosim_lines(root, vdd):
         f"adrive [{' '.join(outputs)}] [{' '.join(f'step_drive{line}' for line in reversed(LINES))}] logic_out",
         f".model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g}",
         f".model logic_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={EDGE:g} t_fall={EDGE:g}",
-        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{COSIM_COPY}"]',
     ]
 
 
@@ -136,7 +144,7 @@ def record(stop, name=WAVE, prelude=()):
 def sequence_deck(setting, vdd, transistors=False):
     kind = "cells as transistors" if transistors else "synthesised netlist in Icarus"
     lines = channel(setting, f"Semquell channel with its time-gain sequencer ({kind}), corner {setting.corner}", SEQUENCE_EMF)
-    lines += ["", *(cell_lines(setting.root, vdd, setting.folder) if transistors else cosim_lines(setting.root, vdd)), ""]
+    lines += ["", *(cell_lines(setting.root, vdd, setting.folder) if transistors else cosim_lines(setting.root, vdd, setting.folder)), ""]
     return lines + record(SEQUENCE_STOP)
 
 

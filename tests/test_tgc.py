@@ -88,3 +88,19 @@ def test_times_that_do_not_rise_fail():
     lines[10], lines[11] = lines[11], lines[10]
     with pytest.raises(BenchError, match="rise"):
         tgc.read_wave("\n".join(lines), NAMES)
+
+
+def test_cosim_card_names_a_lowercase_copy_in_the_run_folder(tmp_path):
+    # ngspice lowercases the card, so a root with capitals must not reach sim_args.
+    root, folder = tmp_path / "Clone.X", tmp_path / "run"
+    (root / tgc.COSIM).parent.mkdir(parents=True)
+    (root / tgc.COSIM).write_bytes(b"program")
+    folder.mkdir()
+    card = [line for line in tgc.cosim_lines(root, 1.8, folder) if "d_cosim" in line]
+    assert card == ['.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]']
+    assert (folder / "sequencer.vvp").read_bytes() == b"program"
+
+
+def test_cosim_without_its_program_fails(tmp_path):
+    with pytest.raises(BenchError, match="make rtl builds it"):
+        tgc.cosim_lines(tmp_path, 1.8, tmp_path)
