@@ -7,7 +7,7 @@ from .bench import BenchError
 
 MARKER = "semquell sat code"
 MINUTES = 15
-LOGIC_NET = re.compile(r"(?:trim|sel)\w*|\w*_b|t\d")
+LOGIC_NET = re.compile(r"(?:trim|sel)\w*|\w*_b|t\d(?:_[a-z])?")
 
 
 @dataclasses.dataclass

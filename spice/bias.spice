@@ -123,14 +123,17 @@ xrfsink dsink vbsink vss sky130_fd_pr__res_high_po w=0.35 l=600
 xcfsink vbsink vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * TIME-GAIN PAIR REPLICA
-* One 5 um finger of the pair at the constant-gm current (4.4 uA at tt) on 6 x 15 k, so the pair's sources sit near 0.38 V
-xngain dgain dgain sgain vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* One 5/0.6 um finger of the pair at the constant-gm current (4.4 uA at tt) on 8 x 15 k, so the pair's sources sit
+* near 0.53 V (0.48 V at ss_cold). The tails then keep saturation while the sources follow the gates at step 7.
+xngain dgain dgain sgain vss sky130_fd_pr__nfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrgain1 sgain rgain1 vss sky130_fd_pr__res_high_po w=1.41 l=64
 xrgain2 rgain1 rgain2 vss sky130_fd_pr__res_high_po w=1.41 l=64
 xrgain3 rgain2 rgain3 vss sky130_fd_pr__res_high_po w=1.41 l=64
 xrgain4 rgain3 rgain4 vss sky130_fd_pr__res_high_po w=1.41 l=64
 xrgain5 rgain4 rgain5 vss sky130_fd_pr__res_high_po w=1.41 l=64
-xrgain6 rgain5 vss vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain6 rgain5 rgain6 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain7 rgain6 rgain7 vss sky130_fd_pr__res_high_po w=1.41 l=64
+xrgain8 rgain7 vss vss sky130_fd_pr__res_high_po w=1.41 l=64
 
 * vbg filter, 100 k and 1.7 pF
 xrfgain dgain vbg vss sky130_fd_pr__res_high_po w=0.35 l=100

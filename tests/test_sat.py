@@ -61,7 +61,7 @@ def test_a_device_reversed_at_one_code_only_stays_held_off():
 
 
 def test_sel_inverted_and_step_nets_count_at_any_level():
-    names = {"sel_hi": "switch or logic", "enable_b": "switch or logic", "t3": "switch or logic", "vbias": None, "bias_bx": None,
+    names = {"sel_hi": "switch or logic", "enable_b": "switch or logic", "t3": "switch or logic", "t3_d": "switch or logic", "t3_dx": None, "vbias": None, "bias_bx": None,
              "tail": None}
     for name, reason in names.items():
         transistor = netlist.Transistor("m.x", "x", "sky130_fd_pr__nfet_01v8", "cell", {"d": "a", "g": "xdut.g", "s": "vss", "b": "vss"},
