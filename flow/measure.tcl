@@ -8,9 +8,17 @@ set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
 set_propagated_clock [all_clocks]
 
+# The SDC's port loads are timed wrongly until the parasitics are read again after them.
+read_spef $::env(SEQUENCER_BASE)/6_final.spef
+
 # SLACK
 puts "setup_slack_ns = [sta::time_sta_ui [sta::worst_slack_cmd max]]"
 puts "hold_slack_ns = [sta::time_sta_ui [sta::worst_slack_cmd min]]"
+
+# SLEW AND CAPACITANCE
+# Against the Liberty's limits and the SDC's, on the final netlist.
+puts "slew_violations = [sta::max_slew_violation_count]"
+puts "capacitance_violations = [sta::max_capacitance_violation_count]"
 
 # ROUTING DRC
 # The report is empty when clean, and grep -c on no match raises an error, so the count is made here.

@@ -14,6 +14,7 @@ CORNERS = ("slow", "fast")
 PERIOD_NS = 25.0
 MINUTES = 30
 COUNTS = ("drc_violations", "antenna_violations", "unrouted_nets", "cells", "flip_flops")
+ELECTRICAL = ("slew_violations", "capacitance_violations")   # per corner
 
 
 def parse_measure(text, corner, what=None):
@@ -23,7 +24,7 @@ def parse_measure(text, corner, what=None):
     if found.get("measured") != corner:
         raise BenchError(f"{what}: measured = {found.get('measured', 'nothing')}, {corner} expected")
     figures = {}
-    for name in ("setup_slack_ns", "hold_slack_ns", *COUNTS):
+    for name in ("setup_slack_ns", "hold_slack_ns", *COUNTS, *ELECTRICAL):
         if name not in found:
             raise BenchError(f"{what}: {name} missing")
         try:
@@ -34,23 +35,30 @@ def parse_measure(text, corner, what=None):
         # An unconstrained design reports a huge slack, so one beyond the period is refused.
         if not math.isfinite(figures[name]) or abs(figures[name]) >= PERIOD_NS:
             raise BenchError(f"{what}: {name} = {found[name]} is no constrained path's slack")
-    if any(figures[name] < 0 for name in COUNTS):
+    if any(figures[name] < 0 for name in (*COUNTS, *ELECTRICAL)):
         raise BenchError(f"{what}: a count is negative")
     return figures
 
 
 def combine(measured):
-    """One set of figures from the corners. The layout is the same at both, so its counts must agree."""
+    """Counts and figures from the corners. The layout is the same at both, so its counts must agree.
+
+    Slew and capacitance are checked at each corner, and their violators are added over the corners.
+    """
     first, *others = (measured[corner] for corner in CORNERS)
     for other in others:
         for name in COUNTS:
             if other[name] != first[name]:
                 raise BenchError(f"{name} differs between the corners: {first[name]} and {other[name]}")
-    result = {"violations": first["drc_violations"] + first["antenna_violations"] + first["unrouted_nets"]}
+    counts = {name: first[name] for name in COUNTS}
+    for name in ELECTRICAL:
+        counts[name] = sum(measured[corner][name] for corner in CORNERS)
+    kinds = ("drc_violations", "antenna_violations", "unrouted_nets", *ELECTRICAL)
+    result = {"violations": sum(counts[name] for name in kinds)}
     for corner in CORNERS:
         result[f"setup_slack_{corner}_ns"] = measured[corner]["setup_slack_ns"]
         result[f"hold_slack_{corner}_ns"] = measured[corner]["hold_slack_ns"]
-    return first, result
+    return counts, result
 
 
 def run():
@@ -82,7 +90,8 @@ def main():
         print(f"flow: {error}", file=sys.stderr)
         return 1
     print(f"# {counts['cells']} cells, {counts['flip_flops']} flip-flops, flow and measurement {seconds:.0f} s")
-    print(f"# {counts['drc_violations']} DRC, {counts['antenna_violations']} antenna, {counts['unrouted_nets']} unrouted")
+    print(f"# {counts['drc_violations']} DRC, {counts['antenna_violations']} antenna, {counts['unrouted_nets']} unrouted, "
+          f"{counts['slew_violations']} slew, {counts['capacitance_violations']} capacitance")
     for name, value in result.items():
         print(f"{name} = {value}" if name == "violations" else f"{name} = {value:.3f}")
     return 0

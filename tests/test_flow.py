@@ -16,16 +16,32 @@ def test_measurements_of_both_corners():
     counts, result = flow.combine({"slow": measured("measure_slow.log", "slow"), "fast": measured("measure_fast.log", "fast")})
     assert counts["cells"] == 156 and counts["flip_flops"] == 22
     assert result["violations"] == 0
-    assert result["setup_slack_slow_ns"] == pytest.approx(15.148, abs=1e-3)
-    assert result["hold_slack_slow_ns"] == pytest.approx(0.125, abs=1e-3)
-    assert result["setup_slack_fast_ns"] == pytest.approx(18.511, abs=1e-3)
-    assert result["hold_slack_fast_ns"] == pytest.approx(0.148, abs=1e-3)
+    assert result["setup_slack_slow_ns"] == pytest.approx(4.390, abs=1e-3)
+    assert result["hold_slack_slow_ns"] == pytest.approx(0.324, abs=1e-3)
+    assert result["setup_slack_fast_ns"] == pytest.approx(4.808, abs=1e-3)
+    assert result["hold_slack_fast_ns"] == pytest.approx(0.158, abs=1e-3)
 
 
 def test_violations_add_up():
     slow = measured("measure_slow.log", "slow") | {"drc_violations": 3, "antenna_violations": 1}
     fast = measured("measure_fast.log", "fast") | {"drc_violations": 3, "antenna_violations": 1}
     assert flow.combine({"slow": slow, "fast": fast})[1]["violations"] == 4
+
+
+def test_slew_and_capacitance_add_over_the_corners():
+    slow = measured("measure_slow.log", "slow") | {"slew_violations": 7}
+    fast = measured("measure_fast.log", "fast") | {"capacitance_violations": 2, "unrouted_nets": 0}
+    counts, result = flow.combine({"slow": slow, "fast": fast})
+    assert (counts["slew_violations"], counts["capacitance_violations"]) == (7, 2)
+    assert result["violations"] == 9
+    counts, result = flow.combine({"slow": fast, "fast": slow})
+    assert result["violations"] == 9
+
+
+def test_log_without_a_slew_count_fails():
+    text = (CASES / "measure_slow.log").read_text().replace("slew_violations = 0\n", "")
+    with pytest.raises(BenchError, match="slew_violations missing"):
+        flow.parse_measure(text, "slow")
 
 
 def test_counts_that_differ_between_corners_fail():
@@ -63,3 +79,4 @@ def test_missing_measurement_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(BenchError, match="cannot read"):
         flow.run()
+
