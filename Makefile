@@ -43,18 +43,27 @@ extract: layout
 	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
 
 # SEQUENCER NETLIST FOR D_COSIM
+# The flow's own synthesis step, so that d_cosim runs the cells that the flow places. The flow's make
+# runs inside its work folder and without our make's flags, as flow/run.sh runs it.
 # The cells' Verilog needs -s, or every library cell becomes a root and the VPI takes the first.
+FLOW_HOME ?= /opt/orfs/flow
 CELLS_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 GATE_SIM := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(CELLS_HD)/verilog/primitives.v $(CELLS_HD)/verilog/sky130_fd_sc_hd.v
+SYNTH_WORK := $(CURDIR)/build/rtl/synth
+SYNTH_NETLIST := $(SYNTH_WORK)/results/sky130hd/tgc_sequencer/base/1_2_yosys.v
+FLOW_MAKE = cd $(SYNTH_WORK) && MAKEFLAGS= TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	WORK_HOME=$(SYNTH_WORK) PDK_ROOT=$(PDK_ROOT) NUM_CORES=1
 
 rtl: build/rtl/tgc_sequencer_cosim.vvp build/rtl/logic_netlist.log build/rtl/reset_netlist.log
 
-build/rtl/tgc_sequencer_gl.v: rtl/tgc_sequencer.sv
-	@mkdir -p build/rtl
-	rm -f $@
-	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $<; synth -top tgc_sequencer -flatten; \
-		dfflibmap -liberty $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
-		abc -liberty $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; opt_clean -purge; write_verilog -noattr $@"
+# The platform's DONT_USE_CELLS is read from the flow at every build, and a netlist with one of them is refused.
+build/rtl/tgc_sequencer_gl.v: rtl/tgc_sequencer.sv flow/config.mk flow/tgc_sequencer.sdc
+	rm -rf $(SYNTH_WORK) $@
+	mkdir -p $(SYNTH_WORK)
+	($(FLOW_MAKE) $(SYNTH_NETLIST)) >build/rtl/synth.log 2>&1 || { tail -20 build/rtl/synth.log; echo "the flow's synthesis failed" >&2; exit 1; }
+	($(FLOW_MAKE) -s print-DONT_USE_CELLS) >build/rtl/dont_use.txt
+	$(PYTHON) -m semquell.flow cells $(SYNTH_NETLIST) build/rtl/dont_use.txt
+	cp $(SYNTH_NETLIST) $@
 
 build/rtl/tgc_sequencer_cosim.vvp: build/rtl/tgc_sequencer_gl.v rtl/tgc_sequencer_cosim.v
 	$(GATE_SIM) -s tgc_sequencer_cosim -o $@ $^

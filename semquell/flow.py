@@ -1,5 +1,7 @@
+import fnmatch
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +17,7 @@ PERIOD_NS = 25.0
 MINUTES = 30
 COUNTS = ("drc_violations", "antenna_violations", "unrouted_nets", "cells", "flip_flops")
 ELECTRICAL = ("slew_violations", "capacitance_violations")   # per corner
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_\w+)\s+\S+\s*\(", re.M)
 
 
 def parse_measure(text, corner, what=None):
@@ -61,6 +64,45 @@ def combine(measured):
     return counts, result
 
 
+# CELLS THAT THE FLOW MUST NOT USE
+
+def dont_use(text, what="the flow's DONT_USE_CELLS"):
+    """Names and patterns of the line that the flow's print-DONT_USE_CELLS target writes."""
+    lines = [line for line in text.splitlines() if line.startswith("DONT_USE_CELLS:")]
+    if len(lines) != 1:
+        raise BenchError(f"{what}: {len(lines)} DONT_USE_CELLS lines, 1 expected")
+    names = lines[0].split(":", 1)[1].split()
+    if not names:
+        raise BenchError(f"{what}: the list is empty")
+    return names
+
+
+def netlist_cells(text, what="the netlist"):
+    """{cell: instances} of the kit cells in a gate netlist."""
+    found = {}
+    for cell in INSTANCE.findall(text):
+        found[cell] = found.get(cell, 0) + 1
+    if not found:
+        raise BenchError(f"{what} holds no kit cell")
+    return found
+
+
+def forbidden(cells, names):
+    """The cells that match a name or pattern of the list, sorted."""
+    return sorted(cell for cell in cells if any(fnmatch.fnmatchcase(cell, name) for name in names))
+
+
+def check_cells(netlist, listing):
+    cells = netlist_cells(read_log(netlist), str(netlist))
+    names = dont_use(read_log(listing), str(listing))
+    refused = forbidden(cells, names)
+    if refused:
+        raise BenchError(f"{netlist} holds cells that the flow must not use: {', '.join(refused)}")
+    print(f"# {netlist}: {sum(cells.values())} instances of {len(cells)} cells, none of the {len(names)} in {listing}")
+
+
+# FLOW
+
 def run():
     if not SCRIPT.is_file():
         raise BenchError(f"{SCRIPT} does not exist")
@@ -82,8 +124,14 @@ def run():
     return measured, seconds
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
+        if argv[:1] == ["cells"] and len(argv) == 3:
+            check_cells(Path(argv[1]), Path(argv[2]))
+            return 0
+        if argv:
+            raise BenchError("usage: python3 -m semquell.flow [cells NETLIST.v DONT_USE.txt]")
         measured, seconds = run()
         counts, result = combine(measured)
     except (BenchError, OSError) as error:

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -115,6 +116,18 @@ def cosim_lines(root, vdd, folder):
     ]
 
 
+def tie_both_pins(verilog):
+    """The netlist with a net of its own on each unused pin of a tie cell (conb_1), because the cell
+    converter refuses an open pin and the flow's synthesis leaves one of the two open."""
+    def tie(match):
+        body = match[2]
+        for pin in ("HI", "LO"):
+            if not re.search(rf"\.{pin}\s*\(\s*\S", body):
+                body = f"{body.rstrip()},\n    .{pin}({match[1]}_{pin.lower()}_open)\n  "
+        return f"sky130_fd_sc_hd__conb_1 {match[1]} ({body});"
+    return re.sub(r"sky130_fd_sc_hd__conb_1\s+(\S+)\s*\((.*?)\);", tie, verilog, flags=re.S)
+
+
 def cell_lines(root, vdd, folder):
     """The sequencer's cells as transistors, from the kit's cell netlists."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
@@ -123,7 +136,7 @@ def cell_lines(root, vdd, folder):
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     try:
-        subcircuit = cells.convert(verilog.read_text(), library.read_text(), "tgc_sequencer_cells")
+        subcircuit = cells.convert(tie_both_pins(verilog.read_text()), library.read_text(), "tgc_sequencer_cells")
     except cells.CellError as error:
         raise BenchError(f"sequencer cells: {error}") from None
     (folder / "sequencer_cells.spice").write_text("\n".join(subcircuit) + "\n")

@@ -67,7 +67,7 @@ def test_unconstrained_slack_fails():
 
 def test_missing_flow_script_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    assert flow.main() == 1
+    assert flow.main([]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "flow/run.sh does not exist" in captured.err
@@ -80,3 +80,38 @@ def test_missing_measurement_fails(tmp_path, monkeypatch):
     with pytest.raises(BenchError, match="cannot read"):
         flow.run()
 
+
+# CELLS THAT THE FLOW MUST NOT USE
+
+def test_a_clean_netlist_passes(capsys):
+    assert flow.main(["cells", str(CASES / "netlist_clean.v"), str(CASES / "dont_use.txt")]) == 0
+    assert "2 instances of 2 cells, none of the 4" in capsys.readouterr().out
+
+
+def test_isolation_cells_are_refused(capsys):
+    assert flow.main(["cells", str(CASES / "netlist_isolation.v"), str(CASES / "dont_use.txt")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_isobufsrc_1" in captured.err
+
+
+def test_counts_and_patterns():
+    cells = flow.netlist_cells((CASES / "netlist_isolation.v").read_text())
+    assert cells == {"sky130_fd_sc_hd__lpflow_isobufsrc_1": 1, "sky130_fd_sc_hd__lpflow_inputiso1p_1": 2, "sky130_fd_sc_hd__dfrtp_1": 1}
+    names = flow.dont_use((CASES / "dont_use.txt").read_text())
+    assert flow.forbidden({"sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4": 1, "sky130_fd_sc_hd__buf_4": 3}, names) == [
+        "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4"]
+    assert flow.forbidden({"sky130_fd_sc_hd__probe_p_8x": 1}, names) == []
+
+
+def test_a_missing_or_empty_list_fails(tmp_path):
+    with pytest.raises(BenchError, match="0 DONT_USE_CELLS lines"):
+        flow.dont_use("make: Nothing to be done.\n")
+    with pytest.raises(BenchError, match="the list is empty"):
+        flow.dont_use("DONT_USE_CELLS: \n")
+    assert flow.main(["cells", str(CASES / "netlist_clean.v"), str(tmp_path / "dont_use.txt")]) == 1
+
+
+def test_a_netlist_without_cells_fails():
+    with pytest.raises(BenchError, match="holds no kit cell"):
+        flow.netlist_cells("module empty;\nendmodule\n")

@@ -104,3 +104,11 @@ def test_cosim_card_names_a_lowercase_copy_in_the_run_folder(tmp_path):
 def test_cosim_without_its_program_fails(tmp_path):
     with pytest.raises(BenchError, match="make rtl builds it"):
         tgc.cosim_lines(tmp_path, 1.8, tmp_path)
+
+
+def test_an_open_pin_of_a_tie_cell_gets_a_net_of_its_own():
+    verilog = "  sky130_fd_sc_hd__conb_1 _234_ (\n    .HI(_124_)\n  );\n  sky130_fd_sc_hd__conb_1 _235_ (\n    .LO(_125_)\n  );\n"
+    tied = tgc.tie_both_pins(verilog)
+    assert ".HI(_124_),\n    .LO(_234__lo_open)" in tied
+    assert ".LO(_125_),\n    .HI(_235__hi_open)" in tied
+    assert tgc.tie_both_pins(tied) == tied
