@@ -3,6 +3,8 @@
 module tgc_sequencer_tb;
 
     localparam real PERIOD = 25.0;
+    localparam real LEAST = 2 * PERIOD;     // start's least high and low time
+    localparam integer PHASES = 49;         // least-width pulses from 0.5 to 24.5 ns after an edge
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -31,7 +33,10 @@ module tgc_sequencer_tb;
     // Counts rising clock edges. A start is seen at edge n when start was low at edge n - 1 and
     // high at edge n, and its line loads at edge n + 2 (two synchroniser stages and the edge detector).
     // From then on the step is first - (edges since the load) / max(dwell, 1), down to 0.
+    // Reset ends on the second edge after rst_n rises, and start is taken as low until then, so a
+    // start held high through the release is seen on the third edge.
     integer edges = 0;
+    integer released = 0;     // edges since rst_n rose, up to 2
     logic   start_then = 1'b0;
     logic   line = 1'b0;
     integer line_load, line_first, line_dwell;
@@ -49,11 +54,16 @@ module tgc_sequencer_tb;
     // COVERAGE
     integer lines = 0, restarts = 0, resets_in_line = 0, finished = 0;
     integer dwell_zero = 0, dwell_one = 0, dwell_long = 0, first_zero = 0, first_seven = 0;
+    integer held_releases = 0;
+    integer raised_after[0:3] = '{0, 0, 0, 0};   // starts raised 0 to 3 clocks after rst_n rises
+    integer least_pulses = 0;
+    logic   least_phases[1:PHASES];
 
     always @(posedge clk) begin
         edges = edges + 1;
-        if (!rst_n) begin
+        if (!rst_n || released < 2) begin
             start_then = 1'b0;
+            released = rst_n ? released + 1 : 0;
         end else begin
             if (waiting && edges == waiting_load) begin
                 line = 1'b1;
@@ -113,9 +123,28 @@ module tgc_sequencer_tb;
 
     // STIMULUS
     // Inputs change between clock edges, never on one, so the model and the synchroniser agree.
+    // Start is high and low for at least two clocks, as the port requires.
+    realtime start_fell = -1.0e9;
+
     task automatic after_edge;
         @(posedge clk);
         #(pick(1000, 23000) * 1ps);
+    endtask
+
+    task automatic start_low_long_enough;
+        after_edge();
+        while ($realtime - start_fell < LEAST - 0.001) after_edge();
+    endtask
+
+    // Exactly the least width, or up to three clocks more, ending off an edge.
+    task automatic hold_start;
+        #(LEAST);
+        if (pick(0, 2) > 0) begin
+            repeat (pick(0, 2)) @(posedge clk);
+            after_edge();
+        end
+        start = 1'b0;
+        start_fell = $realtime;
     endtask
 
     task automatic choose_values;
@@ -134,22 +163,70 @@ module tgc_sequencer_tb;
     endtask
 
     task automatic pulse_start;
-        after_edge();
+        start_low_long_enough();
         if (!line || step_at(edges) == 0) choose_values();
         start = 1'b1;
-        repeat (pick(1, 4)) @(posedge clk);
-        #(pick(1000, 23000) * 1ps);
-        start = 1'b0;
+        hold_start();
     endtask
 
-    // Start stays low through reset and for three clocks after it, so the release is never taken for a start.
+    // Two pulses high and low for exactly two clocks from one phase of the clock, the phase moving
+    // on by 0.5 ns each time. A short dwell lets the second pulse's restart show.
+    integer least_phase = 0;
+
+    task automatic least_width_pulses;
+        least_phase = least_phase % PHASES + 1;
+        start_low_long_enough();
+        while (waiting || step_at(edges) > 0) after_edge();
+        dwell = pick(1, 3);
+        first = pick(2, 7);
+        @(posedge clk);
+        #(least_phase * 0.5);
+        repeat (2) begin
+            start = 1'b1;
+            #(LEAST);
+            start = 1'b0;
+            start_fell = $realtime;
+            #(LEAST);
+        end
+        least_pulses = least_pulses + 2;
+        least_phases[least_phase] = 1'b1;
+    endtask
+
+    // A reset in a line, released with start high, or with start raised 0 to 3 clocks after rst_n rises.
+    // Start then stays high through the fourth edge after the rise, the second that the synchroniser samples.
     task automatic reset_in_line;
-        after_edge();
+        integer late;
+        realtime rose;
+        late = pick(-1, 3);
+        start_low_long_enough();
         rst_n = 1'b0;
         repeat (pick(1, 4)) @(posedge clk);
-        #(pick(1000, 23000) * 1ps);
+        #(pick(1000, 11000) * 1ps);
+        if (late < 0) begin
+            choose_values();
+            start = 1'b1;
+            rose = $realtime;
+            held_releases = held_releases + 1;
+            @(posedge clk);
+            #(pick(1000, 11000) * 1ps);
+        end
         rst_n = 1'b1;
-        repeat (3) @(posedge clk);
+        if (late >= 0) begin
+            if (late == 0) #(pick(500, 11000) * 1ps);
+            else begin
+                repeat (late) @(posedge clk);
+                #(pick(1000, 23000) * 1ps);
+            end
+            choose_values();
+            start = 1'b1;
+            rose = $realtime;
+            raised_after[late] = raised_after[late] + 1;
+        end
+        repeat (3 - ((late < 0) ? 0 : late)) @(posedge clk);
+        after_edge();
+        while ($realtime - rose < LEAST - 0.001) after_edge();
+        start = 1'b0;
+        start_fell = $realtime;
     endtask
 
     initial begin
@@ -164,7 +241,8 @@ module tgc_sequencer_tb;
         repeat (pick(3, 20)) @(posedge clk);
 
         forever begin
-            pulse_start();
+            if (pick(0, 99) < 8) least_width_pulses();
+            else pulse_start();
             length = first * ((dwell == 0) ? 1 : dwell) + 3;
             roll = pick(0, 99);
             if (roll < 50) begin
@@ -188,6 +266,16 @@ module tgc_sequencer_tb;
         end
     endtask
 
+    task automatic need_every_phase;
+        integer covered = 0;
+        for (int phase = 1; phase <= PHASES; phase++) covered += (least_phases[phase] === 1'b1);
+        $display("# phases of least-width pulses = %0d of %0d", covered, PHASES);
+        if (covered != PHASES) begin
+            failures = failures + 1;
+            $display("FAIL least-width pulses reached %0d of %0d phases", covered, PHASES);
+        end
+    endtask
+
     always @(posedge clk) begin
         if (edges == cycles) begin
             $display("# seed = %0d", seed_given);
@@ -200,6 +288,11 @@ module tgc_sequencer_tb;
             need("lines with dwell of 512 or more", dwell_long);
             need("lines with first 0", first_zero);
             need("lines with first 7", first_seven);
+            need("resets released with start high", held_releases);
+            for (int late = 0; late <= 3; late++)
+                need($sformatf("starts raised %0d clocks after a reset", late), raised_after[late]);
+            need("least-width start pulses", least_pulses);
+            need_every_phase();
             $display("cycles = %0d", edges);
             $display("failures = %0d", failures);
             $finish;
