@@ -44,6 +44,29 @@ def intervals(times, lines, threshold):
     return [tuple(interval) for interval in found]
 
 
+def check_sequence(sequence, start, first, dwell, clock, delay):
+    """Refuse a sequence other than step 0, then first down to 0, loaded two to three clocks after the
+    start edge (plus delay for the logic's own) and each step but the last dwell clocks long.
+
+    A step of the logic lasts whole clocks, so a length is refused from half a clock off, which refuses
+    one clock too many or too few and leaves the rest for the sampling of the record.
+    Returns the load's delay and the steps' lengths, in clocks.
+    """
+    steps = [step for step, _, _ in sequence]
+    wanted = [0, *range(first, -1, -1)]
+    if steps != wanted:
+        raise ValueError(f"the steps run {steps}, not 0 and then {first} down to 0")
+    load = (sequence[1][1] - start) / clock
+    if not 2 <= load <= 3 + delay / clock:
+        raise ValueError(f"step {first} loads {load:.2f} clocks after the start edge, not 2 to 3")
+    lengths = []
+    for (step, begin, _), (_, end, _) in zip(sequence[1:], sequence[2:]):
+        lengths.append((end - begin) / clock)
+        if abs(lengths[-1] - dwell) >= 0.5:
+            raise ValueError(f"step {step} lasts {lengths[-1]:.2f} clocks, not {dwell}")
+    return load, lengths
+
+
 # TONE
 
 def window(times, values, start, stop):

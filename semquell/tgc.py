@@ -19,6 +19,7 @@ CLOCK_NS = 25.0
 DWELL = 40
 FIRST = 7
 EDGE = 0.2e-9             # logic edges into the stage's drivers
+LOGIC_DELAY = 5e-9        # the netlist's unit delays and the bridge's edge, beyond the load's clock edge
 STEP = 0.5e-9
 SEQUENCE_EMF = 3e-3       # about 55 mV differential at the stage's gates at step 0, inside its linear range
 SEQUENCE_START = 2e-6
@@ -45,10 +46,11 @@ def read_wave(text, names, where="waveform"):
 
 
 def step_figures(columns, threshold):
-    """(errors by step, worst step, worst error) from a waveform of the output and the seven lines."""
+    """(errors by step, worst step, worst error, steps, (load, lengths) in clocks) from a waveform of the output and the seven lines."""
     lines = [columns[f"line{line}"] for line in LINES]
     try:
         sequence = steptone.intervals(columns["time"], lines, threshold)
+        timing = steptone.check_sequence(sequence, SEQUENCE_START + EDGE / 2, FIRST, DWELL, CLOCK_NS * 1e-9, LOGIC_DELAY)
         steps = steptone.step_tones(columns["time"], columns["out"], sequence)
         if sorted(each.step for each in steps) != list(range(FIRST + 1)):
             raise ValueError(f"the steps seen are {[each.step for each in steps]}, not {FIRST} down to 0")
@@ -56,7 +58,7 @@ def step_figures(columns, threshold):
         worst_step, worst = steptone.worst_error(errors)
     except ValueError as error:
         raise BenchError(f"step sequence: {error}") from None
-    return errors, worst_step, worst, steps
+    return errors, worst_step, worst, steps, timing
 
 
 def glitch_figures(columns):
@@ -199,7 +201,7 @@ def main(argv=None):
             if "mismatched" in text.lower():
                 raise BenchError("d_cosim reports mismatched input or output counts")
             columns = read_wave(bench.written(setting.folder / WAVE), WAVE_COLUMNS)
-            errors, worst_step, worst, steps = step_figures(columns, vdd / 2)
+            errors, worst_step, worst, steps, (load, lengths) = step_figures(columns, vdd / 2)
     except (BenchError, netlist.NetlistError, OSError) as error:
         print(f"tgc: {error}", file=sys.stderr)
         return 1
@@ -209,6 +211,8 @@ def main(argv=None):
         print(f"glitch_start_mv = {start * 1e3:.4f}")
         print(f"glitch_step_mv = {step * 1e3:.4f}")
         return 0
+    print(f"# step {FIRST} loaded {load:.2f} clocks after the start edge, steps {FIRST} to 1 of "
+          f"{min(lengths):.2f} to {max(lengths):.2f} clocks")
     for each in sorted(steps, key=lambda each: each.step):
         print(f"# step {each.step}: {each.amplitude * 1e3:.3f} mV peak, error {errors[each.step]:+.3f} dB")
     print(f"# worst at step {worst_step}, {worst:+.3f} dB")

@@ -53,6 +53,39 @@ def test_intervals_follow_the_lines():
     assert sequence[-1][2] == pytest.approx(9e-6)
 
 
+def sequence(order, lengths, load=2060e-9, clock=25e-9):
+    """Intervals of step 0 until load, then of each step of order for its length in clocks."""
+    found, begin = [(0, 0.0, load - 0.5e-9)], load
+    for step, length in zip(order, lengths):
+        found.append((step, begin, begin + length * clock - 0.5e-9))
+        begin += length * clock
+    return found
+
+
+def test_a_right_sequence_gives_its_load_and_lengths():
+    load, lengths = steptone.check_sequence(sequence([3, 2, 1, 0], [40, 40, 40, 80]), 2e-6, 3, 40, 25e-9, 5e-9)
+    assert load == pytest.approx(2.4)
+    assert lengths == pytest.approx([40, 40, 40])
+
+
+def test_a_wrong_order_or_length_fails():
+    with pytest.raises(ValueError, match=r"steps run \[0, 1, 2, 3, 0\]"):
+        steptone.check_sequence(sequence([1, 2, 3, 0], [40, 40, 40, 80]), 2e-6, 3, 40, 25e-9, 5e-9)
+    with pytest.raises(ValueError, match=r"steps run \[0, 3, 2, 0\]"):
+        steptone.check_sequence(sequence([3, 2, 0], [40, 40, 80]), 2e-6, 3, 40, 25e-9, 5e-9)
+    with pytest.raises(ValueError, match="step 2 lasts 41.00 clocks"):
+        steptone.check_sequence(sequence([3, 2, 1, 0], [40, 41, 40, 80]), 2e-6, 3, 40, 25e-9, 5e-9)
+    with pytest.raises(ValueError, match="step 1 lasts 39.00 clocks"):
+        steptone.check_sequence(sequence([3, 2, 1, 0], [40, 40, 39, 80]), 2e-6, 3, 40, 25e-9, 5e-9)
+
+
+def test_a_load_too_early_or_late_fails():
+    with pytest.raises(ValueError, match="loads 1.60 clocks"):
+        steptone.check_sequence(sequence([3, 2, 1, 0], [40, 40, 40, 80], load=2040e-9), 2e-6, 3, 40, 25e-9, 5e-9)
+    with pytest.raises(ValueError, match="loads 3.40 clocks"):
+        steptone.check_sequence(sequence([3, 2, 1, 0], [40, 40, 40, 80], load=2085e-9), 2e-6, 3, 40, 25e-9, 5e-9)
+
+
 # TONE
 
 def test_amplitude_of_a_known_tone():

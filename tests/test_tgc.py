@@ -11,47 +11,118 @@ NAMES = ["out", *(f"line{line}" for line in range(1, 8))]
 HZ = 7e6
 
 
-def staircase(gains_db, first=7, dwell=1e-6, step=1e-9, start=2e-6, peak=0.08):
-    """Columns of a run: step 0 until start, then first down to 0 a dwell each, with the given gain at each step."""
+CLOCK = 25e-9
+START = tgc.SEQUENCE_START + tgc.EDGE / 2
+LOAD = START + 60e-9          # the edge after the start samples it, the load is two edges later
+
+
+def staircase(gains_db, first=7, dwell=40 * CLOCK, step=1e-9, start=LOAD, peak=0.08, order=None, lengths=None):
+    """Columns of a run: step 0 until start, then first down to 0 (or the steps of order), each a dwell
+    (or its entry in lengths) long, with the given gain at each step."""
+    order = list(range(first, -1, -1)) if order is None else order
+    lengths = [dwell] * len(order) if lengths is None else lengths
+    changes = [start + sum(lengths[:index]) for index in range(len(order))]
     columns = {name: [] for name in ["time", *NAMES]}
-    count = round((start + (first + 1) * dwell) / step)
+    count = round((changes[-1] + dwell) / step)
     for index in range(count + 1):
         t = index * step
-        slot = -1 if t < start else min(int((t - start) / dwell), first)
-        current = 0 if slot < 0 else first - slot
-        gain = gains_db[0] if slot < 0 else gains_db[current]
+        current = 0
+        for change, each in zip(changes, order):
+            if t >= change - step / 2:
+                current = each
         columns["time"].append(t)
-        columns["out"].append(peak * 10 ** (gain / 20) * math.sin(2 * math.pi * HZ * t))
+        columns["out"].append(peak * 10 ** (gains_db[current] / 20) * math.sin(2 * math.pi * HZ * t))
         for line in range(1, 8):
             columns[f"line{line}"].append(1.8 if line <= current else 0.0)
     return columns
 
 
+EXACT = [-3 * step for step in range(8)]
+
+
 def test_exact_steps_give_no_error():
-    errors, worst_step, worst, steps = tgc.step_figures(staircase([-3 * step for step in range(8)]), 0.9)
+    errors, worst_step, worst, steps, (load, lengths) = tgc.step_figures(staircase(EXACT), 0.9)
     assert abs(worst) < 0.02
     assert len(steps) == 8
+    assert load == pytest.approx(2.4, abs=0.05)
+    assert lengths == pytest.approx([40] * 7, abs=0.05)
 
 
 def test_a_step_off_is_found_with_its_size():
-    gains = [-3 * step for step in range(8)]
+    gains = list(EXACT)
     gains[5] -= 0.8
-    errors, worst_step, worst, _ = tgc.step_figures(staircase(gains), 0.9)
+    errors, worst_step, worst, *_ = tgc.step_figures(staircase(gains), 0.9)
     assert worst_step == 5
     assert worst == pytest.approx(-0.8, abs=0.02)
 
 
 def test_a_sequence_that_stops_short_fails():
-    columns = staircase([-3 * step for step in range(8)])
+    columns = staircase(EXACT)
     stop = round(7e-6 / 1e-9)
     short = {name: values[:stop] for name, values in columns.items()}
-    with pytest.raises(BenchError, match="steps seen"):
+    with pytest.raises(BenchError, match="steps run"):
         tgc.step_figures(short, 0.9)
+
+
+# ORDER AND LENGTH OF THE STEPS
+# Each gain is exact for its own step, so only the sequence check can refuse these.
+
+def test_a_shuffled_order_fails():
+    with pytest.raises(BenchError, match=r"steps run \[0, 3, 7, 1, 5, 2, 6, 4, 0\], not 0 and then 7 down to 0"):
+        tgc.step_figures(staircase(EXACT, order=[3, 7, 1, 5, 2, 6, 4, 0]), 0.9)
+
+
+def test_a_rising_order_fails():
+    with pytest.raises(BenchError, match="steps run"):
+        tgc.step_figures(staircase(EXACT, order=[1, 2, 3, 4, 5, 6, 7, 0]), 0.9)
+
+
+def test_a_step_one_clock_long_fails():
+    lengths = [40 * CLOCK] * 8
+    lengths[3] += CLOCK
+    with pytest.raises(BenchError, match="step 4 lasts 41.00 clocks, not 40"):
+        tgc.step_figures(staircase(EXACT, lengths=lengths), 0.9)
+
+
+def test_a_step_short_by_more_than_a_clock_fails():
+    lengths = [40 * CLOCK] * 8
+    lengths[6] -= 2 * CLOCK
+    with pytest.raises(BenchError, match="step 1 lasts 38.00 clocks, not 40"):
+        tgc.step_figures(staircase(EXACT, lengths=lengths), 0.9)
+
+
+def test_a_step_one_clock_short_fails():
+    lengths = [40 * CLOCK] * 8
+    lengths[0] -= CLOCK
+    with pytest.raises(BenchError, match="step 7 lasts 39.00 clocks, not 40"):
+        tgc.step_figures(staircase(EXACT, lengths=lengths), 0.9)
+
+
+def test_steps_within_the_sampling_pass():
+    lengths = [40 * CLOCK] * 8
+    lengths[2] += 0.3 * CLOCK
+    lengths[5] -= 0.3 * CLOCK
+    assert abs(tgc.step_figures(staircase(EXACT, lengths=lengths), 0.9)[2]) < 0.02
+
+
+def test_a_load_outside_two_to_three_clocks_fails():
+    with pytest.raises(BenchError, match="loads 1.00 clocks after the start edge"):
+        tgc.step_figures(staircase(EXACT, start=START + CLOCK), 0.9)
+    with pytest.raises(BenchError, match="loads 3.40 clocks after the start edge"):
+        tgc.step_figures(staircase(EXACT, start=START + 3.4 * CLOCK), 0.9)
+    tgc.step_figures(staircase(EXACT, start=START + 2.05 * CLOCK), 0.9)
+    tgc.step_figures(staircase(EXACT, start=START + 2.95 * CLOCK), 0.9)
+
+
+def test_a_recorded_shuffle_fails():
+    columns = tgc.read_wave((CASES / "shuffled_wave.txt").read_text(), NAMES)
+    with pytest.raises(BenchError, match=r"steps run \[0, 3, 7, 1, 5, 2, 6, 4, 0\]"):
+        tgc.step_figures(columns, 0.9)
 
 
 def test_glitch_at_the_start_and_the_step():
     quarter = 0.25 / HZ
-    columns = staircase([0.0] * 8, dwell=1.5e-6, first=7, peak=0.008)
+    columns = staircase([0.0] * 8, dwell=1.5e-6, first=7, start=2e-6, peak=0.008)
     columns["out"] = [v + (4e-3 if abs(t - tgc.GLITCH_START - quarter) < 1.5e-9 else 0) - (1e-3 if abs(t - tgc.GLITCH_STEP - quarter) < 1.5e-9 else 0)
                       for t, v in zip(columns["time"], columns["out"])]
     start, step = tgc.glitch_figures(columns)
