@@ -7,6 +7,7 @@ SIGNAL_HZ = 7e6
 STEP_DB = 3.0
 SETTLE = 250e-9          # left out at the start of each step before the tone is measured
 GLITCH_WINDOW = 200e-9
+SKEW = 1e-9              # longest time that the t lines of one step may cross apart
 FIT_DELAY = 400e-9       # the settled tone is fitted from this long after a step
 FIT_CYCLES = 4
 
@@ -30,17 +31,31 @@ def step_of(levels, threshold):
     return step
 
 
-def intervals(times, lines, threshold):
-    """[(step, start, stop)] of the step sequence, from the waveforms of t1..t7 sampled at times."""
+def intervals(times, lines, threshold, skew=SKEW):
+    """[(step, start, stop)] of the step sequence, from the waveforms of t1..t7 sampled at times.
+
+    The lines of one step cross the threshold a little apart, so samples that are no thermometer code
+    for at most skew belong to no step. A longer broken code is an error.
+    """
     if not lines or any(len(line) != len(times) for line in lines):
         raise ValueError("each t line needs one value for each time")
     found = []
+    broken = None
     for index, time in enumerate(times):
-        step = step_of([line[index] for line in lines], threshold)
+        try:
+            step = step_of([line[index] for line in lines], threshold)
+        except ValueError:
+            broken = time if broken is None else broken
+            if time - broken > skew:
+                raise
+            continue
+        broken = None
         if found and found[-1][0] == step:
             found[-1][2] = time
         else:
             found.append([step, time, time])
+    if broken is not None:
+        step_of([line[-1] for line in lines], threshold)
     return [tuple(interval) for interval in found]
 
 

@@ -86,6 +86,30 @@ def test_a_load_too_early_or_late_fails():
         steptone.check_sequence(sequence([3, 2, 1, 0], [40, 40, 40, 80], load=2085e-9), 2e-6, 3, 40, 25e-9, 5e-9)
 
 
+def test_lines_that_cross_apart_within_the_skew_pass():
+    times = grid(20e-9)
+    lines = [[1.8 if t >= 10e-9 + (0.5e-9 if line == 0 else 0) else 0.0 for t in times] for line in range(7)]
+    assert [step for step, _, _ in steptone.intervals(times, lines, 0.9)] == [0, 7]
+    assert steptone.intervals(times, lines, 0.9)[1][1] == pytest.approx(10.5e-9)
+
+
+def test_a_broken_code_longer_than_the_skew_fails():
+    times = grid(20e-9)
+    lines = [[1.8 if t >= 10e-9 + (1.5e-9 if line == 0 else 0) else 0.0 for t in times] for line in range(7)]
+    with pytest.raises(ValueError, match="thermometer"):
+        steptone.intervals(times, lines, 0.9)
+    stuck = [[1.8 if line > 0 and t >= 10e-9 else 0.0 for t in times] for line in range(7)]
+    with pytest.raises(ValueError, match="thermometer"):
+        steptone.intervals(times, stuck, 0.9)
+
+
+def test_a_broken_code_at_the_end_fails():
+    times = grid(20e-9)
+    lines = [[1.8 if line == 3 and t >= 19.5e-9 else 0.0 for t in times] for line in range(7)]
+    with pytest.raises(ValueError, match="thermometer"):
+        steptone.intervals(times, lines, 0.9)
+
+
 # TONE
 
 def test_amplitude_of_a_known_tone():
