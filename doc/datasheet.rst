@@ -641,7 +641,7 @@ The model does not cover these:
 Logic
 -----
 
-The time-gain steps are driven by a small sequencer, ``rtl/tgc_sequencer.sv``, synthesised for sky130_fd_sc_hd. It sits beside the channels, one for many, and each channel takes its outputs on t1 to t7. Step s has t1 to ts high. The trim bits stay static pins, decoded inside trim_dac by transistors that LVS checks with the rest of that block.
+The time-gain steps are driven by a small sequencer, ``rtl/tgc_sequencer.sv``, synthesised for sky130_fd_sc_hd. It sits beside a group of 16 channels, and each channel takes its outputs on t1 to t7. Step s has t1 to ts high. The trim bits stay static pins, decoded inside trim_dac by transistors that LVS checks with the rest of that block.
 
 .. list-table::
    :header-rows: 1
@@ -658,7 +658,7 @@ The time-gain steps are driven by a small sequencer, ``rtl/tgc_sequencer.sv``, s
      - asserted low asynchronously, released on the second clock edge after it rises
    * - start
      - input
-     - asynchronous, from the transmit controller, through two synchroniser flip-flops
+     - asynchronous, from the transmit controller, through two synchroniser flip-flops, and high and then low for at least two clocks (50 ns) each
    * - dwell[9:0]
      - input
      - clocks per step, static while a line runs, 0 acts as 1
@@ -667,9 +667,11 @@ The time-gain steps are driven by a small sequencer, ``rtl/tgc_sequencer.sv``, s
      - step loaded by a start, static while a line runs
    * - t[7:1]
      - output
-     - registered thermometer of the step, to the channels' t1 to t7
+     - registered thermometer of the step, to the t1 to t7 pins of 16 channels (0.6 pF a line with its wire)
 
-After reset the step is 0. A start that the synchroniser first samples high at clock edge n loads ``first`` at edge n + 2. The step then falls by one every ``dwell`` clocks and holds at 0 until the next start, and a start during a line restarts it from ``first``. The thermometer register is the step itself, so t comes straight from flip-flops. With first = 7 and dwell = 40 a line takes 8 us from the start to step 0.
+After reset the step is 0. A start that the synchroniser first samples high at clock edge n loads ``first`` at edge n + 2. The step then falls by one every ``dwell`` clocks and holds at 0 until the next start, and a start during a line restarts it from ``first``. The thermometer register is the step itself, so t comes straight from flip-flops. With first = 7 and dwell = 40 the load follows the start edge by two to three clocks, and step 0 comes 7 us after the load.
+
+A start pulse shorter than one clock can fall between two edges and be lost, so start must be high and then low for at least two clocks each. Reset ends on the second rising edge after rst_n rises, and the synchroniser samples start from the third edge on. A start already high when reset is released counts as a start, and it must still be high on the third and fourth edges.
 
 .. list-table::
    :header-rows: 1
@@ -687,26 +689,36 @@ After reset the step is 0. A start that the synchroniser first samples high at c
    * - routing DRC, antenna and unrouted nets after the stock OpenROAD flow
      - 0
      - 0
+   * - slew and capacitance violators at the slow and fast corners
+     - 0
+     - 0
    * - setup and hold slack, slow corner (ss, 100 C, 1.60 V), 40 MHz, 5 % derate
      - at least 0
-     - 15.148 ns and 0.125 ns
+     - 4.390 ns and 0.324 ns
    * - setup and hold slack, fast corner (ff, -40 C, 1.95 V)
      - at least 0
-     - 18.511 ns and 0.148 ns
+     - 4.808 ns and 0.158 ns
+   * - slowest t edge into 0.6 pF, slow and fast corner
+     - at most 1.5 ns
+     - 1.04 ns and 0.52 ns
    * - cells without taps and fill, of which flip-flops
      -
      - 156, 22
 
-These come from the ``logic``, ``reset`` and ``flow`` benches in the ``.ci/run`` on a clean clone of commit 95aed97. The slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast.
+These come from ``signoff sim signoff/lna.toml`` with the ``logic``, ``reset`` and ``flow`` benches on commit a15f5fc. The t edges are from report_check_types, run by hand with the same SDC on that flow run's final database and SPEF.
 
-In the channel's transient the sequencer runs as its synthesised netlist with the kit's cell Verilog in Icarus, through ngspice's d_cosim, and its outputs reach the stage's own drivers through 1 kohm with 0.2 ns edges (the ``tgc`` bench, see Time-gain steps). ``make tgc-cells`` runs the same transient with the cells as transistors from the kit's cell netlists, outside CI, and records its result in ``sweeps/tgc_cells.md``.
+The self-checking bench drives start pulses of exactly two clocks high and two low from 49 phases of the clock, 0.5 ns apart, besides random starts, restarts and dwell and first values. It also releases resets with start held high, or with start raised zero to three clocks after rst_n rises, and its model takes start as low on the two edges that end reset. The slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast. Each t output is loaded with 0.6 pF under a 1.5 ns max transition, and the flow puts a buf_12 on each. start and rst_n are bounded to 5 ns to their first flip-flop with no hold check, and that bound sets the worst setup slack at both corners.
 
-The faults planted for CI are two circuit faults, one layout fault and one logic fault:
+In the channel's transient the sequencer runs in Icarus, through ngspice's d_cosim, as the netlist of the flow's own synthesis step with the kit's cell Verilog. The build stops if that netlist holds a cell of the platform's DONT_USE_CELLS, which it reads from the flow. The outputs reach the stage's own drivers through 1 kohm with 0.2 ns edges (the ``tgc`` bench, see Time-gain steps). The bench fails unless the steps run 7, 6, ..., 0, each 40 clocks long to within half a clock, with the load two to three clocks after the start edge. ``make tgc-cells`` runs the same transient with the cells as transistors from the kit's cell netlists, outside CI, and records its result in ``sweeps/tgc_cells.md``.
+
+The faults planted for CI are two circuit faults, one layout fault and three logic faults:
 
 - R_CS built from one of its two units, in both the schematic and the layout script. Cancellation then needs twice the transconductance, and the search picks code 15, which fails trim_range.
 - The loads wired to the wrong drains in the top cell. Every block stays as it was, so the model, fitted from the blocks, still puts R_CG on dcg, and it disagrees with the transistors, which fails the model row.
 - An R_CS strap moved onto an end dummy, which makes R_CS three units in the layout against two in the schematic and fails LVS of loads.
 - The sequencer's dwell count reloaded with dwell instead of dwell - 1, so every step lasts one clock too long, which the logic bench counts.
+- The sequencer's reset synchroniser bypassed, so that the start synchroniser samples start two edges early after a reset, which the logic bench counts.
+- The start synchroniser reset to ones, so that a start held high through a reset release is lost, which the logic bench counts.
 
 Layout
 ------

@@ -204,41 +204,54 @@ Each cell gives the model first, and the 300 mV columns are at 285 to 291 mV. Th
 
 ## Sequencer
 
-`rtl/tgc_sequencer.sv` sets the time-gain step of the channel over each receive line. It is synthesised for sky130_fd_sc_hd and sits beside the channels, one for many, which take its outputs on their pins t1 to t7. Step s has t1 to ts high.
+`rtl/tgc_sequencer.sv` sets the time-gain step of the channel over each receive line. It is synthesised for sky130_fd_sc_hd and sits beside a group of 16 channels, which take its outputs on their pins t1 to t7. Step s has t1 to ts high.
 
 | Port | Direction | Use |
 |---|---|---|
 | clk | input | 40 MHz |
 | rst_n | input | asserted low asynchronously, released on the second clock edge after it rises |
-| start | input | asynchronous, from the transmit controller, through two synchroniser flip-flops |
+| start | input | asynchronous, from the transmit controller, through two synchroniser flip-flops, and high and then low for at least two clocks (50 ns) each |
 | dwell[9:0] | input | clocks per step, static while a line runs, 0 acts as 1 |
 | first[2:0] | input | step loaded by a start, static while a line runs |
-| t[7:1] | output | registered thermometer of the step |
+| t[7:1] | output | registered thermometer of the step, to the t pins of 16 channels |
 
-After reset the step is 0. A start that the synchroniser first samples high at clock edge n loads first at edge n + 2. The step then falls by one every dwell clocks (at least one) and holds at 0 until the next start, and a start during a line restarts it from first. The thermometer register is the step itself, so a step is a shift and t comes straight from flip-flops. A start already high when reset is released counts as a start, because the synchroniser leaves reset at 0.
+After reset the step is 0. A start that the synchroniser first samples high at clock edge n loads first at edge n + 2. The step then falls by one every dwell clocks (at least one) and holds at 0 until the next start, and a start during a line restarts it from first. The thermometer register is the step itself, so a step is a shift and t comes straight from flip-flops.
+
+A start pulse shorter than one clock can fall between two edges and be lost. Two clocks high make sure that at least one edge samples it as high whatever its phase, and two clocks low let the edge detector see the next rise. Reset ends on the second rising edge after rst_n rises, and the synchroniser samples start from the third edge on. A start already high when reset is released therefore counts as a start, because the synchroniser leaves reset at 0, and it must still be high on the third and fourth edges.
 
 | Bench | Command | What it checks |
 |---|---|---|
-| logic | `python3 -m semquell.logic bench` | `benches/tgc_sequencer_tb.sv` against its own model of the step sequence, seeds 1 to 3, 200 000 clocks each: random starts, restarts in a line, dwell 0 to 1023 with 0 and 1 weighted, first 0 to 7, reset in a line. A case that a seed never reached counts as a failure |
+| logic | `python3 -m semquell.logic bench` | `benches/tgc_sequencer_tb.sv` against its own model of the step sequence, seeds 1 to 3, 200 000 clocks each: random starts of at least two clocks high and low, pairs of pulses exactly two clocks high and two low from 49 phases of the clock 0.5 ns apart, restarts in a line, dwell 0 to 1023 with 0 and 1 weighted, first 0 to 7, and resets in a line released with start high or with start raised 0 to 3 clocks after rst_n rises. A case that a seed never reached counts as a failure |
 | reset | `python3 -m semquell.logic reset` | `benches/tgc_sequencer_reset_tb.sv`: t after reset from power-up and in a line, with clk and every other input x |
 | flow | `python3 -m semquell.flow` | `flow/run.sh`: the stock OpenROAD flow for sky130hd into `build/flow/`, then `flow/measure.tcl` at the slow and the fast corner, each in its own session |
 
-The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit. The SDC (`flow/tgc_sequencer.sdc`) sets 5 % early and late derates and budgets 5 ns of each clock period for the ports, counted from the mean clock arrival. The measurement counts routing DRC entries, antenna violations and unrouted nets. Its slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast. The figures below come from the `flow` bench in the `.ci/run` on a clean clone of commit 95aed97.
+The bench's model takes start as low on the two edges that end reset. It catches two planted faults on the synchronisers. `tests/faults/reset_sync_bypassed.patch` takes reset_n straight from rst_n, and `tests/faults/start_sync_reset_high.patch` resets the start synchroniser to ones. With `tests/faults/dwell_one_long.patch`, which reloads the dwell count with dwell instead of dwell - 1, they are the sequencer's three faults, each a `[[fault]]` of `signoff/lna.toml` on the logic_bench row.
+
+The flow repairs at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of the kit. The SDC (`flow/tgc_sequencer.sdc`) loads each t output with 0.6 pF, which is the t pins of 16 channels (about 17 fF each) and 1.6 mm of wire, under a 1.5 ns max transition. The flow's repair puts a buf_12 on each output. start and rst_n have no input delay. Each has a set_max_delay of 5 ns to its first flip-flop, without clock latency, and no hold check. The other inputs and the outputs have 5 ns of each clock period, counted from the mean clock arrival, and every path has 5 % early and late derates. The measurement counts routing DRC entries, antenna violations and unrouted nets, and the slew and capacitance violators against the Liberty's and the SDC's limits at each corner. No max fanout is set. Its slack uses the flow's one SPEF extraction, not max RC at slow and min RC at fast, read again after the SDC so that the port loads are timed.
+
+The figures below come from `signoff sim signoff/lna.toml flow` on commit a15f5fc, run with NUM_CORES=1 beside a transient of the channel. The slack between flip-flops and the slowest t edges are from report_checks and report_check_types, run by hand with the same SDC on that run's `6_final.odb` and SPEF.
 
 | Figure | Limit | Value |
 |---|---|---|
 | violations | 0 | 0 |
-| setup slack, slow | at least 0 | 15.148 ns |
-| hold slack, slow | at least 0 | 0.125 ns |
-| setup slack, fast | at least 0 | 18.511 ns |
-| hold slack, fast | at least 0 | 0.148 ns |
+| routing DRC, antenna, unrouted nets | 0 | 0, 0, 0 |
+| slew and capacitance violators, both corners | 0 | 0, 0 |
+| setup slack, slow | at least 0 | 4.390 ns (15.05 ns between flip-flops) |
+| hold slack, slow | at least 0 | 0.324 ns |
+| setup slack, fast | at least 0 | 4.808 ns (18.44 ns between flip-flops) |
+| hold slack, fast | at least 0 | 0.158 ns |
+| slowest t edge, slow and fast | at most 1.5 ns | 1.04 ns, 0.52 ns |
 | cells, without taps and fill | | 156 |
 | flip-flops | | 22 |
-| flow and measurement time, two cores, other benches running beside it | | 161 s |
+| flow and measurement time, one core | | 78 s |
 
-The logic and reset benches gave failures = 0 and unknowns = 0 in the same run. The planted fault `tests/faults/dwell_one_long.patch` reloads the dwell count with dwell instead of dwell - 1. The same run caught it by 19 145 failures of the logic bench.
+The worst setup slack at both corners is on the 5 ns bound from start to its first flip-flop, and the worst hold slack on the removal check of the t flip-flops' reset. `signoff sim signoff/lna.toml logic` and `signoff sim signoff/lna.toml reset` on the same commit gave failures = 0 and unknowns = 0. On copies patched with each fault, the logic bench (`python3 -m semquell.logic bench`) gave 714 failures with the reset synchroniser bypassed, 7 174 with the start synchroniser reset to ones and 23 211 with dwell_one_long.
 
-`make rtl` synthesises the sequencer with Yosys (tt Liberty) into `build/rtl/tgc_sequencer_gl.v` and compiles it with the kit's cell Verilog behind `rtl/tgc_sequencer_cosim.v` into `build/rtl/tgc_sequencer_cosim.vvp`, for ngspice's d_cosim (`simulation="ivlng"`). It also reruns the logic bench (seed 1) and the reset test on that netlist. The wrapper has one input vector, clk rst_n start dwell9 ... dwell0 first2 first1 first0, and one output vector, t7 ... t1, both in the order of d_cosim's nodes. We ran it by hand in an ngspice deck with adc_bridge thresholds at 0.9 V and dac_bridge levels of 0 and 1.8 V. It stepped t from 7 to 0 at three clocks a step with first = 7 and dwell = 3, and from 6 at two clocks with first = 6 and dwell = 2. That deck is not committed.
+`make rtl` runs the flow's own synthesis step (the OpenROAD flow scripts with `flow/config.mk`, up to `1_2_yosys.v`) in `build/rtl/synth/` and copies its netlist to `build/rtl/tgc_sequencer_gl.v`. d_cosim therefore runs the cells that the flow places, before the flow's buffers and resizing. The step takes a few seconds, against about a minute for the whole flow, which CI already runs once in the flow bench. The rule reads the platform's DONT_USE_CELLS from the flow at every build (its `print-DONT_USE_CELLS` target) and stops if the netlist holds one of them (`python3 -m semquell.flow cells`). The netlist that Yosys made with the tt Liberty alone held two cells of that list, lpflow_inputiso1p_1 and lpflow_isobufsrc_1. The rule then compiles the netlist with the kit's cell Verilog behind `rtl/tgc_sequencer_cosim.v` into `build/rtl/tgc_sequencer_cosim.vvp`, for ngspice's d_cosim (`simulation="ivlng"`), and reruns the logic bench (seed 1) and the reset test on it. The wrapper has one input vector, clk rst_n start dwell9 ... dwell0 first2 first1 first0, and one output vector, t7 ... t1, both in the order of d_cosim's nodes.
+
+The `tgc` bench runs that program in the channel's transient with first = 7 and dwell = 40. It requires the steps 7, 6, ..., 0 after the start and nothing else, each step but the last 40 clocks long to within half a clock, and step 7 loaded two to three clocks after the start edge, with 5 ns more for the netlist's unit delays and the bridge's edge. Any other record fails with a message that names the step. Samples on which the lines of one step are still crossing apart, for at most 1 ns, belong to no step. In `signoff sim signoff/lna.toml tgc --corner tt` on commit a15f5fc, step 7 was loaded 2.54 clocks after the start edge, steps 7 to 1 lasted 40.00 clocks each and the worst step error was 0.0247 dB, at step 5.
+
+`signoff sim sweeps/tgc_cells.toml tgc_cells --corner tt` on commit a15f5fc ran the transient with the flow's netlist as transistors, and its reader stopped at one sample of the load on which t1 was still below the threshold while t2 to t7 were above it. Read again with the reader of commit 2cd7b79, which allows 1 ns of such skew, that waveform gives a load 2.44 clocks after the start edge, steps of 39.98 to 40.00 clocks and a worst step error of 0.0254 dB. `make tgc-cells` has not been run again, so `sweeps/tgc_cells.md` still holds the run on commit 95aed97.
 
 ## Running it
 
