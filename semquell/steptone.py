@@ -7,6 +7,7 @@ SIGNAL_HZ = 7e6
 STEP_DB = 3.0
 SETTLE = 250e-9          # left out at the start of each step before the tone is measured
 GLITCH_WINDOW = 200e-9
+SKEW = 1e-9              # longest time that the t lines of one step may cross apart
 FIT_DELAY = 400e-9       # the settled tone is fitted from this long after a step
 FIT_CYCLES = 4
 
@@ -30,18 +31,55 @@ def step_of(levels, threshold):
     return step
 
 
-def intervals(times, lines, threshold):
-    """[(step, start, stop)] of the step sequence, from the waveforms of t1..t7 sampled at times."""
+def intervals(times, lines, threshold, skew=SKEW):
+    """[(step, start, stop)] of the step sequence, from the waveforms of t1..t7 sampled at times.
+
+    The lines of one step cross the threshold a little apart, so samples that are no thermometer code
+    for at most skew belong to no step. A longer broken code is an error.
+    """
     if not lines or any(len(line) != len(times) for line in lines):
         raise ValueError("each t line needs one value for each time")
     found = []
+    broken = None
     for index, time in enumerate(times):
-        step = step_of([line[index] for line in lines], threshold)
+        try:
+            step = step_of([line[index] for line in lines], threshold)
+        except ValueError:
+            broken = time if broken is None else broken
+            if time - broken > skew:
+                raise
+            continue
+        broken = None
         if found and found[-1][0] == step:
             found[-1][2] = time
         else:
             found.append([step, time, time])
+    if broken is not None:
+        step_of([line[-1] for line in lines], threshold)
     return [tuple(interval) for interval in found]
+
+
+def check_sequence(sequence, start, first, dwell, clock, delay):
+    """Refuse a sequence other than step 0, then first down to 0, loaded two to three clocks after the
+    start edge (plus delay for the logic's own) and each step but the last dwell clocks long.
+
+    A step of the logic lasts whole clocks, so a length is refused from half a clock off, which refuses
+    one clock too many or too few and leaves the rest for the sampling of the record.
+    Returns the load's delay and the steps' lengths, in clocks.
+    """
+    steps = [step for step, _, _ in sequence]
+    wanted = [0, *range(first, -1, -1)]
+    if steps != wanted:
+        raise ValueError(f"the steps run {steps}, not 0 and then {first} down to 0")
+    load = (sequence[1][1] - start) / clock
+    if not 2 <= load <= 3 + delay / clock:
+        raise ValueError(f"step {first} loads {load:.2f} clocks after the start edge, not 2 to 3")
+    lengths = []
+    for (step, begin, _), (_, end, _) in zip(sequence[1:], sequence[2:]):
+        lengths.append((end - begin) / clock)
+        if abs(lengths[-1] - dwell) >= 0.5:
+            raise ValueError(f"step {step} lasts {lengths[-1]:.2f} clocks, not {dwell}")
+    return load, lengths
 
 
 # TONE

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ CLOCK_NS = 25.0
 DWELL = 40
 FIRST = 7
 EDGE = 0.2e-9             # logic edges into the stage's drivers
+LOGIC_DELAY = 5e-9        # the netlist's unit delays and the bridge's edge, beyond the load's clock edge
 STEP = 0.5e-9
 SEQUENCE_EMF = 3e-3       # about 55 mV differential at the stage's gates at step 0, inside its linear range
 SEQUENCE_START = 2e-6
@@ -44,10 +46,11 @@ def read_wave(text, names, where="waveform"):
 
 
 def step_figures(columns, threshold):
-    """(errors by step, worst step, worst error) from a waveform of the output and the seven lines."""
+    """(errors by step, worst step, worst error, steps, (load, lengths) in clocks) from a waveform of the output and the seven lines."""
     lines = [columns[f"line{line}"] for line in LINES]
     try:
         sequence = steptone.intervals(columns["time"], lines, threshold)
+        timing = steptone.check_sequence(sequence, SEQUENCE_START + EDGE / 2, FIRST, DWELL, CLOCK_NS * 1e-9, LOGIC_DELAY)
         steps = steptone.step_tones(columns["time"], columns["out"], sequence)
         if sorted(each.step for each in steps) != list(range(FIRST + 1)):
             raise ValueError(f"the steps seen are {[each.step for each in steps]}, not {FIRST} down to 0")
@@ -55,7 +58,7 @@ def step_figures(columns, threshold):
         worst_step, worst = steptone.worst_error(errors)
     except ValueError as error:
         raise BenchError(f"step sequence: {error}") from None
-    return errors, worst_step, worst, steps
+    return errors, worst_step, worst, steps, timing
 
 
 def glitch_figures(columns):
@@ -115,6 +118,18 @@ def cosim_lines(root, vdd, folder):
     ]
 
 
+def tie_both_pins(verilog):
+    """The netlist with a net of its own on each unused pin of a tie cell (conb_1), because the cell
+    converter refuses an open pin and the flow's synthesis leaves one of the two open."""
+    def tie(match):
+        body = match[2]
+        for pin in ("HI", "LO"):
+            if not re.search(rf"\.{pin}\s*\(\s*\S", body):
+                body = f"{body.rstrip()},\n    .{pin}({match[1]}_{pin.lower()}_open)\n  "
+        return f"sky130_fd_sc_hd__conb_1 {match[1]} ({body});"
+    return re.sub(r"sky130_fd_sc_hd__conb_1\s+(\S+)\s*\((.*?)\);", tie, verilog, flags=re.S)
+
+
 def cell_lines(root, vdd, folder):
     """The sequencer's cells as transistors, from the kit's cell netlists."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
@@ -123,7 +138,7 @@ def cell_lines(root, vdd, folder):
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
     try:
-        subcircuit = cells.convert(verilog.read_text(), library.read_text(), "tgc_sequencer_cells")
+        subcircuit = cells.convert(tie_both_pins(verilog.read_text()), library.read_text(), "tgc_sequencer_cells")
     except cells.CellError as error:
         raise BenchError(f"sequencer cells: {error}") from None
     (folder / "sequencer_cells.spice").write_text("\n".join(subcircuit) + "\n")
@@ -186,7 +201,7 @@ def main(argv=None):
             if "mismatched" in text.lower():
                 raise BenchError("d_cosim reports mismatched input or output counts")
             columns = read_wave(bench.written(setting.folder / WAVE), WAVE_COLUMNS)
-            errors, worst_step, worst, steps = step_figures(columns, vdd / 2)
+            errors, worst_step, worst, steps, (load, lengths) = step_figures(columns, vdd / 2)
     except (BenchError, netlist.NetlistError, OSError) as error:
         print(f"tgc: {error}", file=sys.stderr)
         return 1
@@ -196,6 +211,8 @@ def main(argv=None):
         print(f"glitch_start_mv = {start * 1e3:.4f}")
         print(f"glitch_step_mv = {step * 1e3:.4f}")
         return 0
+    print(f"# step {FIRST} loaded {load:.2f} clocks after the start edge, steps {FIRST} to 1 of "
+          f"{min(lengths):.2f} to {max(lengths):.2f} clocks")
     for each in sorted(steps, key=lambda each: each.step):
         print(f"# step {each.step}: {each.amplitude * 1e3:.3f} mV peak, error {errors[each.step]:+.3f} dB")
     print(f"# worst at step {worst_step}, {worst:+.3f} dB")
