@@ -52,9 +52,16 @@ module lna(vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3, t1, t2, t
     parameter real cinx = 0.0;                 // dcg to dcs through the pair
     parameter real gt0 = 3.2e-4, gt1 = 2.3e-4, gt2 = 1.6e-4, gt3 = 1.1e-4;   // differential transconductance, A/V
     parameter real gt4 = 8e-5, gt5 = 5.7e-5, gt6 = 4e-5, gt7 = 2.9e-5;
-    parameter real gtb = 0.0;                  // second-order term at step 0, A/V^2
-    parameter real gtc = 0.0;                  // third-order term at step 0, A/V^3
-    parameter real spant = 0.3;                // V, reach of the stage's cubic at step 0
+    parameter real gtb0 = 0.0, gtb1 = 0.0, gtb2 = 0.0, gtb3 = 0.0, gtb4 = 0.0, gtb5 = 0.0, gtb6 = 0.0, gtb7 = 0.0;   // A/V^2
+    parameter real gtc0 = 0.0, gtc1 = 0.0, gtc2 = 0.0, gtc3 = 0.0, gtc4 = 0.0, gtc5 = 0.0, gtc6 = 0.0, gtc7 = 0.0;   // A/V^3
+    parameter real gtd0 = 0.0, gtd1 = 0.0, gtd2 = 0.0, gtd3 = 0.0, gtd4 = 0.0, gtd5 = 0.0, gtd6 = 0.0, gtd7 = 0.0;   // A/V^4
+    parameter real gte0 = 0.0, gte1 = 0.0, gte2 = 0.0, gte3 = 0.0, gte4 = 0.0, gte5 = 0.0, gte6 = 0.0, gte7 = 0.0;   // A/V^5
+    parameter real gtf0 = 0.0, gtf1 = 0.0, gtf2 = 0.0, gtf3 = 0.0, gtf4 = 0.0, gtf5 = 0.0, gtf6 = 0.0, gtf7 = 0.0;   // A/V^6
+    parameter real gtg0 = 0.0, gtg1 = 0.0, gtg2 = 0.0, gtg3 = 0.0, gtg4 = 0.0, gtg5 = 0.0, gtg6 = 0.0, gtg7 = 0.0;   // A/V^7
+    parameter real spant0 = 0.25, spant1 = 0.35, spant2 = 0.5, spant3 = 0.6;    // V, reach of the polynomial
+    parameter real spant4 = 0.75, spant5 = 0.8, spant6 = 0.85, spant7 = 0.9;
+    parameter real imax0 = 100e-6, imax1 = 100e-6, imax2 = 100e-6, imax3 = 100e-6;  // largest differential current
+    parameter real imax4 = 100e-6, imax5 = 100e-6, imax6 = 100e-6, imax7 = 100e-6;
     parameter real gcm = 0.0;                  // common-mode transconductance, A/V
     parameter real ccm = 0.0;                  // its capacitive part
     parameter real itl = 100e-6;               // each tail
@@ -91,7 +98,8 @@ module lna(vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3, t1, t2, t
 
     real code, x, y, i2, ib, k2, k2b, k2c, go2, vdcg0, vdcs0, up, un;
     real reach1, reach2, reachf, reacho, levelp, leveln;
-    real step, gt, rnt, vd, vc, ix, vop0, scale, reacht;
+    real step, gt, rnt, vd, vc, ix, vop0, spant, imax;
+    real gtb, gtc, gtd, gte, gtf, gtg;
 
     analog function real level;
         input v, supply;
@@ -117,8 +125,8 @@ module lna(vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3, t1, t2, t
         rise = 0.5 * (1.0 + tanh(s / 0.05));
     endfunction
 
-    // u within +-1 by u / (1 + u^8)^(1/8). Its first term past u is of ninth order, so the
-    // stage's HD3 is the fitted cubic's up to about 0.6 of the limit.
+    // u within +-1 by u / (1 + u^8)^(1/8). The stage's fit takes its sweeps back through this
+    // limiter, so the two together follow the sweep up to the fit's reach.
     analog function real clip;
         input u;
         real u;
@@ -169,6 +177,19 @@ module lna(vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3, t1, t2, t
         end
     endfunction
 
+    // The stage's fitted polynomial a1 v + a2 s^2 + ... + a7 s^7 within +-span, continued at slope
+    // a1 beyond it. s is v limited by v / (1 + (v/span)^16)^(1/16), which leaves every term up to
+    // the seventh as fitted, so the steep onset of HD3 at the high steps is kept.
+    analog function real stage_curve;
+        input v, a1, a2, a3, a4, a5, a6, a7, span;
+        real v, a1, a2, a3, a4, a5, a6, a7, span;
+        real s;
+        begin
+            s = v / pow(1.0 + pow(v / span, 16), 0.0625);
+            stage_curve = a1 * v + s * s * (a2 + s * (a3 + s * (a4 + s * (a5 + s * (a6 + s * a7)))));
+        end
+    endfunction
+
     analog begin
         // TRIM CODE
         code = level(V(trim0, vss), V(vdd, vss)) + 2.0 * level(V(trim1, vss), V(vdd, vss))
@@ -192,11 +213,15 @@ module lna(vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3, t1, t2, t
              + level(V(t7, vss), V(vdd, vss));
         gt = per_step(step, gt0, gt1, gt2, gt3, gt4, gt5, gt6, gt7);
         rnt = per_step(step, 1.0, rnt1, rnt2, rnt3, rnt4, rnt5, rnt6, rnt7);
+        gtb = per_step(step, gtb0, gtb1, gtb2, gtb3, gtb4, gtb5, gtb6, gtb7);
+        gtc = per_step(step, gtc0, gtc1, gtc2, gtc3, gtc4, gtc5, gtc6, gtc7);
+        gtd = per_step(step, gtd0, gtd1, gtd2, gtd3, gtd4, gtd5, gtd6, gtd7);
+        gte = per_step(step, gte0, gte1, gte2, gte3, gte4, gte5, gte6, gte7);
+        gtf = per_step(step, gtf0, gtf1, gtf2, gtf3, gtf4, gtf5, gtf6, gtf7);
+        gtg = per_step(step, gtg0, gtg1, gtg2, gtg3, gtg4, gtg5, gtg6, gtg7);
+        spant = per_step(step, spant0, spant1, spant2, spant3, spant4, spant5, spant6, spant7);
+        imax = per_step(step, imax0, imax1, imax2, imax3, imax4, imax5, imax6, imax7);
         vop0 = vdd0 - itl / got;
-        // Degeneration divides the pair's first-order term by 1 + gm R, its second by the cube
-        // and its third by the fourth power of that, so the step-0 terms scale with the gain.
-        scale = gt / gt0;
-        reacht = reach(gt, gtb * pow(scale, 3), gtc * pow(scale, 4), spant / scale);
 
         // INPUT NODE
         I(in, vss) <+ i1 + gsrc * (V(in, vss) - vin0) + ddt(cin * V(in, vss));
@@ -234,9 +259,10 @@ module lna(vdd, vss, in, outp, outn, iref, trim0, trim1, trim2, trim3, t1, t2, t
         I(dcg, dcs) <+ ddt(cinx * V(dcg, dcs));
         vd = V(dcg, lowg) - V(dcs, lows);
         vc = 0.5 * (V(dcg, lowg) + V(dcs, lows));
-        // The side driven from dcs drains op. Neither side can carry less than zero or more than
-        // both tails, and the limiter has no second- or third-order term.
-        ix = itl * clip(cubic(vd, gt, gtb * pow(scale, 3), gtc * pow(scale, 4), reacht) / itl);
+        // The side driven from dcs drains op. The differential current stays within the step's
+        // largest, which falls below the tail current at the high steps as the low side's tail
+        // leaves saturation. The limiter has no term below the ninth order.
+        ix = imax * clip(stage_curve(vd, gt, gtb, gtc, gtd, gte, gtf, gtg, spant) / imax);
         I(op, vss) <+ itl - ix + gcm * vc + ddt(ccm * vc);
         I(on, vss) <+ itl + ix + gcm * vc + ddt(ccm * vc);
         I(vdd, op) <+ got * V(vdd, op);

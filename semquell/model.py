@@ -46,12 +46,22 @@ SWEEP_CG = 0.02       # V either side of the op, at M1's source
 SWEEP_CS = 0.02       # at M2's gate, through vbcs
 SWEEP_FOLLOWER = 0.2  # at the follower gate
 SWEEP_OUTPUT = 0.03   # at the follower output, with its gate at rest
-SWEEP_STAGE = 0.1     # differential, at the time-gain pair's gates
 SWEEP_POINTS = 41
 REACH = 3             # each fitted cubic holds out to this many sweep spans, and runs on at its slope beyond
 
+# The time-gain pair is swept differentially at its gates at every step, wide enough to reach
+# the largest current at each. Its polynomial is fitted where the current is within STAGE_SHARE
+# of that largest, in relative error, so that the small-signal HD3 is kept beside the onset.
+STAGE_SWEEP = 1.2     # V either side of zero
+STAGE_GRID = 0.01
+STAGE_ORDER = 7
+STAGE_SHARE = 0.8
+STAGE_TERMS = "bcdefg"  # the letters of the second- to seventh-order terms, as in gtb0 to gtg7
+
 # TONES
-TONE_EMFS = (0.05, 0.1, 0.2)  # V, source EMF through 500 ohm
+# V of source EMF through 500 ohm at each step; the high step's tones give the gates about the
+# same swing as the step-0 tones give the drains
+TONE_EMFS = {0: (0.05, 0.1, 0.2), 7: (0.01, 0.02, 0.04)}
 TONE_STEP = 1e-9
 TONE_STOP = 6e-6      # 8 us moves the gains by 0.05 dB or less and costs half as long again
 TONE_CYCLES = 10      # taken at the end of the run
@@ -611,17 +621,18 @@ def sweep_deck(setting, data):
 
 
 def stage_sweep_deck(setting, data):
-    """The time-gain pair at step 0, swept differentially at its gates."""
+    """The time-gain pair swept differentially at its gates, at every step in turn."""
     op = data[0].op
-    step = 2 * SWEEP_STAGE / (SWEEP_POINTS - 1)
-    return [
-        *biased(setting, f"Semquell model fit, time-gain pair sweep, corner {setting.corner}", op),
-        "* TIME-GAIN STAGE AT STEP 0",
+    lines = [
+        *biased(setting, f"Semquell model fit, time-gain pair sweeps, corner {setting.corner}", op),
+        "* TIME-GAIN STAGE",
         "* The coupling capacitors block a DC sweep from dcg and dcs, so the gates are forced by",
         "* their names inside the stage, about vbg. op and on are held, and their currents measured.",
         "* Forced gates need gmin stepping at every point at ff_cold, which costs about 50 s in",
         "* the deck of the other sweeps and 3 s in a deck of its own.",
-        f"xtg vdd vss p_tg_dcg p_tg_dcs p_tg_op p_tg_on vbg vbt {' '.join(['vss'] * len(bench.STEP_LINES))} tgc_stage",
+        f".param {' '.join(f'line{line}=0' for line in bench.STEP_LINES)}",
+        *bench.step_drive(),
+        f"xtg vdd vss p_tg_dcg p_tg_dcs p_tg_op p_tg_on vbg vbt {' '.join(f't{line}' for line in bench.STEP_LINES)} tgc_stage",
         f"vhold_tg_dcg p_tg_dcg 0 dc {op['dcg']:.9g}",
         f"vhold_tg_dcs p_tg_dcs 0 dc {op['dcs']:.9g}",
         f"vmeter_tg_op p_tg_op 0 dc {op['op']:.9g}",
@@ -634,16 +645,18 @@ def stage_sweep_deck(setting, data):
         "set numdgt=10",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc vforce_tg_gates {-SWEEP_STAGE:.9g} {SWEEP_STAGE + step / 2:.9g} {step:.9g}",
-        "let sweep_out = (i(vmeter_tg_op) - i(vmeter_tg_on)) / 2",
-        f"wrdata {sweep_file('stage')} sweep_out",
-        ".endc",
-        ".end",
     ]
+    for step in STEPS:
+        lines += ["", *select_step(step),
+                  f"dc vforce_tg_gates {-STAGE_SWEEP:.9g} {STAGE_SWEEP + STAGE_GRID / 2:.9g} {STAGE_GRID:.9g}",
+                  "let sweep_out = (i(vmeter_tg_op) - i(vmeter_tg_on)) / 2",
+                  f"wrdata {sweep_file(f'stage_{step}')} sweep_out", "destroy all"]
+    return lines + [".endc", ".end"]
 
 
 def read_columns(text, name):
-    return bench.columns(text, f"sweep {name}", least=SWEEP_POINTS)
+    least = round(2 * STAGE_SWEEP / STAGE_GRID) + 1 if name.startswith("stage") else SWEEP_POINTS
+    return bench.columns(text, f"sweep {name}", least=least)
 
 
 def agrees(dc, ac, what, tolerance=0.1):
@@ -679,16 +692,19 @@ def fit_nonlinear(parameters, data, sweeps):
             parameters[f"{name}_{order}"] = value
     parameters["span2"] = REACH * SWEEP_CS
 
-    # time-gain pair at step 0, against dcg - dcs through the coupling divider
-    xs, ys = sweeps["stage"]
-    first, second, third = taylor(xs, ys, 0.0, SWEEP_STAGE)
-    if not first > 0:
-        raise BenchError(f"the stage's sweep has the slope {first:.4g} A/V; are its gates still named gate_g and gate_s?")
-    divider = parameters["gt0"] / first
-    if not 0.8 < divider < 1.05:
-        raise BenchError(f"the stage's coupling divider {divider:.3f} is outside 0.8 to 1.05")
-    parameters["gtb"], parameters["gtc"] = second * divider ** 2, third * divider ** 3
-    parameters["spant"] = REACH * SWEEP_STAGE / divider
+    # time-gain pair at each step, against dcg - dcs through the coupling divider
+    for step in STEPS:
+        try:
+            first, terms, edge, largest = stage_curve(*sweeps[f"stage_{step}"])
+        except ValueError as error:
+            raise BenchError(f"step {step}: {error}; are the stage's gates still named gate_g and gate_s?") from None
+        divider = parameters[f"gt{step}"] / first
+        if not 0.8 < divider < 1.05:
+            raise BenchError(f"step {step}: the stage's coupling divider {divider:.3f} is outside 0.8 to 1.05")
+        for order, (letter, term) in enumerate(zip(STAGE_TERMS, terms), 2):
+            parameters[f"gt{letter}{step}"] = term * divider ** order
+        parameters[f"spant{step}"] = edge / divider
+        parameters[f"imax{step}"] = largest
 
     # follower, from its gate
     xs, ys = sweeps["follower"]
@@ -706,6 +722,41 @@ def fit_nonlinear(parameters, data, sweeps):
     return parameters
 
 
+def unclip(ratio):
+    """The inverse of the model's limiter u / (1 + u^8)^(1/8), for a ratio within +-1."""
+    if not abs(ratio) < 1:
+        raise ValueError(f"{ratio:.6g} of the largest current cannot be unclipped")
+    return ratio / (1 - ratio ** 8) ** 0.125
+
+
+def stage_curve(xs, ys):
+    """(slope, [second- to seventh-order terms], reach, largest current) of one step's sweep about zero.
+
+    The current is first taken back through the model's limiter, so that the polynomial and the
+    limiter together give the sweep. The polynomial is fitted within the reach, the least |x| at
+    which the current passes STAGE_SHARE of its largest, in error relative to x^2. The sweep's
+    centre is left out, because ngspice leaves it a rounding error away from zero.
+    """
+    if len(xs) != len(ys) or not xs:
+        raise ValueError("the stage's sweep needs one current for each voltage")
+    largest = max(abs(y) for y in ys)
+    if not largest > 0:
+        raise ValueError("the stage's sweep carries no current")
+    edge = min(abs(x) for x, y in zip(xs, ys) if abs(y) > STAGE_SHARE * largest)
+    points = [(x / edge, largest * unclip(y / largest)) for x, y in zip(xs, ys) if 1e-6 * edge < abs(x) < edge]
+    if len(points) < 4 * STAGE_ORDER or min(u for u, _ in points) > -0.5 or max(u for u, _ in points) < 0.5:
+        raise ValueError(f"only {len(points)} points of the sweep lie within {edge:g} V on both sides of zero")
+    orders = range(1, STAGE_ORDER + 1)
+    rows = [[u ** (order - 2) for order in orders] for u, _ in points]
+    right = [y / u ** 2 for u, y in points]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(len(orders))] for i in range(len(orders))]
+    vector = [sum(row[i] * value for row, value in zip(rows, right)) for i in range(len(orders))]
+    first, *terms = (value / edge ** order for order, value in zip(orders, solve(normal, vector)))
+    if not first > 0:
+        raise ValueError(f"the slope is {first:.4g} A/V")
+    return first, terms, edge, largest
+
+
 # MODEL DECK
 
 PARAMETERS = ("vdd0", "iaux0", "iaux1", "iref0", "vref0", "gref", "vin0", "cin", "gsrc",
@@ -713,7 +764,9 @@ PARAMETERS = ("vdd0", "iaux0", "iaux1", "iref0", "vref0", "gref", "vin0", "cin",
               "i2_0", "i2_1", "i2_2", "k2_0", "k2_1", "k2_2", "k2b_0", "k2b_1", "k2b_2", "k2b_3",
               "k2c_0", "k2c_1", "k2c_2", "k2c_3", "span2",
               "go2_0", "go2_1", "go2_2", "tau2", "cx2", "ib_0", "ib_1", "rcs", "cdcs",
-              "taug", "gint", "cint", "cinx", *(f"gt{step}" for step in STEPS), "gtb", "gtc", "spant",
+              "taug", "gint", "cint", "cinx", *(f"gt{step}" for step in STEPS),
+              *(f"gt{letter}{step}" for letter in STAGE_TERMS for step in STEPS),
+              *(f"spant{step}" for step in STEPS), *(f"imax{step}" for step in STEPS),
               "gcm", "ccm", "itl", "got", "cot",
               "af1", "af2", "af3", "gof", "gof2", "gof3", "isf", "spanf", "spano",
               "cof", "cff", "cinf", "voutp0", "voutn0",
@@ -904,31 +957,42 @@ def sine_source(lines, emf):
     return [f"{source} sin(0 {emf:.9g} {SIGNAL_HZ:g})" if line == source else line for line in lines]
 
 
+def tones():
+    """(step, EMF) of every tone, in the order of the decks and the figures."""
+    return [(step, emf) for step, emfs in TONE_EMFS.items() for emf in emfs]
+
+
 def tone_file(name, index):
     return f"tone_{name}_{index}.txt"
 
 
 def tone_deck(setting, code, name, parameters=None, osdi=None):
-    """The amplifier at one code, driven by a 7 MHz tone at each EMF in turn; the model when parameters are given."""
+    """The amplifier at one code, driven by a 7 MHz tone at each step and EMF in turn; the model when parameters are given."""
     title = f"Semquell LNA {name}, large-signal tones, corner {setting.corner}"
+    first = tones()[0][1]
     if parameters is None:
-        lines = sine_source(bench.testbench(setting, title), TONE_EMFS[0]) + ["", ".control"]
+        lines = sine_source(bench.testbench(setting, title), first) + ["", ".control"]
     else:
-        lines = sine_source(bench.testbench(setting, title, model=(card(parameters), CARD)), TONE_EMFS[0])
+        lines = sine_source(bench.testbench(setting, title, model=(card(parameters), CARD)), first)
         lines += ["", ".control", f"pre_osdi {osdi}"]
     lines += ["set numdgt=10", "set wr_singlescale", "set wr_vecnames", *bench.select_code(code), "save v(outp) v(outn)"]
     start = TONE_STOP - (TONE_CYCLES + 1) / SIGNAL_HZ
-    for index, emf in enumerate(TONE_EMFS):
-        lines += ["", f"echo {TONE_MARKER} {index}", f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]",
+    step = None
+    for index, (tone_step, emf) in enumerate(tones()):
+        lines += ["", f"echo {TONE_MARKER} {index}"]
+        if tone_step != step:
+            lines += select_step(tone_step)
+            step = tone_step
+        lines += [f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]",
                   f"tran {TONE_STEP:g} {TONE_STOP:g} {start:.9g} {TONE_STEP:g}", "linearize",
                   "let tone_out = v(outp) - v(outn)", f"wrdata {tone_file(name, index)} tone_out", "destroy all"]
     return lines + [".endc", ".end"]
 
 
 def tone_gains(folder, name):
-    """Gain of the fundamental in dB at each EMF, from the waveforms that a tone deck wrote."""
+    """Gain of the fundamental in dB of every tone, from the waveforms that a tone deck wrote."""
     gains = []
-    for index, emf in enumerate(TONE_EMFS):
+    for index, (_, emf) in enumerate(tones()):
         path = folder / tone_file(name, index)
         try:
             fundamental = harmonics(*bench.columns(bench.written(path), f"tone {path.name}"), orders=1)[0]
@@ -940,14 +1004,18 @@ def tone_gains(folder, name):
     return gains
 
 
-def compression_error(model_gains, transistor_gains):
-    """(largest |model - transistors| in dB, index of its EMF) over the tones."""
-    if len(model_gains) != len(TONE_EMFS) or len(transistor_gains) != len(TONE_EMFS):
-        raise BenchError(f"{len(model_gains)} model and {len(transistor_gains)} transistor tones, not {len(TONE_EMFS)}")
-    errors = [abs(m - t) for m, t in zip(model_gains, transistor_gains)]
-    if not all(math.isfinite(error) for error in errors):
+def compression_error(model_gains, transistor_gains, picked=None):
+    """(largest |model - transistors| in dB, index of its tone) over the tones whose indices are picked, else over all."""
+    count = len(tones())
+    if len(model_gains) != count or len(transistor_gains) != count:
+        raise BenchError(f"{len(model_gains)} model and {len(transistor_gains)} transistor tones, not {count}")
+    picked = range(count) if picked is None else list(picked)
+    if not picked:
+        raise BenchError("no tone is picked")
+    errors = {index: abs(model_gains[index] - transistor_gains[index]) for index in picked}
+    if not all(math.isfinite(error) for error in errors.values()):
         raise BenchError("a tone's gain difference is not a number")
-    worst = max(range(len(errors)), key=lambda index: (errors[index], -index))
+    worst = max(picked, key=lambda index: (errors[index], -index))
     return errors[worst], worst
 
 
@@ -967,7 +1035,7 @@ def fit(setting):
     bench.run(setting, "model_sweeps", sweep_deck(setting, data), MINUTES)
     bench.run(setting, "model_stage_sweep", stage_sweep_deck(setting, data), MINUTES)
     sweeps = {name: read_columns(bench.written(setting.folder / sweep_file(name)), name)
-              for name in ["cg", "stage", "follower", "output", *(f"cs_{code}" for code in bench.CODES)]}
+              for name in ["cg", "follower", "output", *(f"cs_{code}" for code in bench.CODES), *(f"stage_{step}" for step in STEPS)]}
     parameters = fit_nonlinear(parameters, data, sweeps)
     (setting.folder / f"{CARD}.model").write_text("\n".join(card(parameters)) + "\n")
     return parameters
@@ -1022,9 +1090,12 @@ def main():
     print(f"# worst gain at code {worst}: model {model[worst].gain_db:.3f} dB, transistors {transistors[worst].gain_db:.3f} dB")
     print(f"# chosen code: transistors {comparison.chosen}, model {comparison.model_chosen}")
     print(f"code_match = {int(comparison.chosen == comparison.model_chosen)}")
-    for emf, m, t in zip(TONE_EMFS, model_tones, transistor_tones):
-        print(f"# tone at code {code}, {emf:g} V EMF: model {m:.3f} dB, transistors {t:.3f} dB, difference {m - t:+.3f} dB")
-    print(f"# largest compression difference at {TONE_EMFS[worst_tone]:g} V EMF")
+    for (step, emf), m, t in zip(tones(), model_tones, transistor_tones):
+        print(f"# tone at code {code}, step {step}, {emf:g} V EMF: model {m:.3f} dB, transistors {t:.3f} dB, difference {m - t:+.3f} dB")
+    for step in TONE_EMFS:
+        part, index = compression_error(model_tones, transistor_tones, [i for i, tone in enumerate(tones()) if tone[0] == step])
+        print(f"# compression difference at step {step}: {part:.4f} dB, at {tones()[index][1]:g} V EMF")
+    print(f"# largest compression difference at step {tones()[worst_tone][0]}, {tones()[worst_tone][1]:g} V EMF")
     for step in STEPS:
         print(f"# step {step} at code {code}: model {step_gains['model'][step]:.3f} dB, "
               f"transistors {step_gains['transistors'][step]:.3f} dB")

@@ -7,7 +7,9 @@ from .bench import BenchError
 SIGNAL_HZ = model.SIGNAL_HZ
 FREQUENCY_SWEEP = "dec 10 1e5 1e8"
 AMPLITUDES_MV = (10, 20, 50, 100, 200, 300)
-CHECKS_MV = (100, 300)            # amplitudes of the transistor checks; the first gives the rows
+CHECKS_MV = (100, 300)            # amplitudes of the transistor checks at step 0; the first gives the rows
+HIGH_STEP = 7
+HIGH_EMFS = (0.01, 0.02, 0.04)    # V of source EMF at the high step, model and transistors alike
 STEP = 0.5e-9
 STOP = 12e-6
 CYCLES = 10                       # taken at the end of the run, after the coupling networks settle
@@ -81,24 +83,31 @@ def tone_lines(name):
             f"wrdata {tone_file(name)} tone_out", "destroy all"]
 
 
-def model_tone_deck(setting, parameters, osdi, code, emfs):
-    """The model at one code, driven at each source amplitude in turn."""
+def stepped_tones(name, tones):
+    """Control lines for each (step, EMF) in turn, setting the step where it changes."""
+    lines, step = [], None
+    for index, (tone_step, emf) in enumerate(tones):
+        lines += ["", f"echo {TONE_MARKER} {index}"]
+        if tone_step != step:
+            lines += model.select_step(tone_step)
+            step = tone_step
+        lines += [f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]", *tone_lines(f"{name}_{index}")]
+    return lines
+
+
+def model_tone_deck(setting, parameters, osdi, code, tones):
+    """The model at one code, driven at each (step, source amplitude) in turn."""
     lines = model.sine_source(model_setup(setting, parameters, osdi, f"Semquell LNA model, distortion, corner {setting.corner}"), 1e-3)
     lines += bench.select_code(code)
-    for index, emf in enumerate(emfs):
-        lines += ["", f"echo {TONE_MARKER} {index}", f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]", *tone_lines(f"model_{index}")]
-    return lines + [".endc", ".end"]
+    return lines + stepped_tones("model", tones) + [".endc", ".end"]
 
 
-def transistor_tone_deck(setting, code, emfs):
-    """The transistors at one code, driven at each source amplitude in turn."""
-    lines = model.sine_source(bench.testbench(setting, f"Semquell LNA transistors, distortion, corner {setting.corner}"), emfs[0])
+def transistor_tone_deck(setting, code, tones):
+    """The transistors at one code, driven at each (step, source amplitude) in turn."""
+    lines = model.sine_source(bench.testbench(setting, f"Semquell LNA transistors, distortion, corner {setting.corner}"), tones[0][1])
     lines += ["", ".control", "set numdgt=10", "set wr_singlescale", "set wr_vecnames", *bench.select_code(code),
               "save v(outp) v(outn)"]
-    for index, emf in enumerate(emfs):
-        lines += ["", f"echo {TONE_MARKER} {index}", f"alter @vsrc[sin] = [ 0 {emf:.9g} {SIGNAL_HZ:g} ]",
-                  *tone_lines(f"transistors_{index}")]
-    return lines + [".endc", ".end"]
+    return lines + stepped_tones("transistors", tones) + [".endc", ".end"]
 
 
 # SWEEP TABLES
@@ -141,24 +150,27 @@ def main():
         lines = ["code,frequency_hz,gain_db,nf_db"] + [f"{c},{f:.6g},{g:.4f},{n:.4f}" for c, f, g, n in rows]
         (setting.folder / "model_frequency.csv").write_text("\n".join(lines) + "\n")
 
-        # distortion against amplitude, and the transistors at the check amplitudes, at the model's source EMF
+        # distortion against amplitude at step 0, at the model's source EMF, then the high step's EMFs;
+        # the transistors at the step-0 check amplitudes and at the high step's EMFs
         emfs = [amplitude * 1e-3 / gain for amplitude in AMPLITUDES_MV]
-        bench.run(setting, "model_tones", model_tone_deck(setting, parameters, osdi, code, emfs), MINUTES)
-        tones = [tone_figures(setting.folder / tone_file(f"model_{index}"), f"model {index}") for index in range(len(emfs))]
-        text = bench.run(setting, "transistor_tones", transistor_tone_deck(setting, code, [emfs[AMPLITUDES_MV.index(mv)] for mv in CHECKS_MV]), MINUTES)
+        model_tones = [(0, emf) for emf in emfs] + [(HIGH_STEP, emf) for emf in HIGH_EMFS]
+        checked = [(0, emfs[AMPLITUDES_MV.index(mv)]) for mv in CHECKS_MV] + [(HIGH_STEP, emf) for emf in HIGH_EMFS]
+        bench.run(setting, "model_tones", model_tone_deck(setting, parameters, osdi, code, model_tones), MINUTES)
+        tones = [tone_figures(setting.folder / tone_file(f"model_{index}"), f"model {index}") for index in range(len(model_tones))]
+        text = bench.run(setting, "transistor_tones", transistor_tone_deck(setting, code, checked), MINUTES)
         if bench.FALLBACK.search(text):
             raise BenchError("the transistors' tone fell back to ngspice's transient operating point")
-        checks = [tone_figures(setting.folder / tone_file(f"transistors_{index}"), f"transistors {index}") for index in range(len(CHECKS_MV))]
-        lines = ["source,code,emf_v,amplitude_mv,hd2_dbc,hd3_dbc"]
-        lines += [f"model,{code},{emf:.6g},{a:.3f},{h2:.3f},{h3:.3f}" for emf, (a, h2, h3) in zip(emfs, tones)]
-        lines += [f"transistors,{code},{emfs[AMPLITUDES_MV.index(mv)]:.6g},{a:.3f},{h2:.3f},{h3:.3f}" for mv, (a, h2, h3) in zip(CHECKS_MV, checks)]
+        checks = [tone_figures(setting.folder / tone_file(f"transistors_{index}"), f"transistors {index}") for index in range(len(checked))]
+        lines = ["source,code,step,emf_v,amplitude_mv,hd2_dbc,hd3_dbc"]
+        lines += [f"model,{code},{step},{emf:.6g},{a:.3f},{h2:.3f},{h3:.3f}" for (step, emf), (a, h2, h3) in zip(model_tones, tones)]
+        lines += [f"transistors,{code},{step},{emf:.6g},{a:.3f},{h2:.3f},{h3:.3f}" for (step, emf), (a, h2, h3) in zip(checked, checks)]
         (setting.folder / "model_distortion.csv").write_text("\n".join(lines) + "\n")
     except (BenchError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"model_sweeps: {error}", file=sys.stderr)
         return 1
-    for mv, check in zip(CHECKS_MV, checks):
-        at_check = tones[AMPLITUDES_MV.index(mv)]
-        print(f"# {mv} mV at the model's code {code}: transistors at {check[0]:.1f} mV, model at {at_check[0]:.1f} mV")
+    for (step, emf), check in zip(checked, checks):
+        at_check = tones[model_tones.index((step, emf))]
+        print(f"# step {step}, {emf * 1e3:.3g} mV EMF at the model's code {code}: transistors at {check[0]:.1f} mV, model at {at_check[0]:.1f} mV")
         print(f"# hd2: model {at_check[1]:.2f} dBc, transistors {check[1]:.2f} dBc")
         print(f"# hd3: model {at_check[2]:.2f} dBc, transistors {check[2]:.2f} dBc")
     print(f"hd2_dbc = {tones[AMPLITUDES_MV.index(CHECKS_MV[0])][1]:.3f}")

@@ -11,7 +11,8 @@ TARGET = "make model-sweeps"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLUMNS_MHZ = (0.1, 0.316, 1, 3.16, 10, 31.6, 100)
 TOLERANCE_DB = {"hd2": 1.0, "hd3": 3.0}   # model against transistors, beyond which a check is unverified
-DISTORTION = ("source", "code", "emf_v", "amplitude_mv", "hd2_dbc", "hd3_dbc")
+DISTORTION = ("source", "code", "step", "emf_v", "amplitude_mv", "hd2_dbc", "hd3_dbc")
+CHECKED_STEPS = (0, 7)   # the model's curve is at the first; the transistors are checked at both
 
 
 class TableError(Exception):
@@ -75,20 +76,29 @@ def nearest(points, megahertz, path):
 
 
 def distortion(rows, path):
-    """(model rows, [(transistor row, model row at the same EMF)]) of one corner."""
+    """(model rows at step 0, [(transistor row, model row at the same step and EMF)]) of one corner."""
     model = [row for row in rows if row["source"] == "model"]
     transistors = [row for row in rows if row["source"] == "transistors"]
-    if len(model) < 2 or not transistors or len(model) + len(transistors) != len(rows):
+    if len(model) + len(transistors) != len(rows):
         raise TableError(f"{path} should hold model rows and transistor rows only")
     if len({row["code"] for row in rows}) != 1:
         raise TableError(f"{path} mixes codes")
+    curve = [row for row in model if row["step"] == CHECKED_STEPS[0]]
+    if len(curve) < 2:
+        raise TableError(f"{path} holds {len(curve)} model rows at step {CHECKED_STEPS[0]}, fewer than 2")
+    for step in CHECKED_STEPS:
+        if not any(row["step"] == step for row in transistors):
+            raise TableError(f"{path} holds no transistor row at step {step:g}")
+    unknown = sorted({row["step"] for row in rows} - set(CHECKED_STEPS))
+    if unknown:
+        raise TableError(f"{path} holds steps {unknown}, outside {CHECKED_STEPS}")
     pairs = []
     for row in transistors:
-        same = [entry for entry in model if abs(entry["emf_v"] / row["emf_v"] - 1) < 1e-4]
+        same = [entry for entry in model if entry["step"] == row["step"] and abs(entry["emf_v"] / row["emf_v"] - 1) < 1e-4]
         if len(same) != 1:
-            raise TableError(f"{path}: {len(same)} model rows at the transistors' EMF {row['emf_v']:g} V")
+            raise TableError(f"{path}: {len(same)} model rows at the transistors' step {row['step']:g} and EMF {row['emf_v']:g} V")
         pairs.append((row, same[0]))
-    return model, pairs
+    return curve, pairs
 
 
 def check(transistors, model):
@@ -154,15 +164,17 @@ def markdown(run, verdict, when, describe):
         for transistors, at_check in pairs:
             miss = check(transistors, at_check)
             verdict = "verified" if miss is None else f"unverified ({miss[0].upper()} {miss[1]:+.1f} dB)"
-            checks.append(f"| {corner} | {code} | {at_check['amplitude_mv']:.0f} | {at_check['hd2_dbc']:.1f} | {transistors['hd2_dbc']:.1f} | "
+            checks.append(f"| {corner} | {code} | {transistors['step']:.0f} | {transistors['emf_v'] * 1e3:.3g} | {at_check['amplitude_mv']:.0f} | "
+                          f"{at_check['hd2_dbc']:.1f} | {transistors['hd2_dbc']:.1f} | "
                           f"{at_check['hd3_dbc']:.1f} | {transistors['hd3_dbc']:.1f} | {verdict} |")
     lines += ["## Distortion check against the transistors", "",
-              "The transistors are run in transient at the model's code and at the source amplitudes that give 100 and 300 mV "
-              "of differential output on the model. The model is verified at a point where its HD2 lies within "
+              "The transistors are run in transient at the model's code. At step 0 they take the source amplitudes that give 100 and 300 mV "
+              f"of differential output on the model, and at step {CHECKED_STEPS[1]} source EMFs of 10, 20 and 40 mV, as the model does. "
+              "The model is verified at a point where its HD2 lies within "
               f"{TOLERANCE_DB['hd2']:g} dB and its HD3 within {TOLERANCE_DB['hd3']:g} dB of the transistors'. "
-              "Elsewhere it is unverified, with the worse harmonic's error (model less transistors).", "",
-              "| Corner | Code | Output (mV) | HD2 model | HD2 transistors | HD3 model | HD3 transistors | Model |",
-              "|---|---|---|---|---|---|---|---|", *checks, ""]
+              "Elsewhere it is unverified, with the worse harmonic's error (model less transistors). The output is the model's.", "",
+              "| Corner | Code | Step | EMF (mV) | Output (mV) | HD2 model | HD2 transistors | HD3 model | HD3 transistors | Model |",
+              "|---|---|---|---|---|---|---|---|---|---|", *checks, ""]
     return "\n".join(lines)
 
 
@@ -170,9 +182,9 @@ def plot_data(run, output, when, verdict, describe):
     """The tt distortion curve and its transistor point, for doc/plots.py."""
     path = Path(run) / "spec" / "model_sweeps" / "tt" / "model_distortion.csv"
     model, pairs = distortion(read_csv(path, DISTORTION), path)
-    transistors = [pair[0] for pair in pairs]
+    transistors = [pair[0] for pair in pairs if pair[0]["step"] == CHECKED_STEPS[0]]
     first = f"# Made by sweeps/model_table.py from \"{COMMAND}\" of {when} (verdict {verdict}), git {describe}"
-    second = f"# corner tt, trim code {int(model[0]['code'])}"
+    second = f"# corner tt, trim code {int(model[0]['code'])}, step 0"
     for name, rows in (("hd_model.csv", model), ("hd_transistor.csv", transistors)):
         body = [f"{row['amplitude_mv']:.3f},{row['hd2_dbc']:.3f},{row['hd3_dbc']:.3f}" for row in rows]
         (Path(output) / name).write_text("\n".join([first, second, "amplitude_mv,hd2_dbc,hd3_dbc", *body]) + "\n")

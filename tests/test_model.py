@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from semquell import bench, model, netlist
+from semquell import bench, model, model_sweeps, netlist
 from semquell.bench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -299,14 +299,91 @@ def THIRD(code):
     return sum(term * code ** order for order, term in enumerate(THIRD_TERMS))
 
 
+# The pair at its gates at step 7: the first- to seventh-order terms, its largest current and
+# where that is reached. Step s is the same curve squeezed by STAGE_SQUEEZE ** (7 - s) along x.
+STAGE_TERMS = (2.8e-5, 1e-6, 2e-5, -3e-6, 4e-5, 5e-6, -1e-5)
+STAGE_LARGEST, STAGE_PLATEAU = 5.7e-5, 1.0
+STAGE_SQUEEZE = 1.2
+STAGE_DIVIDER = 0.97
+
+
+def clip(u):
+    return u / (1 + u ** 8) ** 0.125
+
+
+def stage_sweep(terms=STAGE_TERMS, largest=STAGE_LARGEST, plateau=STAGE_PLATEAU):
+    """The pair's current over the sweep: the polynomial through the model's limiter, flat at the largest beyond the plateau."""
+    count = round(model.STAGE_SWEEP / model.STAGE_GRID)
+    xs = [model.STAGE_GRID * k for k in range(-count, count + 1)]
+    ys = [math.copysign(largest, x) if abs(x) >= plateau else
+          largest * clip(sum(term * x ** order for order, term in enumerate(terms, 1)) / largest) for x in xs]
+    return xs, ys
+
+
+def squeezed(step):
+    factor = STAGE_SQUEEZE ** (7 - step)
+    return [term * factor ** order for order, term in enumerate(STAGE_TERMS, 1)], STAGE_PLATEAU / factor
+
+
+def test_stage_curve_recovers_known_terms():
+    for step in (0, 7):
+        terms, plateau = squeezed(step)
+        first, rest, edge, largest = model.stage_curve(*stage_sweep(terms, plateau=plateau))
+        assert [first, *rest] == pytest.approx(terms, rel=1e-6, abs=0)
+        assert largest == STAGE_LARGEST
+        # the reach is the first grid point past 0.8 of the largest current, on either side
+        xs, ys = stage_sweep(terms, plateau=plateau)
+        assert edge == min(abs(x) for x, y in zip(xs, ys) if abs(y) > 0.8 * STAGE_LARGEST)
+        assert 0.5 * plateau < edge < plateau
+    # the even terms keep their sign when the curve is mirrored about zero
+    mirrored = [-term if order % 2 == 0 else term for order, term in enumerate(STAGE_TERMS, 1)]
+    first, rest, _, _ = model.stage_curve(*stage_sweep(mirrored))
+    assert [first, *rest] == pytest.approx(mirrored, rel=1e-6, abs=0)
+
+
+def test_unclip_undoes_the_limiter():
+    for u in (-1.7, -0.4, 0.05, 0.8, 2.5):
+        assert model.unclip(clip(u)) == pytest.approx(u, rel=1e-9)
+    for ratio in (1.0, -1.0, 1.2):
+        with pytest.raises(ValueError):
+            model.unclip(ratio)
+
+
+def test_stage_curve_refuses_bad_sweeps():
+    xs, ys = stage_sweep()
+    with pytest.raises(ValueError):
+        model.stage_curve(xs, [-y for y in ys])
+    with pytest.raises(ValueError):
+        model.stage_curve(xs, [0.0 for _ in ys])
+    with pytest.raises(ValueError):
+        model.stage_curve(xs, ys[:-1])
+    # a sweep that reaches its largest current within a few points has too little to fit
+    with pytest.raises(ValueError):
+        model.stage_curve(xs, [math.copysign(STAGE_LARGEST, x) if abs(x) > 0.05 else 1e-3 * x for x in xs])
+
+
+def test_stage_sweep_file_needs_the_whole_sweep():
+    xs, ys = stage_sweep()
+    text = "v-sweep sweep_out\n" + "\n".join(f"{x:.10e} {y:.10e}" for x, y in zip(xs, ys)) + "\n"
+    read_xs, read_ys = model.read_columns(text, "stage_3")
+    assert read_xs == pytest.approx(xs, rel=1e-9, abs=1e-15) and read_ys == pytest.approx(ys, rel=1e-9, abs=1e-15)
+    short = "\n".join(text.splitlines()[:model.SWEEP_POINTS + 1]) + "\n"
+    model.read_columns(short, "follower")
+    with pytest.raises(BenchError):
+        model.read_columns(short, "stage_3")
+    with pytest.raises(BenchError):
+        model.read_columns(text.replace("e-05", "e-0x5", 1), "stage_3")
+
+
 def test_curvatures_come_back_through_the_load_and_dividers():
     data, impedance = model.parse_fixture(fixture_log())
     fitted = model.fit_small_signal(data, impedance)
-    fitted["gt0"] = 3.3e-4
     points = [k / 20 for k in range(-20, 21)]
     sweeps = {}
-    xs = [model.SWEEP_STAGE * p for p in points]
-    sweeps["stage"] = (xs, [1e-6 + 3.3e-4 / 0.97 * x + 2e-4 * x ** 2 - 0.02 * x ** 3 for x in xs])
+    for step in model.STEPS:
+        terms, plateau = squeezed(step)
+        sweeps[f"stage_{step}"] = stage_sweep(terms, plateau=plateau)
+        fitted[f"gt{step}"] = terms[0] * STAGE_DIVIDER
     centre = data[0].op["in"]
     xs = [centre + model.SWEEP_CG * p for p in points]
     sweeps["cg"] = (xs, [88e-6 + (GM1 + GO1) * (centre - x) + 0.03 * (centre - x) ** 2 + 0.2 * (centre - x) ** 3 for x in xs])
@@ -334,15 +411,25 @@ def test_curvatures_come_back_through_the_load_and_dividers():
     assert found["spanf"] == pytest.approx(0.6, rel=1e-6, abs=0)
     assert (found["af2"], found["af3"]) == pytest.approx((0.02, -0.01), rel=1e-6, abs=0)
     assert (found["gof2"], found["gof3"]) == pytest.approx((0.04, 0.1), rel=1e-6, abs=0)
-    assert (found["gtb"], found["gtc"]) == pytest.approx((2e-4 * 0.97 ** 2, -0.02 * 0.97 ** 3), rel=1e-6, abs=0)
-    assert found["spant"] == pytest.approx(0.3 / 0.97, rel=1e-6, abs=0)
+    for step in model.STEPS:
+        terms, plateau = squeezed(step)
+        found_terms = [found[f"gt{letter}{step}"] for letter in model.STAGE_TERMS]
+        assert found_terms == pytest.approx([term * STAGE_DIVIDER ** order for order, term in enumerate(terms[1:], 2)], rel=1e-6, abs=0)
+        _, _, edge, _ = model.stage_curve(*sweeps[f"stage_{step}"])
+        assert found[f"spant{step}"] == pytest.approx(edge / STAGE_DIVIDER, rel=1e-9, abs=0)
+        assert found[f"imax{step}"] == STAGE_LARGEST
+    assert found["spant7"] == pytest.approx(STAGE_SQUEEZE ** 7 * found["spant0"], rel=0.03)
     reversed_stage = dict(sweeps)
-    reversed_stage["stage"] = (sweeps["stage"][0], [-value for value in sweeps["stage"][1]])
+    reversed_stage["stage_4"] = (sweeps["stage_4"][0], [-value for value in sweeps["stage_4"][1]])
     with pytest.raises(BenchError):
         model.fit_nonlinear(dict(fitted), data, reversed_stage)
-    reversed_stage["stage"] = (sweeps["stage"][0], [1e-6 for value in sweeps["stage"][1]])
+    reversed_stage["stage_4"] = (sweeps["stage_4"][0], [1e-6 for value in sweeps["stage_4"][1]])
     with pytest.raises(BenchError):
         model.fit_nonlinear(dict(fitted), data, reversed_stage)
+    halved = dict(fitted)
+    halved["gt6"] = fitted["gt6"] / 2
+    with pytest.raises(BenchError):
+        model.fit_nonlinear(halved, data, sweeps)
     flipped = dict(sweeps)
     flipped["output"] = (sweeps["output"][0], [-value for value in sweeps["output"][1]])
     with pytest.raises(BenchError):
@@ -399,15 +486,19 @@ def waveform(path, amplitude, cycles=model.TONE_CYCLES + 1, step=model.TONE_STEP
     path.write_text("time tone_out\n" + "\n".join(rows) + "\n")
 
 
+def test_tones_are_the_steps_and_emfs_in_order():
+    assert model.tones() == [(0, 0.05), (0, 0.1), (0, 0.2), (7, 0.01), (7, 0.02), (7, 0.04)]
+
+
 def test_tone_gains_of_known_waveforms(tmp_path):
-    gains_db = (23.7, 21.9, 17.1)
-    for index, (emf, gain) in enumerate(zip(model.TONE_EMFS, gains_db)):
-        waveform(tmp_path / model.tone_file("transistors", index), emf * 10 ** (gain / 20), harmonic=0.05)
+    gains_db = (23.7, 21.9, 17.1, 8.2, 8.6, 11.3)
+    for index, ((_, emf), gain) in enumerate(zip(model.tones(), gains_db)):
+        waveform(tmp_path / model.tone_file("transistors", index), emf * 10 ** (gain / 20), harmonic=0.05 * emf)
     assert model.tone_gains(tmp_path, "transistors") == pytest.approx(gains_db, abs=0.01)
 
 
 def test_missing_short_and_garbled_tones_fail(tmp_path):
-    for index, emf in enumerate(model.TONE_EMFS):
+    for index, (_, emf) in enumerate(model.tones()):
         waveform(tmp_path / model.tone_file("model", index), emf * 10)
     model.tone_gains(tmp_path, "model")
     (tmp_path / model.tone_file("model", 1)).unlink()
@@ -426,9 +517,12 @@ def test_missing_short_and_garbled_tones_fail(tmp_path):
         model.tone_gains(tmp_path, "model")
 
 
+TONE_GAINS = [23.7, 21.9, 17.1, 8.2, 8.6, 11.3]
+
+
 def test_compression_error_in_both_orders():
-    transistors_db = [23.7, 21.9, 17.1]
-    for worst, other in ((1, 2), (2, 1)):
+    transistors_db = list(TONE_GAINS)
+    for worst, other in ((1, 5), (5, 1), (3, 4), (4, 3)):
         model_db = list(transistors_db)
         model_db[worst] += 0.6
         model_db[other] -= 0.4
@@ -437,11 +531,22 @@ def test_compression_error_in_both_orders():
     assert model.compression_error(transistors_db, transistors_db) == (0, 0)
 
 
+def test_compression_error_of_each_step():
+    model_db = list(TONE_GAINS)
+    model_db[1] += 0.3
+    model_db[5] -= 2.9          # step 7 at 40 mV, as the step-0 scaling of the stage gave
+    assert model.compression_error(model_db, TONE_GAINS) == pytest.approx((2.9, 5), abs=1e-9)
+    assert model.compression_error(model_db, TONE_GAINS, [0, 1, 2]) == pytest.approx((0.3, 1), abs=1e-9)
+    assert model.compression_error(model_db, TONE_GAINS, [3, 4, 5]) == pytest.approx((2.9, 5), abs=1e-9)
+    with pytest.raises(BenchError):
+        model.compression_error(model_db, TONE_GAINS, [])
+
+
 def test_compression_error_needs_every_tone():
     with pytest.raises(BenchError):
-        model.compression_error([23.7, 21.9], [23.7, 21.9, 17.1])
+        model.compression_error(TONE_GAINS[:3], TONE_GAINS)
     with pytest.raises(BenchError):
-        model.compression_error([23.7, float("nan"), 17.1], [23.7, 21.9, 17.1])
+        model.compression_error(TONE_GAINS[:-1] + [float("nan")], TONE_GAINS)
 
 
 def test_tone_deck_steps_the_emf_at_one_code():
@@ -449,10 +554,15 @@ def test_tone_deck_steps_the_emf_at_one_code():
     lines = model.tone_deck(setting, 6, "transistors")
     assert "vsrc src 0 dc 0 ac 1 sin(0 0.05 7e+06)" in lines
     assert [line for line in lines if line.startswith("alter @vsrc")] == [
-        f"alter @vsrc[sin] = [ 0 {emf:g} 7e+06 ]" for emf in model.TONE_EMFS]
+        f"alter @vsrc[sin] = [ 0 {emf:g} 7e+06 ]" for emf in (0.05, 0.1, 0.2, 0.01, 0.02, 0.04)]
     assert "alterparam bit1=1" in lines and "alterparam bit2=1" in lines and "alterparam bit0=0" in lines
-    assert sum(line.startswith("tran ") for line in lines) == len(model.TONE_EMFS)
+    assert sum(line.startswith("tran ") for line in lines) == 6
     assert "save v(outp) v(outn)" in lines
+    # each step is set once, ahead of its first tone
+    for step, tone in ((0, 0), (7, 3)):
+        marker = lines.index(f"echo {model.TONE_MARKER} {tone}")
+        assert lines[marker + 1:marker + 9] == model.select_step(step)
+    assert sum(line == "reset" for line in lines) == 3
 
 
 # TIME-GAIN STAGE
@@ -646,3 +756,18 @@ def test_fixture_instances_match_the_block_ports():
     assert found == {"bias", "trim_dac", "cg_stage", "cs_stage", "loads", "tgc_stage", "follower"}
     top = blocks["lna"]
     assert [port.lower() for port in top.ports] == [net.lower() for net in bench.TOP_NETS]
+
+
+# MODEL SWEEPS
+
+def test_sweep_tones_set_each_step_once():
+    tones = [(0, 0.003), (0, 0.009), (7, 0.01), (7, 0.02), (7, 0.04)]
+    lines = model_sweeps.stepped_tones("model", tones)
+    assert [line for line in lines if line.startswith("alter @vsrc")] == [
+        f"alter @vsrc[sin] = [ 0 {emf:g} 7e+06 ]" for _, emf in tones]
+    assert [line for line in lines if line.startswith("wrdata")] == [
+        f"wrdata {model_sweeps.tone_file(f'model_{index}')} tone_out" for index in range(5)]
+    for step, tone in ((0, 0), (7, 2)):
+        marker = lines.index(f"echo {model_sweeps.TONE_MARKER} {tone}")
+        assert lines[marker + 1:marker + 9] == model.select_step(step)
+    assert sum(line == "reset" for line in lines) == 2
