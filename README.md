@@ -152,13 +152,15 @@ Before the time-gain stage (commit ec921eb, core extracted) the ac bench's per-g
 
 ## Model
 
-`model/lna.va` is a Verilog-A model of the whole amplifier with the pins of `spice/lna.spice`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`, which ngspice loads with `pre_osdi`). It follows the circuit's equations: g_in + jwC_in at `in` about its bias point, the common-gate branch current into R_CG parallel C_dcg with M1's output resistance, the cancelling branch k_c gm2(code) into R_CS parallel ro2 parallel C_dcs with the bleed, the time-gain stage, each follower as a gain from op or on with an output conductance, and the supply current by code. The stage loads each drain with its input admittance (the gate resistor seen through the coupling capacitor, the pair's input capacitance, and a capacitance between dcg and dcs). Behind its coupling high-pass it has one differential transconductance for each step, a common-mode transconductance, and the load and cascode at op and on as a conductance and capacitance. The trim bits and the t lines are decoded against vdd/2, and the step is the number of t lines high. The main noise generators are current sources with fitted white, 1/f and 1/f^2 densities. The stage's noise is one source from op to on, fitted at step 0 and scaled by its measured ratio at each other step. Each branch of the core has second- and third-order terms (M2's cubic in the code). The stage's are fitted at step 0 from a DC sweep of the pair's gates in a deck of its own, which forces the gates by their names inside the stage because the coupling capacitors block a sweep from the drains. They are scaled with each step's gain as degeneration divides them.
+`model/lna.va` is a Verilog-A model of the whole amplifier with the pins of `spice/lna.spice`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`, which ngspice loads with `pre_osdi`). It follows the circuit's equations: g_in + jwC_in at `in` about its bias point, the common-gate branch current into R_CG parallel C_dcg with M1's output resistance, the cancelling branch k_c gm2(code) into R_CS parallel ro2 parallel C_dcs with the bleed, the time-gain stage, each follower as a gain from op or on with an output conductance, and the supply current by code. The stage loads each drain with its input admittance (the gate resistor seen through the coupling capacitor, the pair's input capacitance, and a capacitance between dcg and dcs). Behind its coupling high-pass it has one differential transconductance for each step, a common-mode transconductance, and the load and cascode at op and on as a conductance and capacitance. The trim bits and the t lines are decoded against vdd/2, and the step is the number of t lines high. The main noise generators are current sources with fitted white, 1/f and 1/f^2 densities. The stage's noise is one source from op to on, fitted at step 0 and scaled by its measured ratio at each other step. Each branch of the core has second- and third-order terms (M2's cubic in the code).
 
-At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, each side of the time-gain stage carries between zero and both tails' current, each follower's level stays within the rails and it pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond, through a limiter with no second- or third-order term.
+The time-gain stage has its own large-signal curve at each step. At the high steps the pair's sources follow its gates, so the tail on the low side leaves saturation and the gain expands before it saturates. At tt, code 6 and step 7 the transistors' gain rises from 8.2 dB at 10 mV EMF to 11.3 dB at 40 mV, and their HD3 from -48.3 to -32.7 and -19.6 dBc as the tone doubles (the model bench's tones in `signoff sim signoff/lna.toml model --corner tt` on commit 8df9edc). Terms fitted at step 0 and scaled with each step's gain cannot show this. The bench sweeps the pair's differential gate voltage over 1.2 V either side of zero at every step, in one deck of its own with alterparam of the t lines and reset. The gates are forced by their names inside the stage (gate_g and gate_s), because the coupling capacitors block a sweep from the drains. Each step's current is taken back through the model's limiter and fitted with terms of the second to the seventh order, in error relative to the square of the voltage, out to the reach where the current passes 0.8 of the largest that the sweep reached. A cubic cannot follow the onset of HD3 at the high steps, so the extra terms are needed. The terms are referred to the drains by the ratio of the step's 7 MHz transconductance to the sweep's slope, which must lie between 0.8 and 1.05.
+
+At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, the time-gain stage's differential current stays within the largest that its sweep reached at the step (both tails' current at steps 0 to 3, and at tt down to 57 uA at step 7, where the low side's tail is in triode), each follower's level stays within the rails and it pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond, through a limiter with no second- or third-order term. The stage's polynomial holds out to its fitted reach in the same way.
 
 The `model` bench (`semquell/model.py`) fits the parameters at its own corner in every run. Its fixture is a copy of the top cell without the wire capacitors between blocks, and with 1 Tohm from every node to ground (`.option rshunt`), without which every operating point at ff_cold needs gmin stepping. It cuts each measured port out of its net (an inductor keeps the DC path, a 1 F capacitor drives the port through a 1 ohm sense), and takes each block's admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. The time-gain stage is measured in a second run of the same fixture at code 0, because it is AC-coupled from the drains. There each of its four ports (dcg, dcs, op, on) is driven alone at every step at 7 MHz, and at 100 kHz at step 0 for the coupling high-pass, and the differential short-circuit noise between op and on is taken at every step.
 
-The bench then runs the model and the transistors at the 16 codes at step 0 and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. At that code it steps t1..t7 with alterparam on both, as the `steps` bench does, and prints the largest difference in the 7 MHz gain over the eight steps as `step_error_db` (row `model_steps`, at most 0.5 dB). Last, it runs a 7 MHz tone through 500 ohm at 0.05, 0.1 and 0.2 V EMF at that code and step 0 on both, and prints the largest difference in the fundamental's gain as `compression_error_db` (row `model_compression`, at most 1.5 dB). The card it fitted is left in the run folder as `lna_fit.model`.
+The bench then runs the model and the transistors at the 16 codes at step 0 and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. At that code it steps t1..t7 with alterparam on both, as the `steps` bench does, and prints the largest difference in the 7 MHz gain over the eight steps as `step_error_db` (row `model_steps`, at most 0.5 dB). Last, it runs a 7 MHz tone through 500 ohm at that code on both, at 0.05, 0.1 and 0.2 V EMF at step 0 and at 10, 20 and 40 mV EMF at step 7. The step-7 tones give the pair's gates about 0.18 to 0.7 V of differential swing at tt. It prints the largest difference in the fundamental's gain over the six tones as `compression_error_db` (row `model_compression`, at most 1.5 dB), and the largest at each step as a comment line. The card it fitted is left in the run folder as `lna_fit.model`.
 
 In the `.ci/run` on a clean clone of commit 95aed97 (core extracted, bias, tgc_stage and followers from schematics) every model row is met:
 
