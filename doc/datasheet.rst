@@ -312,7 +312,7 @@ Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff ru
      - core extracted
      - tran
 
-Our model rows hold the model to the same transistors: its noise figure at the trim search's code within 0.5 dB (worst 0.042 dB, ff_cold), its choice of code (the same at every corner), its fundamental at 0.05 to 0.2 V EMF within 1.5 dB (worst 0.41 dB, ss_hot) and its gain at each step within 0.5 dB (worst 0.015 dB, ss_cold). The ``startup`` row holds the constant-gm reference's current after vdd and iref ramp from zero to 2.5 to 8 uA, and it came up to 3.57 to 5.01 uA. Our rows for the steps, the glitch and the supply are given under Time-gain steps and Supply rejection. Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
+Our model rows hold the model to the same transistors: its noise figure at the trim search's code within 0.5 dB (worst 0.042 dB, ff_cold), its choice of code (the same at every corner), its fundamental at 0.05 to 0.2 V EMF at step 0 within 1.5 dB (worst 0.41 dB, ss_hot; the row now takes step 7 as well, see Verilog-A model) and its gain at each step within 0.5 dB (worst 0.015 dB, ss_cold). The ``startup`` row holds the constant-gm reference's current after vdd and iref ramp from zero to 2.5 to 8 uA, and it came up to 3.57 to 5.01 uA. Our rows for the steps, the glitch and the supply are given under Time-gain steps and Supply rejection. Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
 
 Each drawn block passes its own configuration in the same run, with DRC and LVS clean and one row judged with that block extracted: s11 -16.2 dB (cg_stage), noise figure 3.12 dB (cs_stage), codes 3 to 11 (trim_dac) and gain 27.75 dB (loads).
 
@@ -333,7 +333,7 @@ Plots
 
 .. figure:: hd.png
 
-   HD2 and HD3 of the model against differential output amplitude at tt and code 6, with the extracted transistors' transient at 100 and 300 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, commit 95aed97), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. Plot: ``doc/plots.py``.
+   HD2 and HD3 of the model against differential output amplitude at tt, code 6 and step 0, with the extracted transistors' transient at 100 and 300 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, commit ef2699d), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. Plot: ``doc/plots.py``.
 
 Trim
 ----
@@ -585,15 +585,17 @@ The model follows the circuit's own equations:
 - The input node carries M3's current with the input loss and capacitance (M1, M3 and Cc2 against M2's gate), about its bias point.
 - M1 is a current from dcg into ``in``, with second- and third-order terms in its gate-source voltage and its output conductance, into R_CG in parallel with C_dcg.
 - M2 is k_c gm2(code) times the input behind the Cc2 against R_b2 high-pass, with its curvature, into R_CS in parallel with ro2(code), C_dcs and the bleed(code). Its current, transconductance and output conductance are quadratic in the code, its second- and third-order terms cubic, and the bleed linear.
-- The time-gain stage loads each drain with the gate resistor seen through its coupling capacitor and with the pair's input capacitance. Behind the coupling high-pass it is a differential transconductance, one value for each step, with second- and third-order terms from step 0 scaled with the step's gain, and a common-mode transconductance, into the load and cascode at op and on.
+- The time-gain stage loads each drain with the gate resistor seen through its coupling capacitor and with the pair's input capacitance. Behind the coupling high-pass it is a differential transconductance, one value for each step, and a common-mode transconductance, into the load and cascode at op and on. Each step has its own large-signal curve, with terms of the second to the seventh order in the differential voltage.
 - Each follower is a gain with its curvature from op or on, with an output conductance that bends with the current it drives into the load.
 - The supply current is linear in the code, and ``iref`` is a conductance about its bias point. The trim bits and the t lines are decoded against vdd/2 by a 20 mV wide step, and the step is the number of t lines high.
 - Noise is a current source at each of M1 (dcg to ``in``), M3 with Rdeg, M2 with the bleed, R_CG, R_CS and each follower output, each with a white, a 1/f and a 1/f^2 density. The stage's noise is one source from op to on, fitted at step 0 and scaled at each other step by the ratio measured at 7 MHz.
-- At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, each side of the time-gain stage carries between zero and both tails' current, each follower's level stays within the rails and a follower pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond.
+- At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, the time-gain stage's differential current stays within the largest that its sweep reached at the step, each follower's level stays within the rails and a follower pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond.
 
-The bench fits every parameter at its own corner in every run. It wires the blocks as in the top cell and cuts each measured port out of its net. An inductor keeps the DC path to the neighbours, and a 1 F capacitor drives the port through a 1 ohm current sense. The two followers are driven in antiphase, as in use, because they share bias lines that are no AC ground at 7 MHz. The bench takes each block's two-port admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. M2 is swept driving R_CS, so that the drain's own swing is in its curvature. The time-gain stage is measured as a four-port at every step in a second run at code 0, with its differential output noise. The bench then runs the model and the extracted transistors at the 16 codes at step 0, and at the eight steps at the trim search's code (``model_steps``, at most 0.5 dB).
+The bench fits every parameter at its own corner in every run. It wires the blocks as in the top cell and cuts each measured port out of its net. An inductor keeps the DC path to the neighbours, and a 1 F capacitor drives the port through a 1 ohm current sense. The two followers are driven in antiphase, as in use, because they share bias lines that are no AC ground at 7 MHz. The bench takes each block's two-port admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. M2 is swept driving R_CS, so that the drain's own swing is in its curvature. The time-gain stage is measured as a four-port at every step in a second run at code 0, with its differential output noise. Its pair is swept at its gates (gate_g and gate_s, forced by name) over 1.2 V of differential voltage either side of zero at every step. Each step's current is taken back through the model's limiter and fitted out to where it passes 0.8 of its largest, in error relative to the square of the voltage.
 
-In the ``.ci/run`` on a clean clone of commit 95aed97 the model agreed with the transistors as follows:
+The high steps need their own curve. There the pair's sources follow its gates, so the tail on the low side leaves saturation, and the gain expands by about 3 dB at 40 mV EMF before it saturates, while HD3 rises by 13 to 16 dB for each doubling of the tone. Terms fitted at step 0 and scaled with each step's gain cannot show this, and a cubic cannot follow the onset, so the curve has terms up to the seventh order. The bench then runs the model and the extracted transistors at the 16 codes at step 0, and at the eight steps at the trim search's code (``model_steps``, at most 0.5 dB).
+
+In the ``.ci/run`` on a clean clone of commit 95aed97, before the stage had a curve at each step and with step-0 tones only, the model agreed with the transistors as follows:
 
 .. list-table::
    :header-rows: 1
@@ -630,11 +632,39 @@ In the ``.ci/run`` on a clean clone of commit 95aed97 the model agreed with the 
      - 0.31 dB
      - 0.013 dB
 
-The model has been compared with the transistors at large signal for 7 MHz tones of up to 0.2 V EMF from 500 ohm at the trim search's code and step 0. There the fundamental's gain agrees within 1.5 dB, the ``model_compression`` row, and within 0.41 dB in the run of the table. Before the model had the time-gain stage (``signoff sim signoff/lna.toml model`` at each corner on an earlier state of this work, whose commit did not land) the worst differences were 0.48 to 1.07 dB, each at 0.2 V EMF. Beyond 0.2 V EMF the model is bounded but not verified. At tt and code 6 the model's gain lies within 0.04 dB of the transistors from 100 kHz to 31.6 MHz and 0.47 dB below them at 100 MHz, and its noise figure within 0.17 dB from 1 MHz to 100 MHz. Below 1 MHz its noise figure reads high, 13.9 against 13.2 dB at 316 kHz and 31.4 against 29.9 dB at 100 kHz (``make model-sweeps`` against ``make curves``, both on commit 95aed97).
+With the curve at each step (``signoff sim signoff/lna.toml model --corner tt`` and ``--corner ss_hot`` on commit 8df9edc, 124 s and 100 s) every model row is met:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 16 18 16
+
+   * - Corner
+     - Gain, worst of 16 codes
+     - NF at the chosen code
+     - Code chosen
+     - Fundamental, step 0 and step 7
+     - Gain, worst of 8 steps
+   * - tt
+     - 0.017 dB
+     - 0.031 dB
+     - 6, the same
+     - 0.48 dB, 0.16 dB
+     - 0.015 dB
+   * - ss_hot
+     - 0.017 dB
+     - 0.027 dB
+     - 11, the same
+     - 0.38 dB, 0.17 dB
+     - 0.014 dB
+
+ss_cold and ff_cold were not run with the model bench on that commit.
+
+The model has been compared with the transistors at large signal for 7 MHz tones from 500 ohm at the trim search's code, of 0.05 to 0.2 V EMF at step 0 and of 10, 20 and 40 mV EMF at step 7. The fundamental's gain agrees within 1.5 dB, the ``model_compression`` row. At step 7 the transistors' gain rises from 8.19 to 11.34 dB over the three tones at tt, and the model's from 8.18 to 11.18 dB. Before the model had the time-gain stage (``signoff sim signoff/lna.toml model`` at each corner on an earlier state of this work, whose commit did not land) the worst differences were 0.48 to 1.07 dB, each at 0.2 V EMF. Beyond 0.2 V EMF at step 0 and 40 mV EMF at step 7 the model is bounded but not verified. At tt and code 6 the model's gain lies within 0.04 dB of the transistors from 100 kHz to 31.6 MHz and 0.47 dB below them at 100 MHz, and its noise figure within 0.17 dB from 1 MHz to 100 MHz. Below 1 MHz its noise figure reads high, 13.9 against 13.2 dB at 316 kHz and 31.4 against 29.9 dB at 100 kHz (``make model-sweeps`` against ``make curves``, both on commit 95aed97).
 
 The model does not cover these:
 
-- HD2 is not verified at ss_hot. In the ``make model-sweeps`` run on commit 95aed97, which checks 100 and about 300 mV of differential output against the transistors' transient, the model's HD2 lies within 1 dB and its HD3 within 3 dB at tt, ss_cold and ff_cold. At ss_hot its HD3 agrees within 1 dB, but its HD2 reads 2.0 to 2.3 dB low (-57.5 against -55.2 dBc at 100 mV), a cause we have not found.
+- HD2 is not verified at ss_hot, nor HD2 and HD3 at step 7. In the ``make model-sweeps`` run on commit ef2699d (``sweeps/model.md``), which checks 100 and about 300 mV of differential output at step 0 and 10, 20 and 40 mV EMF at step 7 against the transistors' transient, the model's HD2 lies within 1 dB and its HD3 within 3 dB at step 0 at tt, ss_cold and ff_cold. At ss_hot and step 0 its HD3 agrees within 1 dB, but its HD2 reads 2.1 to 2.3 dB low (-57.5 against -55.2 dBc at 100 mV), a cause we have not found.
+- At step 7 the model's HD3 lies within 1.2 dB of the transistors' at 20 mV EMF at every corner and at 40 mV at tt and ff_cold. It reads 3.0 to 3.6 dB low at 10 mV, and 4.2 and 6.0 dB high at 40 mV at ss_cold and ss_hot. Its HD2 at step 7 reads low, by 1.1 to 6.3 dB at tt and by 7.2 to 14.8 dB at ss_hot (-30.9 against -16.1 dBc at 40 mV EMF), and is within 2 dB only at ff_cold. The likely cause is the gates' common level. The differential sweep holds it fixed, but in use the gates carry a common-mode tone of 3 to 4 % of the differential one at tt (a transient of the transistors at step 7 that we ran by hand), and at the high steps the pair's differential current depends strongly on the common level as the low side's tail leaves saturation. The model has no such cross term, and we have not tried one yet.
 - The bias currents are those of a 10 uA reference, so the model does not follow iref. It has no supply rejection, no start-up and no mismatch.
 - Noise is placed per device. The correlated noise of the bias lines is lumped into M1's and M3's sources, which sets the 100 kHz figure above.
 

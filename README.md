@@ -156,13 +156,13 @@ Before the time-gain stage (commit ec921eb, core extracted) the ac bench's per-g
 
 The time-gain stage has its own large-signal curve at each step. At the high steps the pair's sources follow its gates, so the tail on the low side leaves saturation and the gain expands before it saturates. At tt, code 6 and step 7 the transistors' gain rises from 8.2 dB at 10 mV EMF to 11.3 dB at 40 mV, and their HD3 from -48.3 to -32.7 and -19.6 dBc as the tone doubles (the model bench's tones in `signoff sim signoff/lna.toml model --corner tt` on commit 8df9edc). Terms fitted at step 0 and scaled with each step's gain cannot show this. The bench sweeps the pair's differential gate voltage over 1.2 V either side of zero at every step, in one deck of its own with alterparam of the t lines and reset. The gates are forced by their names inside the stage (gate_g and gate_s), because the coupling capacitors block a sweep from the drains. Each step's current is taken back through the model's limiter and fitted with terms of the second to the seventh order, in error relative to the square of the voltage, out to the reach where the current passes 0.8 of the largest that the sweep reached. A cubic cannot follow the onset of HD3 at the high steps, so the extra terms are needed. The terms are referred to the drains by the ratio of the step's 7 MHz transconductance to the sweep's slope, which must lie between 0.8 and 1.05.
 
-At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, the time-gain stage's differential current stays within the largest that its sweep reached at the step (both tails' current at steps 0 to 3, and at tt down to 57 uA at step 7, where the low side's tail is in triode), each follower's level stays within the rails and it pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond, through a limiter with no second- or third-order term. The stage's polynomial holds out to its fitted reach in the same way.
+At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, the time-gain stage's differential current stays within the largest that its sweep reached at the step (both tails' current at steps 0 to 3, and down to 57 uA at step 7, where the low side's tail is in triode, in the tt card of the model sweeps on commit ef2699d), each follower's level stays within the rails and it pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond, through a limiter with no second- or third-order term. The stage's polynomial holds out to its fitted reach in the same way.
 
 The `model` bench (`semquell/model.py`) fits the parameters at its own corner in every run. Its fixture is a copy of the top cell without the wire capacitors between blocks, and with 1 Tohm from every node to ground (`.option rshunt`), without which every operating point at ff_cold needs gmin stepping. It cuts each measured port out of its net (an inductor keeps the DC path, a 1 F capacitor drives the port through a 1 ohm sense), and takes each block's admittances at 100 kHz and 7 MHz at every code, the short-circuit noise at 100 kHz, 1 MHz and 7 MHz, and DC sweeps for the curvatures. The time-gain stage is measured in a second run of the same fixture at code 0, because it is AC-coupled from the drains. There each of its four ports (dcg, dcs, op, on) is driven alone at every step at 7 MHz, and at 100 kHz at step 0 for the coupling high-pass, and the differential short-circuit noise between op and on is taken at every step.
 
 The bench then runs the model and the transistors at the 16 codes at step 0 and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. At that code it steps t1..t7 with alterparam on both, as the `steps` bench does, and prints the largest difference in the 7 MHz gain over the eight steps as `step_error_db` (row `model_steps`, at most 0.5 dB). Last, it runs a 7 MHz tone through 500 ohm at that code on both, at 0.05, 0.1 and 0.2 V EMF at step 0 and at 10, 20 and 40 mV EMF at step 7. The step-7 tones give the pair's gates about 0.18 to 0.7 V of differential swing at tt. It prints the largest difference in the fundamental's gain over the six tones as `compression_error_db` (row `model_compression`, at most 1.5 dB), and the largest at each step as a comment line. The card it fitted is left in the run folder as `lna_fit.model`.
 
-In the `.ci/run` on a clean clone of commit 95aed97 (core extracted, bias, tgc_stage and followers from schematics) every model row is met:
+In the `.ci/run` on a clean clone of commit 95aed97 (core extracted, bias, tgc_stage and followers from schematics), before the stage had its own curve at each step and with the step-0 tones only, every model row is met:
 
 | Corner | Gain, worst of 16 codes | NF at the chosen code | Code, both | Compression | Steps, worst of 8 |
 |---|---|---|---|---|---|
@@ -173,6 +173,15 @@ In the `.ci/run` on a clean clone of commit 95aed97 (core extracted, bias, tgc_s
 
 The bench took 3.7 to 6.3 minutes a corner in that run, with the other benches sharing the machine's eight cores.
 
+With the curve at each step and the step-7 tones, `signoff sim signoff/lna.toml model --corner tt` and `--corner ss_hot` on commit 8df9edc gave the figures below, in 124 s and 100 s with three other workers on the machine. ss_cold and ff_cold were not run with the bench on that commit.
+
+| Corner | Gain, worst of 16 codes | NF at the chosen code | Code, both | Compression, step 0 | Compression, step 7 | Steps, worst of 8 |
+|---|---|---|---|---|---|---|
+| tt | 0.0169 dB | 0.0312 dB | 6 | 0.478 dB | 0.165 dB | 0.0146 dB |
+| ss_hot | 0.0173 dB | 0.0271 dB | 11 | 0.382 dB | 0.169 dB | 0.0137 dB |
+
+The figure `compression_error_db` is the larger of the two compression columns.
+
 In the same run the fault `tests/faults/loads_swapped_drains.patch`, applied to a copy, gave gain errors of 8.6 to 14.7 dB over the four corners (14.7 dB at ss_hot), so the fault fails the model row by a real disagreement.
 
 ## Long sweeps
@@ -181,28 +190,39 @@ Records too long for CI are make targets whose tables are committed with the run
 
 | Command | Table | What |
 |---|---|---|
-| `make model-sweeps` | `sweeps/model.md` | gain and NF of the model from 100 kHz to 100 MHz at every code and corner, and HD2 and HD3 against output amplitude (10 to 300 mV), checked against the transistors' transient at 100 and 300 mV |
+| `make model-sweeps` | `sweeps/model.md` | gain and NF of the model from 100 kHz to 100 MHz at every code and corner, and HD2 and HD3 against output amplitude (10 to 300 mV) at step 0, checked against the transistors' transient at 100 and 300 mV, and at step 7 at 10, 20 and 40 mV EMF |
 | `make codes` | `sweeps/code.md` | the trim search on the transistors from 0 to 85 C in 5 C steps, and from 1.71 to 1.89 V at 0, 27 and 85 C |
 | `make crossings` | `crossings/results.md` | the crossings of the specification's ranges that the four corners leave out, with 30 seeds each |
 | `make curves` | `doc/data/` | gain, NF and S11 against frequency at the four corners after trim, and the codes over the seeds, for the datasheet |
 | `make tgc-cells` | `sweeps/tgc_cells.md` | the `tgc` transient at tt with the sequencer's cells as transistors, from the kit's cell netlists |
 
-`make tgc-cells` last ran on commit 95aed97 and passed. Its transient took 1357 s at tt, with another sweep on the machine during its first minute only, against about 55 s for the same run with the sequencer in Icarus, and gave a worst step error of 0.025 dB, as the `tgc` bench did at tt in the CI run on 95aed97. `make model-sweeps`, `make crossings`, `make curves` and `make codes` last ran on commit 95aed97, with the stage and its constant-gm reference, and passed. The model sweeps' table reads `95aed97-dirty` because `make curves` had rewritten `doc/data/` in the same clone just before it. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
+`make tgc-cells` last ran on commit 95aed97 and passed. Its transient took 1357 s at tt, with another sweep on the machine during its first minute only, against about 55 s for the same run with the sequencer in Icarus, and gave a worst step error of 0.025 dB, as the `tgc` bench did at tt in the CI run on 95aed97. `make crossings`, `make curves` and `make codes` last ran on commit 95aed97, with the stage and its constant-gm reference, and passed. The model sweeps last ran on commit ef2699d, with the stage's curve at each step, as `signoff run sweeps/model.toml -j 2` followed by `sweeps/model_table.py` (the two steps of `make model-sweeps`), and passed in 528 s. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
 
 - Over temperature and supply at tt (`make codes`), the search chose 4 at 0 C to 9 at 85 C (1.8 V), and 10 at 85 C and 1.71 or 1.74 V, the same codes as before the stage (commit ec921eb). The worst NF is 3.27 dB, at 85 C, against 3.13 dB before the stage, and the worst output common mode -48.1 dB, at 85 C and 1.71 V, against -25.3 dB before it.
 - Over the crossings (`make crossings`), every row is met. The worst NF is 3.48 dB and the least saturation margin 43 mV (M3), both at ss, 85 C, res low, where the static steps are also at their worst, 0.58 dB against the locked 1 dB. The output common mode is tightest at ff, 85 C, 1.71 V with res high, at -42.5 dB over the seeds, where the codes reach 13.
-- In the model sweeps (`sweeps/model.md`), the model's HD2 lies within 1 dB and its HD3 within 3 dB of the transistors' at 100 and about 300 mV at tt, ss_cold and ff_cold. At ss_hot its HD2 reads 2.0 to 2.3 dB low, so that corner is marked unverified.
+- In the model sweeps (`sweeps/model.md`), the model's HD2 lies within 1 dB and its HD3 within 3 dB of the transistors' at step 0, at 100 and about 300 mV, at tt, ss_cold and ff_cold. At ss_hot its HD2 reads 2.1 to 2.3 dB low, so that corner is marked unverified. At step 7 every corner is marked unverified, mostly because the model's HD2 reads low.
 
 At the model's code, against the transistors' transient, from the same table:
 
 | Corner | Code | HD2 at 100 mV | HD3 at 100 mV | HD2 at 300 mV | HD3 at 300 mV |
 |---|---|---|---|---|---|
-| tt | 6 | -52.7, -52.7 dBc | -58.2, -58.5 dBc | -43.3, -43.5 dBc | -38.9, -38.0 dBc |
-| ss_cold | 5 | -53.6, -52.9 dBc | -55.9, -56.1 dBc | -44.3, -43.8 dBc | -36.2, -35.4 dBc |
-| ss_hot | 11 | -57.5, -55.2 dBc | -60.9, -61.2 dBc | -48.1, -46.1 dBc | -42.1, -41.1 dBc |
-| ff_cold | 3 | -50.6, -50.6 dBc | -57.2, -57.4 dBc | -41.3, -41.4 dBc | -37.6, -36.8 dBc |
+| tt | 6 | -52.7, -52.7 dBc | -58.4, -58.5 dBc | -43.4, -43.5 dBc | -37.7, -38.0 dBc |
+| ss_cold | 5 | -53.6, -52.9 dBc | -56.1, -56.1 dBc | -44.3, -43.8 dBc | -35.2, -35.4 dBc |
+| ss_hot | 11 | -57.5, -55.2 dBc | -61.1, -61.2 dBc | -48.1, -46.1 dBc | -40.6, -41.1 dBc |
+| ff_cold | 3 | -50.6, -50.6 dBc | -57.5, -57.4 dBc | -41.4, -41.4 dBc | -36.6, -36.8 dBc |
 
-Each cell gives the model first, and the 300 mV columns are at 285 to 291 mV. The time-gain pair now sets the channel's HD3, and the model follows it within 0.9 dB. Its HD2 reads 2.0 to 2.3 dB low at ss_hot, a gap whose cause is still open (see `doc/failures.rst`).
+Each cell gives the model first, and the 300 mV columns are at 284 to 290 mV. The time-gain pair sets the channel's HD3 at step 0, and the model follows it within 0.5 dB. Its HD2 reads 2.1 to 2.3 dB low at ss_hot, a gap whose cause is still open (see `doc/failures.rst`).
+
+At step 7, from the same table, the model first:
+
+| Corner | Code | HD2 at 10 mV EMF | HD3 at 10 mV EMF | HD2 at 20 mV EMF | HD3 at 20 mV EMF | HD2 at 40 mV EMF | HD3 at 40 mV EMF |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | -43.4, -42.2 dBc | -51.5, -48.2 dBc | -36.8, -33.3 dBc | -34.0, -32.8 dBc | -29.6, -23.3 dBc | -18.9, -19.6 dBc |
+| ss_cold | 5 | -43.4, -41.4 dBc | -47.2, -44.2 dBc | -36.6, -30.6 dBc | -29.0, -28.6 dBc | -30.7, -20.1 dBc | -18.6, -22.8 dBc |
+| ss_hot | 11 | -47.2, -40.0 dBc | -51.8, -48.5 dBc | -41.0, -28.1 dBc | -33.7, -32.7 dBc | -30.9, -16.1 dBc | -20.1, -26.1 dBc |
+| ff_cold | 3 | -42.7, -43.2 dBc | -54.7, -51.1 dBc | -36.3, -36.7 dBc | -37.8, -36.6 dBc | -28.7, -27.0 dBc | -21.0, -20.3 dBc |
+
+The model's HD3 follows the onset within 1.2 dB at 20 mV EMF at every corner, but its HD2 at step 7 reads up to 14.8 dB low (ss_hot, 40 mV). The stage's differential sweep holds the gates at one common level, while in use they carry a common-mode tone, and at the high steps the pair's current depends strongly on that level. The model has no term for it yet.
 
 ## Sequencer
 
