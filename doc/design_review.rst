@@ -185,3 +185,83 @@ R18 to R26 come from a reading of the signed-off design by four reviewers, each 
      - The ``tgc`` bench in CI; ``make tgc-cells``
 
 Found sound by the same reviewer: power at code 15 with the stage (about 1.49 mA), headroom at 1.71 V and 0 C, follower slew, dwell = 0, restart and the two-flop synchroniser, 40 MHz slack, and the area budget.
+
+The time-gain stage as landed, and the plan for drawing the channel
+--------------------------------------------------------------------
+
+R31 to R38 come from three reviews of the landed stage and sequencer, each in a clone of its own: the analog design (operating points, tones, glitches and 30 fixed mismatch seeds on the netlists of a CI run), the logic (slips planted in copies, short starts, reset benches, the flow and its timing), and measurements by methods that the benches do not use. Those measurements agreed with the benches' NF, S11, supply rejection, step gains, input noise and power within 0.01 dB. None of the eight breaks a locked row, because every locked row is judged at step 0 with a small signal. R39 to R43 come from one reviewer of the plan for drawing the channel, who had the requirements and the plan, read the netlists, layout scripts and the PDK's rules, and tried the stacked capacitor in Magic. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - A step moves the output DC under mismatch. Over seeds 1 to 30 at tt, code 6, the differential output moved by a sigma of 0.92 mV (worst 2.20 mV) at step 1 to 0 and 2.76 mV (worst 6.54 mV) at a start, because the pair's offset sees a different degeneration at each step. Without mismatch it is flat.
+     - A claim of the documents was wrong
+     - The pair's area is four times the first cut's (24 fingers of 5/0.6 um). Over the same seeds the worst single step is 0.82 mV and the worst start 2.48 mV at tt.
+     - Project rows ``jump_step`` (at most 1 mV) and ``jump_start`` (at most 3 mV) at tt over 30 seeds; ``make jumps`` at every corner
+   * - R32
+     - The glitch row measured the mildest step. Step 1 to 0 gave 1.60 mV with the 1 mV tone (1.14 mV with none), against 0.44 mV for the 7 to 6 step that was measured.
+     - Costs margin
+     - Each switch has a half-size dummy at each end, driven in step with it, and the drivers switch in about 1 ns. Switch charge alone (no tone) is now at most 0.32 mV at any step and corner. With the tone, step 1 to 0 stays at 0.5 to 0.9 mV, because the channel's 7 MHz phase differs by about 2 degrees between steps 1 and 0 and the old tone is still at the output at the instant of the step. ``glitch_step`` is listed as unmet with its attempts.
+     - ``glitch_step`` and ``glitch_start`` over every single step at every corner; the no-tone figures of the ``glitch`` bench
+   * - R33
+     - At step 7 the tails leave saturation from about 15 mV EMF: HD3 -34.2 dBc at 20 mV EMF at tt and -29.8 dBc at ss_cold.
+     - A weakness with a number
+     - The pair's replica stands on 8 x 15 kohm instead of 6, which raises the sources to about 0.53 V at tt. The switches are lvt, so that their resistance does not grow with the higher sources, and the segments were set again.
+     - Project row ``step7_hd3`` (at most -40 dBc at 20 mV EMF) at every corner; ``make linear-range``
+   * - R34
+     - The model's distortion above step 0 was 20 to 35 dB optimistic (step 7, HD3 -62.2 dBc at 20 mV EMF against -34.2 dBc), because the stage's terms were scaled from step 0.
+     - A claim of the documents was wrong
+     - The stage's large-signal curve is fitted at every step from a sweep of its gates. Step 7's HD2 still reads low and the model is marked unverified there.
+     - ``model_compression`` at steps 0 and 7; ``make model-sweeps``
+   * - R35
+     - A start shorter than one clock is lost (188 of 1000 pulses of 5 ns start a line), and no minimum width was documented.
+     - A claim of the documents was missing
+     - start must be high and low for at least two clocks. The logic bench drives that width at 49 phases of the clock.
+     - ``logic_bench``
+   * - R36
+     - The t outputs were timed for one channel (20 fF). At 0.34 pF every output broke max capacitance and slew at the slow corner, and the flow's count did not include them.
+     - A claim of the documents was wrong
+     - 0.6 pF on each t output under a 1.5 ns max transition; start and rst_n are asynchronous inputs with a 5 ns bound; slew and capacitance violators are counted.
+     - ``flow_violations`` and the slack rows
+   * - R37
+     - The logic bench could not see the reset synchroniser or a start held through reset: two slips passed with 0 failures.
+     - A weakness
+     - The bench holds start high through some releases and raises it zero to three clocks after others, and its model releases on the second edge.
+     - Faults ``reset_sync_bypassed`` and ``start_sync_reset_high`` in ``signoff/lna.toml`` (714 and 7 174 failures on their first runs)
+   * - R38
+     - The tgc bench scored a shuffled and a rising order as 0.0000 dB, and d_cosim ran a netlist with two cells that the flow does not allow.
+     - A weakness
+     - The bench requires first, first - 1, ..., 0, each dwell clocks long, loaded two to three clocks after the start. d_cosim runs the flow's own synthesis, checked against its list of cells not to use.
+     - ``tests/test_tgc.py`` (shuffled, rising, long and short records); ``make rtl``
+   * - R39
+     - Stacking the PDK's two MIM generators on one footprint shorts the lower capacitor, and both DRC decks pass it.
+     - Breaks LVS
+     - One stacked unit drawn as its own cell, the upper capacitor turned and held 1.34 um short of the lower one's contact, LVS of the unit alone first.
+     - Not built yet; LVS of every block with a stack (listed in ``signoff/pending``)
+   * - R40
+     - A flat extraction of the channel has no cg_stage instance, so the trim search, the steps bench and the model bench cannot find M1.
+     - Blocks rows
+     - M1 found by its nets in the flattened top, with a known-answer test on a flat netlist.
+     - Not built yet (listed in ``signoff/pending``)
+   * - R41
+     - iref shared by abutment gives each of two channels 5 uA, output CM near -18 dB and the top code at 0.78 of the tt current.
+     - Blocks rows in a column of channels
+     - iref on its own pin on a side edge, only t1 to t7 crossing the channel, every second channel mirrored.
+     - Not built yet (listed in ``signoff/pending``)
+   * - R42
+     - The channel's area budget of 0.030 mm2 cannot be met (about 0.039 mm2 before wiring).
+     - A goal that fails
+     - Stacked capacitors over devices and resistors, and a goal of 0.038 mm2.
+     - Not built yet (listed in ``signoff/pending``)
+   * - R43
+     - The locked start-up row and our own had one name, so ``signoff/lna.toml`` would not load.
+     - Stops CI
+     - Our own start-up row was dropped when the lock was copied again. The locked row has the same bench and limits.
+     - ``signoff run signoff/lna.toml``

@@ -126,3 +126,25 @@ The tgc bench in a folder with capitals
 ---------------------------------------
 
 ``.ci/run`` on a clone in a folder that ``mktemp -d`` named with capitals failed both tgc rows: ngspice lowercases the whole d_cosim card, ``sim_args`` included, so Icarus was asked for ``/tmp/tmp.p5ozrsqydw/...`` and could not open it. Every earlier clean clone had a lowercase path, so the fault had not shown. The bench now copies the sequencer's program into its run folder, where ngspice runs, and names the copy ``sequencer.vvp``. A pytest case checks the card from a root with capitals, and ``signoff sim signoff/lna.toml tgc --corner tt`` in that clone then gave 0.0247 dB, as before.
+
+Offset moved the output at every step
+-------------------------------------
+
+With mismatch, a step moved the differential output DC, because the pair's offset sees the stage's gain, which is the step. Hand operating points at tt, code 6, over seeds 1 to 30 (on the CI netlists of the core) gave a worst single step of 1.57 mV and a worst start of 4.85 mV. The pair is now 24 fingers of 5/0.6 um instead of 12 of 5/0.3 um, four times the area at the same W/L, which gave 0.82 and 2.48 mV at tt and at most 0.83 and 2.64 mV at the other corners over the same seeds. The cost is gate capacitance: the channel's f-3dB at tt fell from 38.2 to 33.8 MHz and the steps' phase at 7 MHz moves more from step to step.
+
+Tails out of saturation at step 7
+---------------------------------
+
+At step 7 the string is almost open and the sources follow the gates, so the 20 mV EMF tone swings each source by about 0.18 V, and the tails, with about 0.26 V of Vds at ss_cold, left saturation. Step 7's HD3 was -32.7 dBc at tt and -27.9 dBc at ss_cold in hand transients. The pair's replica now stands on 8 x 15 kohm instead of 6, which raises the sources to 0.48 V at ss_cold and 0.53 V at tt, and HD3 at 20 mV EMF became -51 to -58 dBc over the four corners. The higher sources left the switches less overdrive, and at ss_hot the static step error grew from 0.18 to 0.45 dB. The switches are now lvt, which brought ss_hot back to 0.36 dB after the segments were set again.
+
+Switch charge at the high-gain steps
+------------------------------------
+
+Each switch takes or gives about 0.1 pC of channel and overlap charge at a step. The injection is common mode, but the pair's gates see different impedances through their couplings (dcg is light, dcs carries M2's drain and the bleed), so part of it reaches the output differentially. The larger pair doubled that (step 1 to 0 went from 1.2 to 2.9 mV without a tone at tt). Faster drivers without dummies made it 13 mV. Half-size dummies at both ends of each switch, driven by an inverter from the switch's own gate, left 0.7 to 1.2 mV, because the dummies' edge lagged. The dummies' driver now takes its input one stage before the switch's driver, with a strong pfet and a weak nfet, so that the dummies let go of their charge while the switch takes its own and turn on while it lets go. Without a tone every single step is then at most 0.32 mV and a start at most 2.1 mV at the four corners (hand transients). The dummies add capacitance at the open taps, so step 7's output common mode at ss_hot went from -28 to -22 dB, still inside its -20 dB row.
+
+With the 1 mV tone, step 1 to 0 still departs 0.5 to 0.9 mV from its settled tone. The departure is already there at the instant of the step, before any switch moves: the channel's 7 MHz response lags about 2 degrees more at step 0 than at step 1, so the step-1 tone, phased to cross zero there at step 0, does not. That is a property of the stage's input capacitance, which changes with the degeneration, and not of switch charge. Three attempts (dummies with the switch's own gate as their drive, dummies with the split drive and faster drivers, and the first-cut pair with the split drive) all left 0.64 to 0.68 mV at tt, so ``glitch_step`` is listed as unmet.
+
+The model picks a neighbouring code at ss_cold
+----------------------------------------------
+
+After these changes the trim search at ss_cold finds M1's noise at codes 5 and 6 equal within 0.01 % on the transistors, so the cancellation lies midway between two codes. The model is within 0.4 % of the transistors at each code and picks 5 where the transistors pick 6 (``signoff sim signoff/lna.toml model --corner ss_cold``), so ``model_trim_code`` fails there. The model's NF at both codes is within 0.03 dB of the transistors'. This is listed as unmet.
