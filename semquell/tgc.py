@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import shutil
 import sys
@@ -24,9 +25,11 @@ SEQUENCE_START = 2e-6
 SEQUENCE_STOP = 10.2e-6
 GLITCH_EMF = 1e-3
 GLITCH_START = 2e-6       # every line rises at once: step 0 to step 7
-GLITCH_STEP = 3.5e-6      # t7 falls: step 7 to step 6
-GLITCH_STOP = 5e-6
+GLITCH_SPACING = 1e-6     # seven periods, then t7 falls, and so on down to t1
+GLITCH_STOP = GLITCH_START + (FIRST + 1) * GLITCH_SPACING
+GLITCH_SEQUENCE = [0, *range(FIRST, -1, -1)]
 WAVE = "tgc_wave.txt"
+QUIET_WAVE = "tgc_quiet_wave.txt"
 WAVE_COLUMNS = ["out", *(f"line{line}" for line in LINES)]   # after the time column
 MINUTES = {"sequence": 20, "glitch": 10, "cells": 60}
 
@@ -58,13 +61,35 @@ def step_figures(columns, threshold):
     return errors, worst_step, worst, steps
 
 
-def glitch_figures(columns):
-    """Glitches in volts at the start (every pair switches) and at the single step after it."""
+def glitch_figures(columns, threshold):
+    """{(from step, to step): glitch in volts} at every change of step that the lines show.
+
+    The lines must go from step 0 to 7 and then down one step at a time to 0, and each step
+    must last long enough for the fit of the tone that it settles to.
+    """
+    lines = [columns[f"line{line}"] for line in LINES]
+    least = steptone.FIT_DELAY + steptone.FIT_CYCLES / steptone.SIGNAL_HZ
     try:
-        return (steptone.glitch(columns["time"], columns["out"], GLITCH_START),
-                steptone.glitch(columns["time"], columns["out"], GLITCH_STEP))
+        sequence = steptone.intervals(columns["time"], lines, threshold)
+        steps = [step for step, _, _ in sequence]
+        if steps != GLITCH_SEQUENCE:
+            raise ValueError(f"the steps seen are {steps}, not {GLITCH_SEQUENCE}")
+        found = {}
+        for (before, _, _), (after, start, stop) in zip(sequence, sequence[1:]):
+            if stop - start < least:
+                raise ValueError(f"step {after} lasts {(stop - start) * 1e9:.0f} ns, less than the fit needs")
+            found[before, after] = steptone.glitch(columns["time"], columns["out"], start)
     except ValueError as error:
         raise BenchError(f"glitch: {error}") from None
+    return found
+
+
+def worst_glitch(glitches):
+    """The start's glitch, and (step pair, glitch) of the worst single step; of equal glitches the higher step."""
+    start = glitches[0, FIRST]
+    singles = sorted((pair for pair in glitches if pair != (0, FIRST)), reverse=True)
+    pair = max(singles, key=lambda each: glitches[each])
+    return start, pair, glitches[pair]
 
 
 # DECKS
@@ -148,18 +173,54 @@ def sequence_deck(setting, vdd, transistors=False):
     return lines + record(SEQUENCE_STOP)
 
 
-def glitch_deck(setting, vdd):
-    lines = channel(setting, f"Semquell channel, glitch of a start and of one step, corner {setting.corner}", GLITCH_EMF)
-    high, rise = f"{vdd:g}", f"{EDGE:g}"
-    lines += ["", "* TIME-GAIN LINES: ALL RISE, THEN T7 FALLS"]
+def glitch_lines():
+    """The seven lines: all rise at the start, then t7 to t1 fall one at a time.
+
+    Each level at time zero is vdd times its line parameter, so that alterparam can set a step
+    for the AC points, and each instant is a parameter, so that it can be moved to a zero crossing.
+    """
+    rise = f"{EDGE:g}"
+    lines = [f".param glitch_start={GLITCH_START:g} {' '.join(f'glitch_fall{line}={glitch_instant(line):g}' for line in LINES)}"]
     for line in LINES:
-        fall = f" {GLITCH_STEP:g} {high} {GLITCH_STEP + EDGE:g} 0" if line == FIRST else ""
-        lines.append(f"vline{line} step_drive{line} 0 pwl(0 0 {GLITCH_START:g} 0 {GLITCH_START + EDGE:g} {high}{fall})")
-    # The tone's phase is set from an AC point at step 0 so that the output crosses zero at both steps,
-    # where the change of gain alone moves it least.
-    phase = ["ac lin 1 7e6 7e6", "let lag = -180 / pi * cph(v(outp) - v(outn))",
-             f"alter @vsrc[sin] = [ 0 {GLITCH_EMF:g} {steptone.SIGNAL_HZ:g} 0 0 $&lag ]"]
-    return lines + ["", *record(GLITCH_STOP, prelude=phase)]
+        level = f"{{vdd*line{line}}}"
+        lines.append(f"vline{line} step_drive{line} 0 pwl(0 {level} {{glitch_start}} {level} {{glitch_start+{rise}}} {{vdd}} "
+                     f"{{glitch_fall{line}}} {{vdd}} {{glitch_fall{line}+{rise}}} 0)")
+    return lines
+
+
+def glitch_instant(line):
+    """Nominal time at which line falls, a whole number of periods after the start."""
+    return GLITCH_START + (FIRST + 1 - line) * GLITCH_SPACING
+
+
+def glitch_control():
+    """AC phases at every step, and each instant moved to where the output crosses zero."""
+    lines = ["set numdgt=10"]
+    for step in range(FIRST + 1):
+        lines += [*(f"alterparam line{line}={int(line <= step)}" for line in LINES), "reset",
+                  f"ac lin 1 {steptone.SIGNAL_HZ:g} {steptone.SIGNAL_HZ:g}", "let phase_now = cph(v(outp) - v(outn))",
+                  f"set phase{step} = $&phase_now", "destroy all"]
+
+    # The source is phased so that step 0 crosses zero a whole number of half periods from time zero.
+    # Each instant then moves by the mean phase of the steps before and after it, because the output
+    # lags up to 7 degrees less at the higher steps, which would leave about 0.4 mV of the tone at step 6.
+    lines += [*(f"alterparam line{line}=0" for line in LINES), f"let omega = {2 * math.pi * steptone.SIGNAL_HZ:.12g}",
+              *(f"let phase{step} = $phase{step}" for step in range(FIRST + 1)), "let lag = -180 / pi * phase0",
+              f"let instant = {GLITCH_START:g} + (phase0 - (phase0 + phase{FIRST}) / 2) / omega", "alterparam glitch_start = $&instant"]
+    for line in reversed(LINES):
+        lines += [f"let instant = {glitch_instant(line):g} + (phase0 - (phase{line} + phase{line - 1}) / 2) / omega",
+                  f"alterparam glitch_fall{line} = $&instant"]
+    lines += ["reset", f"print {' '.join(f'phase{step}' for step in range(FIRST + 1))}",
+              f"alter @vsrc[sin] = [ 0 {GLITCH_EMF:g} {steptone.SIGNAL_HZ:g} 0 0 $&lag ]"]
+    return lines
+
+
+def glitch_deck(setting):
+    lines = channel(setting, f"Semquell channel, glitch of a start and of every single step, corner {setting.corner}", GLITCH_EMF)
+    lines += ["", "* TIME-GAIN LINES: ALL RISE, THEN T7 TO T1 FALL IN TURN", *glitch_lines()]
+    toned = record(GLITCH_STOP, prelude=glitch_control())
+    quiet = ["destroy all", f"alter @vsrc[sin] = [ 0 0 {steptone.SIGNAL_HZ:g} 0 0 0 ]", *record(GLITCH_STOP, QUIET_WAVE)[1:-2]]
+    return lines + ["", *toned[:-2], *quiet, *toned[-2:]]
 
 
 # MAIN
@@ -178,8 +239,11 @@ def main(argv=None):
         bench.read_circuit(setting)
         vdd = bench.number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
         if found.run == "glitch":
-            bench.run(setting, "glitch", glitch_deck(setting, vdd), MINUTES["glitch"])
-            start, step = glitch_figures(read_wave(bench.written(setting.folder / WAVE), WAVE_COLUMNS))
+            text = bench.run(setting, "glitch", glitch_deck(setting), MINUTES["glitch"])
+            if bench.FALLBACK.search(text):
+                raise BenchError("an operating point fell back to ngspice's transient operating point")
+            toned, quiet = (glitch_figures(read_wave(bench.written(setting.folder / name), WAVE_COLUMNS), vdd / 2)
+                            for name in (WAVE, QUIET_WAVE))
         else:
             deck = sequence_deck(setting, vdd, transistors=found.run == "cells")
             text = bench.run(setting, found.run, deck, MINUTES[found.run])
@@ -193,8 +257,13 @@ def main(argv=None):
     except SystemExit as error:
         return error.code
     if found.run == "glitch":
-        print(f"glitch_start_mv = {start * 1e3:.4f}")
-        print(f"glitch_step_mv = {step * 1e3:.4f}")
+        for before, after in toned:
+            print(f"# step {before} to {after}: {toned[before, after] * 1e3:.4f} mV, {quiet[before, after] * 1e3:.4f} mV with no tone")
+        for suffix, glitches in (("", toned), ("_quiet", quiet)):
+            start, (before, after), step = worst_glitch(glitches)
+            print(f"# worst single step{suffix.replace('_', ' ')}: {before} to {after}")
+            print(f"glitch_start{suffix}_mv = {start * 1e3:.4f}")
+            print(f"glitch_step{suffix}_mv = {step * 1e3:.4f}")
         return 0
     for each in sorted(steps, key=lambda each: each.step):
         print(f"# step {each.step}: {each.amplitude * 1e3:.3f} mV peak, error {errors[each.step]:+.3f} dB")

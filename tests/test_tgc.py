@@ -49,14 +49,73 @@ def test_a_sequence_that_stops_short_fails():
         tgc.step_figures(short, 0.9)
 
 
-def test_glitch_at_the_start_and_the_step():
-    quarter = 0.25 / HZ
-    columns = staircase([0.0] * 8, dwell=1.5e-6, first=7, peak=0.008)
-    columns["out"] = [v + (4e-3 if abs(t - tgc.GLITCH_START - quarter) < 1.5e-9 else 0) - (1e-3 if abs(t - tgc.GLITCH_STEP - quarter) < 1.5e-9 else 0)
-                      for t, v in zip(columns["time"], columns["out"])]
-    start, step = tgc.glitch_figures(columns)
+def glitch_run(pulses, gains_db=(0, -21, -18, -15, -12, -9, -6, -3, 0), spacing=tgc.GLITCH_SPACING, step=0.5e-9, peak=0.03):
+    """Columns of the glitch transient: steps 0, 7, 6, ... 0 from GLITCH_START, a tone crossing zero at each
+    instant, and a pulse of the given height a quarter period after each instant."""
+    columns = {name: [] for name in ["time", *NAMES]}
+    instants = [tgc.GLITCH_START + index * spacing for index in range(len(tgc.GLITCH_SEQUENCE) - 1)]
+    stop = instants[-1] + spacing
+    for index in range(round(stop / step) + 1):
+        t = index * step
+        slot = sum(t >= instant for instant in instants)
+        current = tgc.GLITCH_SEQUENCE[slot]
+        value = peak * 10 ** (gains_db[slot] / 20) * math.sin(2 * math.pi * HZ * t)
+        if slot:
+            value += pulses[slot - 1] if abs(t - instants[slot - 1] - 0.25 / HZ) < 1.5e-9 else 0
+        columns["time"].append(t)
+        columns["out"].append(value)
+        for line in range(1, 8):
+            columns[f"line{line}"].append(1.8 if line <= current else 0.0)
+    return columns
+
+
+def test_every_glitch_is_found_with_its_size():
+    pulses = [4e-3, 0.2e-3, -0.3e-3, 0.4e-3, 0.5e-3, 0.6e-3, 0.7e-3, -1.6e-3]
+    glitches = tgc.glitch_figures(glitch_run(pulses), 0.9)
+    assert list(glitches) == list(zip(tgc.GLITCH_SEQUENCE, tgc.GLITCH_SEQUENCE[1:]))
+    for pulse, pair in zip(pulses, glitches):
+        assert glitches[pair] == pytest.approx(abs(pulse), rel=0.05), pair
+    start, pair, worst = tgc.worst_glitch(glitches)
     assert start == pytest.approx(4e-3, rel=0.05)
-    assert step == pytest.approx(1e-3, rel=0.05)
+    assert pair == (1, 0)
+    assert worst == pytest.approx(1.6e-3, rel=0.05)
+
+
+def test_the_worst_single_step_is_found_in_either_order():
+    pulses = [0.1e-3, 1.2e-3, 0.9e-3, 0.8e-3, 0.7e-3, 0.6e-3, 0.5e-3, 0.4e-3]
+    start, pair, worst = tgc.worst_glitch(tgc.glitch_figures(glitch_run(pulses), 0.9))
+    assert start == pytest.approx(0.1e-3, rel=0.05)
+    assert pair == (7, 6)
+    assert worst == pytest.approx(1.2e-3, rel=0.05)
+
+
+def test_with_no_tone_the_level_is_the_reference():
+    pulses = [0.5e-3] * 7 + [0.9e-3]
+    columns = glitch_run(pulses, peak=0.0)
+    columns["out"] = [value + 0.02 for value in columns["out"]]
+    start, pair, worst = tgc.worst_glitch(tgc.glitch_figures(columns, 0.9))
+    assert start == pytest.approx(0.5e-3, rel=0.05)
+    assert (pair, worst) == ((1, 0), pytest.approx(0.9e-3, rel=0.05))
+
+
+def test_a_missing_step_fails():
+    columns = glitch_run([0.1e-3] * 8)
+    columns["line3"] = [1.8 if line2 > 0.9 else 0.0 for line2 in columns["line2"]]
+    with pytest.raises(BenchError, match="steps seen"):
+        tgc.glitch_figures(columns, 0.9)
+
+
+def test_a_step_too_short_for_the_fit_fails():
+    with pytest.raises(BenchError, match="less than the fit needs"):
+        tgc.glitch_figures(glitch_run([0.1e-3] * 8, spacing=0.9e-6), 0.9)
+
+
+def test_the_glitch_instants_leave_room_for_the_fit():
+    least = tgc.steptone.FIT_DELAY + tgc.steptone.FIT_CYCLES / HZ
+    assert tgc.GLITCH_SPACING > least + 20e-9
+    assert round(tgc.GLITCH_SPACING * HZ * 2, 9) == round(tgc.GLITCH_SPACING * HZ * 2)
+    assert [tgc.glitch_instant(line) for line in (7, 1)] == [pytest.approx(3e-6), pytest.approx(9e-6)]
+    assert tgc.GLITCH_STOP == pytest.approx(10e-6)
 
 
 def test_a_wave_file_is_read_by_its_header():
