@@ -8,7 +8,7 @@ CORNER ?= tt
 DRAWN := cg_stage cs_stage trim_dac loads
 COMMIT = $(shell git rev-parse --short HEAD)
 
-.PHONY: all model characterise layout extract plot plots test pytest signoff crossings codes curves model-sweeps rtl flow tgc-cells tgc-plot clean
+.PHONY: all model characterise layout extract plot plots test pytest signoff crossings codes curves model-sweeps rtl flow tgc-cells tgc-plot jumps linear-range clean
 
 all: model layout extract rtl characterise
 
@@ -113,6 +113,16 @@ curves: extract
 model-sweeps: model extract
 	signoff run sweeps/model.toml; status=$$?; \
 	$(PYTHON) sweeps/model_table.py build/signoff/model sweeps/model.md doc/data || exit 1; exit $$status
+
+# OUTPUT OFFSET JUMPS OVER THE SEEDS AT EVERY CORNER, OUTSIDE CI
+jumps: extract
+	signoff run sweeps/jumps.toml -j 2; status=$$?; \
+	$(PYTHON) sweeps/jumps_table.py build/signoff/jumps sweeps/jumps.md $(COMMIT) || exit 1; exit $$status
+
+# LINEAR INPUT RANGE AT EVERY STEP, OUTSIDE CI
+linear-range: extract
+	signoff run sweeps/linear_range.toml -j 2; status=$$?; \
+	$(PYTHON) sweeps/linear_range_table.py build/signoff/linear_range sweeps/linear_range.md $(COMMIT) || exit 1; exit $$status
 
 # DATASHEET PLOTS FROM doc/data, COMMITTED
 plots:
