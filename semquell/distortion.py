@@ -1,11 +1,10 @@
-import argparse
 import math
-import os
 import sys
 
 from . import bench, model, netlist
 from .bench import BenchError
 from .model import solve
+from .steptone import window
 
 SIGNAL_HZ = model.SIGNAL_HZ
 NOMINAL_CODE = 6
@@ -19,12 +18,6 @@ ORDERS = 3
 WAVE = "distortion_wave.txt"
 MINUTES = 10
 
-# LINEAR RANGE SEARCH
-LIMIT_DBC = -40.0
-RANGE_LOW = 2e-3         # EMF that must meet the limit
-RANGE_HIGH = 64e-3       # EMF that must miss it
-HALVINGS = 7             # each halves the bracket's ratio, to within 2.7 % here
-
 
 # HARMONICS
 
@@ -34,15 +27,16 @@ def harmonic_fit(times, values, hertz=SIGNAL_HZ, cycles=CYCLES, orders=ORDERS):
     The slope takes up what is left of the coupling capacitors' settling, which would
     otherwise leak into the harmonics.
     """
-    if len(times) != len(values) or len(times) < 2:
-        raise ValueError("a waveform needs two or more points, one value for each time")
-    start = times[-1] - cycles / hertz
+    if len(times) != len(values) or not times:
+        raise ValueError("a waveform needs one value for each time")
+    stop = times[-1]
+    start = stop - cycles / hertz
     if times[0] > start + 1e-15:
         raise ValueError(f"the waveform is shorter than {cycles} cycles")
-    points = [(t, v) for t, v in zip(times, values) if t >= start - 1e-15]
+    points = list(zip(*window(times, values, start, stop)))
     if len(points) < 20 * cycles * orders:
         raise ValueError(f"{len(points)} points are too few for harmonic {orders}")
-    middle = (points[0][0] + points[-1][0]) / 2
+    middle = (start + stop) / 2
     omega = 2 * math.pi * hertz
 
     def basis(t):
@@ -100,80 +94,19 @@ def measure(setting, step, emf, name="distortion"):
     return wave_distortion(bench.written(setting.folder / WAVE), f"{name} wave at {emf * 1e3:g} mV")
 
 
-# LINEAR RANGE
-
-def meets(hd2, hd3, limit=LIMIT_DBC):
-    return hd2 <= limit and hd3 <= limit
-
-
-def linear_range(evaluate, low=RANGE_LOW, high=RANGE_HIGH, halvings=HALVINGS):
-    """(largest EMF found to meet the limit, the least found to miss it, [(emf, hd2, hd3)] in the order tried).
-
-    Bisection on a log scale: low must meet the limit and high must miss it, or the search
-    is undecided and fails. It assumes that the distortion grows with the EMF between the two.
-    """
-    tried = []
-
-    def judge(emf):
-        hd2, hd3 = evaluate(emf)
-        tried.append((emf, hd2, hd3))
-        return meets(hd2, hd3)
-
-    if not judge(low):
-        raise BenchError(f"the distortion misses {LIMIT_DBC:g} dBc already at {low * 1e3:g} mV, the lowest EMF searched")
-    if judge(high):
-        raise BenchError(f"the distortion meets {LIMIT_DBC:g} dBc still at {high * 1e3:g} mV, the highest EMF searched")
-    for _ in range(halvings):
-        middle = math.sqrt(low * high)
-        if judge(middle):
-            low = middle
-        else:
-            high = middle
-    return low, high, tried
-
-
 # MAIN
 
-def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m semquell.distortion", allow_abbrev=False)
-    parser.add_argument("run", nargs="?", choices=("step7", "range"), default="step7")
-    return parser.parse_known_args(argv)
-
-
-def range_step(environment):
-    """The step of a range run, from the sweep's gain_step parameter."""
-    word = environment.get("SIGNOFF_GAIN_STEP", "")
-    value = bench.number(word, "SIGNOFF_GAIN_STEP") if word else None
-    if value is None or value != int(value) or int(value) not in range(8):
-        raise BenchError(f"SIGNOFF_GAIN_STEP = '{word}' names no step 0 to 7")
-    return int(value)
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def main():
     try:
-        found, rest = arguments(argv)
-        setting = bench.setting_from_environment(cells=bench.arguments(rest).cells)
+        setting = bench.setting_from_environment(cells=bench.arguments().cells)
         bench.read_circuit(setting)
-        if found.run == "step7":
-            hd2, hd3 = measure(setting, STEP, EMF)
-        else:
-            step = range_step(os.environ)
-            low, high, tried = linear_range(lambda emf: measure(setting, step, emf, name=f"range_{emf * 1e6:.0f}uv"))
+        hd2, hd3 = measure(setting, STEP, EMF)
     except (BenchError, netlist.NetlistError, OSError) as error:
         print(f"distortion: {error}", file=sys.stderr)
         return 1
-    except SystemExit as error:
-        return error.code
-    if found.run == "step7":
-        print(f"# step {STEP}, code {NOMINAL_CODE}, {EMF * 1e3:g} mV EMF")
-        print(f"hd2_step7_dbc = {hd2:.3f}")
-        print(f"hd3_step7_dbc = {hd3:.3f}")
-        return 0
-    for emf, hd2, hd3 in tried:
-        print(f"# {emf * 1e3:.3f} mV: HD2 {hd2:.2f} dBc, HD3 {hd3:.2f} dBc, {'meets' if meets(hd2, hd3) else 'misses'} {LIMIT_DBC:g} dBc")
-    print(f"# step {step}: meets at {low * 1e3:.3f} mV, misses at {high * 1e3:.3f} mV")
-    print(f"linear_emf_mv = {low * 1e3:.3f}")
+    print(f"# step {STEP}, code {NOMINAL_CODE}, {EMF * 1e3:g} mV EMF")
+    print(f"hd2_step7_dbc = {hd2:.3f}")
+    print(f"hd3_step7_dbc = {hd3:.3f}")
     return 0
 
 

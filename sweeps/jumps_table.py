@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sweep_values import read_values, read_verdict
+from sweep_values import read_values, read_verdict, write_table
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from semquell import jumps  # noqa: E402
@@ -88,15 +88,5 @@ def table(folder, config_path, commit):
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
-    if len(argv) != 4:
-        print("usage: jumps_table.py RESULTS_FOLDER TABLE.md COMMIT", file=sys.stderr)
-        return 2
-    text = table(argv[1], CONFIG, argv[3])
-    Path(argv[2]).write_text(text)
-    print(text, end="")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(write_table(sys.argv, table, CONFIG))

@@ -3,10 +3,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sweep_values import read_values, read_verdict
+from sweep_values import read_values, read_verdict, write_table
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from semquell import distortion  # noqa: E402
+from semquell import distortion, linear_range  # noqa: E402
 
 CONFIG = "sweeps/linear_range.toml"
 ROW = "linear_range"
@@ -58,18 +58,18 @@ def table(folder, config_path, commit):
         values[parse_where(where)] = value
         logs[parse_where(where)] = folder / "spec" / BENCH / where.replace(" ", "_").replace("=", "_") / "command.log"
 
-    resolution = (distortion.RANGE_HIGH / distortion.RANGE_LOW) ** (0.5 ** distortion.HALVINGS) - 1
+    resolution = (linear_range.RANGE_HIGH / linear_range.RANGE_LOW) ** (0.5 ** linear_range.HALVINGS) - 1
     lines = [
         "# Linear input range at each step",
         "",
         f"Written by `sweeps/linear_range_table.py` from `make linear-range` (`signoff run {config_path}`) on commit {commit}, "
         f"whose verdict was {verdict}.",
         f"Each figure is the largest source EMF at 7 MHz, through 500 ohm, at which both HD2 and HD3 of v(outp) - v(outn) are at or below "
-        f"{distortion.LIMIT_DBC:g} dBc, with the channel at the nominal code {distortion.NOMINAL_CODE}. The core is extracted, and bias, "
+        f"{linear_range.LIMIT_DBC:g} dBc, with the channel at the nominal code {distortion.NOMINAL_CODE}. The core is extracted, and bias, "
         "the time-gain stage and the followers are schematics.",
         "",
-        f"The EMF was found by bisection on a log scale between {distortion.RANGE_LOW * 1e3:g} mV, which must meet the limit, and "
-        f"{distortion.RANGE_HIGH * 1e3:g} mV, which must miss it, halved {distortion.HALVINGS} times, so each figure lies within "
+        f"The EMF was found by bisection on a log scale between {linear_range.RANGE_LOW * 1e3:g} mV, which must meet the limit, and "
+        f"{linear_range.RANGE_HIGH * 1e3:g} mV, which must miss it, halved {linear_range.HALVINGS} times, so each figure lies within "
         f"{resolution * 100:.1f} % below the edge. The search assumes that the distortion rises with the EMF between the two. "
         f"Every trial is one transient that settles for {distortion.SETTLE * 1e6:g} us and then records {distortion.CYCLES} cycles "
         f"at a fixed {distortion.TIME_STEP * 1e9:g} ns step, and the harmonics are fitted over those cycles with an offset and a slope. "
@@ -91,15 +91,5 @@ def table(folder, config_path, commit):
     return "\n".join(lines) + "\n"
 
 
-def main(argv):
-    if len(argv) != 4:
-        print("usage: linear_range_table.py RESULTS_FOLDER TABLE.md COMMIT", file=sys.stderr)
-        return 2
-    text = table(argv[1], CONFIG, argv[3])
-    Path(argv[2]).write_text(text)
-    print(text, end="")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(write_table(sys.argv, table, CONFIG))

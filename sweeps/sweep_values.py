@@ -1,6 +1,7 @@
 import csv
 import json
 import math
+import sys
 from pathlib import Path
 
 
@@ -30,3 +31,14 @@ def read_verdict(path):
         raise ValueError(f"cannot read {path}: {error.strerror}") from None
     except (KeyError, TypeError, json.JSONDecodeError) as error:
         raise ValueError(f"{path} has no verdict ({error})") from None
+
+
+def write_table(argv, table, config):
+    """Command line of a table script: RESULTS_FOLDER TABLE.md COMMIT."""
+    if len(argv) != 4:
+        print(f"usage: {Path(argv[0]).name} RESULTS_FOLDER TABLE.md COMMIT", file=sys.stderr)
+        return 2
+    text = table(argv[1], config, argv[3])
+    Path(argv[2]).write_text(text)
+    print(text, end="")
+    return 0

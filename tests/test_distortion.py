@@ -75,41 +75,6 @@ def test_no_fundamental_fails():
         distortion.distortion_dbc([0.0, 1e-3, 1e-3])
 
 
-# LINEAR RANGE
-
-def law(hd2_at, hd3_at):
-    """HD2 rising 20 dB and HD3 40 dB a decade of EMF, each at -40 dBc at the given EMF."""
-    return lambda emf: (-40 + 20 * math.log10(emf / hd2_at), -40 + 40 * math.log10(emf / hd3_at))
-
-
-def test_the_range_is_found_within_the_search_resolution():
-    low, high, tried = distortion.linear_range(law(0.05, 12.2e-3))
-    assert low <= 12.2e-3 < high
-    assert high / low < 1.03
-    assert len(tried) == 2 + distortion.HALVINGS
-
-
-def test_the_range_is_set_by_either_harmonic():
-    by_hd2 = distortion.linear_range(law(9.4e-3, 0.05))[0]
-    by_hd3 = distortion.linear_range(law(0.05, 9.4e-3))[0]
-    assert by_hd2 == pytest.approx(9.4e-3, rel=0.03)
-    assert by_hd3 == pytest.approx(9.4e-3, rel=0.03)
-
-
-def test_a_range_outside_the_search_fails():
-    with pytest.raises(BenchError, match="lowest"):
-        distortion.linear_range(law(0.05, 1e-3))
-    with pytest.raises(BenchError, match="highest"):
-        distortion.linear_range(law(0.5, 0.1))
-
-
-def test_the_step_comes_from_the_sweep():
-    assert distortion.range_step({"SIGNOFF_GAIN_STEP": "7"}) == 7
-    for word in ("", "8", "2.5", "x"):
-        with pytest.raises(BenchError):
-            distortion.range_step({"SIGNOFF_GAIN_STEP": word} if word else {})
-
-
 # DECK
 
 def test_the_deck_sets_the_step_and_the_tone(tmp_path):
