@@ -83,7 +83,7 @@ def deck(setting, step, emf):
     lines = model.sine_source(bench.testbench(setting, title, code=NOMINAL_CODE), emf)
     lines += ["", ".control", "set numdgt=10", *(f"alterparam line{line}={int(line <= step)}" for line in bench.STEP_LINES), "reset",
               "save v(outp) v(outn)", f"tran {TIME_STEP:g} {STOP:.9g} {STOP - (CYCLES + 1) / SIGNAL_HZ:.9g} {TIME_STEP:g}", "linearize",
-              "let out = v(outp) - v(outn)", f"wrdata {WAVE} out", ".endc", ".end"]
+              "let out = v(outp) - v(outn)", "set wr_singlescale", "set wr_vecnames", f"wrdata {WAVE} out", ".endc", ".end"]
     return lines
 
 

@@ -81,6 +81,8 @@ def test_the_deck_sets_the_step_and_the_tone(tmp_path):
     setting = distortion.bench.Setting(tmp_path, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt")
     deck = distortion.deck(setting, 7, 20e-3)
     assert "vsrc src 0 dc 0 ac 1 sin(0 0.02 7e+06)" in deck
+    # the wave reader skips its first line as the header
+    assert deck.index("set wr_vecnames") < deck.index(f"wrdata {distortion.WAVE} out")
     assert [line for line in deck if line.startswith("alterparam")] == [f"alterparam line{line}=1" for line in range(1, 8)]
     tran = next(line for line in deck if line.startswith("tran")).split()
     assert float(tran[1]) == float(tran[4]) == distortion.TIME_STEP
