@@ -15,16 +15,16 @@ Mismatch rows give the least and greatest of 30 fixed seeds.
 
 | Row | Unit | ss_cold_rlow | ss_hot_rlow | ff_hot_lowv_rlow | ff_hot_lowv_rhigh | ff_cold_lowv | ss_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain | dB | 27.24 | 27.38 | 27.52 | 30.27 | 29.04 | 30.19 | met |
-| bandwidth | MHz | 42.19 | 36.57 | 36.76 | 32.54 | 39.59 | 32.46 | met |
-| noise_figure | dB | 2.919 | 3.483 | 3.45 | 3.075 | 2.721 | 3.121 | met |
-| s11 | dB | -24.77 | -20.48 | -20.24 | -15.58 | -23.46 | -16.2 | met |
-| output_cm | dB | -62.85 | -50.07 | -50.57 | -44.54 | -58 | -44.76 | met |
-| output_cm_mismatch | dB | -71.28 to -46.14 | -51.15 to -46.18 | -51.77 to -46.33 | -45.26 to -42.47 | -60.04 to -46.14 | -45.27 to -42.48 | met |
-| trim_range |  | 4 | 9 | 9 | 12 | 5 | 11 | met |
-| trim_range_mismatch |  | 3 to 5 | 8 to 9 | 8 to 9 | 11 to 13 | 4 to 5 | 11 to 12 | met |
+| gain | dB | 26.77 | 26.53 | 27.15 | 30.03 | 28.55 | 29.77 | met |
+| bandwidth | MHz | 37.86 | 33.6 | 33.51 | 28.84 | 34.64 | 28.97 | met |
+| noise_figure | dB | 2.899 | 3.486 | 3.435 | 3.061 | 2.704 | 3.104 | met |
+| s11 | dB | -24.32 | -20.36 | -20.11 | -15.47 | -22.87 | -16.07 | met |
+| output_cm | dB | -57.05 | -47.56 | -48.64 | -42.44 | -53.74 | -41.71 | met |
+| output_cm_mismatch | dB | -74.46 to -45.66 | -48.72 to -42.84 | -49.87 to -43 | -42.58 to -40.01 | -59.08 to -45.32 | -42.27 to -39.98 | met |
+| trim_range |  | 4 | 9 | 9 | 12 | 5 | 12 | met |
+| trim_range_mismatch |  | 3 to 5 | 8 to 9 | 8 to 10 | 12 to 13 | 4 to 5 | 11 to 12 | met |
 | saturation | mV | 55.9 | 43.2 | 46.7 | 84.7 | 78.3 | 80.7 | met |
 | stability | dB | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| step_accuracy | dB | 0.3022 | 0.5828 | 0.4493 | 0.1396 | 0.1288 | 0.1759 | met |
-| step_output_cm | dB | -46.11 | -32.8 | -33.26 | -27.51 | -40.66 | -27.6 | met |
-| step_bandwidth | MHz | 42.19 | 36.57 | 36.76 | 32.54 | 39.59 | 32.46 | met |
+| step_accuracy | dB | 0.2496 | 0.8542 | 0.2791 | 0.0291 | 0.0556 | 0.3583 | met |
+| step_output_cm | dB | -39.02 | -28.02 | -28.41 | -22.44 | -34.82 | -22.27 | met |
+| step_bandwidth | MHz | 37.86 | 33.6 | 33.51 | 28.84 | 34.64 | 28.97 | met |
