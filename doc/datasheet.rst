@@ -404,13 +404,15 @@ Time-gain steps
 
 The echo falls with depth, so the gain after the amplifier rises with time after each transmit. A stage between the drains and the followers gives eight steps of 3 dB, from step 0 (t1 to t7 low, the full gain that every binding row is judged at) to step 7 (21 dB less). The sequencer of the Logic section steps it over a receive line.
 
-The stage takes dcg and dcs through 3 pF MIM capacitors onto the gates of an NMOS pair (12 fingers of 5/0.3 um a side), biased at vbg through 500 kohm. Each side has its own tail (vbt), so no DC current crosses the degeneration between the two sources, and a step moves no bias point. The tails and the pair's bias replica (vbg) take their current from a beta multiplier in the bias block, 88 uA a tail at tt, whose current is n Vt ln(8) / R_B with R_B of res_high_po. The pair's gm then follows the poly and the temperature of its own degeneration, whose step-0 value is only about half poly, so the steps hold where the poly is low or the pair hot. The beta multiplier has a trickle start-up of about 1 % from the reference feed. An lvt cascode with its gate on vdd sits on each drain, which keeps the pair's Miller capacitance off the coupling divider and off dcg and dcs (about 96 fF at a gate at step 0). The loads are 2.9 kohm of res_high_po to vdd, and the DC-coupled followers (150 uA each) take op and on. The side driven from dcs drains into op, so outp keeps the sign of dcg.
+The stage takes dcg and dcs through 3 pF MIM capacitors onto the gates of an NMOS pair (24 fingers of 5/0.6 um a side), biased at vbg through 500 kohm. Each side has its own tail (vbt), so without mismatch no DC current crosses the degeneration between the two sources and a step moves no bias point. Under mismatch the pair's offset sees the stage's gain, which is the step, so a step moves the output's DC level (see Offset at a step below). The pair's area, four times that of the first cut, was chosen for that. Its replica stands on 8 x 15 kohm, which puts the sources near 0.53 V at tt and 0.48 V at ss_cold, so that the tails stay saturated while the sources follow the gates at step 7. The tails and the pair's bias replica (vbg) take their current from a beta multiplier in the bias block, 88 uA a tail at tt, whose current is n Vt ln(8) / R_B with R_B of res_high_po. The pair's gm then follows the poly and the temperature of its own degeneration, whose step-0 value is only about half poly, so the steps hold where the poly is low or the pair hot. The beta multiplier has a trickle start-up of about 1 % from the reference feed. An lvt cascode with its gate on vdd sits on each drain, which keeps the pair's Miller capacitance off the coupling divider and off dcg and dcs. The loads are 2.9 kohm of res_high_po to vdd, and the DC-coupled followers (150 uA each) take op and on. The side driven from dcs drains into op, so outp keeps the sign of dcg.
 
-The degeneration is a string of res_high_po segments in two mirrored halves, about 1.6 kohm at step 0 (two centre parts of 680 ohm and the on-resistance of the fourteen switches). Segment k, one part in each half, is shorted by its own pair of 60 um nfet switches while t_k is low. Step s therefore has segments 1 to s in the string, and each step opens or closes exactly one switch pair. The segments were sized from simulations of the stage in the channel at tt, because the switches, the body effect of the sources near 0.4 V and the sources' capacitance all move the steps away from the plain formula R_L / (n (R_deg / 2 + 1/gm)). The largest segments sit next to the sources. Each switch pair is driven from its t pin by its own long, weak inverter, whose edges of 2.5 to 3.5 ns spread the charge that a step injects.
+The degeneration is a string of res_high_po segments in two mirrored halves, about 1.6 kohm at step 0 (two centre parts of 400 ohm and the on-resistance of the fourteen switches). Segment k, one part in each half, is shorted by its own pair of 60 um lvt nfet switches while t_k is low. Step s therefore has segments 1 to s in the string, and each step opens or closes exactly one switch pair. The segments were sized from simulations of the stage in the channel, because the switches, the body effect of the sources near 0.53 V and the sources' capacitance all move the steps away from the plain formula R_L / (n (R_deg / 2 + 1/gm)). They put the errors at tt near -0.05 dB, between ss_hot, where the switches are slowest, and ff_cold. The largest segments sit next to the sources.
 
-The stage adds about 5.6 dB at step 0 and costs 0.13 dB of noise figure at tt (2.78 dB before it, 2.91 dB with it, from the ``steps`` runs below against the ``make test`` run on commit ec921eb). It makes about 7 % of the amplifier's own output noise at tt. Power at code 15 at tt is 2.65 mW against 2.64 mW before the stage, because the followers' 2 x 250 uA became 2 x 150 uA and the stage's tails add 2 x 88 uA. The stage's pair also rejects the common mode that the noise-cancelling stage leaves, so the output common mode after trim fell from -23.1 dB to about -45 dB at ss_hot.
+Each switch has a half-size dummy at each end, which is on while the switch is off. When a switch changes state the dummies take back its channel and overlap charge, which would otherwise reach the output through the different impedances behind the pair's two gates. Each t pin feeds two regenerating inverters, then one driver for the switch pair and one for its dummies. The dummies' driver takes its input one stage earlier and has a strong pfet and a weak nfet, so the dummies turn on as the switches let go of their charge and let go of their own as the switches take theirs. The drivers' edges are about 1 ns, so the gain changes within a nanosecond or so of the pin's edge.
 
-Static steps at the trim code (the ``steps`` bench in the ``.ci/run`` on a clean clone of commit 95aed97, core extracted, the other blocks schematic). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
+The stage adds about 5 dB at step 0 and costs 0.12 dB of noise figure at tt (2.78 dB before it, 2.90 dB with it, from the ``steps`` runs below against the ``make test`` run on commit ec921eb). It makes about 7 % of the amplifier's own output noise at tt. Power at code 15 at tt is 2.65 mW against 2.64 mW before the stage, because the followers' 2 x 250 uA became 2 x 150 uA and the stage's tails add 2 x 88 uA. The stage's pair also rejects the common mode that the noise-cancelling stage leaves, so the output common mode after trim fell from -23.1 dB to about -42 dB at ss_hot.
+
+Static steps at the trim code (``signoff sim signoff/lna.toml steps`` at the four corners on commit e678251, core extracted, the other blocks schematic). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
 
 .. list-table::
    :header-rows: 1
@@ -424,30 +426,30 @@ Static steps at the trim code (the ``steps`` bench in the ``.ci/run`` on a clean
      - NF at step 0
    * - tt
      - 6
-     - 0.057 dB
-     - -37.2 dB
-     - 38.2 MHz
-     - 2.91 dB
+     - 0.070 dB
+     - -31.8 dB
+     - 33.8 MHz
+     - 2.90 dB
    * - ss_cold
-     - 5
-     - 0.054 dB
-     - -37.0 dB
-     - 37.0 MHz
-     - 2.62 dB
+     - 6
+     - 0.066 dB
+     - -29.7 dB
+     - 32.1 MHz
+     - 2.60 dB
    * - ss_hot
-     - 11
-     - 0.176 dB
-     - -27.6 dB
-     - 32.5 MHz
-     - 3.12 dB
+     - 12
+     - 0.358 dB
+     - -22.3 dB
+     - 29.0 MHz
+     - 3.10 dB
    * - ff_cold
      - 3
-     - 0.244 dB
-     - -46.7 dB
-     - 43.0 MHz
-     - 2.89 dB
+     - 0.174 dB
+     - -39.5 dB
+     - 38.2 MHz
+     - 2.87 dB
 
-The same steps with the sequencer acting, in one transient of the whole channel (the ``tgc`` bench in the same run, code 6, 3 mV EMF at 7 MHz, first = 7, dwell = 40). Each step's tone is measured over its whole cycles after the first 250 ns of the step:
+The same steps with the sequencer acting, in one transient of the whole channel (``signoff sim signoff/lna.toml tgc`` at the four corners on the same commit, code 6, 3 mV EMF at 7 MHz, first = 7, dwell = 40). Each step's tone is measured over its whole cycles after the first 250 ns of the step:
 
 .. list-table::
    :header-rows: 1
@@ -463,45 +465,185 @@ The same steps with the sequencer acting, in one transient of the whole channel 
      - Step 7
      - Worst
    * - tt
-     - +0.018
-     - +0.007
-     - -0.008
-     - -0.020
-     - -0.025
+     - -0.026
      - -0.021
-     - -0.005
-     - 0.025 dB
+     - -0.024
+     - -0.026
+     - -0.025
+     - -0.029
+     - -0.041
+     - 0.041 dB
    * - ss_cold
-     - +0.048
-     - +0.060
+     - -0.005
+     - +0.020
+     - +0.039
      - +0.064
-     - +0.070
-     - +0.082
-     - +0.095
-     - +0.107
-     - 0.107 dB
+     - +0.092
+     - +0.109
+     - +0.101
+     - 0.109 dB
    * - ss_hot
-     - +0.128
-     - +0.180
-     - +0.198
-     - +0.203
-     - +0.204
-     - +0.202
-     - +0.198
-     - 0.204 dB
+     - +0.139
+     - +0.245
+     - +0.304
+     - +0.344
+     - +0.373
+     - +0.382
+     - +0.361
+     - 0.382 dB
    * - ff_cold
      - -0.079
+     - -0.101
+     - -0.119
+     - -0.133
      - -0.142
-     - -0.183
-     - -0.207
-     - -0.216
-     - -0.207
-     - -0.174
-     - 0.216 dB
+     - -0.149
+     - -0.148
+     - 0.149 dB
 
-The switches' resistance tracks neither the poly nor temperature, and the pair's gm follows its poly only as far as the constant-gm reference makes it, which leaves the steps up to 0.24 dB off at the four corners and up to 0.58 dB off over the crossings (ss, 85 C, res low; ``crossings/results.md``). The locked rows hold every step of the transient to 1 dB. Our own rows hold the static steps to 0.5 dB at tt, to 0.47 dB at ss_cold and ss_hot and to 0.35 dB at ff_cold (the first measurement plus at most 0.2 dB), the output common mode to -20 dB and f-3dB to 25 MHz at every step.
+The switches' resistance tracks neither the poly nor temperature, and the pair's gm follows its poly only as far as the constant-gm reference makes it, which leaves the static steps up to 0.36 dB off at the four corners and up to 0.85 dB off over the crossings (ss, 85 C, res low; ``crossings/results.md``, ``make crossings`` on commit 626af31). The locked rows hold every step of the transient to 1 dB. Our own rows hold the static steps to 0.5 dB at tt, to 0.47 dB at ss_cold and ss_hot and to 0.35 dB at ff_cold (the first measurement plus at most 0.2 dB), the output common mode to -20 dB and f-3dB to 25 MHz at every step.
 
-A step glitch is the largest departure of the differential output from the tone that it settles to, within 200 ns of the step, with 1 mV EMF at 7 MHz (``glitch`` bench). The tone's phase is set from an AC point so that the output crosses zero at the steps, where the change of gain itself moves it least. A start switches every pair at once (step 0 to 7) and gave 1.40 to 1.57 mV over the four corners. Most of that is the step-0 tone (about 30 mV peak) passing zero at 1.1 mV/ns while the drivers' edges take 2.5 to 3.5 ns. One step (7 to 6) gave 0.39 to 0.47 mV. These come from the ``glitch`` bench in the ``.ci/run`` on commit 95aed97, and our rows hold them to 2.5 mV and 0.6 mV, set from the first measurement (1.47 to 1.80 mV and 0.40 to 0.44 mV on an earlier state of this work, whose commit did not land, before the constant-gm reference).
+Offset at a step. Under mismatch the pair's offset reaches the output through the stage's gain, so every step moves the output's DC level, most at the high-gain end. The ``jumps`` bench takes the operating point at steps 0 to 7 in one run of one die at code 6. Over 30 fixed seeds (``make jumps`` on commit 5e7937e, ``sweeps/jumps.md``), in mV, with sigma the root mean square over the seeds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Single step, worst
+     - Single step, sigma
+     - Start (0 to 7), worst
+     - Start, sigma
+   * - tt
+     - 0.82
+     - 0.36
+     - 2.48
+     - 1.07
+   * - ss_cold
+     - 0.75
+     - 0.34
+     - 2.28
+     - 1.03
+   * - ss_hot
+     - 0.83
+     - 0.35
+     - 2.64
+     - 1.09
+   * - ff_cold
+     - 0.80
+     - 0.36
+     - 2.40
+     - 1.06
+
+The first cut of the stage, with a pair of a quarter of the area, gave 1.50 to 1.63 mV and 4.76 to 4.92 mV on the same seeds (``make jumps`` on commit 9f0eb1c). Our rows hold the worst of the 30 seeds at tt to 1 mV for a single step and 3 mV for a start.
+
+A step glitch is the largest departure of the differential output from the tone that it settles to, within 200 ns of the step, with 1 mV EMF at 7 MHz (``glitch`` bench). One transient runs a start (step 0 to 7, every switch pair at once) and then every single step from 7 to 6 down to 1 to 0, and a second one does the same with no tone. Each step is placed where the output crosses zero, midway between the zero crossings of the step before and the step after, because the output's phase at 7 MHz moves by about 2 degrees a step (it lags 14 degrees at step 0 and 2 to 3 degrees at steps 6 and 7). The figures below come from ``signoff sim signoff/lna.toml glitch`` at the four corners on commit e678251, each cell giving the glitch with the tone and then with none, in mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Step
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - 0 to 7
+     - 1.87, 1.23
+     - 1.76, 1.12
+     - 1.71, 2.16
+     - 1.32, 1.10
+   * - 7 to 6
+     - 0.28, 0.33
+     - 0.22, 0.28
+     - 0.22, 0.29
+     - 0.31, 0.34
+   * - 6 to 5
+     - 0.27, 0.24
+     - 0.22, 0.20
+     - 0.27, 0.24
+     - 0.29, 0.26
+   * - 5 to 4
+     - 0.31, 0.17
+     - 0.27, 0.15
+     - 0.36, 0.19
+     - 0.31, 0.21
+   * - 4 to 3
+     - 0.38, 0.15
+     - 0.35, 0.11
+     - 0.44, 0.14
+     - 0.36, 0.20
+   * - 3 to 2
+     - 0.46, 0.11
+     - 0.49, 0.07
+     - 0.51, 0.12
+     - 0.37, 0.13
+   * - 2 to 1
+     - 0.58, 0.09
+     - 0.71, 0.10
+     - 0.68, 0.11
+     - 0.41, 0.13
+   * - 1 to 0
+     - 0.64, 0.06
+     - 0.85, 0.13
+     - 0.78, 0.10
+     - 0.47, 0.10
+
+Switch charge alone (no tone) is at most 0.35 mV at a single step. With the tone, the high-gain steps depart further because the step-1 and step-0 tones differ in phase by about 2 degrees at the instant of the step, before any switch has moved. That phase walk comes from the pair's gate capacitance, which the sources bootstrap less at low degeneration. Our row holds the worst single step to 0.6 mV, which step 1 to 0 misses at tt and at both slow corners, so the row is listed as unmet with three attempts (``doc/failures.rst``). The start stays under its 2.5 mV row.
+
+Noise figure at each step, after trim, in dB (the ``steps`` runs above). Above step 0 the stage's own noise, the followers and the bias set an output floor of about 18 nV/sqrt(Hz), so NF rises as the gain falls:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10 10
+
+   * - Corner
+     - Step 0
+     - Step 1
+     - Step 2
+     - Step 3
+     - Step 4
+     - Step 5
+     - Step 6
+     - Step 7
+   * - tt
+     - 2.90
+     - 3.00
+     - 3.21
+     - 3.58
+     - 4.24
+     - 5.31
+     - 6.88
+     - 8.94
+   * - ss_cold
+     - 2.60
+     - 2.69
+     - 2.86
+     - 3.18
+     - 3.74
+     - 4.68
+     - 6.09
+     - 8.02
+   * - ss_hot
+     - 3.10
+     - 3.21
+     - 3.40
+     - 3.77
+     - 4.41
+     - 5.44
+     - 6.98
+     - 9.02
+   * - ff_cold
+     - 2.87
+     - 2.99
+     - 3.22
+     - 3.64
+     - 4.37
+     - 5.54
+     - 7.21
+     - 9.34
+
+At step 7 the string is nearly open and the sources follow the gates, so the tails must keep their saturation over the whole swing that the front end delivers. With 20 mV EMF at 7 MHz (``distortion`` bench, ``signoff sim`` at the four corners on commit e678251) HD3 is -57.4, -53.8, -50.8 and -57.4 dBc at tt, ss_cold, ss_hot and ff_cold, against our row of -40 dBc, and HD2 is -36.9, -36.0, -35.3 and -36.1 dBc. The first cut gave HD3 of -32.8 dBc at tt and -28.1 dBc at ss_cold. HD2 at step 7 is the common-mode distortion of the front end, which the pair rejects less when it is heavily degenerated.
 
 .. figure:: tgc_steps.png
 

@@ -1,7 +1,12 @@
 """Writes the table of `make tgc-cells` from its run folder, failures included."""
 import json
+import re
 import sys
 from pathlib import Path
+
+
+STEP = re.compile(r"^# step (?P<step>\d): (?P<amplitude>\S+) mV peak, error (?P<error>\S+) dB$")
+TIMING = re.compile(r"^# (step \d loaded .*)$")
 
 
 def main(folder, output, commit):
@@ -19,11 +24,12 @@ def main(folder, output, commit):
     for log in logs:
         corner = log.parent.name
         for line in log.read_text().splitlines():
-            if line.startswith("# step "):
-                step, rest = line[len("# step "):].split(":", 1)
-                amplitude = rest.split("mV")[0].strip()
-                error = rest.split("error")[1].replace("dB", "").strip()
-                lines.append(f"| {corner} | {step} | {amplitude} | {error} |")
+            step = STEP.match(line)
+            timing = TIMING.match(line)
+            if step:
+                lines.append(f"| {corner} | {step['step']} | {step['amplitude']} | {step['error']} |")
+            elif timing:
+                lines += ["", f"{corner}: {timing[1]}", ""]
             elif line.startswith("worst_step_error_db"):
                 lines += ["", f"{corner}: {line}", ""]
     Path(output).write_text("\n".join(lines) + "\n")

@@ -40,8 +40,8 @@ The nominal trim code is 6, the code that cancels at tt. The datasheet, `doc/dat
 | CS stage | `spice/cs_stage.spice` | M2 and its replica diode (four of M2's fingers), Cc2, gate bias resistor, pfet bleed |
 | Loads | `spice/loads.spice` | R_CG (7 units) and R_CS (2 units) of res_high_po, with dummies |
 | Trim DAC | `spice/trim_dac.spice` | 12 base units and binary legs of 2.62 uA units, each leg steered to vbcs or to a dump diode |
-| Bias | `spice/bias.spice` | reference mirror, M1 and M3 replicas, DAC bias, the bleed's bias from one finger of M2 on vbcs, a constant-gm reference (beta multiplier) feeding the time-gain pair replica (vbg) and tail diode (vbt), follower sink bias, filters |
-| Time-gain stage | `spice/tgc_stage.spice` | AC coupling from dcg and dcs, cascoded NMOS pair on two tails, switched degeneration string with its switch drivers, loads |
+| Bias | `spice/bias.spice` | reference mirror, M1 and M3 replicas, DAC bias, the bleed's bias from one finger of M2 on vbcs, a constant-gm reference (beta multiplier) feeding the time-gain pair replica (one pair finger on 8 x 15 kohm, vbg) and tail diode (vbt), follower sink bias, filters |
+| Time-gain stage | `spice/tgc_stage.spice` | AC coupling from dcg and dcs, cascoded NMOS pair (24 fingers of 5/0.6 um a side) on two tails, switched degeneration string of lvt switches, each with a half-size dummy at both ends, the switch and dummy drivers, loads |
 | Follower | `spice/follower.spice` | nfet_01v8_lvt follower DC-coupled from the stage, sink |
 | Top | `spice/lna.spice` | the blocks above, the time-gain stage on the drains and one follower on each of its outputs |
 
@@ -139,12 +139,14 @@ The chosen codes over the 30 seeds reach 3 at ff_cold and 12 at ss_hot, against 
 
 ![Stepped tone](doc/tgc_steps.png)
 
-All four planted faults are caught:
+All six planted faults are caught:
 
 - R_CS built from one of its two segments, planted in both the schematic and the layout script, pushes the code to 15 at every corner and fails trim_range in `signoff/lna.toml`.
 - The loads wired to the wrong drains in the top cell leave every block as it was, so the model, fitted from the blocks, still puts R_CG on dcg, and it disagrees with the transistors on the model row.
 - An R_CS strap moved onto an end dummy fails LVS in `signoff/loads.toml`.
 - The sequencer's dwell count reloaded with dwell instead of dwell - 1 fails the logic bench.
+- The reset synchroniser bypassed (reset_n taken straight from rst_n) fails the logic bench.
+- The start synchroniser reset to ones fails the logic bench.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
 

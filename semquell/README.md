@@ -56,6 +56,18 @@ At each step s (t1 to ts high) the bench runs the 7 MHz point, the sweep and a 7
 
 Each step's gain, error, noise figure, common mode and f-3dB are printed as `#` notes and written to `steps.csv` in the run folder. The bench fails on every condition that fails the trim search, and when the log holds the steps' start, the code or a step other than once.
 
+## The stage beyond step 0
+
+Three more benches judge the time-gain stage where the small-signal step-0 rows do not look.
+
+| Bench | Command | Figures |
+| --- | --- | --- |
+| jumps | `python3 -m semquell.jumps` | `jump_step_mv`, the largest change of v(outp) - v(outn) at one single step, and `jump_start_mv`, the change from step 0 to step 7, from DC operating points at steps 0 to 7 in one run (one die), code 6 |
+| glitch | `python3 -m semquell.tgc glitch` | `glitch_start_mv` and `glitch_step_mv` (the worst of the seven single steps), the largest departure from the settled tone within 200 ns of the step, with a 1 mV EMF tone at 7 MHz; the same with no tone as `glitch_start_quiet_mv` and `glitch_step_quiet_mv` |
+| distortion | `python3 -m semquell.distortion` | `hd2_step7_dbc` and `hd3_step7_dbc` of the differential output at step 7, 20 mV EMF at 7 MHz, over 20 cycles at a fixed timestep after 7 us |
+
+The jumps deck holds its operating points to vntol = 1e-9 V, because the default left one step 0.7 uV off without mismatch. The glitch bench runs a start and then every single step 1 us apart, each placed where the output crosses zero, midway between the zero crossings of the step before and the step after, which it takes from an AC point at each step. `python3 -m semquell.linear_range` (`make linear-range`) finds, at one step, the largest EMF at which both HD2 and HD3 stay at or below -40 dBc, by bisection on a log scale between 2 and 64 mV.
+
 ## Saturation check
 
 `python3 -m semquell.sat` runs an operating point at each code and reads `vds` and `vdsat` of every transistor with `print @device[...]`. The margin is |vds| - |vdsat|, because pfets and devices drawn with drain and source swapped read negative. `margin_mv` is the least margin over every checked transistor and every code, `vin_v` is v(in) at the code that sets it, and a `#` line names the device and the code.
