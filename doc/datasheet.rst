@@ -645,6 +645,42 @@ Noise figure at each step, after trim, in dB (the ``steps`` runs above). Above s
 
 At step 7 the string is nearly open and the sources follow the gates, so the tails must keep their saturation over the whole swing that the front end delivers. With 20 mV EMF at 7 MHz (``distortion`` bench, ``signoff sim`` at the four corners on commit e678251) HD3 is -57.4, -53.8, -50.8 and -57.4 dBc at tt, ss_cold, ss_hot and ff_cold, against our row of -40 dBc, and HD2 is -36.9, -36.0, -35.3 and -36.1 dBc. The first cut gave HD3 of -32.8 dBc at tt and -28.1 dBc at ss_cold. HD2 at step 7 is the common-mode distortion of the front end, which the pair rejects less when it is heavily degenerated.
 
+The linear input range is the largest source EMF at 7 MHz at which both HD2 and HD3 of the differential output stay at or below -40 dBc, at code 6 (``make linear-range`` on commit 5e7937e, ``sweeps/linear_range.md``, found by bisection to within 2.7 %), in mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Corner
+     - Step 0
+     - Step 1
+     - Step 2
+     - Step 3
+     - Step 4
+     - Step 5
+     - Step 6
+     - Step 7
+   * - tt
+     - 9.6
+     - 14.1
+     - 14.8
+     - 14.8
+     - 14.4
+     - 14.4
+     - 14.1
+     - 14.1
+   * - ss_hot
+     - 10.7
+     - 12.6
+     - 13.3
+     - 13.3
+     - 13.3
+     - 13.0
+     - 13.0
+     - 13.0
+
+HD3 of the pair sets the range at step 0, and HD2 of the front end at every other step. The first cut of the stage gave 9.4 and 12.3 mV at steps 0 and 7 at tt (``make linear-range`` on commit c44d51b).
+
 .. figure:: tgc_steps.png
 
    The differential output of the ``tgc`` transient at tt: step 0, the start, then steps 7 down to 0 at 1 us a step.
@@ -805,8 +841,8 @@ The model has been compared with the transistors at large signal for 7 MHz tones
 
 The model does not cover these:
 
-- HD2 is not verified at ss_hot, nor HD2 and HD3 at step 7. In the ``make model-sweeps`` run on commit ef2699d (``sweeps/model.md``), which checks 100 and about 300 mV of differential output at step 0 and 10, 20 and 40 mV EMF at step 7 against the transistors' transient, the model's HD2 lies within 1 dB and its HD3 within 3 dB at step 0 at tt, ss_cold and ff_cold. At ss_hot and step 0 its HD3 agrees within 1 dB, but its HD2 reads 2.1 to 2.3 dB low (-57.5 against -55.2 dBc at 100 mV), a cause we have not found.
-- At step 7 the model's HD3 lies within 1.2 dB of the transistors' at 20 mV EMF at every corner and at 40 mV at tt and ff_cold. It reads 3.0 to 3.6 dB low at 10 mV, and 4.2 and 6.0 dB high at 40 mV at ss_cold and ss_hot. Its HD2 at step 7 reads low, by 1.1 to 6.3 dB at tt and by 7.2 to 14.8 dB at ss_hot (-30.9 against -16.1 dBc at 40 mV EMF), and is within 2 dB only at ff_cold. The likely cause is the gates' common level. The differential sweep holds it fixed, but in use the gates carry a common-mode tone of 3 to 4 % of the differential one at tt (a transient of the transistors at step 7 that we ran by hand), and at the high steps the pair's differential current depends strongly on the common level as the low side's tail leaves saturation. The model has no such cross term, and we have not tried one yet.
+- Distortion is not verified. In the ``make model-sweeps`` run on commit f7af9ce (``sweeps/model.md``), on the repaired time-gain stage, which checks 100 and about 300 mV of differential output at step 0 and 10, 20 and 40 mV EMF at step 7 against the transistors' transient, the model's HD3 at step 0 reads 16 to 24 dB low at every corner (-76.3 against -58.3 dBc at 100 mV at tt). On the first cut of the stage (run on commit ef2699d) it agreed within 1 dB at every corner, and the transistors' HD3 has not moved, so the stage's fitted curve at step 0 no longer carries the pair's third-order term. Its cause is open. The model's HD2 at step 0 reads 0.9 to 3.5 dB low at tt, ss_cold and ff_cold and up to 6 dB low at ss_hot.
+- At step 7 the model is verified at 10 mV EMF at tt and ff_cold only. Elsewhere its HD3 reads 4 to 19 dB low and its HD2 up to 15.6 dB low (ss_hot, 40 mV EMF). A likely part of the step-7 gap is the gates' common level. The differential sweep holds it fixed, but in use the gates carry a common-mode tone of 3 to 4 % of the differential one at tt (a transient of the transistors at step 7 that we ran by hand on the first cut), and at the high steps the pair's differential current depends on the common level. The model has no such cross term, and we have not tried one yet.
 - The bias currents are those of a 10 uA reference, so the model does not follow iref. It has no supply rejection, no start-up and no mismatch.
 - Noise is placed per device. The correlated noise of the bias lines is lumped into M1's and M3's sources, which sets the 100 kHz figure above.
 

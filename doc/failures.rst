@@ -148,3 +148,8 @@ The model picks a neighbouring code at ss_cold
 ----------------------------------------------
 
 After these changes the trim search at ss_cold finds M1's noise at codes 5 and 6 equal within 0.01 % on the transistors, so the cancellation lies midway between two codes. The model is within 0.4 % of the transistors at each code and picks 5 where the transistors pick 6 (``signoff sim signoff/lna.toml model --corner ss_cold``), so ``model_trim_code`` fails there. The model's NF at both codes is within 0.03 dB of the transistors'. This is listed as unmet.
+
+The model's step-0 distortion after the stage's repair
+------------------------------------------------------
+
+The stage's large-signal curve is now fitted at each step, from a sweep of the pair's gates, with terms up to the seventh order. On the first cut of the stage that gave the model's HD3 at step 0 within 1 dB of the transistors' at every corner (``make model-sweeps`` on commit ef2699d). On the repaired stage (a pair of four times the area, sources 0.15 V higher) the same sweeps read the model's HD3 at step 0 16 to 24 dB low at every corner (``make model-sweeps`` on commit f7af9ce), while the transistors' HD3 is where it was (-58.3 against -58.5 dBc at 100 mV at tt). The model's gain, noise, steps and compression still agree with the transistors within their rows. The cause has not been found, and the datasheet marks the model's distortion unverified.

@@ -198,22 +198,23 @@ Records too long for CI are make targets whose tables are committed with the run
 | `make curves` | `doc/data/` | gain, NF and S11 against frequency at the four corners after trim, and the codes over the seeds, for the datasheet |
 | `make tgc-cells` | `sweeps/tgc_cells.md` | the `tgc` transient at tt with the sequencer's cells as transistors, from the kit's cell netlists |
 
-`make tgc-cells` last ran on commit 95aed97 and passed. Its transient took 1357 s at tt, with another sweep on the machine during its first minute only, against about 55 s for the same run with the sequencer in Icarus, and gave a worst step error of 0.025 dB, as the `tgc` bench did at tt in the CI run on 95aed97. `make crossings`, `make curves` and `make codes` last ran on commit 95aed97, with the stage and its constant-gm reference, and passed. The model sweeps last ran on commit ef2699d, with the stage's curve at each step, as `signoff run sweeps/model.toml -j 2` followed by `sweeps/model_table.py` (the two steps of `make model-sweeps`), and passed in 528 s. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics. The HD figures are at the model's own code, on the model and on those transistors.
+Every long sweep was run again on the repaired time-gain stage, each on its own, with other sweeps sharing the machine. `make crossings` ran on commit 626af31, `make jumps` and `make linear-range` on 5e7937e, and `make codes` and `make model-sweeps` were also started on 5e7937e, but their tables, written when the runs ended, name f7af9ce (the model's f7af9ce-dirty), whose circuit and benches are the same. `make tgc-cells` ran on 626af31, whose table was written again by hand with its script after the script was mended for the tgc bench's new timing line. Every one passed. `make curves` ran its sweep on f7af9ce as well. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics.
 
-- Over temperature and supply at tt (`make codes`), the search chose 4 at 0 C to 9 at 85 C (1.8 V), and 10 at 85 C and 1.71 or 1.74 V, the same codes as before the stage (commit ec921eb). The worst NF is 3.27 dB, at 85 C, against 3.13 dB before the stage, and the worst output common mode -48.1 dB, at 85 C and 1.71 V, against -25.3 dB before it.
-- Over the crossings (`make crossings`), every row is met. The worst NF is 3.48 dB and the least saturation margin 43 mV (M3), both at ss, 85 C, res low, where the static steps are also at their worst, 0.58 dB against the locked 1 dB. The output common mode is tightest at ff, 85 C, 1.71 V with res high, at -42.5 dB over the seeds, where the codes reach 13.
-- In the model sweeps (`sweeps/model.md`), the model's HD2 lies within 1 dB and its HD3 within 3 dB of the transistors' at step 0, at 100 and about 300 mV, at tt, ss_cold and ff_cold. At ss_hot its HD2 reads 2.1 to 2.3 dB low, so that corner is marked unverified. At step 7 every corner is marked unverified, mostly because the model's HD2 reads low.
+- With the sequencer's cells as transistors (`make tgc-cells`), the transient took 2031 s at tt with other sweeps on the machine and gave a worst step error of 0.042 dB, against 0.041 dB for the `tgc` bench at tt with the sequencer in Icarus.
+- Over temperature and supply at tt (`make codes`), the search chose 4 at 0 C to 9 at 85 C (1.8 V), and up to 10 at 85 C and low supply, as before the repair. The worst NF is 3.26 dB and the worst output common mode -45.7 dB, both at 85 C.
+- Over the crossings (`make crossings`), every row is met. The worst NF is 3.49 dB at ss, 85 C, res low, and the least saturation margin 43 mV (M3) at the same crossing, where the static steps are also at their worst, 0.85 dB against the locked 1 dB (0.58 dB before the repair). The output common mode is tightest at ss_hot and at ff, 85 C, 1.71 V with res high, at -40.0 dB over the seeds (the codes reach 13 at the latter), and the output common mode at step 7 is -22.3 to -22.4 dB at that crossing and at ss_hot.
+- In the model sweeps (`sweeps/model.md`), the model's HD2 at step 0 reads 0.9 to 3.5 dB low at tt, ss_cold and ff_cold and up to 6 dB low at ss_hot, but its HD3 at step 0 now reads 16 to 24 dB low at every corner (-76.3 against -58.3 dBc at 100 mV at tt), where it agreed within 1 dB before the stage's repair. At step 7 it is verified at 10 mV EMF at tt and ff_cold only. The model is therefore unverified for distortion at both steps, and the cause of the step-0 gap is open (see `doc/failures.rst`). Its small-signal rows and its compression, which is what the `model_compression` row holds, agree with the transistors.
 
-At the model's code, against the transistors' transient, from the same table:
+At the model's code, against the transistors' transient, from the same table (step 0, each cell the model first):
 
 | Corner | Code | HD2 at 100 mV | HD3 at 100 mV | HD2 at 300 mV | HD3 at 300 mV |
 |---|---|---|---|---|---|
-| tt | 6 | -52.7, -52.7 dBc | -58.4, -58.5 dBc | -43.4, -43.5 dBc | -37.7, -38.0 dBc |
-| ss_cold | 5 | -53.6, -52.9 dBc | -56.1, -56.1 dBc | -44.3, -43.8 dBc | -35.2, -35.4 dBc |
-| ss_hot | 11 | -57.5, -55.2 dBc | -61.1, -61.2 dBc | -48.1, -46.1 dBc | -40.6, -41.1 dBc |
-| ff_cold | 3 | -50.6, -50.6 dBc | -57.5, -57.4 dBc | -41.4, -41.4 dBc | -36.6, -36.8 dBc |
+| tt | 6 | -52.4, -50.7 dBc | -76.3, -58.3 dBc | -42.9, -41.2 dBc | -61.1, -37.9 dBc |
+| ss_cold | 5 | -53.3, -50.0 dBc | -77.2, -55.8 dBc | -44.0, -40.5 dBc | -51.4, -35.2 dBc |
+| ss_hot | 12 | -57.8, -51.8 dBc | -76.4, -60.7 dBc | -48.4, -42.4 dBc | -64.6, -40.7 dBc |
+| ff_cold | 3 | -50.1, -49.2 dBc | -76.4, -57.3 dBc | -40.7, -39.8 dBc | -56.6, -36.7 dBc |
 
-Each cell gives the model first, and the 300 mV columns are at 284 to 290 mV. The time-gain pair sets the channel's HD3 at step 0, and the model follows it within 0.5 dB. Its HD2 reads 2.1 to 2.3 dB low at ss_hot, a gap whose cause is still open (see `doc/failures.rst`).
+The 300 mV columns are at 298 to 299 mV.
 
 At step 7, from the same table, the model first:
 
