@@ -144,7 +144,7 @@ The two mismatch rows are judged over 30 fixed-seed samples at each of the four 
 Results
 -------
 
-Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff run`` of ``signoff/lna.toml`` ended SIGNOFF PASS) on a clean clone of commit 95aed97, at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each, with the time-gain stage at step 0 unless the row steps it. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics with estimated wire loads. "After trim" means at the code that the trim search chose in the same run, at that corner or sample.
+Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff run`` of ``signoff/lna.toml`` ended SIGNOFF OPEN, with the two rows of our own named below listed as unmet) on a clean clone of commit f7af9ce, at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each, with the time-gain stage at step 0 unless the row steps it. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics with estimated wire loads. "After trim" means at the code that the trim search chose in the same run, at that corner or sample.
 
 .. list-table::
    :header-rows: 1
@@ -159,56 +159,56 @@ Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff ru
      - Bench
    * - gain
      - at least 20 dB
-     - 27.75 dB
+     - 27.20 dB
      - ff_cold
      - after
      - core extracted
      - trim
    * - bandwidth
      - at least 15 MHz
-     - 32.5 MHz
+     - 29.0 MHz
      - ss_hot
      - after
      - core extracted
      - trim
    * - noise_figure
      - at most 4.5 dB
-     - 3.12 dB
+     - 3.10 dB
      - ss_hot
      - after
      - core extracted
      - trim
    * - s11
      - at most -10 dB
-     - -16.2 dB
+     - -16.1 dB
      - ss_hot
      - after
      - core extracted
      - trim
    * - output_cm
      - at most -20 dB
-     - -44.8 dB
+     - -41.7 dB
      - ss_hot
      - after
      - core extracted
      - trim
    * - output_cm_mismatch
      - at most -20 dB
-     - -42.5 dB
-     - ss_hot, sample 30
+     - -40.0 dB
+     - ss_hot, sample 25
      - after
      - core extracted
      - trim, 30 seeds a corner
    * - trim_range
      - 1 to 14
-     - 3 and 11
+     - 3 to 12
      - ff_cold, ss_hot
      - after
      - core extracted
      - trim
    * - trim_range_mismatch
      - 1 to 14
-     - 3 and 12
+     - 3 to 12
      - ff_cold, ss_hot
      - after
      - core extracted
@@ -222,21 +222,21 @@ Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff ru
      - power
    * - saturation
      - at least 0 mV
-     - 92.2 mV (M3)
+     - 92.2 mV
      - ss_cold
      - all 16 codes
      - core extracted
      - sat
    * - function_typical
      - at least 20 dB
-     - 29.1 dB
+     - 28.7 dB
      - tt
      - code 6
      - core extracted
      - tran
    * - function
      - at least 20 dB
-     - 28.2 dB
+     - 27.7 dB
      - ff_cold
      - code 6
      - core extracted
@@ -250,21 +250,21 @@ Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff ru
      - ac
    * - tgc_function_typical
      - at most 1 dB
-     - 0.025 dB
+     - 0.041 dB
      - tt
      - code 6
      - core extracted
      - tgc
    * - tgc_function
      - at most 1 dB
-     - 0.216 dB
-     - ff_cold
+     - 0.382 dB
+     - ss_hot
      - code 6
      - core extracted
      - tgc
    * - logic_bench, logic_reset
      - 0
-     - 0 and 0
+     - 0, 0
      -
      -
      - RTL
@@ -278,50 +278,50 @@ Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff ru
      - flow
    * - slack_slow, hold_slow
      - at least 0
-     - 15.148 and 0.125 ns
+     - 4.390 ns, 0.324 ns
      - slow
      -
      - routed sequencer
      - flow
    * - slack_fast, hold_fast
      - at least 0
-     - 18.511 and 0.148 ns
+     - 4.808 ns, 0.158 ns
      - fast
      -
      - routed sequencer
      - flow
    * - model
      - at most 0.5 dB
-     - 0.019 dB
-     - ff_cold
+     - 0.024 dB
+     - ss_hot
      - all 16 codes
      - model and core extracted
      - model
    * - noise_figure_typical (stretch)
      - at most 3 dB
-     - 2.91 dB
+     - 2.90 dB
      - tt
      - after
      - core extracted
      - trim
    * - hd2 (stretch)
      - at most -40 dBc
-     - -52.8 dBc
+     - -51.2 dBc
      - tt
      - code 6
      - core extracted
      - tran
 
-Our model rows hold the model to the same transistors: its noise figure at the trim search's code within 0.5 dB (worst 0.042 dB, ff_cold), its choice of code (the same at every corner), its fundamental at 0.05 to 0.2 V EMF at step 0 within 1.5 dB (worst 0.41 dB, ss_hot; the row now takes step 7 as well, see Verilog-A model) and its gain at each step within 0.5 dB (worst 0.015 dB, ss_cold). The ``startup`` row holds the constant-gm reference's current after vdd and iref ramp from zero to 2.5 to 8 uA, and it came up to 3.57 to 5.01 uA. Our rows for the steps, the glitch and the supply are given under Time-gain steps and Supply rejection. Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
+Our model rows hold the model to the same transistors: its noise figure at the trim search's code within 0.5 dB (worst 0.042 dB, ff_cold), its choice of code (the same at tt, ss_hot and ff_cold; at ss_cold it picks 5 where the search picks 6, because M1's noise at the two codes is equal within 0.01 % on the transistors, so this row is listed as unmet), its fundamental at 0.05 to 0.2 V EMF at step 0 and at 10 to 40 mV EMF at step 7 within 1.5 dB (worst 0.64 dB, ss_hot) and its gain at each step within 0.5 dB (worst 0.023 dB, ss_hot). The locked ``startup`` row holds the constant-gm reference's current after vdd and iref ramp from zero to 2.5 to 8 uA, and it came up to 3.57 to 5.01 uA. Our rows for the steps, the offsets, the glitch, step 7's distortion and the supply are given under Time-gain steps and Supply rejection. Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
 
-Each drawn block passes its own configuration in the same run, with DRC and LVS clean and one row judged with that block extracted: s11 -16.2 dB (cg_stage), noise figure 3.12 dB (cs_stage), codes 3 to 11 (trim_dac) and gain 27.75 dB (loads).
+Each drawn block passes its own configuration in the same run, with DRC and LVS clean and one row judged with that block extracted: s11 -16.1 dB (cg_stage), noise figure 3.10 dB (cs_stage), codes 3 to 12 (trim_dac) and gain 27.20 dB (loads).
 
 Plots
 ~~~~~
 
 .. figure:: gain_nf.png
 
-   Differential gain from the source and noise figure against frequency, after trim, at the four corners, core extracted. Data: ``make curves`` (``signoff run sweeps/curves.toml``, commit 95aed97, step 0), copied by ``sweeps/collect.py`` into ``doc/data/curves_*.csv``. Plot: ``doc/plots.py`` (``make plots``).
+   Differential gain from the source and noise figure against frequency, after trim, at the four corners, core extracted. Data: ``signoff run sweeps/curves.toml`` (the sweep of ``make curves``), started on commit 5cb00c4, step 0, copied by ``sweeps/collect.py`` into ``doc/data/curves_*.csv``. Plot: ``doc/plots.py`` (``make plots``).
 
 .. figure:: s11.png
 
@@ -329,11 +329,11 @@ Plots
 
 .. figure:: codes.png
 
-   Chosen code at each corner without mismatch, and the codes of the 30 mismatch samples, from the ``.ci/run`` on a clean clone of commit 95aed97 (``doc/data/codes.csv``, written by ``sweeps/collect.py``), plotted by ``doc/plots.py``.
+   Chosen code at each corner without mismatch, and the codes of the 30 mismatch samples, from the ``.ci/run`` on a clean clone of commit f7af9ce (``doc/data/codes.csv``, written by ``sweeps/collect.py`` after that run's folder was copied into the working clone, so the file's header names the working clone's commit), plotted by ``doc/plots.py``.
 
 .. figure:: hd.png
 
-   HD2 and HD3 of the model against differential output amplitude at tt, code 6 and step 0, with the extracted transistors' transient at 100 and 300 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, commit ef2699d), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. Plot: ``doc/plots.py``.
+   HD2 and HD3 of the model against differential output amplitude at tt, code 6 and step 0, with the extracted transistors' transient at 100 and 300 mV. Data: ``make model-sweeps`` (``signoff run sweeps/model.toml``, started on commit 5e7937e, table written on f7af9ce), written by ``sweeps/model_table.py`` into ``doc/data/hd_*.csv``. On the repaired stage the model's HD3 reads 16 to 24 dB low, so the model is unverified here. Plot: ``doc/plots.py``.
 
 Trim
 ----
@@ -343,7 +343,7 @@ Finding the code in simulation
 
 The search is the ``trim`` bench. ``signoff sim signoff/lna.toml trim --corner tt`` runs it at one corner. It prints the chosen code with the gain, bandwidth, noise figure, S11 and output common mode at that code, and writes all 16 codes with M1's share and the total output noise into ``trim_codes.csv`` in the run folder. The codes are stepped with ``alterparam`` and ``reset`` in one ngspice run, so a mismatch sample keeps its draw across the codes. M1 is found by its nets, as every transistor in cg_stage with drain and source on dcg and in, so a device that extraction splits into fingers is summed as a whole.
 
-In the ``.ci/run`` on a clean clone of commit 95aed97, with the time-gain stage, the search chose the codes below, the same as in the ``make test`` run on commit ec921eb before the stage. The crossings' codes come from the ``make crossings`` run on commit 95aed97, with the stage.
+In the ``.ci/run`` on a clean clone of commit f7af9ce, with the repaired time-gain stage, the search chose the codes below. ss_cold moved from 5 to 6 and ss_hot from 11 to 12 against the first cut of the stage (commit 95aed97). The crossings' codes come from the ``make crossings`` run on commit 626af31, on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -356,10 +356,10 @@ In the ``.ci/run`` on a clean clone of commit 95aed97, with the time-gain stage,
      - 6
      - 5 to 6
    * - ss_cold
-     - 5
+     - 6
      - 5 to 6
    * - ss_hot
-     - 11
+     - 12
      - 11 to 12
    * - ff_cold
      - 3
@@ -368,7 +368,7 @@ In the ``.ci/run`` on a clean clone of commit 95aed97, with the time-gain stage,
      - 4 to 12
      - 3 to 13
 
-The code follows temperature more than process. At tt and 1.8 V it rises from 4 at 0 C to 9 at 85 C, about one step every 15 C, and supply moves it by one at most (``make codes``, ``sweeps/code.md``, which also runs 1.71 to 1.89 V at 0, 27 and 85 C). The highest code over all runs, 13, comes from mismatch seeds at ff, 85 C, 1.71 V with resistors and capacitors high, where the output common mode is also tightest (-42.5 dB, ``crossings/results.md``). Both runs are on commit 95aed97, with the time-gain stage.
+The code follows temperature more than process. At tt and 1.8 V it rises from 4 at 0 C to 9 at 85 C, about one step every 15 C, and supply moves it by one at most (``make codes``, ``sweeps/code.md``, which also runs 1.71 to 1.89 V at 0, 27 and 85 C). The highest code over all runs, 13, comes from mismatch seeds at ff, 85 C, 1.71 V with resistors and capacitors high, where the output common mode is -40.0 dB over the seeds, as tight as at ss_hot (``crossings/results.md``). ``make codes`` ran on the repaired stage (started on commit 5e7937e, its table written on f7af9ce) and ``make crossings`` on commit 626af31.
 
 Window and its ends
 ~~~~~~~~~~~~~~~~~~~
@@ -385,7 +385,7 @@ M1's share of the output noise cannot be separated from the other generators at 
 - With no knowledge of the die's process or temperature, use the nominal code 6, the code that cancels at tt.
 - Where the process corner and operating temperature of a die are known, the code that the search chose at the nearest corner can be used instead.
 
-Neither choice breaks a limit in the runs made so far. In the trim bench's per-code tables (``trim_codes.csv``) of the ``.ci/run`` on commit 95aed97, every one of the 16 codes meets the gain, bandwidth, noise figure, S11 and output common-mode limits at all four corners and in all 120 mismatch samples. The same holds over the 186 runs of ``make crossings`` on the same commit, where the least margin is a noise figure of 3.67 dB at code 0 (ss, 85 C, resistors low, one seed), and the output common mode stays at or below -41.5 dB at every code. Code 6 is never more than 0.10 dB of noise figure behind the chosen code in the crossings and 0.08 dB in the CI run. The saturation check covers every code too, at ss_cold and at the crossings. The transient, stability and HD2 rows were run at code 6 only, and the power row at code 15.
+Neither choice breaks a limit in the runs made so far. In the trim bench's per-code tables (``trim_codes.csv``) of the ``.ci/run`` on commit f7af9ce, every one of the 16 codes meets the gain, bandwidth, noise figure, S11 and output common-mode limits at all four corners and in all 120 mismatch samples: the least margins are a gain of 26.3 dB (ff_cold, code 0), f-3dB of 28.2 MHz, S11 of -15.7 dB and an output common mode of -39.1 dB (ss_hot, code 15), and a noise figure of 3.35 dB (ss_hot, code 0). On the first cut of the stage the same held over the 186 runs of ``make crossings`` on commit 95aed97, where the least margin was a noise figure of 3.67 dB at code 0 (ss, 85 C, resistors low, one seed); the per-code tables of the crossings on the repaired stage were not read. The saturation check covers every code too, at ss_cold and at the crossings. The transient, stability and HD2 rows were run at code 6 only, and the power row at code 15.
 
 Noise figure
 ~~~~~~~~~~~~
@@ -410,7 +410,7 @@ The degeneration is a string of res_high_po segments in two mirrored halves, abo
 
 Each switch has a half-size dummy at each end, which is on while the switch is off. When a switch changes state the dummies take back its channel and overlap charge, which would otherwise reach the output through the different impedances behind the pair's two gates. Each t pin feeds two regenerating inverters, then one driver for the switch pair and one for its dummies. The dummies' driver takes its input one stage earlier and has a strong pfet and a weak nfet, so the dummies turn on as the switches let go of their charge and let go of their own as the switches take theirs. The drivers' edges are about 1 ns, so the gain changes within a nanosecond or so of the pin's edge.
 
-The stage adds about 5 dB at step 0 and costs 0.12 dB of noise figure at tt (2.78 dB before it, 2.90 dB with it, from the ``steps`` runs below against the ``make test`` run on commit ec921eb). It makes about 7 % of the amplifier's own output noise at tt. Power at code 15 at tt is 2.65 mW against 2.64 mW before the stage, because the followers' 2 x 250 uA became 2 x 150 uA and the stage's tails add 2 x 88 uA. The stage's pair also rejects the common mode that the noise-cancelling stage leaves, so the output common mode after trim fell from -23.1 dB to about -42 dB at ss_hot.
+The stage adds about 5 dB at step 0 and costs 0.12 dB of noise figure at tt (2.78 dB before it, 2.90 dB with it, from the ``steps`` runs below against the ``make test`` run on commit ec921eb). On the first cut of the stage it made 7.2 % of the amplifier's own output noise at tt (commit 95aed97, see the README), and that summary was not run again on the repaired stage. Power at code 15 at tt is 2.65 mW against 2.64 mW before the stage, because the followers' 2 x 250 uA became 2 x 150 uA and the stage's tails add 2 x 88 uA. The stage's pair also rejects the common mode that the noise-cancelling stage leaves, so the output common mode after trim fell from -23.1 dB to about -42 dB at ss_hot.
 
 Static steps at the trim code (``signoff sim signoff/lna.toml steps`` at the four corners on commit e678251, core extracted, the other blocks schematic). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
 
@@ -688,9 +688,9 @@ HD3 of the pair sets the range at step 0, and HD2 of the front end at every othe
 Supply rejection
 ----------------
 
-Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the stage in place the figure is 65.3, 77.9, 57.8 and 54.3 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench in the ``.ci/run`` on commit 95aed97), against our row of 50 dB. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
+Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the repaired stage the figure is 63.1, 60.2, 55.1 and 54.8 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench in the ``.ci/run`` on commit f7af9ce), against our row of 50 dB. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
 
-The noise figure at tt is about 2.9 dB (F = 1.95), so the source's own 2.83 nV/sqrt(Hz) gives an input noise of 3.96 nV/sqrt(Hz) in all. Supply noise referred to the input must stay below 0.6 nV/sqrt(Hz) to cost less than 0.1 dB. At the row's 50 dB that allows about 190 nV/sqrt(Hz) on vdd at 7 MHz, and at the worst measured 54 dB about 300 nV/sqrt(Hz). The output common mode follows the supply much more closely (about 30 dB below the gain), because the stage's loads return to vdd, so a receiver must reject it.
+The noise figure at tt is about 2.9 dB (F = 1.95), so the source's own 2.83 nV/sqrt(Hz) gives an input noise of 3.96 nV/sqrt(Hz) in all. Supply noise referred to the input must stay below 0.6 nV/sqrt(Hz) to cost less than 0.1 dB. At the row's 50 dB that allows about 190 nV/sqrt(Hz) on vdd at 7 MHz, and at the worst measured 54.8 dB about 330 nV/sqrt(Hz). The output common mode follows the supply much more closely (about 30 dB below the gain), because the stage's loads return to vdd, so a receiver must reject it.
 
 Changes from the 0.35 um resistive-feedback design
 --------------------------------------------------
@@ -773,7 +773,7 @@ The bench fits every parameter at its own corner in every run. It wires the bloc
 
 The high steps need their own curve. There the pair's sources follow its gates, so the tail on the low side leaves saturation, and the gain expands by about 3 dB at 40 mV EMF before it saturates, while HD3 rises by 13 to 16 dB for each doubling of the tone. Terms fitted at step 0 and scaled with each step's gain cannot show this, and a cubic cannot follow the onset, so the curve has terms up to the seventh order. The bench then runs the model and the extracted transistors at the 16 codes at step 0, and at the eight steps at the trim search's code (``model_steps``, at most 0.5 dB).
 
-In the ``.ci/run`` on a clean clone of commit 95aed97, before the stage had a curve at each step and with step-0 tones only, the model agreed with the transistors as follows:
+In the ``.ci/run`` on a clean clone of commit f7af9ce, on the repaired stage, the model agreed with the transistors as follows:
 
 .. list-table::
    :header-rows: 1
@@ -783,34 +783,34 @@ In the ``.ci/run`` on a clean clone of commit 95aed97, before the stage had a cu
      - Gain, worst of 16 codes
      - NF at the chosen code
      - Code chosen
-     - Fundamental, 0.05 to 0.2 V EMF
+     - Fundamental, six tones at steps 0 and 7
      - Gain, worst of 8 steps
    * - tt
-     - 0.017 dB
+     - 0.020 dB
      - 0.031 dB
      - 6, the same
-     - 0.36 dB
-     - 0.015 dB
+     - 0.62 dB
+     - 0.018 dB
    * - ss_cold
-     - 0.015 dB
-     - 0.028 dB
-     - 5, the same
-     - 0.32 dB
-     - 0.015 dB
+     - 0.022 dB
+     - 0.029 dB
+     - 6, the model 5
+     - 0.56 dB
+     - 0.022 dB
    * - ss_hot
-     - 0.017 dB
-     - 0.027 dB
-     - 11, the same
-     - 0.41 dB
-     - 0.014 dB
+     - 0.024 dB
+     - 0.025 dB
+     - 12, the same
+     - 0.64 dB
+     - 0.023 dB
    * - ff_cold
-     - 0.019 dB
+     - 0.020 dB
      - 0.042 dB
      - 3, the same
-     - 0.31 dB
-     - 0.013 dB
+     - 0.56 dB
+     - 0.018 dB
 
-With the curve at each step (``signoff sim signoff/lna.toml model --corner tt`` and ``--corner ss_hot`` on commit 8df9edc, 124 s and 100 s) every model row is met:
+On the first cut of the stage, with the curve at each step (``signoff sim signoff/lna.toml model --corner tt`` and ``--corner ss_hot`` on commit 8df9edc, 124 s and 100 s), every model row was met:
 
 .. list-table::
    :header-rows: 1
@@ -837,7 +837,7 @@ With the curve at each step (``signoff sim signoff/lna.toml model --corner tt`` 
 
 ss_cold and ff_cold were not run with the model bench on that commit.
 
-The model has been compared with the transistors at large signal for 7 MHz tones from 500 ohm at the trim search's code, of 0.05 to 0.2 V EMF at step 0 and of 10, 20 and 40 mV EMF at step 7. The fundamental's gain agrees within 1.5 dB, the ``model_compression`` row. At step 7 the transistors' gain rises from 8.19 to 11.34 dB over the three tones at tt, and the model's from 8.18 to 11.18 dB. Before the model had the time-gain stage (``signoff sim signoff/lna.toml model`` at each corner on an earlier state of this work, whose commit did not land) the worst differences were 0.48 to 1.07 dB, each at 0.2 V EMF. Beyond 0.2 V EMF at step 0 and 40 mV EMF at step 7 the model is bounded but not verified. At tt and code 6 the model's gain lies within 0.04 dB of the transistors from 100 kHz to 31.6 MHz and 0.47 dB below them at 100 MHz, and its noise figure within 0.17 dB from 1 MHz to 100 MHz. Below 1 MHz its noise figure reads high, 13.9 against 13.2 dB at 316 kHz and 31.4 against 29.9 dB at 100 kHz (``make model-sweeps`` against ``make curves``, both on commit 95aed97).
+The model has been compared with the transistors at large signal for 7 MHz tones from 500 ohm at the trim search's code, of 0.05 to 0.2 V EMF at step 0 and of 10, 20 and 40 mV EMF at step 7. The fundamental's gain agrees within 1.5 dB, the ``model_compression`` row. At step 7 the transistors' gain rises from 7.70 to 8.10 dB over the three tones at tt, and the model's from 7.68 to 7.93 dB, in the ``.ci/run`` on commit f7af9ce. On the first cut of the stage, whose tails left saturation earlier, the transistors' gain rose from 8.19 to 11.34 dB (commit 8df9edc). Before the model had the time-gain stage (``signoff sim signoff/lna.toml model`` at each corner on an earlier state of this work, whose commit did not land) the worst differences were 0.48 to 1.07 dB, each at 0.2 V EMF. Beyond 0.2 V EMF at step 0 and 40 mV EMF at step 7 the model is bounded but not verified. At tt and code 6 the model's gain lies within 0.04 dB of the transistors from 100 kHz to 31.6 MHz and 0.47 dB below them at 100 MHz, and its noise figure within 0.17 dB from 1 MHz to 100 MHz. Below 1 MHz its noise figure reads high, 13.9 against 13.2 dB at 316 kHz and 31.4 against 29.9 dB at 100 kHz (``make model-sweeps`` against ``make curves``, both on commit 95aed97).
 
 The model does not cover these:
 

@@ -208,7 +208,7 @@ R31 to R38 come from three reviews of the landed stage and sequencer, each in a 
    * - R32
      - The glitch row measured the mildest step. Step 1 to 0 gave 1.60 mV with the 1 mV tone (1.14 mV with none), against 0.44 mV for the 7 to 6 step that was measured.
      - Costs margin
-     - Each switch has a half-size dummy at each end, driven in step with it, and the drivers switch in about 1 ns. Switch charge alone (no tone) is now at most 0.32 mV at any step and corner. With the tone, step 1 to 0 stays at 0.5 to 0.9 mV, because the channel's 7 MHz phase differs by about 2 degrees between steps 1 and 0 and the old tone is still at the output at the instant of the step. ``glitch_step`` is listed as unmet with its attempts.
+     - Each switch has a half-size dummy at each end, driven in step with it, and the drivers switch in about 1 ns. Switch charge alone (no tone) is now at most 0.35 mV at any single step and corner. With the tone, step 1 to 0 stays at 0.5 to 0.9 mV, because the channel's 7 MHz phase differs by about 2 degrees between steps 1 and 0 and the old tone is still at the output at the instant of the step. ``glitch_step`` is listed as unmet with its attempts.
      - ``glitch_step`` and ``glitch_start`` over every single step at every corner; the no-tone figures of the ``glitch`` bench
    * - R33
      - At step 7 the tails leave saturation from about 15 mV EMF: HD3 -34.2 dBc at 20 mV EMF at tt and -29.8 dBc at ss_cold.

@@ -140,7 +140,7 @@ At step 7 the string is almost open and the sources follow the gates, so the 20 
 Switch charge at the high-gain steps
 ------------------------------------
 
-Each switch takes or gives about 0.1 pC of channel and overlap charge at a step. The injection is common mode, but the pair's gates see different impedances through their couplings (dcg is light, dcs carries M2's drain and the bleed), so part of it reaches the output differentially. The larger pair doubled that (step 1 to 0 went from 1.2 to 2.9 mV without a tone at tt). Faster drivers without dummies made it 13 mV. Half-size dummies at both ends of each switch, driven by an inverter from the switch's own gate, left 0.7 to 1.2 mV, because the dummies' edge lagged. The dummies' driver now takes its input one stage before the switch's driver, with a strong pfet and a weak nfet, so that the dummies let go of their charge while the switch takes its own and turn on while it lets go. Without a tone every single step is then at most 0.32 mV and a start at most 2.1 mV at the four corners (hand transients). The dummies add capacitance at the open taps, so step 7's output common mode at ss_hot went from -28 to -22 dB, still inside its -20 dB row.
+Each switch takes or gives about 0.1 pC of channel and overlap charge at a step. The injection is common mode, but the pair's gates see different impedances through their couplings (dcg is light, dcs carries M2's drain and the bleed), so part of it reaches the output differentially. The larger pair doubled that (step 1 to 0 went from 1.2 to 2.9 mV without a tone at tt). Faster drivers without dummies made it 13 mV. Half-size dummies at both ends of each switch, driven by an inverter from the switch's own gate, left 0.7 to 1.2 mV, because the dummies' edge lagged. The dummies' driver now takes its input one stage before the switch's driver, with a strong pfet and a weak nfet, so that the dummies let go of their charge while the switch takes its own and turn on while it lets go. Without a tone every single step is then at most 0.35 mV and a start at most 2.2 mV at the four corners (``signoff sim signoff/lna.toml glitch`` on commit e678251). The dummies add capacitance at the open taps, so step 7's output common mode at ss_hot went from -28 to -22 dB, still inside its -20 dB row.
 
 With the 1 mV tone, step 1 to 0 still departs 0.5 to 0.9 mV from its settled tone. The departure is already there at the instant of the step, before any switch moves: the channel's 7 MHz response lags about 2 degrees more at step 0 than at step 1, so the step-1 tone, phased to cross zero there at step 0, does not. That is a property of the stage's input capacitance, which changes with the degeneration, and not of switch charge. Three attempts (dummies with the switch's own gate as their drive, dummies with the split drive and faster drivers, and the first-cut pair with the split drive) all left 0.64 to 0.68 mV at tt, so ``glitch_step`` is listed as unmet.
 

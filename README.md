@@ -82,60 +82,64 @@ Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires 
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`) on a clean clone of commit 95aed97, at the four corners of the specification, with the time-gain stage at step 0 unless a row says otherwise. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics. signoff labels such rows "met on the schematic", because three blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
+The figures below come from one `.ci/run` (`make test`) on a clean clone of commit f7af9ce, at the four corners of the specification, with the time-gain stage at step 0 unless a row says otherwise. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics. signoff labels such rows "met on the schematic", because three blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
 
 | Row | Figure | Limit | Worst | Where | Trim | Netlist |
 |---|---|---|---|---|---|---|
-| gain | differential gain from the source at 7 MHz | at least 20 dB | 27.75 dB | ff_cold | after | core extracted |
-| bandwidth | upper -3 dB frequency | at least 15 MHz | 32.5 MHz | ss_hot | after | core extracted |
-| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 3.12 dB | ss_hot | after | core extracted |
-| s11 | input S11 at 7 MHz | at most -10 dB | -16.2 dB | ss_hot | after | core extracted |
-| output_cm | output common mode over differential | at most -20 dB | -44.8 dB | ss_hot | after | core extracted |
-| output_cm_mismatch | the same, 30 samples at each corner | at most -20 dB | -42.5 dB | ss_hot | after | core extracted |
-| trim_range | chosen code | 1 to 14 | 3 to 11 | ff_cold, ss_hot | after | core extracted |
+| gain | differential gain from the source at 7 MHz | at least 20 dB | 27.20 dB | ff_cold | after | core extracted |
+| bandwidth | upper -3 dB frequency | at least 15 MHz | 29.0 MHz | ss_hot | after | core extracted |
+| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 3.10 dB | ss_hot | after | core extracted |
+| s11 | input S11 at 7 MHz | at most -10 dB | -16.1 dB | ss_hot | after | core extracted |
+| output_cm | output common mode over differential | at most -20 dB | -41.7 dB | ss_hot | after | core extracted |
+| output_cm_mismatch | the same, 30 samples at each corner | at most -20 dB | -40.0 dB | ss_hot | after | core extracted |
+| trim_range | chosen code | 1 to 14 | 3 to 12 | ff_cold, ss_hot | after | core extracted |
 | trim_range_mismatch | chosen code, 30 samples at each corner | 1 to 14 | 3 to 12 | ff_cold, ss_hot | after | core extracted |
 | power | supply power at code 15 | at most 3 mW | 2.65 mW | tt | code 15 | core extracted |
 | saturation | least Vds - Vdsat over 16 codes | at least 0 mV | 92.2 mV | ss_cold | every code | core extracted |
-| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 29.1 dB | tt | code 6 | core extracted |
-| function | the same at every corner | at least 20 dB | 28.2 dB | ff_cold | code 6 | core extracted |
+| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 28.7 dB | tt | code 6 | core extracted |
+| function | the same at every corner | at least 20 dB | 27.7 dB | ff_cold | code 6 | core extracted |
 | stability | peaking above the 7 MHz gain | 0 to 1 dB | 0 dB | every corner | code 6 | core extracted |
-| tgc_function_typical | step error with the sequencer acting | at most 1 dB | 0.025 dB | tt | code 6 | core extracted |
-| tgc_function | the same at every corner | at most 1 dB | 0.216 dB | ff_cold | code 6 | core extracted |
+| startup | constant-gm reference's current after vdd and iref ramp from zero | 2.5 to 8 uA | 3.57 to 5.01 uA | ss_cold, ff_cold | code 15 | core extracted |
+| tgc_function_typical | step error with the sequencer acting | at most 1 dB | 0.041 dB | tt | code 6 | core extracted |
+| tgc_function | the same at every corner | at most 1 dB | 0.382 dB | ss_hot | code 6 | core extracted |
 | logic_bench, logic_reset | sequencer bench failures, unknowns after reset | 0 | 0, 0 | | | RTL |
-| flow_violations | DRC, antenna and routing violations | 0 | 0 | | | routed sequencer |
-| slack_slow, hold_slow | setup and hold slack at the slow corner | at least 0 | 15.148 ns, 0.125 ns | | | routed sequencer |
-| slack_fast, hold_fast | setup and hold slack at the fast corner | at least 0 | 18.511 ns, 0.148 ns | | | routed sequencer |
-| model | model against transistors, gain at 7 MHz, worst of 16 codes | at most 0.5 dB | 0.019 dB | ff_cold | every code | model and core extracted |
-| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.91 dB | tt | after | core extracted |
-| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -52.8 dBc | tt | code 6 | core extracted |
+| flow_violations | DRC, antenna, routing, slew and capacitance violations | 0 | 0 | | | routed sequencer |
+| slack_slow, hold_slow | setup and hold slack at the slow corner | at least 0 | 4.390 ns, 0.324 ns | | | routed sequencer |
+| slack_fast, hold_fast | setup and hold slack at the fast corner | at least 0 | 4.808 ns, 0.158 ns | | | routed sequencer |
+| model | model against transistors, gain at 7 MHz, worst of 16 codes | at most 0.5 dB | 0.024 dB | ss_hot | every code | model and core extracted |
+| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.90 dB | tt | after | core extracted |
+| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -51.2 dBc | tt | code 6 | core extracted |
 
-Our own rows, from the same run:
+The setup slack at both corners is now the 5 ns bound on the asynchronous start, not a clocked path (15.05 and 18.44 ns between flip-flops). Our own rows, from the same run:
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
-| step_accuracy_typical | static step error at the trim code | at most 0.5 dB | 0.057 dB | tt |
-| step_accuracy_slow | the same at ss_cold and ss_hot | at most 0.47 dB | 0.176 dB | ss_hot |
-| step_accuracy_fast | the same at ff_cold | at most 0.35 dB | 0.244 dB | ff_cold |
-| step_output_cm | output common mode, worst step | at most -20 dB | -27.6 dB | ss_hot |
-| step_bandwidth | f-3dB, least of the steps | at least 25 MHz | 32.5 MHz | ss_hot |
-| glitch_start | departure from the settled tone within 200 ns of a start | at most 2.5 mV | 1.57 mV | tt |
-| glitch_step | the same for one step | at most 0.6 mV | 0.47 mV | ss_cold |
-| supply_rejection | differential output from vdd ripple, referred to the gain | at least 50 dB | 54.3 dB | ff_cold |
-| startup | constant-gm reference's current after vdd and iref ramp from zero | 2.5 to 8 uA | 3.57 to 5.01 uA | ss_cold, ff_cold |
+| step_accuracy_typical | static step error at the trim code | at most 0.5 dB | 0.070 dB | tt |
+| step_accuracy_slow | the same at ss_cold and ss_hot | at most 0.47 dB | 0.358 dB | ss_hot |
+| step_accuracy_fast | the same at ff_cold | at most 0.35 dB | 0.174 dB | ff_cold |
+| step_output_cm | output common mode, worst step | at most -20 dB | -22.3 dB | ss_hot |
+| step_bandwidth | f-3dB, least of the steps | at least 25 MHz | 29.0 MHz | ss_hot |
+| jump_step | output DC change at one single step, 30 samples at tt | at most 1 mV | 0.82 mV | tt, sample 8 |
+| jump_start | output DC change from step 0 to 7, 30 samples at tt | at most 3 mV | 2.48 mV | tt, sample 8 |
+| step7_hd3 | HD3 at step 7, 20 mV EMF | at most -40 dBc | -50.8 dBc | ss_hot |
+| glitch_start | departure from the settled tone within 200 ns of a start | at most 2.5 mV | 1.87 mV | tt |
+| glitch_step | the same, worst of the seven single steps | at most 0.6 mV | 0.85 mV, not met | ss_cold, step 1 to 0 |
+| supply_rejection | differential output from vdd ripple, referred to the gain | at least 50 dB | 54.8 dB | ff_cold |
 | model_noise_figure | model against transistors, NF at the chosen code | at most 0.5 dB | 0.042 dB | ff_cold |
-| model_trim_code | the model picks the trim search's code | the same code | the same at every corner | every corner |
-| model_compression | model against transistors, fundamental at 0.05 to 0.2 V EMF | at most 1.5 dB | 0.41 dB | ss_hot |
-| model_steps | model against transistors, gain at each step | at most 0.5 dB | 0.015 dB | ss_cold |
+| model_trim_code | the model picks the trim search's code | the same code | 5 against 6, not met | ss_cold |
+| model_compression | model against transistors, fundamental at 0.05 to 0.2 V EMF at step 0 and 10 to 40 mV EMF at step 7 | at most 1.5 dB | 0.64 dB | ss_hot |
+| model_steps | model against transistors, gain at each step | at most 0.5 dB | 0.023 dB | ss_hot |
 
+`signoff/lna.toml` therefore ends SIGNOFF OPEN: glitch_step and model_trim_code are listed in `signoff/pending` with their reasons, and so are the configurations of bias, tgc_stage, the follower and the channel, which are not built yet. The glitch of step 1 to 0 with no tone is 0.06 to 0.13 mV, and the rest is the change of the channel's 7 MHz phase between steps 1 and 0 (see the datasheet and `doc/failures.rst`). At ss_cold M1's noise at codes 5 and 6 is equal within 0.01 % on the transistors, and the model picks the other one of the two.
 
-The chosen codes over the 30 seeds reach 3 at ff_cold and 12 at ss_hot, against 6, 5, 11 and 3 without mismatch at tt, ss_cold, ss_hot and ff_cold. Each drawn block also passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration, with one row judged with that block extracted and its neighbours as named in the bench's command. From the same `.ci/run`, all four SIGNOFF PASS, as did `signoff/lna.toml`:
+The chosen codes over the 30 seeds reach 3 at ff_cold and 12 at ss_hot, against 6, 6, 12 and 3 without mismatch at tt, ss_cold, ss_hot and ff_cold. Each drawn block also passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration, with one row judged with that block extracted and its neighbours as named in the bench's command. From the same `.ci/run`, all four SIGNOFF PASS:
 
 | Configuration | Row | Worst | Where |
 |---|---|---|---|
-| `signoff/cg_stage.toml` | s11 | -16.2 dB | ss_hot |
-| `signoff/cs_stage.toml` | noise_figure | 3.12 dB | ss_hot |
-| `signoff/trim_dac.toml` | trim_range | codes 3 to 11 | ff_cold, ss_hot |
-| `signoff/loads.toml` | gain | 27.75 dB | ff_cold |
+| `signoff/cg_stage.toml` | s11 | -16.1 dB | ss_hot |
+| `signoff/cs_stage.toml` | noise_figure | 3.10 dB | ss_hot |
+| `signoff/trim_dac.toml` | trim_range | codes 3 to 12 | ff_cold, ss_hot |
+| `signoff/loads.toml` | gain | 27.20 dB | ff_cold |
 
 ![Stepped tone](doc/tgc_steps.png)
 
@@ -156,7 +160,7 @@ Before the time-gain stage (commit ec921eb, core extracted) the ac bench's per-g
 
 `model/lna.va` is a Verilog-A model of the whole amplifier with the pins of `spice/lna.spice`, compiled by OpenVAF (`make model` writes `build/model/lna.osdi`, which ngspice loads with `pre_osdi`). It follows the circuit's equations: g_in + jwC_in at `in` about its bias point, the common-gate branch current into R_CG parallel C_dcg with M1's output resistance, the cancelling branch k_c gm2(code) into R_CS parallel ro2 parallel C_dcs with the bleed, the time-gain stage, each follower as a gain from op or on with an output conductance, and the supply current by code. The stage loads each drain with its input admittance (the gate resistor seen through the coupling capacitor, the pair's input capacitance, and a capacitance between dcg and dcs). Behind its coupling high-pass it has one differential transconductance for each step, a common-mode transconductance, and the load and cascode at op and on as a conductance and capacitance. The trim bits and the t lines are decoded against vdd/2, and the step is the number of t lines high. The main noise generators are current sources with fitted white, 1/f and 1/f^2 densities. The stage's noise is one source from op to on, fitted at step 0 and scaled by its measured ratio at each other step. Each branch of the core has second- and third-order terms (M2's cubic in the code).
 
-The time-gain stage has its own large-signal curve at each step. At the high steps the pair's sources follow its gates, so the tail on the low side leaves saturation and the gain expands before it saturates. At tt, code 6 and step 7 the transistors' gain rises from 8.2 dB at 10 mV EMF to 11.3 dB at 40 mV, and their HD3 from -48.3 to -32.7 and -19.6 dBc as the tone doubles (the model bench's tones in `signoff sim signoff/lna.toml model --corner tt` on commit 8df9edc). Terms fitted at step 0 and scaled with each step's gain cannot show this. The bench sweeps the pair's differential gate voltage over 1.2 V either side of zero at every step, in one deck of its own with alterparam of the t lines and reset. The gates are forced by their names inside the stage (gate_g and gate_s), because the coupling capacitors block a sweep from the drains. Each step's current is taken back through the model's limiter and fitted with terms of the second to the seventh order, in error relative to the square of the voltage, out to the reach where the current passes 0.8 of the largest that the sweep reached. A cubic cannot follow the onset of HD3 at the high steps, so the extra terms are needed. The terms are referred to the drains by the ratio of the step's 7 MHz transconductance to the sweep's slope, which must lie between 0.8 and 1.05.
+The time-gain stage has its own large-signal curve at each step. At the high steps the pair's sources follow its gates, so the tail on the low side leaves saturation and the gain expands before it saturates. At tt, code 6 and step 7 the transistors' gain rises from 8.2 dB at 10 mV EMF to 11.3 dB at 40 mV, and their HD3 from -48.3 to -32.7 and -19.6 dBc as the tone doubles (the model bench's tones in `signoff sim signoff/lna.toml model --corner tt` on commit 8df9edc, on the first cut of the stage, whose tails left saturation earlier than the repaired stage's). Terms fitted at step 0 and scaled with each step's gain cannot show this. The bench sweeps the pair's differential gate voltage over 1.2 V either side of zero at every step, in one deck of its own with alterparam of the t lines and reset. The gates are forced by their names inside the stage (gate_g and gate_s), because the coupling capacitors block a sweep from the drains. Each step's current is taken back through the model's limiter and fitted with terms of the second to the seventh order, in error relative to the square of the voltage, out to the reach where the current passes 0.8 of the largest that the sweep reached. A cubic cannot follow the onset of HD3 at the high steps, so the extra terms are needed. The terms are referred to the drains by the ratio of the step's 7 MHz transconductance to the sweep's slope, which must lie between 0.8 and 1.05.
 
 At large signal, M1's and M2's currents are bounded smoothly between zero and the current that pulls their drain to their source's rest level, the bleed stops at vdd, the time-gain stage's differential current stays within the largest that its sweep reached at the step (both tails' current at steps 0 to 3, and down to 57 uA at step 7, where the low side's tail is in triode, in the tt card of the model sweeps on commit ef2699d), each follower's level stays within the rails and it pulls down at most its sink current. Each cubic holds out to three sweep spans and runs on at its small-signal slope beyond, through a limiter with no second- or third-order term. The stage's polynomial holds out to its fitted reach in the same way.
 
@@ -164,23 +168,16 @@ The `model` bench (`semquell/model.py`) fits the parameters at its own corner in
 
 The bench then runs the model and the transistors at the 16 codes at step 0 and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. At that code it steps t1..t7 with alterparam on both, as the `steps` bench does, and prints the largest difference in the 7 MHz gain over the eight steps as `step_error_db` (row `model_steps`, at most 0.5 dB). Last, it runs a 7 MHz tone through 500 ohm at that code on both, at 0.05, 0.1 and 0.2 V EMF at step 0 and at 10, 20 and 40 mV EMF at step 7. The step-7 tones give the pair's gates about 0.18 to 0.7 V of differential swing at tt. It prints the largest difference in the fundamental's gain over the six tones as `compression_error_db` (row `model_compression`, at most 1.5 dB), and the largest at each step as a comment line. The card it fitted is left in the run folder as `lna_fit.model`.
 
-In the `.ci/run` on a clean clone of commit 95aed97 (core extracted, bias, tgc_stage and followers from schematics), before the stage had its own curve at each step and with the step-0 tones only, every model row is met:
+In the `.ci/run` on a clean clone of commit f7af9ce (core extracted, bias, tgc_stage and followers from schematics), on the repaired time-gain stage:
 
-| Corner | Gain, worst of 16 codes | NF at the chosen code | Code, both | Compression | Steps, worst of 8 |
+| Corner | Gain, worst of 16 codes | NF at the chosen code | Code, transistors and model | Compression, worst of six tones | Steps, worst of 8 |
 |---|---|---|---|---|---|
-| tt | 0.0169 dB | 0.0312 dB | 6 | 0.362 dB | 0.0146 dB |
-| ss_cold | 0.0154 dB | 0.0278 dB | 5 | 0.316 dB | 0.0151 dB |
-| ss_hot | 0.0173 dB | 0.0271 dB | 11 | 0.410 dB | 0.0137 dB |
-| ff_cold | 0.0186 dB | 0.0419 dB | 3 | 0.312 dB | 0.0131 dB |
+| tt | 0.0204 dB | 0.0314 dB | 6, 6 | 0.618 dB | 0.0184 dB |
+| ss_cold | 0.0219 dB | 0.0285 dB | 6, 5 | 0.562 dB | 0.0217 dB |
+| ss_hot | 0.0238 dB | 0.0253 dB | 12, 12 | 0.641 dB | 0.0233 dB |
+| ff_cold | 0.0199 dB | 0.0424 dB | 3, 3 | 0.564 dB | 0.0178 dB |
 
-The bench took 3.7 to 6.3 minutes a corner in that run, with the other benches sharing the machine's eight cores.
-
-With the curve at each step and the step-7 tones, `signoff sim signoff/lna.toml model --corner tt` and `--corner ss_hot` on commit 8df9edc gave the figures below, in 124 s and 100 s with three other workers on the machine. ss_cold and ff_cold were not run with the bench on that commit.
-
-| Corner | Gain, worst of 16 codes | NF at the chosen code | Code, both | Compression, step 0 | Compression, step 7 | Steps, worst of 8 |
-|---|---|---|---|---|---|---|
-| tt | 0.0169 dB | 0.0312 dB | 6 | 0.478 dB | 0.165 dB | 0.0146 dB |
-| ss_hot | 0.0173 dB | 0.0271 dB | 11 | 0.382 dB | 0.169 dB | 0.0137 dB |
+At ss_cold the model picks code 5 where the trim search picks 6, because M1's noise at the two codes is equal within 0.01 % on the transistors, so `model_trim_code` is listed as unmet. On the first cut of the stage, before it had a curve at each step, the same bench in the `.ci/run` on commit 95aed97 gave 0.015 to 0.019 dB of gain error and 0.31 to 0.41 dB of compression at step 0, with the same code at every corner.
 
 The figure `compression_error_db` is the larger of the two compression columns.
 
@@ -198,7 +195,7 @@ Records too long for CI are make targets whose tables are committed with the run
 | `make curves` | `doc/data/` | gain, NF and S11 against frequency at the four corners after trim, and the codes over the seeds, for the datasheet |
 | `make tgc-cells` | `sweeps/tgc_cells.md` | the `tgc` transient at tt with the sequencer's cells as transistors, from the kit's cell netlists |
 
-Every long sweep was run again on the repaired time-gain stage, each on its own, with other sweeps sharing the machine. `make crossings` ran on commit 626af31, `make jumps` and `make linear-range` on 5e7937e, and `make codes` and `make model-sweeps` were also started on 5e7937e, but their tables, written when the runs ended, name f7af9ce (the model's f7af9ce-dirty), whose circuit and benches are the same. `make tgc-cells` ran on 626af31, whose table was written again by hand with its script after the script was mended for the tgc bench's new timing line. Every one passed. `make curves` ran its sweep on f7af9ce as well. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics.
+Every long sweep was run again on the repaired time-gain stage, each on its own, with other sweeps sharing the machine. `make crossings` ran on commit 626af31, `make jumps` and `make linear-range` on 5e7937e, and `make codes` and `make model-sweeps` were also started on 5e7937e, but their tables, written when the runs ended, name f7af9ce (the model's f7af9ce-dirty), whose circuit and benches are the same. `make tgc-cells` ran on 626af31, whose table was written again by hand with its script after the script was mended for the tgc bench's new timing line. Every one passed. The sweep of `make curves` (`signoff run sweeps/curves.toml`) was started on 5cb00c4, and `sweeps/collect.py` then took the codes over the seeds from the `.ci/run` on f7af9ce. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics.
 
 - With the sequencer's cells as transistors (`make tgc-cells`), the transient took 2031 s at tt with other sweeps on the machine and gave a worst step error of 0.042 dB, against 0.041 dB for the `tgc` bench at tt with the sequencer in Icarus.
 - Over temperature and supply at tt (`make codes`), the search chose 4 at 0 C to 9 at 85 C (1.8 V), and up to 10 at 85 C and low supply, as before the repair. The worst NF is 3.26 dB and the worst output common mode -45.7 dB, both at 85 C.
@@ -276,7 +273,7 @@ The worst setup slack at both corners is on the 5 ns bound from start to its fir
 
 The `tgc` bench runs that program in the channel's transient with first = 7 and dwell = 40. It requires the steps 7, 6, ..., 0 after the start and nothing else, each step but the last 40 clocks long to within half a clock, and step 7 loaded two to three clocks after the start edge, with 5 ns more for the netlist's unit delays and the bridge's edge. Any other record fails with a message that names the step. Samples on which the lines of one step are still crossing apart, for at most 1 ns, belong to no step. In `signoff sim signoff/lna.toml tgc --corner tt` on commit a15f5fc, step 7 was loaded 2.54 clocks after the start edge, steps 7 to 1 lasted 40.00 clocks each and the worst step error was 0.0247 dB, at step 5.
 
-`signoff sim sweeps/tgc_cells.toml tgc_cells --corner tt` on commit a15f5fc ran the transient with the flow's netlist as transistors, and its reader stopped at one sample of the load on which t1 was still below the threshold while t2 to t7 were above it. Read again with the reader of commit 2cd7b79, which allows 1 ns of such skew, that waveform gives a load 2.44 clocks after the start edge, steps of 39.98 to 40.00 clocks and a worst step error of 0.0254 dB. `make tgc-cells` has not been run again, so `sweeps/tgc_cells.md` still holds the run on commit 95aed97.
+`signoff sim sweeps/tgc_cells.toml tgc_cells --corner tt` on commit a15f5fc ran the transient with the flow's netlist as transistors, and its reader stopped at one sample of the load on which t1 was still below the threshold while t2 to t7 were above it. Read again with the reader of commit 2cd7b79, which allows 1 ns of such skew, that waveform gives a load 2.44 clocks after the start edge, steps of 39.98 to 40.00 clocks and a worst step error of 0.0254 dB. `make tgc-cells` then ran on commit 626af31, on the repaired stage (see Long sweeps).
 
 ## Running it
 
