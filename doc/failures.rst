@@ -153,3 +153,12 @@ The model's step-0 distortion after the stage's repair
 ------------------------------------------------------
 
 The stage's large-signal curve is now fitted at each step, from a sweep of the pair's gates, with terms up to the seventh order. On the first cut of the stage that gave the model's HD3 at step 0 within 1 dB of the transistors' at every corner (``make model-sweeps`` on commit ef2699d). On the repaired stage (a pair of four times the area, sources 0.15 V higher) the same sweeps read the model's HD3 at step 0 16 to 24 dB low at every corner (``make model-sweeps`` on commit f7af9ce), while the transistors' HD3 is where it was (-58.3 against -58.5 dBc at 100 mV at tt). The model's gain, noise, steps and compression still agree with the transistors within their rows. The cause has not been found, and the datasheet marks the model's distortion unverified.
+
+Smaller failures met while repairing the steps
+----------------------------------------------
+
+- The jumps bench, run without mismatch, first showed step 1 0.7 uV away from the others. That was ngspice's default node tolerance of 1 uV, not the circuit. The deck now sets ``vntol=1e-9 reltol=1e-6``, and the levels then agree within 1e-12 V.
+- The first ``make linear-range`` ended SIGNOFF FAIL. A row that only reported the range judged nothing, and signoff refused the run. The range row now binds the figure at zero, so an undecided search fails it.
+- ``make tgc-cells`` on commit 626af31 passed its sign-off run, but its table script stopped on the tgc bench's new line about the load time, which also begins with ``# step``. The script now matches the step lines and the timing line each by its own pattern, and the table was written again from the same run.
+- On a15f5fc the transient with the sequencer's cells as transistors stopped the tgc bench's reader. At the load, t1 crossed the threshold about 1 ns after t2 to t7, so one sample showed no thermometer code. The reader now lets the lines of one step cross up to 1 ns apart.
+- OpenROAD's ``sta::max_fanout_violation_count`` crashed (signal 11) when the flow's measurement called it, with or without a max fanout set. The flow's count of violations therefore has no fanout term. Slew and capacitance violators are counted.
