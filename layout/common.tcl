@@ -15,9 +15,10 @@ namespace eval draw {
         via1 {0.26 metal1 0.05 metal2 0.05}
         via2 {0.28 metal2 0.05 metal3 0.05}
         via3 {0.32 metal3 0.06 metal4 0.065}
+        via4 {1.18 metal4 0.0 metal5 0.12}
     }
     variable via_order
-    set via_order {locali mcon metal1 via1 metal2 via2 metal3 via3 metal4}
+    set via_order {locali mcon metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
 
     proc rect {layer x1 y1 x2 y2} {
         box $x1 $y1 $x2 $y2
@@ -65,6 +66,52 @@ namespace eval draw {
         set placed [box values]
         select clear
         return $placed
+    }
+
+    # STACKED MIM UNIT
+    # cap_mim_m3_2 over cap_mim_m3_1 in parallel, built once per size as its own cell.
+    # Each generator lifts its bottom plate one metal up at one end, and the upper plate
+    # would short the lower lift, so the upper capacitor is turned 180 degrees. Its cap
+    # layer must cover the lower contact whole (cap2m.8) and keep 1.34 um from the lower
+    # lift pad (cap2m.11), which makes it 0.34 um narrower than the lower one.
+    # Plate a is metal3 and metal5, joined through the widened lower lift pad, and
+    # plate b is the shared metal4. In the unit's own coordinates the lower metal3 sheet
+    # spans 0..w+1.86 by 0..l+0.4, plate a also rises on metal4 and metal5 over x
+    # w+1.36..w+2.96, and plate b spans x -2.75..w+0.4 by -0.2..l+0.6 on metal4.
+    proc mim_stack {w l} {
+        set cell [string map {. p} [format "mim_stack_%gx%g" $w $l]]
+        set parent [cellname list self]
+        if {[lsearch [cellname list allcells] $cell] >= 0} {
+            return $cell
+        }
+        load $cell
+        draw::device sky130_fd_pr__cap_mim_m3_1 lower 0 0 w $w l $l
+        set upper_w [expr {$w - 0.34}]
+        draw::device sky130_fd_pr__cap_mim_m3_2 upper 0 0 w $upper_w l $l
+        select cell upper
+        rotate 180
+        lassign [box values] x1 y1
+        set dx [expr {$w / 2.0 - 1.175 - ($upper_w / 2.0 + 1.855) - $x1}]
+        set dy [expr {-0.205 - $y1}]
+        if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+        if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+        select clear
+
+        # lower lift pad widened and joined to the upper top plate
+        set pad [expr {$w + 1.36}]
+        draw::rect metal4 $pad 0.06 [expr {$pad + 1.6}] [expr {$l + 0.34}]
+        draw::contact via4 [expr {$pad + 0.21}] 0.41 [expr {$pad + 1.39}] [expr {$l - 0.01}]
+        draw::rect metal5 [expr {$w - 1.0}] 0.29 [expr {$pad + 1.51}] [expr {$l + 0.11}]
+        load $parent
+        return $cell
+    }
+
+    # One instance of a built cell with the lower left corner of its bounding box at x y.
+    proc place_cell {cell name x y} {
+        box $x $y $x $y
+        getcell $cell child ll
+        identify $name
+        select clear
     }
 
     # PORTS
