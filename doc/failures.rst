@@ -147,7 +147,15 @@ With the 1 mV tone, step 1 to 0 still departs 0.5 to 0.9 mV from its settled ton
 The model picks a neighbouring code at ss_cold
 ----------------------------------------------
 
-After these changes the trim search at ss_cold finds M1's noise at codes 5 and 6 equal within 0.01 % on the transistors, so the cancellation lies midway between two codes. The model is within 0.4 % of the transistors at each code and picks 5 where the transistors pick 6 (``signoff sim signoff/lna.toml model --corner ss_cold``), so ``model_trim_code`` fails there. The model's NF at both codes is within 0.03 dB of the transistors'. This is listed as unmet.
+After these changes the trim search at ss_cold finds M1's noise at codes 5 and 6 equal within 0.01 % on the transistors, so the cancellation lies midway between two codes. The model is within 0.4 % of the transistors at each code and picks 5 where the transistors pick 6 (``signoff sim signoff/lna.toml model --corner ss_cold``), so ``model_trim_code`` fails there. The model's NF at both codes is within 0.03 dB of the transistors'.
+
+Near the cancellation M1's output noise is a parabola in the code, and its curvature (about 2.4e-18 V²/Hz per code², from codes 4 to 6) puts the transistors' minimum within 0.001 code of 5.5, and the model's about 0.008 code below it. The model's gain is within 0.28 % of the transistors' (0.024 dB), and an error of that size anywhere in the two paths moves the minimum by about 0.02 code, so the row asks more of the model than its accuracy gives at this corner. Three attempts, each a full ``signoff sim signoff/lna.toml model --corner ss_cold`` on commit b7e0542 with the model changed in the work tree, still picked code 5:
+
+- M2's transfer fitted as a cubic in the code instead of a quadratic (its residual at codes 4 to 7 fell from 5e-4 to 2e-5). The model's M1 noise at codes 5 and 6 became 1.8958e-17 and 1.9045e-17 V²/Hz, against 1.8948e-17 and 1.8946e-17 on the transistors, further apart than before (1.8984e-17 and 1.9022e-17).
+- The cubic transfer, with the input's and dcs's capacitances fitted as lines in the code instead of their means (1.84 to 1.90 pF and 0.44 to 0.47 pF over the codes). That gave 1.8696e-17 and 1.8890e-17.
+- The cubic transfer with M2's output conductance also fitted as a cubic. That gave 1.8977e-17 and 1.9009e-17, the closest pair, still code 5.
+
+Each change was taken out again, so the model is as before, and ``model_trim_code`` is listed as unmet with its best figure, code 5 against 6 at ss_cold.
 
 The model's step-0 distortion after the stage's repair
 ------------------------------------------------------

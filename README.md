@@ -177,7 +177,7 @@ In the `.ci/run` on a clean clone of commit f7af9ce (core extracted, bias, tgc_s
 | ss_hot | 0.0238 dB | 0.0253 dB | 12, 12 | 0.641 dB | 0.0233 dB |
 | ff_cold | 0.0199 dB | 0.0424 dB | 3, 3 | 0.564 dB | 0.0178 dB |
 
-At ss_cold the model picks code 5 where the trim search picks 6, because M1's noise at the two codes is equal within 0.01 % on the transistors, so `model_trim_code` is listed as unmet. On the first cut of the stage, before it had a curve at each step, the same bench in the `.ci/run` on commit 95aed97 gave 0.015 to 0.019 dB of gain error and 0.31 to 0.41 dB of compression at step 0, with the same code at every corner.
+At ss_cold the model picks code 5 where the trim search picks 6, because M1's noise at the two codes is equal within 0.01 % on the transistors, so `model_trim_code` is listed as unmet. Three attempts to fit M2's branch more closely (a cubic transfer, code-dependent capacitances, a cubic output conductance) still picked code 5, and are recorded in `doc/failures.rst`. On the first cut of the stage, before it had a curve at each step, the same bench in the `.ci/run` on commit 95aed97 gave 0.015 to 0.019 dB of gain error and 0.31 to 0.41 dB of compression at step 0, with the same code at every corner.
 
 The figure `compression_error_db` is the larger of the two compression columns.
 
