@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac trim steps tran power sat supply tgc glitch jumps distortion model
 CORNER ?= tt
-DRAWN := cg_stage cs_stage trim_dac loads mim_stack
+DRAWN := cg_stage cs_stage trim_dac loads follower mim_stack
 COMMIT = $(shell git rev-parse --short HEAD)
 
 .PHONY: all model characterise layout extract plot plots test pytest signoff crossings codes curves model-sweeps rtl flow tgc-cells tgc-plot jumps linear-range clean
