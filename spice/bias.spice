@@ -51,8 +51,9 @@ xrsrc4 rsrc3 vss vss sky130_fd_pr__res_high_po w=1.41 l=64
 
 * vbsrc filter, 800 k and 3 pF (70 kHz)
 xrfsrc dsrc vbsrc vss sky130_fd_pr__res_high_po w=0.35 l=800
+* one 27 x 27 um stack holds the two former 27 um devices
 xcfsrc1 vbsrc vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcfsrc2 vbsrc vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcfsrc2 vss vbsrc sky130_fd_pr__cap_mim_m3_2 w=26.66 l=27
 
 * COMMON GATE REPLICA
 * M1 current density at 5 uA, on 90 k (6 units in series), so V(in) = 5 uA x 90 k
@@ -96,7 +97,9 @@ xpunit21 dunit dunit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=
 
 * vbunit filter, 600 k and 1.5 pF to vdd
 xrfunit dunit vbunit vss sky130_fd_pr__res_high_po w=0.35 l=600
-xcfunit vbunit vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* A 13.67 x 27 um stack gives the 1.49 pF of the former 27 um device and lines up with the 27 um stacks.
+xcfunit1 vbunit vdd sky130_fd_pr__cap_mim_m3_1 w=13.67 l=27
+xcfunit2 vdd vbunit sky130_fd_pr__cap_mim_m3_2 w=13.33 l=27
 
 * BLEED DIODE
 * Fed by one finger of M2 on vbcs, so the bleed follows M2's current over the codes and dcs
@@ -107,20 +110,23 @@ xpbleed dbleed dbleed vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd
 * vbp filter, 800 k and 3 pF to vdd (70 kHz)
 xrfbleed dbleed vbp vss sky130_fd_pr__res_high_po w=0.35 l=800
 xcfbleed1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xcfbleed2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcfbleed2 vdd vbp sky130_fd_pr__cap_mim_m3_2 w=26.66 l=27
 
 * SUPPLY FEEDFORWARD
 * 0.2 pF of the filter goes to vss, so vbp follows vdd by about 93 % and the bleed's
 * current rises with the supply. That makes up for the current that ro2 takes from dcs,
 * and dcs follows vdd as closely as dcg does.
-xcfbleed3 vbp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 7.2 x 7.1 um stack for the former 10 um device (0.21 pF)
+xcfbleed3 vbp vss sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.1
+xcfbleed4 vss vbp sky130_fd_pr__cap_mim_m3_2 w=6.86 l=7.1
 
 * FOLLOWER SINK DIODE
 xnsink dsink dsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbsink filter, 600 k and 1.5 pF, the sink gates add about 2 pF
 xrfsink dsink vbsink vss sky130_fd_pr__res_high_po w=0.35 l=600
-xcfsink vbsink vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcfsink1 vbsink vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=27
+xcfsink2 vss vbsink sky130_fd_pr__cap_mim_m3_2 w=13.33 l=27
 
 * TIME-GAIN PAIR REPLICA
 * One 5/0.6 um finger of the pair at the constant-gm current (4.4 uA at tt) on 8 x 15 k, so the pair's sources sit
@@ -146,22 +152,7 @@ xrtail stail vss vss sky130_fd_pr__res_high_po w=1.41 l=86.8
 
 * vbt filter, 600 k and 1.5 pF
 xrftail dtail vbt vss sky130_fd_pr__res_high_po w=0.35 l=600
-xcftail vbt vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcftail1 vbt vss sky130_fd_pr__cap_mim_m3_1 w=13.67 l=27
+xcftail2 vss vbt sky130_fd_pr__cap_mim_m3_2 w=13.33 l=27
 
-* WIRE LOADS
-cw_dfeed dfeed vss 10f
-cw_dsrc dsrc vss 5f
-cw_ssrc ssrc vss 10f
-cw_dcg dcg vss 5f
-cw_scg scg vss 10f
-cw_dunit dunit vss 10f
-cw_dbleed dbleed vss 5f
-cw_dsink dsink vss 5f
-cw_dgain dgain vss 5f
-cw_sgain sgain vss 10f
-cw_dtail dtail vss 5f
-cw_na na vss 5f
-cw_dgm dgm vss 5f
-cw_sgm sgm vss 5f
-cw_stail stail vss 5f
 .ends bias
