@@ -69,7 +69,7 @@ proc to_gate {type x y w l k} {
 # they cross the transistor row or rise from a capacitor plate.
 set channel_nets {vss vbcg vbg vbsrc vbunit vbp vbsink vbt ssrc scg sgain sgm stail dsrc dcg dunit dbleed dsink dgain dtail dfeed na dgm iref vbcs vdd}
 set ports {vdd vss iref vbsrc vbcg vbunit vbp vbsink vbcs vbg vbt}
-set y_channel 115.6
+set y_channel 72.0
 set y $y_channel
 set last_width 0.0
 foreach net $channel_nets {
@@ -129,13 +129,13 @@ proc drop {net layer x y from} {
 }
 
 set x0 4.0
-set x_n0 5.25
+set x_n0 5.5
 set x_vss 1.1
 set x_vbcg 2.65
 
 # FILTER AND REPLICA RESISTORS
 # Unit segments of one generator each, strapped in series on metal1, with both ends at the top
-set y_res 0.35
+set y_res 22.05
 set x $x0
 set resistors {
     xrfcg 0p35 0.35 50 2 dcg vbcg
@@ -172,53 +172,66 @@ foreach {name kind w l nx first last} $resistors {
 set x_res_end [expr {$x - 0.44}]
 
 # ring bottoms joined, to the vss riser
-draw::rect metal1 [expr {$x_vss - 0.6}] [expr {$y_res - 0.6}] $x_res_end [expr {$y_res + 0.115}]
+set x_column [expr {$x_res_end + 0.44}]
+draw::rect metal1 [expr {$x_vss - 0.6}] [expr {$y_res - 0.6}] [expr {$x_column + 1.0}] [expr {$y_res + 0.115}]
 draw::contact via1 [expr {$x_vss - 0.45}] [expr {$y_res - 0.5}] [expr {$x_vss + 0.45}] [expr {$y_res - 0.1}]
 
 # MOS CAPACITORS
-# vbcg as two rows of ten 20 x 10 um fingers, vbg as one finger beside the lower row.
-# Drains and sources go to the ring, the gate bars to risers at the edges.
-set y_mos 70.5
-set mos_pitch [expr {[span 10 10] + 0.44}]
-set x_gain [expr {$x0 + $mos_pitch}]
-foreach {name xm ym nf net} [list xcfcg_a $x0 $y_mos 10 vbcg \
-                                 xcfcg_b $x0 [expr {$y_mos + 21.7}] 10 vbcg \
-                                 xcfgain $x_gain $y_mos 1 vbg] {
+# vbcg as one row of eleven 20 x 10 um fingers under the resistors and three rows of three
+# beside the 1.41 um strings, vbg as one finger at the end of the long row. Drains and
+# sources go to the ring, the gate bars to risers.
+set y_mos 0.35
+set x_gain [expr {$x0 + [span 11 10] + 0.44}]
+set mos [list xcfcg_a $x0 $y_mos 11 xcfgain $x_gain $y_mos 1]
+for {set row 0} {$row < 3} {incr row} {
+    lappend mos xcfcg_c$row $x_column [expr {$y_res + $row * 21.7}] 3
+}
+foreach {name xm ym nf} $mos {
     lassign [fet nfet $name $xm $ym 20 10 $nf] y1 y2
     for {set k 0} {$k <= $nf} {incr k} {
         to_ring nfet $xm $ym 20 10 $k
     }
     set bar($name) [list $y1 $y2]
-    draw::rect metal1 [expr {$x_vss - 0.6}] [expr {$ym - 0.115}] [expr {$xm + 1.0}] [expr {$ym + 0.3}]
 }
-draw::contact via1 [expr {$x_vss - 0.45}] [expr {$y_mos - 0.1}] [expr {$x_vss + 0.45}] [expr {$y_mos + 0.2}]
-draw::contact via1 [expr {$x_vss - 0.45}] [expr {$y_mos + 21.6}] [expr {$x_vss + 0.45}] [expr {$y_mos + 21.9}]
-draw::rect metal1 [expr {$x_gain - 0.5}] [expr {$y_mos - 0.115}] [expr {$x_gain + 1.0}] [expr {$y_mos + 0.115}]
 
-foreach name {xcfcg_a xcfcg_b} {
-    lassign $bar($name) y1 y2
-    draw::rect metal1 [expr {$x_vbcg - 0.3}] $y1 [expr {$x0 + 1.0}] $y2
-    draw::contact via1 [expr {$x_vbcg - 0.13}] $y1 [expr {$x_vbcg + 0.13}] $y2
+# rings of the long row to the vss riser, of the column to the resistors' rail
+draw::rect metal1 [expr {$x_vss - 0.6}] [expr {$y_mos - 0.115}] [expr {$x_gain + 1.0}] [expr {$y_mos + 0.3}]
+draw::contact via1 [expr {$x_vss - 0.45}] [expr {$y_mos - 0.1}] [expr {$x_vss + 0.45}] [expr {$y_mos + 0.2}]
+draw::rect metal1 [expr {$x_column - 0.115}] [expr {$y_res - 0.6}] [expr {$x_column + 0.115}] [expr {$y_res + 43.515}]
+
+# gate risers
+proc riser {net x y1} {
+    claim metal2 $net [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $::track($net)
+    vwire metal2 $x $y1 $::track($net) 0.3
+    draw::contact via2 [expr {$x - 0.14}] [expr {$::track($net) - 0.14}] [expr {$x + 0.14}] [expr {$::track($net) + 0.14}]
+    lappend ::reach($net) $x
 }
+
 lassign $bar(xcfcg_a) y1 y2
-claim metal2 vbcg [expr {$x_vbcg - 0.15}] $y1 [expr {$x_vbcg + 0.15}] $track(vbcg)
-vwire metal2 $x_vbcg $y1 $track(vbcg) 0.3
-draw::contact via2 [expr {$x_vbcg - 0.14}] [expr {$track(vbcg) - 0.14}] [expr {$x_vbcg + 0.14}] [expr {$track(vbcg) + 0.14}]
-lappend reach(vbcg) $x_vbcg
+draw::rect metal1 [expr {$x_vbcg - 0.3}] $y1 [expr {$x0 + 1.0}] $y2
+draw::contact via1 [expr {$x_vbcg - 0.13}] $y1 [expr {$x_vbcg + 0.13}] $y2
+riser vbcg $x_vbcg $y1
+
+set x_column_riser [expr {$x_column + [span 3 10] + 0.8}]
+for {set row 0} {$row < 3} {incr row} {
+    lassign $bar(xcfcg_c$row) y1 y2
+    draw::rect metal1 [expr {$x_column + [span 3 10] - 1.0}] $y1 [expr {$x_column_riser + 0.3}] $y2
+    draw::contact via1 [expr {$x_column_riser - 0.13}] $y1 [expr {$x_column_riser + 0.13}] $y2
+}
+riser vbcg $x_column_riser [lindex $bar(xcfcg_c0) 0]
+claim metal2 vbcg [expr {$x_column_riser - 0.15}] $track(vbcg) [expr {$x_column_riser + 0.15}] $y2
+vwire metal2 $x_column_riser $track(vbcg) $y2 0.3
 
 set x_vbg [expr {$x_gain + [span 1 10] + 0.8}]
 lassign $bar(xcfgain) y1 y2
 draw::rect metal1 [expr {$x_gain + [span 1 10] - 1.0}] $y1 [expr {$x_vbg + 0.3}] $y2
 draw::contact via1 [expr {$x_vbg - 0.13}] $y1 [expr {$x_vbg + 0.13}] $y2
-claim metal2 vbg [expr {$x_vbg - 0.15}] $y1 [expr {$x_vbg + 0.15}] $track(vbg)
-vwire metal2 $x_vbg $y1 $track(vbg) 0.3
-draw::contact via2 [expr {$x_vbg - 0.14}] [expr {$track(vbg) - 0.14}] [expr {$x_vbg + 0.14}] [expr {$track(vbg) + 0.14}]
-lappend reach(vbg) $x_vbg
+riser vbg $x_vbg $y1
 
 # STACKED MIM FILTERS
-# One row over the capacitors, tops aligned under the channel. Plate b rises from the
-# unit's left edge, plate a from its right pad.
-set y_mim_top 114.2
+# One row over the long MOS row. Plate b rises from the unit's left edge, plate a from
+# its right pad.
+set y_mim 0.3
 set x 0.6
 foreach {name unit w l plate_a plate_b} [list \
         xcfsrc $mim_large 27 27 vss vbsrc \
@@ -227,7 +240,7 @@ foreach {name unit w l plate_a plate_b} [list \
         xcfsink $mim_narrow 13.67 27 vss vbsink \
         xcftail $mim_narrow 13.67 27 vss vbt \
         xcfbleed3 $mim_small 7.2 7.1 vss vbp] {
-    set y [expr {$y_mim_top - $l - 0.81}]
+    set y $y_mim
     draw::place_cell $unit $name $x $y
     drop $plate_b metal4 [expr {$x + 1.2}] [expr {$y + $l + 0.5}] metal4
     drop $plate_a metal4 [expr {$x + $w + 5.02}] [expr {$y + $l + 0.3}] metal4
@@ -321,8 +334,8 @@ set x_n_end [expr {$x_row + 16 * 5.87 + 5.43}]
 # rings to the vss rail and down the riser
 draw::rect metal1 [expr {$x_vss - 0.6}] [expr {$y_n - 0.6}] [expr {$x_n_end + 0.085}] [expr {$y_n + 0.115}]
 draw::contact via1 [expr {$x_vss - 0.45}] [expr {$y_n - 0.5}] [expr {$x_vss + 0.45}] [expr {$y_n - 0.1}]
-vwire metal2 $x_vss [expr {$y_res - 0.6}] [expr {$y_n + 0.1}] 1.2
-claim metal2 vss [expr {$x_vss - 0.6}] [expr {$y_res - 0.6}] [expr {$x_vss + 0.6}] [expr {$y_n + 0.1}]
+vwire metal2 $x_vss [expr {$y_mos - 0.3}] [expr {$y_n + 0.1}] 1.2
+claim metal2 vss [expr {$x_vss - 0.6}] [expr {$y_mos - 0.3}] [expr {$x_vss + 0.6}] [expr {$y_n + 0.1}]
 draw::contact via2 [expr {$x_vss - 0.45}] [expr {$track(vss) - 0.45}] [expr {$x_vss + 0.45}] [expr {$track(vss) + 0.45}]
 lappend reach(vss) $x_vss
 
@@ -405,7 +418,7 @@ draw::rect metal1 [expr {$x_vdd - 0.4}] [expr {$y_p + 11.195}] $x_p_end [expr {$
 drop vdd metal4 $x_vdd [expr {$y_p + 11.72}] metal1
 
 # TRACKS AND PINS
-set x_right [expr {max($x_n_end, $x_p_end, $x_mim_end, $x_vbg) + 1.5}]
+set x_right [expr {max($x_n_end, $x_p_end, $x_mim_end, $x_column_riser) + 1.5}]
 foreach net $channel_nets {
     set xs $reach($net)
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
