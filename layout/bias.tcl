@@ -341,8 +341,9 @@ lappend reach(vss) $x_vss
 
 # PFET ROW
 # Sources to the ring on top and a vdd rail over every ring, gates on bars at the bottom.
-set y_p [expr {$y_n + 13.6 + 1.26 + 0.6}]
-set x $x0
+# The row sits over the reference row and the beta multiplier, clear of the taller replicas.
+set y_p [expr {$y_n + 5 + 1.26 + 0.6}]
+set x [expr {$x_vbcs + 1.5}]
 set x_feed_start $x
 foreach {name diode drain} {
     xpfeed 1 dfeed
