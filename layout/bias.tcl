@@ -64,9 +64,9 @@ proc to_gate {type x y w l k} {
 }
 
 # CHANNEL
-# Horizontal metal3 tracks, one a net, between the resistors and capacitors below and
-# the transistors above. Terminals drop to their track on metal2, or on metal4 where
-# they cross the transistor row or rise from a capacitor plate.
+# Horizontal metal3 tracks, one a net, over the heads of the resistors and under the
+# transistors. Terminals drop to their track on metal2, or on metal4 where they cross
+# the nfet row or rise from a capacitor plate.
 set channel_nets {vss vbcg vbg vbsrc vbunit vbp vbsink vbt ssrc scg sgain sgm stail dsrc dcg dunit dbleed dsink dgain dtail dfeed na dgm iref vbcs vdd}
 set ports {vdd vss iref vbsrc vbcg vbunit vbp vbsink vbcs vbg vbt}
 set y_channel 72.0
@@ -129,6 +129,8 @@ proc drop {net layer x y from} {
 }
 
 set x0 4.0
+# The nfet row starts 1.5 um further right, so that none of its metal2 drops meets one
+# rising from the resistors (claim stops the script if one does).
 set x_n0 5.5
 set x_vss 1.1
 set x_vbcg 2.65
@@ -229,8 +231,8 @@ draw::contact via1 [expr {$x_vbg - 0.13}] $y1 [expr {$x_vbg + 0.13}] $y2
 riser vbg $x_vbg $y1
 
 # STACKED MIM FILTERS
-# One row over the long MOS row. Plate b rises from the unit's left edge, plate a from
-# its right pad.
+# One row over the long MOS row and the feet of the resistors, which keep to metal1 and
+# metal2 there. Plate b rises from the unit's left edge, plate a from its right pad.
 set y_mim 0.3
 set x 0.6
 foreach {name unit w l plate_a plate_b} [list \
