@@ -1,12 +1,13 @@
 .subckt tgc_stage vdd vss dcg dcs op on vbg vbt t1 t2 t3 t4 t5 t6 t7
 
 * INPUT COUPLING, 3 pF AND 500 k (100 kHz)
-* The bottom plate (c1) goes on the driven drain to keep its parasitic off the gate.
+* One 27 by 27 um stacked unit a side (2.94 pF) replaces the two single 27 by 27 um devices (2.96 pF).
+* Plate a (metal3 and metal5) faces the substrate, so it goes on the driven drain to keep its parasitic off the gate.
 xccg1 gate_g dcg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xccg2 gate_g dcg sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xccg2 dcg gate_g sky130_fd_pr__cap_mim_m3_2 w=26.66 l=27
 xrbg gate_g vbg vss sky130_fd_pr__res_high_po w=0.35 l=500
 xccs1 gate_s dcs sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xccs2 gate_s dcs sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xccs2 dcs gate_s sky130_fd_pr__cap_mim_m3_2 w=26.66 l=27
 xrbs gate_s vbg vss sky130_fd_pr__res_high_po w=0.35 l=500
 
 * PAIR AND CASCODES
@@ -171,56 +172,4 @@ xdp7 t7_b t7_c vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.5
 xen7 t7_d t7_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xep7 t7_d t7_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE LOADS
-cw_gate_g gate_g vss 10f
-cw_casc_g casc_g vss 5f
-cw_tail_g tail_g vss 5f
-cw_src_g src_g vss 10f
-cw_deg0_g deg0_g vss 3f
-cw_deg1_g deg1_g vss 3f
-cw_deg2_g deg2_g vss 3f
-cw_deg3_g deg3_g vss 3f
-cw_deg4_g deg4_g vss 3f
-cw_deg5_g deg5_g vss 3f
-cw_deg6_g deg6_g vss 3f
-cw_gate_s gate_s vss 10f
-cw_casc_s casc_s vss 5f
-cw_tail_s tail_s vss 5f
-cw_src_s src_s vss 10f
-cw_deg0_s deg0_s vss 3f
-cw_deg1_s deg1_s vss 3f
-cw_deg2_s deg2_s vss 3f
-cw_deg3_s deg3_s vss 3f
-cw_deg4_s deg4_s vss 3f
-cw_deg5_s deg5_s vss 3f
-cw_deg6_s deg6_s vss 3f
-cw_centre centre vss 3f
-cw_t1_b t1_b vss 5f
-cw_t2_b t2_b vss 5f
-cw_t3_b t3_b vss 5f
-cw_t4_b t4_b vss 5f
-cw_t5_b t5_b vss 5f
-cw_t6_b t6_b vss 5f
-cw_t7_b t7_b vss 5f
-cw_t1_d t1_d vss 5f
-cw_t2_d t2_d vss 5f
-cw_t3_d t3_d vss 5f
-cw_t4_d t4_d vss 5f
-cw_t5_d t5_d vss 5f
-cw_t6_d t6_d vss 5f
-cw_t7_d t7_d vss 5f
-cw_t1_a t1_a vss 1f
-cw_t1_c t1_c vss 1f
-cw_t2_a t2_a vss 1f
-cw_t2_c t2_c vss 1f
-cw_t3_a t3_a vss 1f
-cw_t3_c t3_c vss 1f
-cw_t4_a t4_a vss 1f
-cw_t4_c t4_c vss 1f
-cw_t5_a t5_a vss 1f
-cw_t5_c t5_c vss 1f
-cw_t6_a t6_a vss 1f
-cw_t6_c t6_c vss 1f
-cw_t7_a t7_a vss 1f
-cw_t7_c t7_c vss 1f
 .ends tgc_stage

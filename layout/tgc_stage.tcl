@@ -1,0 +1,500 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set cell tgc_stage
+set folder [file normalize [file join [file dirname [info script]] .. build layout $cell]]
+draw::begin $cell $folder
+
+# Places a generator with the centre of its bounding box at cx cy.
+proc place {generator name cx cy args} {
+    lassign [draw::device $generator $name 0 0 {*}$args] x1 y1 x2 y2
+    set dx [expr {$cx - ($x1 + $x2) / 2.0}]
+    set dy [expr {$cy - ($y1 + $y2) / 2.0}]
+    select cell $name
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+}
+
+# MOS DEVICES
+# Every gate is contacted at both ends. Under 0.3 um the kit alternates the
+# contacts between the ends, so both gate bars are joined inside the ring.
+proc mos {generator name cx cy w l nf ring} {
+    set tap [expr {$ring eq "bottom" ? "viagb" : "viagt"}]
+    place $generator $name $cx $cy w $w l $l nf $nf topc 1 botc 1 $tap 100
+    set p [expr {$l < 0.3 ? 0.48 : $l + 0.29}]
+    set h [expr {$w / 2.0}]
+    set inner [expr {[string match *pfet* $generator] ? 0.19 : 0.145}]
+    set ::device($name) [list $cx $cy $h $p $nf $inner]
+
+    set half [expr {max($l / 2.0, 0.18)}]
+    set left [expr {$cx + (0.5 - $nf / 2.0) * $p - $half}]
+    set right [expr {$cx + ($nf / 2.0 - 0.5) * $p + $half}]
+    set joined [expr {$l < 0.3 && $nf > 1}]
+    if {$joined} {
+        set left [expr {$cx - $nf * $p / 2.0 - 0.505}]
+        draw::rect metal1 $left [expr {$cy - $h - $inner - 0.26}] [expr {$left + 0.23}] [expr {$cy + $h + $inner + 0.26}]
+    }
+    draw::rect metal1 $left [expr {$cy + $h + $inner}] $right [expr {$cy + $h + $inner + 0.26}]
+    draw::rect metal1 $left [expr {$cy - $h - $inner - 0.26}] $right [expr {$cy - $h - $inner}]
+}
+
+proc strip {name k} {
+    lassign $::device($name) cx cy h p nf
+    expr {$cx + ($k - $nf / 2.0) * $p}
+}
+
+# Vias on the even or odd strips, under a metal2 band over the lower or upper
+# half of the device, stretched to every x in reach. Returns the band.
+proc band {name half parity {reach {}}} {
+    lassign $::device($name) cx cy h p nf
+    if {$half eq "lower"} {
+        set y1 [expr {$cy - $h + 0.06}]
+        set y2 [expr {$cy - 0.08}]
+    } else {
+        set y1 [expr {$cy + 0.08}]
+        set y2 [expr {$cy + $h - 0.06}]
+    }
+    set xs {}
+    for {set k [expr {$parity eq "even" ? 0 : 1}]} {$k <= $nf} {incr k 2} {
+        set x [strip $name $k]
+        lappend xs $x
+        draw::rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        draw::rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs {*}$reach] - 0.18}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs {*}$reach] + 0.18}]
+    draw::rect metal2 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# y of the centre of a gate bar
+proc bar {name side} {
+    lassign $::device($name) cx cy h p nf inner
+    expr {$cy + ($side eq "top" ? 1 : -1) * ($h + $inner + 0.13)}
+}
+
+# via1 on a gate bar with its metal2 pad
+proc gate_via {name side x} {
+    set y [bar $name $side]
+    draw::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    draw::rect metal2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    return $y
+}
+
+# via2 columns from a band to a metal3 track
+proc tap {x_list y1 y2} {
+    foreach x $x_list {
+        draw::rect via2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+    }
+}
+
+# Stack of contacts at one point, with a metal3 pad big enough on its own
+proc lift {bottom top x y} {
+    draw::stack $bottom $top [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    draw::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.22}] [expr {$x + 0.3}] [expr {$y + 0.22}]
+}
+
+# RESISTORS
+# Placed by the bottom of the ring, whose metal1 bar then lies on bottom..bottom+0.23.
+proc resistor {generator name cx bottom w l {nx 1}} {
+    set cy [expr {$bottom + $l / 2.0 + 2.76}]
+    place $generator $name $cx $cy w $w l $l nx $nx viagb 100
+    return [list [expr {$cy - $l / 2.0 - 2.05}] [expr {$cy - $l / 2.0 + 0.055}] \
+        [expr {$cy + $l / 2.0 - 0.055}] [expr {$cy + $l / 2.0 + 2.05}]]
+}
+
+proc rail {y x1 x2} {
+    draw::rect metal1 [expr {$x1 - 0.3}] [expr {$y - 0.17}] $x2 [expr {$y + 0.23}]
+}
+
+# FLOORPLAN
+set width 143.0
+set slice 9.7
+set x_spine_vss -1.0
+set x_spine_vdd -2.0
+set y_switch 28.0
+set y_dummy 35.2
+set y_string 42.4
+set y_cap 45.5
+set y_tail 75.5
+set y_pair 81.2
+set y_top 89.9
+
+# DEGENERATION STRING, SWITCHES AND DUMMIES
+# Slices from the left: 7g to 1g, 0g, 0s, 1s to 7s. Each switch slice holds its
+# segment, its switch and the two dummies, with the two nodes on metal3 at its edges.
+set lengths {1.74 1.35 2.37 3.9 6.11 9.31 13.93 20.51}
+set slices {}
+for {set k 7} {$k >= 1} {incr k -1} {
+    lappend slices [list $k g [expr {$slice * (7 - $k)}] $slice]
+}
+lappend slices [list 0 g [expr {7 * $slice}] 3.6]
+lappend slices [list 0 s [expr {7 * $slice + 3.6}] 3.6]
+for {set k 1} {$k <= 7} {incr k} {
+    lappend slices [list $k s [expr {7 * $slice + 7.2 + $slice * ($k - 1)}] $slice]
+}
+
+set cy_switch [expr {$y_switch + 3.4}]
+set cy_dummy [expr {$y_dummy + 3.4}]
+set boundaries {}
+foreach entry $slices {
+    lassign $entry k side x0 span
+    set x1 [expr {$x0 + $span}]
+    set l [lindex $lengths $k]
+
+    # segment: bottom head to the left edge, top head down the right edge
+    set xr [expr {$x0 + ($k > 0 ? 3.0 : 1.8)}]
+    lassign [resistor sky130_fd_pr__res_high_po_1p41 xr$k$side $xr $y_string 1.41 $l] b1 b2 t1 t2
+    draw::contact via1 [expr {$xr - 0.5}] [expr {$b1 + 0.29}] [expr {$xr + 0.5}] [expr {$b2 - 0.16}]
+    draw::rect metal2 [expr {$x0 - 0.25}] [expr {$b1 + 0.19}] [expr {$xr + 0.55}] [expr {$b2 - 0.11}]
+    draw::contact via1 [expr {$xr - 0.5}] [expr {$t1 + 0.2}] [expr {$xr + 0.5}] [expr {$t2 - 0.2}]
+    draw::rect metal2 [expr {$xr - 0.55}] [expr {$t1 + 0.15}] [expr {$x1 + 0.25}] [expr {$t2 - 0.15}]
+    draw::rect metal2 [expr {$x1 - 0.25}] [expr {$b1 + 0.19}] [expr {$x1 + 0.25}] [expr {$t2 - 0.15}]
+    if {$k == 0} {
+        continue
+    }
+    lappend boundaries $x0 $x1
+
+    if {$side eq "g"} {
+        set left_dummy xya$k$side
+        set right_dummy xyb$k$side
+    } else {
+        set left_dummy xyb$k$side
+        set right_dummy xya$k$side
+    }
+    set xm [expr {$x0 + 4.85}]
+    mos sky130_fd_pr__nfet_01v8_lvt xs$k$side $xm $cy_switch 5 0.15 12 bottom
+    band xs$k$side lower even [list $x0]
+    band xs$k$side upper odd [list $x1]
+    mos sky130_fd_pr__nfet_01v8_lvt $left_dummy [expr {$x0 + 2.425}] $cy_dummy 5 0.15 6 bottom
+    mos sky130_fd_pr__nfet_01v8_lvt $right_dummy [expr {$x0 + 7.275}] $cy_dummy 5 0.15 6 bottom
+    foreach half {lower upper} parity {even odd} {
+        band $left_dummy $half $parity [list $x0]
+        band $right_dummy $half $parity [list $x1]
+    }
+    foreach name [list xs$k$side $left_dummy $right_dummy] {
+        lassign $::device($name) cx cy h
+        set lower [list [expr {$cy - $h + 0.16}] [expr {$cy - 0.18}]]
+        set upper [list [expr {$cy + 0.18}] [expr {$cy + $h - 0.16}]]
+        if {$name eq "xs$k$side"} {
+            tap [list $x0] {*}$lower
+            tap [list $x1] {*}$upper
+        } elseif {$name eq $left_dummy} {
+            tap [list $x0] {*}$lower
+            tap [list $x0] {*}$upper
+        } else {
+            tap [list $x1] {*}$lower
+            tap [list $x1] {*}$upper
+        }
+    }
+
+    # switch gate straight down on metal2 to its line
+    set xg [expr {$x0 + 3.0}]
+    set y [gate_via xs$k$side bottom $xg]
+    set stub_b($k,$side) [list $xg [expr {$y + 0.18}]]
+
+    # Dummy gates: one bar across both, up to metal4 over the switch and back
+    # down to metal2 above the shield.
+    set yb [bar $left_dummy bottom]
+    draw::rect metal1 [expr {$x0 + 2.425}] [expr {$yb - 0.13}] [expr {$x0 + 7.275}] [expr {$yb + 0.13}]
+    set xd [expr {$x0 + 5.3}]
+    lift metal1 metal4 $xd $yb
+    draw::rect metal4 [expr {$xd - 0.25}] [expr {$y_switch - 0.2}] [expr {$xd + 0.25}] [expr {$yb + 0.2}]
+    lift metal2 metal4 $xd $y_switch
+    set stub_d($k,$side) [list $xd [expr {$y_switch + 0.19}]]
+}
+
+# Node lines, up to the segment heads. They stop 1.34 um short of the stacks' plates.
+set y_head [expr {$y_string + 0.71}]
+foreach x [lsort -real -unique $boundaries] {
+    draw::rect metal3 [expr {$x - 0.25}] [expr {$y_switch + 0.8}] [expr {$x + 0.25}] [expr {$y_head + 1.3}]
+    draw::rect via2 [expr {$x - 0.14}] [expr {$y_head + 0.35}] [expr {$x + 0.14}] [expr {$y_head + 1.1}]
+}
+
+rail $y_switch $x_spine_vss [expr {$width + 0.5}]
+rail $y_dummy $x_spine_vss [expr {$width + 0.5}]
+rail $y_string $x_spine_vss [expr {$width + 0.5}]
+
+# SWITCH LINES AND SHIELD
+# t_k_b on line 2k-2 and t_k_d on line 2k-1, on metal4 under a vss metal4 shield
+proc line_y {k kind} {
+    expr {15.25 + 0.8 * (2 * ($k - 1) + ($kind eq "d" ? 1 : 0))}
+}
+for {set k 1} {$k <= 7} {incr k} {
+    foreach kind {b d} {
+        set y [line_y $k $kind]
+        draw::rect metal4 0.5 [expr {$y - 0.25}] [expr {$width - 0.5}] [expr {$y + 0.25}]
+    }
+    foreach side {g s} {
+        foreach kind {b d} {
+            lassign [set stub_${kind}($k,$side)] x top
+            set y [line_y $k $kind]
+            draw::rect metal2 [expr {$x - 0.18}] [expr {$y - 0.19}] [expr {$x + 0.18}] $top
+            lift metal2 metal4 $x $y
+        }
+    }
+}
+draw::rect metal4 [expr {$x_spine_vss - 0.3}] 26.3 [expr {$width - 0.5}] 27.3
+lift metal2 metal4 $x_spine_vss 26.8
+
+# SWITCH DRIVERS
+# Four inverters a line: t_a and t_c regenerate the pin, t_b drives the switches and t_d the dummies.
+set y_nrail 1.0
+set y_prail 14.0
+set x_drivers 36.75
+set columns {
+    {in 1.5 1 ip 4 1}
+    {cn 1 1 cp 2 1}
+    {dn 2 1 dp 5 2}
+    {en 1.5 1 ep 4 1}
+}
+for {set k 1} {$k <= 7} {incr k} {
+    set xg [expr {$x_drivers + 12.0 * ($k - 1)}]
+    set column 0
+    foreach entry $columns {
+        lassign $entry n wn nfn p wp nfp
+        set x [expr {$xg + 2.9 * $column}]
+        set hn [expr {$wn / 2.0}]
+        set hp [expr {$wp / 2.0}]
+        set cyn [expr {$y_nrail + $hn + 0.9}]
+        set cyp [expr {$y_prail - $hp - 0.945}]
+        mos sky130_fd_pr__nfet_01v8 x$n$k $x $cyn $wn 0.15 $nfn bottom
+        mos sky130_fd_pr__pfet_01v8 x$p$k $x $cyp $wp 0.15 $nfp top
+
+        # drains joined at x + 0.54
+        lassign [band x$n$k upper odd [list [expr {$x + 0.56}]]] - ny1
+        lassign [band x$p$k lower odd [list [expr {$x + 0.56}]]] - - - py2
+        draw::rect metal2 [expr {$x + 0.34}] $ny1 [expr {$x + 0.74}] $py2
+
+        # sources to the rails
+        lassign [band x$n$k lower even] - - - ny2
+        set xs [strip x$n$k 0]
+        draw::rect metal2 [expr {$xs - 0.18}] [expr {$y_nrail - 0.15}] [expr {$xs + 0.18}] $ny2
+        draw::rect via1 [expr {$xs - 0.13}] [expr {$y_nrail - 0.1}] [expr {$xs + 0.13}] [expr {$y_nrail + 0.16}]
+        lassign [band x$p$k upper even] - py1
+        for {set s 0} {$s <= $nfp} {incr s 2} {
+            set xs [strip x$p$k $s]
+            draw::rect metal2 [expr {$xs - 0.18}] $py1 [expr {$xs + 0.18}] [expr {$y_prail + 0.15}]
+            draw::rect via1 [expr {$xs - 0.13}] [expr {$y_prail - 0.16}] [expr {$xs + 0.13}] [expr {$y_prail + 0.1}]
+        }
+
+        # gates joined between the rows
+        draw::rect metal1 [expr {$x - 0.13}] [expr {$cyn + $hn + 0.145}] [expr {$x + 0.13}] [expr {$cyp - $hp - 0.19}]
+        set x_col($column) $x
+        incr column
+    }
+    set xi $x_col(0)
+    set xc $x_col(1)
+    set xd $x_col(2)
+    set xe $x_col(3)
+
+    # t from its pin to the first gate
+    draw::rect metal3 [expr {$xi - 0.2}] 0 [expr {$xi + 0.2}] 5.3
+    draw::stack metal1 metal3 [expr {$xi - 0.13}] 4.97 [expr {$xi + 0.13}] 5.23
+    set pin_t($k) [list [expr {$xi - 0.2}] 0 [expr {$xi + 0.2}] 0.5]
+
+    # t_a to the t_c and t_d gates
+    draw::rect via2 [expr {$xi + 0.4}] 5.76 [expr {$xi + 0.68}] 6.04
+    draw::rect metal3 [expr {$xi + 0.3}] 5.7 [expr {$xe + 0.2}] 6.1
+    foreach x [list $xc $xe] {
+        draw::stack metal1 metal3 [expr {$x - 0.13}] 5.77 [expr {$x + 0.13}] 6.03
+    }
+
+    # t_c to the t_b gate
+    draw::rect metal2 [expr {$xc + 0.34}] 6.52 [expr {$xd + 0.18}] 6.88
+    draw::rect via1 [expr {$xd - 0.13}] 6.57 [expr {$xd + 0.13}] 6.83
+
+    # t_b and t_d up to their lines
+    foreach x [list $xd $xe] kind {b d} {
+        set y [line_y $k $kind]
+        draw::rect via2 [expr {$x + 0.4}] 7.16 [expr {$x + 0.68}] 7.44
+        draw::rect metal3 [expr {$x + 0.34}] 7.1 [expr {$x + 0.74}] [expr {$y + 0.22}]
+        draw::contact via3 [expr {$x + 0.38}] [expr {$y - 0.16}] [expr {$x + 0.70}] [expr {$y + 0.16}]
+    }
+}
+set x_last [expr {$x_drivers + 12.0 * 6 + 8.7}]
+draw::rect nwell [expr {$x_drivers - 1.5}] 6.9 [expr {$x_last + 1.5}] [expr {$y_prail + 0.3}]
+rail $y_nrail $x_spine_vss [expr {$x_last + 1.4}]
+draw::rect metal1 [expr {$x_spine_vdd - 0.3}] [expr {$y_prail - 0.23}] [expr {$x_last + 1.4}] [expr {$y_prail + 0.17}]
+draw::stack metal1 metal3 [expr {$x_spine_vdd - 0.13}] [expr {$y_prail - 0.16}] [expr {$x_spine_vdd + 0.13}] [expr {$y_prail + 0.1}]
+
+# COUPLING STACKS
+# Over the string, plate a (metal3 and metal5) on the drain side and plate b
+# (metal4) up to the pair's gates. Plate b leaves from its upper left corner and its
+# strap runs 1.5 um above the upper capacitor, clear of cap2m.11.
+set unit [draw::mim_stack 27 27]
+set x_cap_g 2.0
+set x_cap_s [expr {$width - 2.0 - 32.82}]
+draw::place_cell $unit xccg $x_cap_g $y_cap
+draw::place_cell $unit xccs $x_cap_s $y_cap
+set y_strap [expr {$y_cap + 28.9}]
+foreach x [list $x_cap_g $x_cap_s] {
+    draw::rect metal4 $x [expr {$y_cap + 27.5}] [expr {$x + 1.5}] [expr {$y_strap + 0.8}]
+}
+
+# TAILS
+# A B B A, 10 fingers a unit. Tracks on metal3 over the row join the units.
+set cy_tail [expr {$y_tail + 2.4}]
+set tail_units {xmtg1 34.045 g xmts1 59.015 s xmts2 83.985 s xmtg2 108.955 g}
+array set track_tail {tail_g {76.5 76.95} tail_s {77.25 77.7} src_g {78.1 78.55} src_s {78.85 79.3}}
+foreach {name x side} $tail_units {
+    mos sky130_fd_pr__nfet_01v8 $name $x $cy_tail 3 2 10 bottom
+    band $name lower even
+    band $name upper odd
+    set evens {}
+    set odds {}
+    for {set k 0} {$k <= 10} {incr k} {
+        lappend [expr {$k % 2 ? "odds" : "evens"}] [strip $name $k]
+    }
+    lassign $track_tail(tail_$side) y1 y2
+    tap $evens [expr {$y1 + 0.085}] [expr {$y2 - 0.085}]
+    lassign $track_tail(src_$side) y1 y2
+    tap $odds [expr {$y1 + 0.085}] [expr {$y2 - 0.085}]
+    for {set g 0} {$g < 10} {incr g} {
+        gate_via $name top [expr {([strip $name $g] + [strip $name [expr {$g + 1}]]) / 2.0}]
+    }
+}
+set y_vbt [bar xmtg1 top]
+draw::rect metal2 21.5 [expr {$y_vbt - 0.18}] 121.5 [expr {$y_vbt + 0.18}]
+
+# tail resistors, their top heads on the pair's vss rail
+lassign [resistor sky130_fd_pr__res_high_po_1p41 xrtg 18.0 $y_tail 1.41 3.12] b1 b2
+draw::stack metal1 metal3 17.5 76.55 18.5 76.9
+lassign [resistor sky130_fd_pr__res_high_po_1p41 xrts 125.0 $y_tail 1.41 3.12] b1 b2
+draw::stack metal1 metal3 124.5 77.3 125.5 77.65
+
+foreach {net x1 x2} {tail_g 17.45 121.3 tail_s 46.6 125.55 src_g -0.25 121.3 src_s 46.6 143.25} {
+    lassign $track_tail($net) y1 y2
+    draw::rect metal3 $x1 $y1 $x2 $y2
+}
+draw::rect metal3 -0.25 [expr {$y_switch + 0.8}] 0.25 78.55
+draw::rect metal3 [expr {$width - 0.25}] [expr {$y_switch + 0.8}] [expr {$width + 0.25}] 79.3
+rail $y_tail $x_spine_vss 126.5
+
+# PAIR AND CASCODES
+# cascode, A B B A of 12 fingers a unit, cascode
+set cy_pair [expr {$y_pair + 3.4}]
+array set track_pair {src_g {82.35 82.85} src_s {83.35 83.85} casc_g {85.35 85.85} casc_s {86.35 86.85}}
+foreach {name x side} {xmg1 52.375 g xms1 65.125 s xms2 77.875 s xmg2 90.625 g} {
+    mos sky130_fd_pr__nfet_01v8 $name $x $cy_pair 5 0.6 12 bottom
+    band $name lower even
+    band $name upper odd
+    set evens {}
+    set odds {}
+    for {set k 0} {$k <= 12} {incr k} {
+        lappend [expr {$k % 2 ? "odds" : "evens"}] [strip $name $k]
+    }
+    lassign $track_pair(src_$side) y1 y2
+    tap $evens [expr {$y1 + 0.11}] [expr {$y2 - 0.11}]
+    lassign $track_pair(casc_$side) y1 y2
+    tap $odds [expr {$y1 + 0.11}] [expr {$y2 - 0.11}]
+    for {set g 0} {$g < 12} {incr g} {
+        set x_gate [expr {([strip $name $g] + [strip $name [expr {$g + 1}]]) / 2.0}]
+        if {$side eq "g"} {
+            gate_via $name top $x_gate
+        } else {
+            gate_via $name bottom $x_gate
+        }
+    }
+}
+set y_gate_g [bar xmg1 top]
+set y_gate_s [bar xms1 bottom]
+draw::rect metal2 46.2 [expr {$y_gate_g - 0.18}] 96.8 [expr {$y_gate_g + 0.18}]
+draw::rect metal2 59.0 [expr {$y_gate_s - 0.18}] 84.0 [expr {$y_gate_s + 0.18}]
+
+foreach {net x1 x2} {src_g 46.2 96.8 src_s 59.0 84.0 casc_g 41.2 96.8 casc_s 59.0 101.8} {
+    lassign $track_pair($net) y1 y2
+    draw::rect metal3 $x1 $y1 $x2 $y2
+}
+
+# The pair's sources join the tails' tracks through metal4.
+foreach {net x} {src_g 47.0 src_s 70.0} {
+    lassign $track_tail($net) y1
+    lassign $track_pair($net) - y2
+    draw::rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.02}] [expr {$x + 0.3}] [expr {$y2 + 0.02}]
+    draw::contact via3 [expr {$x - 0.16}] [expr {$y1 + 0.065}] [expr {$x + 0.16}] [expr {$y1 + 0.385}]
+    draw::contact via3 [expr {$x - 0.16}] [expr {$y2 - 0.41}] [expr {$x + 0.16}] [expr {$y2 - 0.09}]
+}
+
+# cascodes, sources on the upper band
+foreach {name x side out x_out y_out} {xmcg 43.525 g on 38.5 83.45 xmcs 99.475 s op 104.5 82.575} {
+    mos sky130_fd_pr__nfet_01v8_lvt $name $x $cy_pair 5 0.15 6 bottom
+    band $name upper even
+    band $name lower odd [list [expr {$x_out - 0.12}] [expr {$x_out + 0.12}]]
+    set evens {}
+    for {set k 0} {$k <= 6} {incr k 2} {
+        lappend evens [strip $name $k]
+    }
+    lassign $track_pair(casc_$side) y1 y2
+    tap $evens [expr {$y1 + 0.11}] [expr {$y2 - 0.11}]
+    draw::rect via2 [expr {$x_out - 0.14}] [expr {$y_out - 0.175}] [expr {$x_out + 0.14}] [expr {$y_out + 0.175}]
+    draw::rect metal3 [expr {$x_out - 0.2}] [expr {$y_out - 0.23}] [expr {$x_out + 0.2}] 92.35
+    set y [gate_via $name top $x]
+    draw::rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] 108.6
+    set riser($out) $x_out
+}
+rail $y_pair $x_spine_vss 126.5
+
+# gates to the coupling stacks
+lift metal2 metal4 52.375 $y_gate_g
+draw::rect metal4 52.125 $y_strap 52.625 [expr {$y_gate_g + 0.22}]
+draw::rect metal4 [expr {$x_cap_g}] $y_strap 52.625 [expr {$y_strap + 0.8}]
+lift metal2 metal4 77.875 $y_gate_s
+draw::rect metal4 77.625 $y_strap 78.125 [expr {$y_gate_s + 0.22}]
+draw::rect metal4 77.625 $y_strap [expr {$x_cap_s + 1.5}] [expr {$y_strap + 0.8}]
+
+# LOADS AND BIAS RESISTORS
+foreach {name x out} {xrlg 38.5 on xrls 104.5 op} {
+    lassign [resistor sky130_fd_pr__res_high_po_1p41 $name $x $y_top 1.41 11.4] b1 b2 t1 t2
+    draw::stack metal1 metal3 [expr {$x - 0.5}] [expr {$b1 + 0.4}] [expr {$x + 0.5}] [expr {$b2 - 0.4}]
+    draw::contact via1 [expr {$x - 0.5}] [expr {$t1 + 0.4}] [expr {$x + 0.5}] [expr {$t2 - 0.4}]
+    draw::rect metal2 [expr {$x - 0.55}] [expr {$t1 + 0.35}] [expr {$x + 0.55}] 108.6
+}
+
+# 500 k as 39 segments of 12.82 um: the gate end at the bottom, vbg at the top
+set l_bias 12.82
+foreach {name xc gate} {xrbg 18.02 g xrbs 125.0 s} {
+    lassign [resistor sky130_fd_pr__res_high_po_0p35 $name $xc $y_top 0.35 $l_bias 39] b1 b2 t1 t2
+    for {set i 0} {$i < 38} {incr i} {
+        set xa [expr {$xc + ($i - 19) * 0.83}]
+        set xb [expr {$xa + 0.83}]
+        if {$i % 2 == 0} {
+            draw::rect metal1 [expr {$xa - 0.125}] [expr {$t2 - 0.55}] [expr {$xb + 0.125}] $t2
+        } else {
+            draw::rect metal1 [expr {$xa - 0.125}] $b1 [expr {$xb + 0.125}] [expr {$b1 + 0.55}]
+        }
+    }
+    set x_gate [expr {$xc - 19 * 0.83}]
+    set x_vbg [expr {$xc + 19 * 0.83}]
+    lift metal1 metal4 $x_gate [expr {($b1 + $b2) / 2.0}]
+    draw::rect metal4 [expr {$x_gate - 0.25}] $y_strap [expr {$x_gate + 0.25}] [expr {$b2 - 0.3}]
+    draw::stack metal1 metal3 [expr {$x_vbg - 0.13}] [expr {$t1 + 0.5}] [expr {$x_vbg + 0.13}] [expr {$t2 - 0.4}]
+    draw::rect metal3 [expr {$x_vbg - 0.2}] [expr {$t1 + 0.45}] [expr {$x_vbg + 0.2}] 110.5
+    set vbg_end($gate) $x_vbg
+}
+draw::rect metal3 [expr {$vbg_end(g) - 0.2}] 110.0 [expr {$vbg_end(s) + 0.2}] 110.5
+rail $y_top $x_spine_vss [expr {$width - 1.0}]
+
+# SUPPLIES
+draw::rect metal2 [expr {$x_spine_vss - 0.3}] [expr {$y_nrail - 0.17}] [expr {$x_spine_vss + 0.3}] [expr {$y_top + 0.23}]
+foreach y [list $y_nrail $y_switch $y_dummy $y_string $y_tail $y_pair $y_top] {
+    draw::rect via1 [expr {$x_spine_vss - 0.25}] [expr {$y - 0.1}] [expr {$x_spine_vss + 0.25}] [expr {$y + 0.16}]
+}
+draw::rect metal3 [expr {$x_spine_vdd - 0.3}] [expr {$y_prail - 0.23}] [expr {$x_spine_vdd + 0.3}] 109.5
+draw::rect metal2 [expr {$x_spine_vdd - 0.3}] 108.5 [expr {$width - 1.0}] 109.5
+draw::rect via2 [expr {$x_spine_vdd - 0.14}] 108.7 [expr {$x_spine_vdd + 0.14}] 109.3
+
+# PINS
+draw::pin vdd metal3 [expr {$x_spine_vdd - 0.3}] 14.5 [expr {$x_spine_vdd + 0.3}] 15.5 1
+draw::pin vss metal2 [expr {$x_spine_vss - 0.3}] 2.0 [expr {$x_spine_vss + 0.3}] 3.0 2
+draw::pin dcg metal3 [expr {$x_cap_g + 3.5}] [expr {$y_cap + 1.0}] [expr {$x_cap_g + 4.5}] [expr {$y_cap + 2.0}] 3
+draw::pin dcs metal3 [expr {$x_cap_s + 3.5}] [expr {$y_cap + 1.0}] [expr {$x_cap_s + 4.5}] [expr {$y_cap + 2.0}] 4
+draw::pin op metal3 [expr {$riser(op) - 0.2}] 91.0 [expr {$riser(op) + 0.2}] 91.5 5
+draw::pin on metal3 [expr {$riser(on) - 0.2}] 91.0 [expr {$riser(on) + 0.2}] 91.5 6
+draw::pin vbg metal3 70.0 110.0 71.0 110.5 7
+draw::pin vbt metal2 21.5 [expr {$y_vbt - 0.18}] 22.5 [expr {$y_vbt + 0.18}] 8
+for {set k 1} {$k <= 7} {incr k} {
+    draw::pin t$k metal3 {*}$pin_t($k) [expr {8 + $k}]
+}
+
+draw::finish $cell $folder
