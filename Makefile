@@ -5,7 +5,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac trim steps tran power sat supply tgc glitch jumps distortion model
 CORNER ?= tt
-DRAWN := cg_stage cs_stage trim_dac loads follower mim_stack
+# The channel's seven leaf blocks, and every drawn cell (the stacked MIM unit too).
+LEAVES := bias cg_stage cs_stage trim_dac loads tgc_stage follower
+DRAWN := $(LEAVES) mim_stack
 COMMIT = $(shell git rev-parse --short HEAD)
 
 .PHONY: all model characterise layout extract plot plots test pytest signoff crossings codes curves model-sweeps rtl flow tgc-cells tgc-plot jumps linear-range clean
@@ -33,11 +35,11 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@if grep -q "Error parsing\|^Error" build/layout/$*.log || [ ! -s $@ ]; then \
 		cat build/layout/$*.log; echo "layout of $* failed" >&2; rm -f $@; exit 1; fi
 
-# PLOT OF THE CORE, COMMITTED
+# PLOT OF THE SEVEN LEAVES, COMMITTED
 plot: doc/layout.png
 
-doc/layout.png: layout/plot.py $(DRAWN:%=build/layout/%.gds)
-	$(PYTHON_EXE) layout/plot.py $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(DRAWN:%=build/layout/%.gds)
+doc/layout.png: layout/plot.py $(LEAVES:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/plot.py $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $(LEAVES:%=build/layout/%.gds)
 
 extract: layout
 	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done

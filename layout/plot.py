@@ -1,4 +1,4 @@
-"""Renders the drawn core blocks side by side into one PNG, with KLayout."""
+"""Renders the drawn leaf blocks side by side into one PNG, with KLayout."""
 import sys
 from pathlib import Path
 
@@ -39,7 +39,7 @@ def main(output, layer_properties, *gds_files):
         x_um += max(box.width(), LABEL_UM * 0.8 * len(cell.name)) + GAP_UM
 
     # CAPTION
-    caption = f"Core blocks as drawn by layout/*.tcl, rendered by layout/plot.py: {', '.join(names)}"
+    caption = f"Leaf blocks as drawn by layout/*.tcl, rendered by layout/plot.py: {', '.join(names)}"
     text = font.text(caption, merged.dbu, LABEL_UM * 0.6)
     text.move(0, int(-3.4 * LABEL_UM / merged.dbu))
     captions.insert(text)

@@ -172,7 +172,7 @@ def table(folder, config_path, command, date, describe):
         "",
         f"These tables come from the run of `{command}` (`{TARGET}`) of {date}, at `{describe}`, whose verdict was {verdict}.",
         f"Every point is one trim search at process {corners[0]['process']} with {corners[0].get('res', 'typical')} resistors and capacitors, "
-        "with the four core blocks extracted and bias, the time-gain stage and the followers from their schematics.",
+        "with the seven leaf blocks extracted and only the wires between blocks estimated.",
         "Gain, bandwidth, NF, S11 and output CM are taken at the chosen code.",
         "",
         "## Summary",

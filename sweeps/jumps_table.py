@@ -63,7 +63,7 @@ def table(folder, config_path, commit):
         "",
         f"Written by `sweeps/jumps_table.py` from `make jumps` (`signoff run {config_path}`) on commit {commit}, whose verdict was {verdict}.",
         f"Every corner has {expected} fixed-seed mismatch samples of the whole channel at the nominal code {jumps.NOMINAL_CODE}, each one operating point "
-        "at every step in one ngspice run of one die. The core is extracted, and bias, the time-gain stage and the followers are schematics.",
+        "at every step in one ngspice run of one die. The seven leaf blocks are extracted.",
         "A single step is the largest change of v(outp) - v(outn) over the seven steps from 7 to 6 down to 1 to 0, and a start is the change "
         "from step 0 to step 7, both as magnitudes. Without mismatch both are zero, so the sigma is the root mean square of the samples, "
         "the standard deviation of the signed change about zero.",

@@ -65,8 +65,8 @@ def table(folder, config_path, commit):
         f"Written by `sweeps/linear_range_table.py` from `make linear-range` (`signoff run {config_path}`) on commit {commit}, "
         f"whose verdict was {verdict}.",
         f"Each figure is the largest source EMF at 7 MHz, through 500 ohm, at which both HD2 and HD3 of v(outp) - v(outn) are at or below "
-        f"{linear_range.LIMIT_DBC:g} dBc, with the channel at the nominal code {distortion.NOMINAL_CODE}. The core is extracted, and bias, "
-        "the time-gain stage and the followers are schematics.",
+        f"{linear_range.LIMIT_DBC:g} dBc, with the channel at the nominal code {distortion.NOMINAL_CODE}. The seven leaf blocks "
+        "are extracted.",
         "",
         f"The EMF was found by bisection on a log scale between {linear_range.RANGE_LOW * 1e3:g} mV, which must meet the limit, and "
         f"{linear_range.RANGE_HIGH * 1e3:g} mV, which must miss it, halved {linear_range.HALVINGS} times, so each figure lies within "

@@ -18,8 +18,8 @@ def main(folder, output, commit):
     lines = ["# Channel with its sequencer as transistors", "",
              f"Written by `sweeps/tgc_cells_table.py` from `make tgc-cells` (`signoff run sweeps/tgc_cells.toml`) on commit {commit}. "
              "The sequencer's synthesised netlist runs as the kit's standard cells in transistors, in the same transient as the `tgc` "
-             "bench of `signoff/lna.toml` (7 MHz tone of 3 mV EMF through 500 ohm, code 6, first = 7, dwell = 40). The core is extracted, "
-             "bias, tgc_stage and the followers are schematics.", "",
+             "bench of `signoff/lna.toml` (7 MHz tone of 3 mV EMF through 500 ohm, code 6, first = 7, dwell = 40). The seven leaf "
+             "blocks are extracted.", "",
              f"Verdict: {report.get('verdict', 'none recorded')}", "", "| Corner | Step | Output (mV peak) | Error (dB) |", "|---|---|---|---|"]
     for log in logs:
         corner = log.parent.name
