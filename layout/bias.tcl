@@ -85,18 +85,49 @@ foreach net $channel_nets {
 }
 set channel_top [expr {$y + $last_width / 2.0}]
 
-# Every drop is kept in a list so that two nets never share a place on one layer.
+# Every drop and every via pad on a track is kept in a list, so that two nets never share
+# a place on one layer. Pads on neighbouring tracks are only 0.29 um apart in y, so they
+# pass only when offset in x.
 set placed {}
-proc claim {layer net x1 y1 x2 y2} {
-    set margin [expr {$layer eq "metal4" ? 0.53 : 0.33}]
+proc margins {layer} {
+    switch $layer {
+        metal4 {return {0.53 0.53}}
+        pad {return {0.1 0.3}}
+        default {return {0.33 0.33}}
+    }
+}
+# the net already placed too close on the layer, or an empty string
+proc blocker {layer net x1 y1 x2 y2} {
+    lassign [margins $layer] mx my
     foreach item $::placed {
         lassign $item other_layer other_net a1 b1 a2 b2
         if {$other_layer ne $layer || $other_net eq $net} continue
-        if {$x1 - $margin < $a2 && $a1 < $x2 + $margin && $y1 - $margin < $b2 && $b1 < $y2 + $margin} {
-            error "$net crosses $other_net on $layer near $x1 $y1"
+        if {$x1 - $mx < $a2 && $a1 < $x2 + $mx && $y1 - $my < $b2 && $b1 < $y2 + $my} {
+            return $other_net
         }
     }
+    return ""
+}
+
+proc claim {layer net x1 y1 x2 y2} {
+    set other [blocker $layer $net $x1 $y1 $x2 $y2]
+    if {$other ne ""} {
+        error "$net crosses $other on $layer near $x1 $y1"
+    }
     lappend ::placed [list $layer $net $x1 $y1 $x2 $y2]
+}
+
+# A metal1 terminal dropped on metal2, or on metal4 where metal2 is taken
+proc drop_free {net x y} {
+    set y_track $::track($net)
+    set y1 [expr {min($y, $y_track)}]
+    set y2 [expr {max($y, $y_track)}]
+    if {[blocker metal2 $net [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2] eq ""
+            && [blocker pad $net [expr {$x - 0.19}] [expr {$y_track - 0.19}] [expr {$x + 0.19}] [expr {$y_track + 0.19}]] eq ""} {
+        drop $net metal2 $x $y metal1
+    } else {
+        drop $net metal4 $x $y metal1
+    }
 }
 
 # A terminal at x y on layer from, joined to its track by a metal2 or metal4 drop
@@ -119,7 +150,16 @@ proc drop {net layer x y from} {
             return
         }
     }
+    # pads of one net close by on the other drop layer are merged on metal3
+    foreach other [expr {[info exists ::vias($net)] ? $::vias($net) : {}}] {
+        lassign $other other_x other_layer
+        if {abs($other_x - $x) < 1.0} {
+            hwire metal3 $x $other_x $y_track 0.44
+        }
+    }
     lappend ::vias($net) [list $x $layer]
+    set half [expr {$layer eq "metal2" ? 0.19 : 0.22}]
+    claim pad $net [expr {$x - $half}] [expr {$y_track - $half}] [expr {$x + $half}] [expr {$y_track + $half}]
     if {$layer eq "metal2"} {
         draw::contact via2 [expr {$x - 0.14}] [expr {$y_track - 0.14}] [expr {$x + 0.14}] [expr {$y_track + 0.14}]
     } else {
@@ -129,47 +169,50 @@ proc drop {net layer x y from} {
 }
 
 set x0 4.0
-# The nfet row starts 1.5 um further right, so that none of its metal2 drops meets one
-# rising from the resistors (claim stops the script if one does).
-set x_n0 5.5
+set x_n0 4.0
+# The pfet row starts 1.1 um further right, so that none of its metal4 drops lands next to a
+# via pad of the nfet row (claim stops the script if one does).
+set x_p0 5.1
 set x_vss 1.1
 set x_vbcg 2.65
 
 # FILTER AND REPLICA RESISTORS
-# Unit segments of one generator each, strapped in series on metal1, with both ends at the top
+# Unit segments strapped in series on metal1, with both ends of every resistor at the top.
+# Resistors of one segment length share a generator and its guard ring. The filter segments
+# are cut as long as the 1.41 um units allow, so that their heads sit under the channel.
 set y_res 22.05
 set x $x0
-set resistors {
-    xrfcg 0p35 0.35 50 2 dcg vbcg
-    xrfsrc 0p35 0.35 50 16 dsrc vbsrc
-    xrfunit 0p35 0.35 50 12 dunit vbunit
-    xrfbleed 0p35 0.35 50 16 dbleed vbp
-    xrfsink 0p35 0.35 50 12 dsink vbsink
-    xrfgain 0p35 0.35 50 2 dgain vbg
-    xrftail 0p35 0.35 50 12 dtail vbt
-    xrsrc 1p41 1.41 64 4 ssrc vss
-    xrcg 1p41 1.41 64 6 scg vss
-    xrgain 1p41 1.41 64 8 sgain vss
-    xrgm 1p41 1.41 50 2 sgm vss
-    xrtail 1p41 1.41 43.4 2 stail vss
+set resistor_groups {
+    xrf_short 0p35 0.35 50 {xrfcg 2 dcg vbcg xrfgain 2 dgain vbg}
+    xrf_long 0p35 0.35 57.14 {xrfsrc 14 dsrc vbsrc xrfbleed 14 dbleed vbp}
+    xrf_mid 0p35 0.35 60 {xrfunit 10 dunit vbunit xrfsink 10 dsink vbsink xrftail 10 dtail vbt}
+    xr_unit 1p41 1.41 64 {xrsrc 4 ssrc vss xrcg 6 scg vss xrgain 8 sgain vss}
+    xrgm 1p41 1.41 50 {xrgm 2 sgm vss}
+    xrtail 1p41 1.41 43.4 {xrtail 2 stail vss}
 }
-foreach {name kind w l nx first last} $resistors {
-    draw::device sky130_fd_pr__res_high_po_$kind $name $x $y_res w $w l $l nx $nx viagb 100
+foreach {group kind w l members} $resistor_groups {
+    set total 0
+    foreach {name nx first last} $members {incr total $nx}
+    draw::device sky130_fd_pr__res_high_po_$kind $group $x $y_res w $w l $l nx $total viagb 100
     set pitch [expr {$w + 0.48}]
-    for {set i 0} {$i < $nx - 1} {incr i} {
-        set left [expr {$x + 0.615 + $i * $pitch}]
-        set right [expr {$x + 0.565 + ($i + 1) * $pitch + $w - 0.05}]
-        if {$i % 2 == 0} {
-            draw::rect metal1 $left [expr {$y_res + 1.2}] $right [expr {$y_res + 1.9}]
-        } else {
-            draw::rect metal1 $left [expr {$y_res + $l + 3.3}] $right [expr {$y_res + $l + 4.0}]
-        }
-    }
     set y_head [expr {$y_res + $l + 3.64}]
-    drop $first metal2 [expr {$x + 0.565 + $w / 2.0}] $y_head metal1
-    set x_end [expr {$x + 0.565 + ($nx - 1) * $pitch + $w / 2.0}]
-    drop $last metal2 $x_end $y_head metal1
-    set x [expr {$x + $nx * $pitch + 0.65 + 0.44}]
+    set start 0
+    foreach {name nx first last} $members {
+        for {set i 0} {$i < $nx - 1} {incr i} {
+            set k [expr {$start + $i}]
+            set left [expr {$x + 0.615 + $k * $pitch}]
+            set right [expr {$x + 0.565 + ($k + 1) * $pitch + $w - 0.05}]
+            if {$i % 2 == 0} {
+                draw::rect metal1 $left [expr {$y_res + 1.2}] $right [expr {$y_res + 1.9}]
+            } else {
+                draw::rect metal1 $left [expr {$y_res + $l + 3.3}] $right [expr {$y_res + $l + 4.0}]
+            }
+        }
+        drop $first metal2 [expr {$x + 0.565 + $start * $pitch + $w / 2.0}] $y_head metal1
+        drop $last metal2 [expr {$x + 0.565 + ($start + $nx - 1) * $pitch + $w / 2.0}] $y_head metal1
+        incr start $nx
+    }
+    set x [expr {$x + $total * $pitch + 0.65 + 0.44}]
 }
 set x_res_end [expr {$x - 0.44}]
 
@@ -205,6 +248,7 @@ draw::rect metal1 [expr {$x_column - 0.115}] [expr {$y_res - 0.6}] [expr {$x_col
 proc riser {net x y1} {
     claim metal2 $net [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $::track($net)
     vwire metal2 $x $y1 $::track($net) 0.3
+    claim pad $net [expr {$x - 0.19}] [expr {$::track($net) - 0.19}] [expr {$x + 0.19}] [expr {$::track($net) + 0.19}]
     draw::contact via2 [expr {$x - 0.14}] [expr {$::track($net) - 0.14}] [expr {$x + 0.14}] [expr {$::track($net) + 0.14}]
     lappend ::reach($net) $x
 }
@@ -214,7 +258,47 @@ draw::rect metal1 [expr {$x_vbcg - 0.3}] $y1 [expr {$x0 + 1.0}] $y2
 draw::contact via1 [expr {$x_vbcg - 0.13}] $y1 [expr {$x_vbcg + 0.13}] $y2
 riser vbcg $x_vbcg $y1
 
-set x_column_riser [expr {$x_column + [span 3 10] + 0.8}]
+set x_vbg [expr {$x_gain + [span 1 10] + 0.8}]
+lassign $bar(xcfgain) y1 y2
+draw::rect metal1 [expr {$x_gain + [span 1 10] - 1.0}] $y1 [expr {$x_vbg + 0.3}] $y2
+draw::contact via1 [expr {$x_vbg - 0.13}] $y1 [expr {$x_vbg + 0.13}] $y2
+riser vbg $x_vbg $y1
+
+# TALL REPLICAS
+# Placed right of the vbg finger, under the filter stacks, because they are too tall for the
+# nfet row. Diodes on their own nets, the drops pass over the column on metal2.
+proc replica {name x y w l source drain} {
+    fet nfet $name $x $y $w $l 1
+    to_gate nfet $x $y $w $l 1
+    drop_free $drain [strip $x $l 1] [expr {$y + 1.05}]
+    if {$source eq "vss"} {
+        to_ring nfet $x $y $w $l 0
+    } else {
+        drop_free $source [strip $x $l 0] [expr {$y + 1.05}]
+    }
+}
+
+set x [expr {$x_vbg + 0.8}]
+foreach {name w l source drain} {
+    xnsrc 10 1 ssrc dsrc
+    xncg 13.6 0.5 scg dcg
+} {
+    replica $name $x $y_mos $w $l $source $drain
+    set x [expr {$x + [span 1 $l] + 0.44}]
+}
+
+# bleed feed, its gate out to the right for vbcs
+fet nfet xntrack $x $y_mos 13.5 0.5 1
+to_ring nfet $x $y_mos 13.5 0.5 0
+drop dbleed metal2 [strip $x 0.5 1] [expr {$y_mos + 1.05}] metal1
+set x_vbcs [expr {$x + [span 1 0.5] + 0.6}]
+draw::rect metal1 [expr {[strip $x 0.5 0] + 0.165}] [expr {$y_mos + 14.135}] [expr {$x_vbcs + 0.2}] [expr {$y_mos + 14.365}]
+drop vbcs metal2 $x_vbcs [expr {$y_mos + 14.25}] metal1
+set x_corner_end [expr {$x_vbcs + 0.3}]
+draw::rect metal1 [expr {$x_gain + 1.0}] [expr {$y_mos - 0.115}] $x_corner_end [expr {$y_mos + 0.3}]
+
+# column gate bars out to a riser right of the tall replicas
+set x_column_riser [expr {$x_corner_end + 0.5}]
 for {set row 0} {$row < 3} {incr row} {
     lassign $bar(xcfcg_c$row) y1 y2
     draw::rect metal1 [expr {$x_column + [span 3 10] - 1.0}] $y1 [expr {$x_column_riser + 0.3}] $y2
@@ -224,17 +308,13 @@ riser vbcg $x_column_riser [lindex $bar(xcfcg_c0) 0]
 claim metal2 vbcg [expr {$x_column_riser - 0.15}] $track(vbcg) [expr {$x_column_riser + 0.15}] $y2
 vwire metal2 $x_column_riser $track(vbcg) $y2 0.3
 
-set x_vbg [expr {$x_gain + [span 1 10] + 0.8}]
-lassign $bar(xcfgain) y1 y2
-draw::rect metal1 [expr {$x_gain + [span 1 10] - 1.0}] $y1 [expr {$x_vbg + 0.3}] $y2
-draw::contact via1 [expr {$x_vbg - 0.13}] $y1 [expr {$x_vbg + 0.13}] $y2
-riser vbg $x_vbg $y1
-
 # STACKED MIM FILTERS
-# One row over the long MOS row and the feet of the resistors, which keep to metal1 and
-# metal2 there. Plate b rises from the unit's left edge, plate a from its right pad.
+# One row over the long MOS row, the tall replicas and the feet of the resistors, which keep
+# to metal1 and metal2 there. Plate b rises from the unit's left edge, plate a from its right
+# pad. The small feedforward unit sits above the row, between the two drops of xcfsrc.
 set y_mim 0.3
 set x 0.6
+set y_small 29.9
 foreach {name unit w l plate_a plate_b} [list \
         xcfsrc $mim_large 27 27 vss vbsrc \
         xcfbleed $mim_large 27 27 vdd vbp \
@@ -242,10 +322,16 @@ foreach {name unit w l plate_a plate_b} [list \
         xcfsink $mim_narrow 13.67 27 vss vbsink \
         xcftail $mim_narrow 13.67 27 vss vbt \
         xcfbleed3 $mim_small 7.2 7.1 vss vbp] {
-    set y $y_mim
-    draw::place_cell $unit $name $x $y
-    drop $plate_b metal4 [expr {$x + 1.2}] [expr {$y + $l + 0.5}] metal4
-    drop $plate_a metal4 [expr {$x + $w + 5.02}] [expr {$y + $l + 0.3}] metal4
+    if {$name eq "xcfbleed3"} {
+        set xs 3.5
+        draw::place_cell $unit $name $xs $y_small
+        drop $plate_b metal4 [expr {$xs + 1.2}] [expr {$y_small + $l + 0.5}] metal4
+        drop $plate_a metal4 [expr {$xs + $w + 5.02}] [expr {$y_small + $l + 0.3}] metal4
+        continue
+    }
+    draw::place_cell $unit $name $x $y_mim
+    drop $plate_b metal4 [expr {$x + 1.2}] [expr {$y_mim + $l + 0.5}] metal4
+    drop $plate_a metal4 [expr {$x + $w + 5.02}] [expr {$y_mim + $l + 0.3}] metal4
     set x [expr {$x + $w + 5.82 + 1.7}]
 }
 set x_mim_end [expr {$x - 1.7}]
@@ -255,33 +341,15 @@ set x_mim_end [expr {$x - 1.7}]
 set y_n [expr {$channel_top + 1.2}]
 set x $x_n0
 
-# replicas, diodes on their own nets: name w l source drain
+# short replicas under the pfet row
 foreach {name w l source drain} {
-    xnsrc 10 1 ssrc dsrc
-    xncg 13.6 0.5 scg dcg
     xngain 5 0.6 sgain dgain
     xntail 3 2 stail dtail
     xnsink 4 1 vss dsink
 } {
-    fet nfet $name $x $y_n $w $l 1
-    to_gate nfet $x $y_n $w $l 1
-    drop $drain metal2 [strip $x $l 1] [expr {$y_n + 1.05}] metal1
-    if {$source eq "vss"} {
-        to_ring nfet $x $y_n $w $l 0
-    } else {
-        drop $source metal2 [strip $x $l 0] [expr {$y_n + 1.05}] metal1
-    }
+    replica $name $x $y_n $w $l $source $drain
     set x [expr {$x + [span 1 $l] + 0.44}]
 }
-
-# bleed feed, its gate out to the right for vbcs
-fet nfet xntrack $x $y_n 13.5 0.5 1
-to_ring nfet $x $y_n 13.5 0.5 0
-drop dbleed metal2 [strip $x 0.5 1] [expr {$y_n + 1.05}] metal1
-set x_vbcs [expr {$x + [span 1 0.5] + 0.6}]
-draw::rect metal1 [expr {[strip $x 0.5 0] + 0.165}] [expr {$y_n + 14.135}] [expr {$x_vbcs + 0.2}] [expr {$y_n + 14.365}]
-drop vbcs metal2 $x_vbcs [expr {$y_n + 14.25}] metal1
-set x [expr {$x_vbcs + 0.8}]
 
 # beta multiplier: xngm_b in two halves of four fingers either side of xngm_a, one gate bar
 set x_gm_start $x
@@ -290,7 +358,7 @@ foreach name {xngm_b1 xngm_a xngm_b2} {
         fet nfet xngm_a $x $y_n 3 2 1
         to_ring nfet $x $y_n 3 2 0
         to_gate nfet $x $y_n 3 2 1
-        drop na metal2 [strip $x 2 1] [expr {$y_n + 1.05}] metal1
+        drop_free na [strip $x 2 1] [expr {$y_n + 1.05}]
         set x [expr {$x + [span 1 2] + 0.44}]
         continue
     }
@@ -300,9 +368,9 @@ foreach name {xngm_b1 xngm_a xngm_b2} {
     foreach k {2 4} {
         draw::contact via1 [expr {[strip $x 2 $k] - 0.13}] [expr {$y_n + 2.47}] [expr {[strip $x 2 $k] + 0.13}] [expr {$y_n + 2.73}]
     }
-    drop sgm metal2 [strip $x 2 0] [expr {$y_n + 2.6}] metal1
+    drop_free sgm [strip $x 2 0] [expr {$y_n + 2.6}]
     foreach k {1 3} {
-        drop dgm metal2 [strip $x 2 $k] [expr {$y_n + 0.9}] metal1
+        drop_free dgm [strip $x 2 $k] [expr {$y_n + 0.9}]
     }
     set x [expr {$x + [span 4 2] + 0.44}]
 }
@@ -325,7 +393,7 @@ foreach slot $plan {
         if {$slot eq "R"} {
             to_gate nfet $xu $y_n 5 4 1
         }
-        drop $unit_net($slot) metal2 [strip $xu 4 1] [expr {$y_n + 1.05}] metal1
+        drop_free $unit_net($slot) [strip $xu 4 1] [expr {$y_n + 1.05}]
     }
     incr index
 }
@@ -343,9 +411,9 @@ lappend reach(vss) $x_vss
 
 # PFET ROW
 # Sources to the ring on top and a vdd rail over every ring, gates on bars at the bottom.
-# The row sits over the reference row and the beta multiplier, clear of the taller replicas.
+# The row sits over the reference row, the beta multiplier and the short replicas.
 set y_p [expr {$y_n + 5 + 1.26 + 0.6}]
-set x [expr {$x_vbcs + 1.5}]
+set x $x_p0
 set x_feed_start $x
 foreach {name diode drain} {
     xpfeed 1 dfeed
@@ -421,7 +489,7 @@ draw::rect metal1 [expr {$x_vdd - 0.4}] [expr {$y_p + 11.195}] $x_p_end [expr {$
 drop vdd metal4 $x_vdd [expr {$y_p + 11.72}] metal1
 
 # TRACKS AND PINS
-set x_right [expr {max($x_n_end, $x_p_end, $x_mim_end, $x_column_riser) + 1.5}]
+set x_right [expr {max($x_n_end, $x_p_end, $x_mim_end, $x_column_riser, $x_corner_end) + 1.5}]
 foreach net $channel_nets {
     set xs $reach($net)
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
