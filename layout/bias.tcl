@@ -138,6 +138,9 @@ proc drop {net layer x y from} {
     if {$from ne $layer} {
         draw::stack $from $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         if {$layer eq "metal4"} {
+            # the stack leaves pads on metal2 and metal3 at the terminal
+            claim metal2 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            claim metal3 $net [expr {$x - 0.3}] [expr {$y - 0.22}] [expr {$x + 0.3}] [expr {$y + 0.22}]
             draw::rect metal3 [expr {$x - 0.3}] [expr {$y - 0.22}] [expr {$x + 0.3}] [expr {$y + 0.22}]
         }
     }
@@ -279,6 +282,7 @@ proc replica {name x y w l source drain} {
 }
 
 set x [expr {$x_vbg + 0.8}]
+set x_column_riser [expr {$x + [span 1 1] + 0.22}]
 foreach {name w l source drain} {
     xnsrc 10 1 ssrc dsrc
     xncg 13.6 0.5 scg dcg
@@ -297,8 +301,7 @@ drop vbcs metal2 $x_vbcs [expr {$y_mos + 14.25}] metal1
 set x_corner_end [expr {$x_vbcs + 0.3}]
 draw::rect metal1 [expr {$x_gain + 1.0}] [expr {$y_mos - 0.115}] $x_corner_end [expr {$y_mos + 0.3}]
 
-# column gate bars out to a riser right of the tall replicas
-set x_column_riser [expr {$x_corner_end + 0.5}]
+# column gate bars to a riser over the column, between the drops of xnsrc and xncg
 for {set row 0} {$row < 3} {incr row} {
     lassign $bar(xcfcg_c$row) y1 y2
     draw::rect metal1 [expr {$x_column + [span 3 10] - 1.0}] $y1 [expr {$x_column_riser + 0.3}] $y2
@@ -489,7 +492,7 @@ draw::rect metal1 [expr {$x_vdd - 0.4}] [expr {$y_p + 11.195}] $x_p_end [expr {$
 drop vdd metal4 $x_vdd [expr {$y_p + 11.72}] metal1
 
 # TRACKS AND PINS
-set x_right [expr {max($x_n_end, $x_p_end, $x_mim_end, $x_column_riser, $x_corner_end) + 1.5}]
+set x_right [expr {max($x_n_end, $x_p_end, $x_mim_end, $x_corner_end) + 0.5}]
 foreach net $channel_nets {
     set xs $reach($net)
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
