@@ -66,7 +66,7 @@ proc to_gate {type x y w l k} {
 # CHANNEL
 # Horizontal metal3 tracks, one a net, over the heads of the resistors and under the
 # transistors. Terminals drop to their track on metal2, or on metal4 where they cross
-# the nfet row or rise from a capacitor plate.
+# the nfet row, rise from a capacitor plate or find metal2 taken.
 set channel_nets {vss vbcg vbg vbsrc vbunit vbp vbsink vbt ssrc scg sgain sgm stail dsrc dcg dunit dbleed dsink dgain dtail dfeed na dgm iref vbcs vdd}
 set ports {vdd vss iref vbsrc vbcg vbunit vbp vbsink vbcs vbg vbt}
 set y_channel 72.0
