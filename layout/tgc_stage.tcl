@@ -4,15 +4,20 @@ set cell tgc_stage
 set folder [file normalize [file join [file dirname [info script]] .. build layout $cell]]
 draw::begin $cell $folder
 
-# Places a generator with the centre of its bounding box at cx cy.
-proc place {generator name cx cy args} {
-    lassign [draw::device $generator $name 0 0 {*}$args] x1 y1 x2 y2
+# Moves a placed cell so that the centre of its bounding box is at cx cy.
+proc centre {name cx cy} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
     set dx [expr {$cx - ($x1 + $x2) / 2.0}]
     set dy [expr {$cy - ($y1 + $y2) / 2.0}]
-    select cell $name
     if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
     if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
     select clear
+}
+
+proc place {generator name cx cy args} {
+    draw::device $generator $name 0 0 {*}$args
+    centre $name $cx $cy
 }
 
 # MOS DEVICES
@@ -109,16 +114,18 @@ proc rail {y x1 x2} {
 
 # FLOORPLAN
 set width 143.0
+set x_mid [expr {$width / 2.0}]
 set slice 9.7
 set x_spine_vss -1.0
 set x_spine_vdd -2.0
 set y_switch 28.0
 set y_dummy 35.2
 set y_string 42.4
-set y_cap 45.5
-set y_tail 75.5
-set y_pair 81.2
-set y_top 89.9
+set y_cap 47.0
+set y_tail1 52.6
+set y_tail2 58.3
+set y_pair 64.0
+set y_top 82.0
 
 # DEGENERATION STRING, SWITCHES AND DUMMIES
 # Slices from the left: 7g to 1g, 0g, 0s, 1s to 7s. Each switch slice holds its
@@ -142,8 +149,9 @@ foreach entry $slices {
     set x1 [expr {$x0 + $span}]
     set l [lindex $lengths $k]
 
-    # segment: bottom head to the left edge, top head down the right edge
-    set xr [expr {$x0 + ($k > 0 ? 3.0 : 1.8)}]
+    # segment: bottom head to the left edge, top head down the right edge, the s half mirrored
+    set inset [expr {$k > 0 ? 3.0 : 1.8}]
+    set xr [expr {$side eq "g" ? $x0 + $inset : $x1 - $inset}]
     lassign [resistor sky130_fd_pr__res_high_po_1p41 xr$k$side $xr $y_string 1.41 $l] b1 b2 t1 t2
     draw::contact via1 [expr {$xr - 0.5}] [expr {$b1 + 0.29}] [expr {$xr + 0.5}] [expr {$b2 - 0.16}]
     draw::rect metal2 [expr {$x0 - 0.25}] [expr {$b1 + 0.19}] [expr {$xr + 0.55}] [expr {$b2 - 0.11}]
@@ -332,13 +340,22 @@ foreach x [list $x_cap_g $x_cap_s] {
     draw::rect metal4 $x [expr {$y_cap + 27.5}] [expr {$x + 1.5}] [expr {$y_strap + 0.8}]
 }
 
+
+proc mirror {x} {
+    expr {$::width - $x}
+}
+
+# Vias from a metal3 track to a metal4 riser at x
+proc drop {x y1} {
+    draw::contact via3 [expr {$x - 0.16}] [expr {$y1 + 0.065}] [expr {$x + 0.16}] [expr {$y1 + 0.385}]
+}
+
 # TAILS
-# A B B A, 10 fingers a unit. Tracks on metal3 over the row join the units.
-set cy_tail [expr {$y_tail + 2.4}]
-set tail_units {xmtg1 34.045 g xmts1 59.015 s xmts2 83.985 s xmtg2 108.955 g}
-array set track_tail {tail_g {76.5 76.95} tail_s {77.25 77.7} src_g {78.1 78.55} src_s {78.85 79.3}}
-foreach {name x side} $tail_units {
-    mos sky130_fd_pr__nfet_01v8 $name $x $cy_tail 3 2 10 bottom
+# Two rows, A B over B A, 10 fingers a unit. Tracks on metal3 over each row join its units.
+array set track_tail {tail_g {1.0 1.45} tail_s {1.75 2.2} src_g {2.6 3.05} src_s {3.35 3.8}}
+set tail_units [list xmtg1 59.015 $y_tail1 g xmts1 83.985 $y_tail1 s xmts2 59.015 $y_tail2 s xmtg2 83.985 $y_tail2 g]
+foreach {name x y side} $tail_units {
+    mos sky130_fd_pr__nfet_01v8 $name $x [expr {$y + 2.4}] 3 2 10 bottom
     band $name lower even
     band $name upper odd
     set evens {}
@@ -346,35 +363,65 @@ foreach {name x side} $tail_units {
     for {set k 0} {$k <= 10} {incr k} {
         lappend [expr {$k % 2 ? "odds" : "evens"}] [strip $name $k]
     }
-    lassign $track_tail(tail_$side) y1 y2
-    tap $evens [expr {$y1 + 0.085}] [expr {$y2 - 0.085}]
-    lassign $track_tail(src_$side) y1 y2
-    tap $odds [expr {$y1 + 0.085}] [expr {$y2 - 0.085}]
+    lassign $track_tail(tail_$side) o1 o2
+    tap $evens [expr {$y + $o1 + 0.085}] [expr {$y + $o2 - 0.085}]
+    lassign $track_tail(src_$side) o1 o2
+    tap $odds [expr {$y + $o1 + 0.085}] [expr {$y + $o2 - 0.085}]
     for {set g 0} {$g < 10} {incr g} {
         gate_via $name top [expr {([strip $name $g] + [strip $name [expr {$g + 1}]]) / 2.0}]
     }
 }
-set y_vbt [bar xmtg1 top]
-draw::rect metal2 21.5 [expr {$y_vbt - 0.18}] 121.5 [expr {$y_vbt + 0.18}]
 
-# tail resistors, their top heads on the pair's vss rail
-lassign [resistor sky130_fd_pr__res_high_po_1p41 xrtg 18.0 $y_tail 1.41 3.12] b1 b2
-draw::stack metal1 metal3 17.5 76.55 18.5 76.9
-lassign [resistor sky130_fd_pr__res_high_po_1p41 xrts 125.0 $y_tail 1.41 3.12] b1 b2
-draw::stack metal1 metal3 124.5 77.3 125.5 77.65
-
-foreach {net x1 x2} {tail_g 17.45 121.3 tail_s 46.6 125.55 src_g -0.25 121.3 src_s 46.6 143.25} {
-    lassign $track_tail($net) y1 y2
-    draw::rect metal3 $x1 $y1 $x2 $y2
+foreach y [list $y_tail1 $y_tail2] name {xmtg1 xmts2} {
+    foreach net {tail_g tail_s src_g src_s} {
+        lassign $track_tail($net) o1 o2
+        set x1 46.6
+        set x2 96.4
+        if {$y == $y_tail2 && $net eq "tail_g"} {
+            set x1 42.8
+        }
+        if {$y == $y_tail2 && $net eq "tail_s"} {
+            set x2 [mirror 42.8]
+        }
+        draw::rect metal3 $x1 [expr {$y + $o1}] $x2 [expr {$y + $o2}]
+    }
+    set y_vbt [bar $name top]
+    draw::rect metal2 47.3 [expr {$y_vbt - 0.18}] [mirror 47.3] [expr {$y_vbt + 0.18}]
+    draw::rect metal2 [expr {$x_mid - 0.18}] [expr {$y_vbt - 0.18}] [expr {$x_mid + 0.18}] [expr {$y_vbt + 1.1}]
+    lift metal2 metal4 $x_mid [expr {$y_vbt + 0.93}]
 }
-draw::rect metal3 -0.25 [expr {$y_switch + 0.8}] 0.25 78.55
-draw::rect metal3 [expr {$width - 0.25}] [expr {$y_switch + 0.8}] [expr {$width + 0.25}] 79.3
-rail $y_tail $x_spine_vss 126.5
+
+# tail resistors beside the rows, the vss head below
+foreach name {xrtg xrts} x [list 43.5 [mirror 43.5]] net {tail_g tail_s} {
+    lassign [resistor sky130_fd_pr__res_high_po_1p41 $name $x $y_tail1 1.41 3.12] b1 b2 t1 t2
+    lassign $track_tail($net) o1 o2
+    draw::stack metal1 metal3 [expr {$x - 0.5}] [expr {$y_tail2 + $o1 + 0.03}] [expr {$x + 0.5}] [expr {$y_tail2 + $o2 - 0.03}]
+    draw::stack metal1 metal3 [expr {$x - 0.5}] [expr {$b1 + 0.4}] [expr {$x + 0.5}] [expr {$b2 - 0.4}]
+    draw::rect metal3 [expr {$x - 0.7}] 50.9 [expr {$x + 0.7}] [expr {$b2 - 0.35}]
+}
+
+# rows joined on metal4, between the strips
+foreach {net x} [list tail_g 48.71 src_g 51.0 tail_s [mirror 48.71] src_s [mirror 51.0]] {
+    lassign $track_tail($net) o1 o2
+    set top [expr {$y_tail2 + $o2 + 0.02}]
+    if {[string match src* $net]} {
+        set top 69.25
+    }
+    draw::rect metal4 [expr {$x - 0.3}] [expr {$y_tail1 + $o1 - 0.02}] [expr {$x + 0.3}] $top
+    drop $x [expr {$y_tail1 + $o1}]
+    drop $x [expr {$y_tail2 + $o1}]
+}
+
+rail $y_tail1 38.7 [mirror 38.4]
+rail $y_tail2 45.9 [mirror 45.6]
+foreach x [list 45.8 [mirror 45.8]] {
+    draw::rect metal1 [expr {$x - 0.2}] [expr {$y_tail1 - 0.17}] [expr {$x + 0.2}] [expr {$y_tail2 + 0.23}]
+}
 
 # PAIR AND CASCODES
 # cascode, A B B A of 12 fingers a unit, cascode
 set cy_pair [expr {$y_pair + 3.4}]
-array set track_pair {src_g {82.35 82.85} src_s {83.35 83.85} casc_g {85.35 85.85} casc_s {86.35 86.85}}
+array set track_pair {src_g {1.15 1.65} src_s {2.15 2.65} casc_g {4.15 4.65} casc_s {5.15 5.65}}
 foreach {name x side} {xmg1 52.375 g xms1 65.125 s xms2 77.875 s xmg2 90.625 g} {
     mos sky130_fd_pr__nfet_01v8 $name $x $cy_pair 5 0.6 12 bottom
     band $name lower even
@@ -384,10 +431,10 @@ foreach {name x side} {xmg1 52.375 g xms1 65.125 s xms2 77.875 s xmg2 90.625 g} 
     for {set k 0} {$k <= 12} {incr k} {
         lappend [expr {$k % 2 ? "odds" : "evens"}] [strip $name $k]
     }
-    lassign $track_pair(src_$side) y1 y2
-    tap $evens [expr {$y1 + 0.11}] [expr {$y2 - 0.11}]
-    lassign $track_pair(casc_$side) y1 y2
-    tap $odds [expr {$y1 + 0.11}] [expr {$y2 - 0.11}]
+    lassign $track_pair(src_$side) o1 o2
+    tap $evens [expr {$y_pair + $o1 + 0.11}] [expr {$y_pair + $o2 - 0.11}]
+    lassign $track_pair(casc_$side) o1 o2
+    tap $odds [expr {$y_pair + $o1 + 0.11}] [expr {$y_pair + $o2 - 0.11}]
     for {set g 0} {$g < 12} {incr g} {
         set x_gate [expr {([strip $name $g] + [strip $name [expr {$g + 1}]]) / 2.0}]
         if {$side eq "g"} {
@@ -402,22 +449,42 @@ set y_gate_s [bar xms1 bottom]
 draw::rect metal2 46.2 [expr {$y_gate_g - 0.18}] 96.8 [expr {$y_gate_g + 0.18}]
 draw::rect metal2 59.0 [expr {$y_gate_s - 0.18}] 84.0 [expr {$y_gate_s + 0.18}]
 
-foreach {net x1 x2} {src_g 46.2 96.8 src_s 59.0 84.0 casc_g 41.2 96.8 casc_s 59.0 101.8} {
-    lassign $track_pair($net) y1 y2
-    draw::rect metal3 $x1 $y1 $x2 $y2
+foreach {net x1 x2} {src_g 46.2 96.8 src_s 59.0 92.3 casc_g 41.6 96.8 casc_s 59.0 101.4} {
+    lassign $track_pair($net) o1 o2
+    draw::rect metal3 $x1 [expr {$y_pair + $o1}] $x2 [expr {$y_pair + $o2}]
+}
+foreach {net x} [list src_g 51.0 src_s [mirror 51.0]] {
+    lassign $track_pair($net) o1
+    drop $x [expr {$y_pair + $o1}]
 }
 
-# The pair's sources join the tails' tracks through metal4.
-foreach {net x} {src_g 47.0 src_s 70.0} {
-    lassign $track_tail($net) y1
-    lassign $track_pair($net) - y2
-    draw::rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.02}] [expr {$x + 0.3}] [expr {$y2 + 0.02}]
-    draw::contact via3 [expr {$x - 0.16}] [expr {$y1 + 0.065}] [expr {$x + 0.16}] [expr {$y1 + 0.385}]
-    draw::contact via3 [expr {$x - 0.16}] [expr {$y2 - 0.41}] [expr {$x + 0.16}] [expr {$y2 - 0.09}]
+# Loads lie across the top, turned, with the output head outwards.
+proc turned_resistor {generator name cx cy w l} {
+    place $generator $name $cx $cy w $w l $l viagb 100
+    select cell $name
+    rotate 90
+    select clear
+    centre $name $cx $cy
 }
+set cy_load 77.2
+set l_load 11.4
+set x_load 47.6
+set head_inner [expr {$l_load / 2.0 - 0.055 + 0.4}]
+set head_outer [expr {$l_load / 2.0 + 2.05 - 0.4}]
+foreach name {xrlg xrls} cx [list $x_load [mirror $x_load]] sign {-1 1} {
+    turned_resistor sky130_fd_pr__res_high_po_1p41 $name $cx $cy_load 1.41 $l_load
+    foreach direction [list $sign [expr {-$sign}]] {
+        set xa [expr {$cx + $direction * $head_inner}]
+        set xb [expr {$cx + $direction * $head_outer}]
+        draw::stack metal1 metal3 [expr {min($xa, $xb)}] [expr {$cy_load - 0.5}] [expr {max($xa, $xb)}] [expr {$cy_load + 0.5}]
+        lappend heads($name) [expr {($xa + $xb) / 2.0}]
+    }
+}
+lassign $heads(xrlg) x_on x_vdd_g
+lassign $heads(xrls) x_op x_vdd_s
 
-# cascodes, sources on the upper band
-foreach {name x side out x_out y_out} {xmcg 43.525 g on 38.5 83.45 xmcs 99.475 s op 104.5 82.575} {
+# cascodes, sources on the upper band, drains up to the loads and the top edge
+foreach {name x side out x_out} [list xmcg 43.525 g on $x_on xmcs [mirror 43.525] s op $x_op] {
     mos sky130_fd_pr__nfet_01v8_lvt $name $x $cy_pair 5 0.15 6 bottom
     band $name upper even
     band $name lower odd [list [expr {$x_out - 0.12}] [expr {$x_out + 0.12}]]
@@ -425,74 +492,112 @@ foreach {name x side out x_out y_out} {xmcg 43.525 g on 38.5 83.45 xmcs 99.475 s
     for {set k 0} {$k <= 6} {incr k 2} {
         lappend evens [strip $name $k]
     }
-    lassign $track_pair(casc_$side) y1 y2
-    tap $evens [expr {$y1 + 0.11}] [expr {$y2 - 0.11}]
+    lassign $track_pair(casc_$side) o1 o2
+    tap $evens [expr {$y_pair + $o1 + 0.11}] [expr {$y_pair + $o2 - 0.11}]
+    set y_out [expr {$y_pair + 2.25}]
     draw::rect via2 [expr {$x_out - 0.14}] [expr {$y_out - 0.175}] [expr {$x_out + 0.14}] [expr {$y_out + 0.175}]
-    draw::rect metal3 [expr {$x_out - 0.2}] [expr {$y_out - 0.23}] [expr {$x_out + 0.2}] 92.35
+    draw::rect metal3 [expr {$x_out - 0.2}] [expr {$y_out - 0.23}] [expr {$x_out + 0.2}] $y_top
+
+    # gate up to the vdd run on metal3
     set y [gate_via $name top $x]
-    draw::rect metal2 [expr {$x - 0.18}] $y [expr {$x + 0.18}] 108.6
-    set riser($out) $x_out
+    draw::contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    draw::rect metal3 [expr {$x - 0.23}] [expr {$y - 0.19}] [expr {$x + 0.23}] 81.4
+    draw::stack metal1 metal3 [expr {$x - 0.13}] 81.07 [expr {$x + 0.13}] 81.33
 }
-rail $y_pair $x_spine_vss 126.5
+rail $y_pair 38.7 [mirror 38.4]
 
 # gates to the coupling stacks
 lift metal2 metal4 52.375 $y_gate_g
 draw::rect metal4 52.125 $y_strap 52.625 [expr {$y_gate_g + 0.22}]
-draw::rect metal4 [expr {$x_cap_g}] $y_strap 52.625 [expr {$y_strap + 0.8}]
+draw::rect metal4 $x_cap_g $y_strap 52.625 [expr {$y_strap + 0.8}]
 lift metal2 metal4 77.875 $y_gate_s
 draw::rect metal4 77.625 $y_strap 78.125 [expr {$y_gate_s + 0.22}]
-draw::rect metal4 77.625 $y_strap [expr {$x_cap_s + 1.5}] [expr {$y_strap + 0.8}]
 
-# LOADS AND BIAS RESISTORS
-foreach {name x out} {xrlg 38.5 on xrls 104.5 op} {
-    lassign [resistor sky130_fd_pr__res_high_po_1p41 $name $x $y_top 1.41 11.4] b1 b2 t1 t2
-    draw::stack metal1 metal3 [expr {$x - 0.5}] [expr {$b1 + 0.4}] [expr {$x + 0.5}] [expr {$b2 - 0.4}]
-    draw::contact via1 [expr {$x - 0.5}] [expr {$t1 + 0.4}] [expr {$x + 0.5}] [expr {$t2 - 0.4}]
-    draw::rect metal2 [expr {$x - 0.55}] [expr {$t1 + 0.35}] [expr {$x + 0.55}] 108.6
+# SOURCE NODES
+# From the outer string ends under the stacks on metal2, then over the cascodes on metal4
+set y_source 69.0
+foreach x_end [list 0.0 $width] x_turn [list 36.0 [mirror 36.0]] x_link [list 51.0 [mirror 51.0]] {
+    draw::rect metal3 [expr {$x_end - 0.25}] [expr {$y_switch + 0.8}] [expr {$x_end + 0.25}] [expr {$y_source + 0.25}]
+    draw::rect via2 [expr {$x_end - 0.14}] [expr {$y_source - 0.14}] [expr {$x_end + 0.14}] [expr {$y_source + 0.14}]
+    draw::rect metal2 [expr {min($x_end, $x_turn) - 0.25}] [expr {$y_source - 0.25}] [expr {max($x_end, $x_turn) + 0.25}] [expr {$y_source + 0.25}]
+    lift metal2 metal4 $x_turn $y_source
+    draw::rect metal4 [expr {min($x_turn, $x_link) - 0.3}] [expr {$y_source - 0.25}] [expr {max($x_turn, $x_link) + 0.3}] [expr {$y_source + 0.25}]
 }
 
-# 500 k as 39 segments of 12.82 um: the gate end at the bottom, vbg at the top
+# BIAS RESISTORS
+# 500 k as 39 segments of 12.82 um over the stacks' inner parts: the gate end at
+# the top outer corner, vbg at the bottom inner corner.
 set l_bias 12.82
-foreach {name xc gate} {xrbg 18.02 g xrbs 125.0 s} {
-    lassign [resistor sky130_fd_pr__res_high_po_0p35 $name $xc $y_top 0.35 $l_bias 39] b1 b2 t1 t2
+set y_bias 62.3
+foreach {name xc side} [list xrbg 21.42 g xrbs [mirror 21.42] s] {
+    lassign [resistor sky130_fd_pr__res_high_po_0p35 $name $xc $y_bias 0.35 $l_bias 39] b1 b2 t1 t2
+    set top_parity [expr {$side eq "g" ? 1 : 0}]
     for {set i 0} {$i < 38} {incr i} {
         set xa [expr {$xc + ($i - 19) * 0.83}]
         set xb [expr {$xa + 0.83}]
-        if {$i % 2 == 0} {
+        if {$i % 2 == $top_parity} {
             draw::rect metal1 [expr {$xa - 0.125}] [expr {$t2 - 0.55}] [expr {$xb + 0.125}] $t2
         } else {
             draw::rect metal1 [expr {$xa - 0.125}] $b1 [expr {$xb + 0.125}] [expr {$b1 + 0.55}]
         }
     }
-    set x_gate [expr {$xc - 19 * 0.83}]
-    set x_vbg [expr {$xc + 19 * 0.83}]
-    lift metal1 metal4 $x_gate [expr {($b1 + $b2) / 2.0}]
-    draw::rect metal4 [expr {$x_gate - 0.25}] $y_strap [expr {$x_gate + 0.25}] [expr {$b2 - 0.3}]
-    draw::stack metal1 metal3 [expr {$x_vbg - 0.13}] [expr {$t1 + 0.5}] [expr {$x_vbg + 0.13}] [expr {$t2 - 0.4}]
-    draw::rect metal3 [expr {$x_vbg - 0.2}] [expr {$t1 + 0.45}] [expr {$x_vbg + 0.2}] 110.5
-    set vbg_end($gate) $x_vbg
+    set x_gate [expr {$xc + ($side eq "g" ? -19 : 19) * 0.83}]
+    set x_vbg [expr {$xc + ($side eq "g" ? 19 : -19) * 0.83}]
+    lift metal1 metal4 $x_gate [expr {($t1 + $t2) / 2.0}]
+    draw::rect metal4 [expr {$x_gate - 0.25}] $y_strap [expr {$x_gate + 0.25}] [expr {($t1 + $t2) / 2.0 + 0.3}]
+    draw::stack metal1 metal3 [expr {$x_vbg - 0.13}] [expr {$b1 + 0.5}] [expr {$x_vbg + 0.13}] [expr {$b2 - 0.4}]
+    draw::rect metal3 [expr {$x_vbg - 0.2}] [expr {$b1 + 0.45}] [expr {$x_vbg + 0.2}] 80.4
+    draw::rect via2 [expr {$x_vbg - 0.14}] 80.06 [expr {$x_vbg + 0.14}] 80.34
+    set vbg_end($side) $x_vbg
 }
-draw::rect metal3 [expr {$vbg_end(g) - 0.2}] 110.0 [expr {$vbg_end(s) + 0.2}] 110.5
-rail $y_top $x_spine_vss [expr {$width - 1.0}]
+draw::rect metal4 77.625 $y_strap [expr {[mirror 5.65] + 0.25}] [expr {$y_strap + 0.8}]
+draw::rect metal2 [expr {$vbg_end(g) - 0.2}] 80.0 [expr {$vbg_end(s) + 0.2}] 80.4
+set x_vbg_pin 77.0
+draw::rect metal2 [expr {$x_vbg_pin - 0.2}] 80.0 [expr {$x_vbg_pin + 0.2}] $y_top
+rail $y_bias $x_spine_vss 5.0
+rail $y_bias [mirror 38.7] [mirror 5.0]
 
 # SUPPLIES
-draw::rect metal2 [expr {$x_spine_vss - 0.3}] [expr {$y_nrail - 0.17}] [expr {$x_spine_vss + 0.3}] [expr {$y_top + 0.23}]
-foreach y [list $y_nrail $y_switch $y_dummy $y_string $y_tail $y_pair $y_top] {
+# The stage's current enters at the top and leaves through the tail resistors on wide
+# metal3, so that no metal1 or metal2 strap carries it.
+set x_vss [expr {$x_mid - 32.5}]
+draw::rect metal3 [expr {$x_vss - 0.7}] 50.9 [expr {[mirror $x_vss] + 0.7}] 52.5
+draw::rect metal3 [expr {$x_vss - 0.7}] 50.9 [expr {$x_vss + 0.7}] $y_top
+draw::rect metal3 [expr {[mirror $x_vss] - 0.7}] 50.9 [expr {[mirror $x_vss] + 0.7}] [expr {$y_pair + 0.6}]
+foreach {x y} [list 41.0 $y_tail1 [mirror 41.0] $y_tail1 $x_vss $y_pair [mirror $x_vss] $y_pair] {
+    draw::stack metal1 metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.16}]
+}
+draw::rect metal3 [expr {$x_spine_vss - 0.3}] 81.5 [expr {$x_vss + 0.7}] $y_top
+draw::rect metal3 [expr {$x_spine_vss - 0.3}] [expr {$y_bias - 0.1}] [expr {$x_spine_vss + 0.3}] $y_top
+draw::rect metal2 [expr {$x_spine_vss - 0.3}] [expr {$y_nrail - 0.17}] [expr {$x_spine_vss + 0.3}] [expr {$y_bias + 0.23}]
+foreach y [list $y_nrail $y_switch $y_dummy $y_string $y_bias] {
     draw::rect via1 [expr {$x_spine_vss - 0.25}] [expr {$y - 0.1}] [expr {$x_spine_vss + 0.25}] [expr {$y + 0.16}]
 }
-draw::rect metal3 [expr {$x_spine_vdd - 0.3}] [expr {$y_prail - 0.23}] [expr {$x_spine_vdd + 0.3}] 109.5
-draw::rect metal2 [expr {$x_spine_vdd - 0.3}] 108.5 [expr {$width - 1.0}] 109.5
-draw::rect via2 [expr {$x_spine_vdd - 0.14}] 108.7 [expr {$x_spine_vdd + 0.14}] 109.3
+draw::rect via2 [expr {$x_spine_vss - 0.14}] [expr {$y_bias - 0.05}] [expr {$x_spine_vss + 0.14}] [expr {$y_bias + 0.23}]
+draw::stack metal1 metal3 [expr {[mirror $x_vss] - 0.4}] [expr {$y_bias - 0.1}] [expr {[mirror $x_vss] + 0.4}] [expr {$y_bias + 0.16}]
+
+# vdd: loads from the pin, drivers and cascode gates from the metal1 run
+set x_vdd_pin 66.0
+draw::rect metal3 [expr {$x_vdd_g - 0.7}] [expr {$cy_load - 0.8}] [expr {$x_vdd_s + 0.7}] [expr {$cy_load + 0.8}]
+draw::rect metal3 [expr {$x_vdd_pin - 0.8}] $cy_load [expr {$x_vdd_pin + 0.8}] $y_top
+draw::rect metal3 [expr {$x_spine_vdd - 0.3}] [expr {$y_prail - 0.23}] [expr {$x_spine_vdd + 0.3}] 81.4
+draw::rect metal1 [expr {$x_spine_vdd - 0.3}] 81.0 [expr {[mirror 43.525] + 0.3}] 81.4
+foreach x [list $x_spine_vdd $x_vdd_pin] {
+    draw::stack metal1 metal3 [expr {$x - 0.13}] 81.07 [expr {$x + 0.13}] 81.33
+}
+
+# tail bias up the centre
+draw::rect metal4 [expr {$x_mid - 0.25}] [expr {[bar xmtg1 top] + 0.7}] [expr {$x_mid + 0.25}] $y_top
 
 # PINS
-draw::pin vdd metal3 [expr {$x_spine_vdd - 0.3}] 14.5 [expr {$x_spine_vdd + 0.3}] 15.5 1
-draw::pin vss metal2 [expr {$x_spine_vss - 0.3}] 2.0 [expr {$x_spine_vss + 0.3}] 3.0 2
+draw::pin vdd metal3 [expr {$x_vdd_pin - 0.8}] 81.5 [expr {$x_vdd_pin + 0.8}] $y_top 1
+draw::pin vss metal3 [expr {$x_vss - 0.7}] 81.5 [expr {$x_vss + 0.7}] $y_top 2
 draw::pin dcg metal3 [expr {$x_cap_g + 3.5}] [expr {$y_cap + 1.0}] [expr {$x_cap_g + 4.5}] [expr {$y_cap + 2.0}] 3
 draw::pin dcs metal3 [expr {$x_cap_s + 3.5}] [expr {$y_cap + 1.0}] [expr {$x_cap_s + 4.5}] [expr {$y_cap + 2.0}] 4
-draw::pin op metal3 [expr {$riser(op) - 0.2}] 91.0 [expr {$riser(op) + 0.2}] 91.5 5
-draw::pin on metal3 [expr {$riser(on) - 0.2}] 91.0 [expr {$riser(on) + 0.2}] 91.5 6
-draw::pin vbg metal3 70.0 110.0 71.0 110.5 7
-draw::pin vbt metal2 21.5 [expr {$y_vbt - 0.18}] 22.5 [expr {$y_vbt + 0.18}] 8
+draw::pin op metal3 [expr {$x_op - 0.2}] 81.5 [expr {$x_op + 0.2}] $y_top 5
+draw::pin on metal3 [expr {$x_on - 0.2}] 81.5 [expr {$x_on + 0.2}] $y_top 6
+draw::pin vbg metal2 [expr {$x_vbg_pin - 0.2}] 81.5 [expr {$x_vbg_pin + 0.2}] $y_top 7
+draw::pin vbt metal4 [expr {$x_mid - 0.25}] 81.5 [expr {$x_mid + 0.25}] $y_top 8
 for {set k 1} {$k <= 7} {incr k} {
     draw::pin t$k metal3 {*}$pin_t($k) [expr {8 + $k}]
 }
