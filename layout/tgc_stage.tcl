@@ -199,7 +199,8 @@ foreach entry $slices {
     # switch gate straight down on metal2 to its line
     set xg [expr {$x0 + 3.0}]
     set y [gate_via xs$k$side bottom $xg]
-    set stub_b($k,$side) [list $xg [expr {$y + 0.18}]]
+    draw::contact via2 [expr {$xg - 0.14}] [expr {$y - 0.14}] [expr {$xg + 0.14}] [expr {$y + 0.14}]
+    set stub_b($k,$side) [list $xg [expr {$y + 0.19}]]
 
     # Dummy gates: one bar across both, up to metal4 over the switch and back
     # down to metal2 above the shield.
@@ -208,8 +209,8 @@ foreach entry $slices {
     set xd [expr {$x0 + 5.3}]
     lift metal1 metal4 $xd $yb
     draw::rect metal4 [expr {$xd - 0.25}] [expr {$y_switch - 0.2}] [expr {$xd + 0.25}] [expr {$yb + 0.2}]
-    lift metal2 metal4 $xd $y_switch
-    set stub_d($k,$side) [list $xd [expr {$y_switch + 0.19}]]
+    draw::contact via3 [expr {$xd - 0.16}] [expr {$y_switch - 0.16}] [expr {$xd + 0.16}] [expr {$y_switch + 0.16}]
+    set stub_d($k,$side) [list $xd [expr {$y_switch + 0.22}]]
 }
 
 # Node lines, up to the segment heads. They stop 1.34 um short of the stacks' plates.
@@ -237,8 +238,8 @@ for {set k 1} {$k <= 7} {incr k} {
         foreach kind {b d} {
             lassign [set stub_${kind}($k,$side)] x top
             set y [line_y $k $kind]
-            draw::rect metal2 [expr {$x - 0.18}] [expr {$y - 0.19}] [expr {$x + 0.18}] $top
-            lift metal2 metal4 $x $y
+            draw::rect metal3 [expr {$x - 0.2}] [expr {$y - 0.22}] [expr {$x + 0.2}] $top
+            draw::contact via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
         }
     }
 }
@@ -247,8 +248,9 @@ lift metal2 metal4 $x_spine_vss 26.8
 
 # SWITCH DRIVERS
 # Four inverters a line: t_a and t_c regenerate the pin, t_b drives the switches and t_d the dummies.
-set y_nrail 1.0
-set y_prail 14.0
+set y_base 7.5
+set y_nrail [expr {$y_base + 1.0}]
+set y_prail [expr {$y_base + 14.0}]
 set x_drivers 36.75
 set columns {
     {in 1.5 1 ip 4 1}
@@ -297,31 +299,31 @@ for {set k 1} {$k <= 7} {incr k} {
     set xe $x_col(3)
 
     # t from its pin to the first gate
-    draw::rect metal3 [expr {$xi - 0.2}] 0 [expr {$xi + 0.2}] 5.3
-    draw::stack metal1 metal3 [expr {$xi - 0.13}] 4.97 [expr {$xi + 0.13}] 5.23
-    set pin_t($k) [list [expr {$xi - 0.2}] 0 [expr {$xi + 0.2}] 0.5]
+    draw::rect metal3 [expr {$xi - 0.2}] $y_base [expr {$xi + 0.2}] [expr {$y_base + 5.3}]
+    draw::stack metal1 metal3 [expr {$xi - 0.13}] [expr {$y_base + 4.97}] [expr {$xi + 0.13}] [expr {$y_base + 5.23}]
+    set pin_t($k) [list [expr {$xi - 0.2}] $y_base [expr {$xi + 0.2}] [expr {$y_base + 0.5}]]
 
     # t_a to the t_c and t_d gates
-    draw::rect via2 [expr {$xi + 0.4}] 5.76 [expr {$xi + 0.68}] 6.04
-    draw::rect metal3 [expr {$xi + 0.3}] 5.7 [expr {$xe + 0.2}] 6.1
+    draw::rect via2 [expr {$xi + 0.4}] [expr {$y_base + 5.76}] [expr {$xi + 0.68}] [expr {$y_base + 6.04}]
+    draw::rect metal3 [expr {$xi + 0.3}] [expr {$y_base + 5.7}] [expr {$xe + 0.2}] [expr {$y_base + 6.1}]
     foreach x [list $xc $xe] {
-        draw::stack metal1 metal3 [expr {$x - 0.13}] 5.77 [expr {$x + 0.13}] 6.03
+        draw::stack metal1 metal3 [expr {$x - 0.13}] [expr {$y_base + 5.77}] [expr {$x + 0.13}] [expr {$y_base + 6.03}]
     }
 
     # t_c to the t_b gate
-    draw::rect metal2 [expr {$xc + 0.34}] 6.52 [expr {$xd + 0.18}] 6.88
-    draw::rect via1 [expr {$xd - 0.13}] 6.57 [expr {$xd + 0.13}] 6.83
+    draw::rect metal2 [expr {$xc + 0.34}] [expr {$y_base + 6.52}] [expr {$xd + 0.18}] [expr {$y_base + 6.88}]
+    draw::rect via1 [expr {$xd - 0.13}] [expr {$y_base + 6.57}] [expr {$xd + 0.13}] [expr {$y_base + 6.83}]
 
     # t_b and t_d up to their lines
     foreach x [list $xd $xe] kind {b d} {
         set y [line_y $k $kind]
-        draw::rect via2 [expr {$x + 0.4}] 7.16 [expr {$x + 0.68}] 7.44
-        draw::rect metal3 [expr {$x + 0.34}] 7.1 [expr {$x + 0.74}] [expr {$y + 0.22}]
+        draw::rect via2 [expr {$x + 0.4}] [expr {$y_base + 7.16}] [expr {$x + 0.68}] [expr {$y_base + 7.44}]
+        draw::rect metal3 [expr {$x + 0.34}] [expr {$y_base + 7.1}] [expr {$x + 0.74}] [expr {$y + 0.22}]
         draw::contact via3 [expr {$x + 0.38}] [expr {$y - 0.16}] [expr {$x + 0.70}] [expr {$y + 0.16}]
     }
 }
 set x_last [expr {$x_drivers + 12.0 * 6 + 8.7}]
-draw::rect nwell [expr {$x_drivers - 1.5}] 6.9 [expr {$x_last + 1.5}] [expr {$y_prail + 0.3}]
+draw::rect nwell [expr {$x_drivers - 1.5}] [expr {$y_base + 6.9}] [expr {$x_last + 1.5}] [expr {$y_prail + 0.3}]
 rail $y_nrail $x_spine_vss [expr {$x_last + 1.4}]
 draw::rect metal1 [expr {$x_spine_vdd - 0.3}] [expr {$y_prail - 0.23}] [expr {$x_last + 1.4}] [expr {$y_prail + 0.17}]
 draw::stack metal1 metal3 [expr {$x_spine_vdd - 0.13}] [expr {$y_prail - 0.16}] [expr {$x_spine_vdd + 0.13}] [expr {$y_prail + 0.1}]
