@@ -121,7 +121,7 @@ set x_spine_vdd -2.0
 set y_switch 28.0
 set y_dummy 35.2
 set y_string 42.4
-set y_cap 47.0
+set y_cap 47.0     ;# 1.5 um higher than the string needs, which cuts the plates' coupling to the t_d lines by 40 %
 set y_tail1 52.6
 set y_tail2 58.3
 set y_pair 64.0
@@ -196,14 +196,14 @@ foreach entry $slices {
         }
     }
 
-    # switch gate straight down on metal2 to its line
+    # switch gate straight down on metal3 to its line
     set xg [expr {$x0 + 3.0}]
     set y [gate_via xs$k$side bottom $xg]
     draw::contact via2 [expr {$xg - 0.14}] [expr {$y - 0.14}] [expr {$xg + 0.14}] [expr {$y + 0.14}]
     set stub_b($k,$side) [list $xg [expr {$y + 0.19}]]
 
     # Dummy gates: one bar across both, up to metal4 over the switch and back
-    # down to metal2 above the shield.
+    # down to metal3 above the shield.
     set yb [bar $left_dummy bottom]
     draw::rect metal1 [expr {$x0 + 2.425}] [expr {$yb - 0.13}] [expr {$x0 + 7.275}] [expr {$yb + 0.13}]
     set xd [expr {$x0 + 5.3}]
@@ -248,6 +248,8 @@ lift metal2 metal4 $x_spine_vss 26.8
 
 # SWITCH DRIVERS
 # Four inverters a line: t_a and t_c regenerate the pin, t_b drives the switches and t_d the dummies.
+# The row lies under the lower lines, so the stubs from above come down on metal3 into it.
+# Any move of a group must keep its two risers clear of every stub's x.
 set y_base 7.5
 set y_nrail [expr {$y_base + 1.0}]
 set y_prail [expr {$y_base + 14.0}]
@@ -591,11 +593,16 @@ foreach x [list $x_spine_vdd $x_vdd_pin] {
 # tail bias up the centre
 draw::rect metal4 [expr {$x_mid - 0.25}] [expr {[bar xmtg1 top] + 0.7}] [expr {$x_mid + 0.25}] $y_top
 
+# Plate a reaches the top edge on metal5.
+foreach x [list 16.75 [mirror 18.75]] {
+    draw::rect metal5 $x [expr {$y_cap + 27.0}] [expr {$x + 2.0}] $y_top
+}
+
 # PINS
 draw::pin vdd metal3 [expr {$x_vdd_pin - 0.8}] 81.5 [expr {$x_vdd_pin + 0.8}] $y_top 1
 draw::pin vss metal3 [expr {$x_vss - 0.7}] 81.5 [expr {$x_vss + 0.7}] $y_top 2
-draw::pin dcg metal3 [expr {$x_cap_g + 3.5}] [expr {$y_cap + 1.0}] [expr {$x_cap_g + 4.5}] [expr {$y_cap + 2.0}] 3
-draw::pin dcs metal3 [expr {$x_cap_s + 3.5}] [expr {$y_cap + 1.0}] [expr {$x_cap_s + 4.5}] [expr {$y_cap + 2.0}] 4
+draw::pin dcg metal5 16.75 81.0 18.75 $y_top 3
+draw::pin dcs metal5 [mirror 18.75] 81.0 [mirror 16.75] $y_top 4
 draw::pin op metal3 [expr {$x_op - 0.2}] 81.5 [expr {$x_op + 0.2}] $y_top 5
 draw::pin on metal3 [expr {$x_on - 0.2}] 81.5 [expr {$x_on + 0.2}] $y_top 6
 draw::pin vbg metal2 [expr {$x_vbg_pin - 0.2}] 81.5 [expr {$x_vbg_pin + 0.2}] $y_top 7
