@@ -149,15 +149,23 @@ foreach entry $slices {
     set x1 [expr {$x0 + $span}]
     set l [lindex $lengths $k]
 
-    # segment: bottom head to the left edge, top head down the right edge, the s half mirrored
+    # Segment: bottom head to the outer edge, top head down the inner edge. The s half is
+    # a mirror image, so that the t_d bars below see the same strap on either side.
     set inset [expr {$k > 0 ? 3.0 : 1.8}]
-    set xr [expr {$side eq "g" ? $x0 + $inset : $x1 - $inset}]
+    if {$side eq "g"} {
+        lassign [list $x0 $x1 1] outer inner direction
+    } else {
+        lassign [list $x1 $x0 -1] outer inner direction
+    }
+    set xr [expr {$outer + $direction * $inset}]
     lassign [resistor sky130_fd_pr__res_high_po_1p41 xr$k$side $xr $y_string 1.41 $l] b1 b2 t1 t2
     draw::contact via1 [expr {$xr - 0.5}] [expr {$b1 + 0.29}] [expr {$xr + 0.5}] [expr {$b2 - 0.16}]
-    draw::rect metal2 [expr {$x0 - 0.25}] [expr {$b1 + 0.19}] [expr {$xr + 0.55}] [expr {$b2 - 0.11}]
+    draw::rect metal2 [expr {min($outer - $direction * 0.25, $xr + $direction * 0.55)}] [expr {$b1 + 0.19}] \
+        [expr {max($outer - $direction * 0.25, $xr + $direction * 0.55)}] [expr {$b2 - 0.11}]
     draw::contact via1 [expr {$xr - 0.5}] [expr {$t1 + 0.2}] [expr {$xr + 0.5}] [expr {$t2 - 0.2}]
-    draw::rect metal2 [expr {$xr - 0.55}] [expr {$t1 + 0.15}] [expr {$x1 + 0.25}] [expr {$t2 - 0.15}]
-    draw::rect metal2 [expr {$x1 - 0.25}] [expr {$b1 + 0.19}] [expr {$x1 + 0.25}] [expr {$t2 - 0.15}]
+    draw::rect metal2 [expr {min($xr - $direction * 0.55, $inner + $direction * 0.25)}] [expr {$t1 + 0.15}] \
+        [expr {max($xr - $direction * 0.55, $inner + $direction * 0.25)}] [expr {$t2 - 0.15}]
+    draw::rect metal2 [expr {$inner - 0.25}] [expr {$b1 + 0.19}] [expr {$inner + 0.25}] [expr {$t2 - 0.15}]
     if {$k == 0} {
         continue
     }
