@@ -470,11 +470,11 @@ foreach {net x} [list src_g 51.0 src_s [mirror 51.0]] {
     drop $x [expr {$y_pair + $o1}]
 }
 
-# Loads lie across the top, turned, with the output head outwards.
-proc turned_resistor {generator name cx cy w l} {
+# Loads lie across the top, turned, with the output head and the ring's metal1 bar outwards.
+proc turned_resistor {generator name cx cy w l angle} {
     place $generator $name $cx $cy w $w l $l viagb 100
     select cell $name
-    rotate 90
+    rotate $angle
     select clear
     centre $name $cx $cy
 }
@@ -483,8 +483,8 @@ set l_load 11.4
 set x_load 47.6
 set head_inner [expr {$l_load / 2.0 - 0.055 + 0.4}]
 set head_outer [expr {$l_load / 2.0 + 2.05 - 0.4}]
-foreach name {xrlg xrls} cx [list $x_load [mirror $x_load]] sign {-1 1} {
-    turned_resistor sky130_fd_pr__res_high_po_1p41 $name $cx $cy_load 1.41 $l_load
+foreach name {xrlg xrls} cx [list $x_load [mirror $x_load]] sign {-1 1} angle {90 270} {
+    turned_resistor sky130_fd_pr__res_high_po_1p41 $name $cx $cy_load 1.41 $l_load $angle
     foreach direction [list $sign [expr {-$sign}]] {
         set xa [expr {$cx + $direction * $head_inner}]
         set xb [expr {$cx + $direction * $head_outer}]
@@ -575,7 +575,12 @@ rail $y_bias [mirror 38.7] [mirror 5.0]
 set x_vss [expr {$x_mid - 32.5}]
 draw::rect metal3 [expr {$x_vss - 0.7}] 50.9 [expr {[mirror $x_vss] + 0.7}] 52.5
 draw::rect metal3 [expr {$x_vss - 0.7}] 50.9 [expr {$x_vss + 0.7}] $y_top
-draw::rect metal3 [expr {[mirror $x_vss] - 0.7}] 50.9 [expr {[mirror $x_vss] + 0.7}] [expr {$y_pair + 0.6}]
+draw::rect metal3 [expr {[mirror $x_vss] - 0.7}] 50.9 [expr {[mirror $x_vss] + 0.7}] [expr {$cy_load + 1.4}]
+
+# the loads' rings, whose metal1 bar lies under the risers
+foreach x [list 39.255 [mirror 39.255]] {
+    draw::stack metal1 metal3 [expr {$x - 0.1}] [expr {$cy_load - 1.2}] [expr {$x + 0.1}] [expr {$cy_load - 0.9}]
+}
 foreach {x y} [list 41.0 $y_tail1 [mirror 41.0] $y_tail1 $x_vss $y_pair [mirror $x_vss] $y_pair] {
     draw::stack metal1 metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.16}]
 }
