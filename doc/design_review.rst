@@ -244,7 +244,7 @@ R31 to R38 come from three reviews of the landed stage and sequencer, each in a 
      - Stacking the PDK's two MIM generators on one footprint shorts the lower capacitor, and both DRC decks pass it.
      - Breaks LVS
      - One stacked unit drawn as its own cell, the upper capacitor turned and held 1.34 um short of the lower one's contact, LVS of the unit alone first.
-     - Not built yet; LVS of every block with a stack (listed in ``signoff/pending``)
+     - ``signoff run signoff/mim_stack.toml`` (DRC and LVS of the unit alone, its capacitance against its two devices); the LVS of ``signoff/bias.toml``, ``signoff/tgc_stage.toml`` and ``signoff/cs_stage.toml``, whose stacks are that unit
    * - R40
      - A flat extraction of the channel has no cg_stage instance, so the trim search, the steps bench and the model bench cannot find M1.
      - Blocks rows

@@ -170,3 +170,26 @@ Smaller failures met while repairing the steps
 - ``make tgc-cells`` on commit 626af31 passed its sign-off run, but its table script stopped on the tgc bench's new line about the load time, which also begins with ``# step``. The script now matches the step lines and the timing line each by its own pattern, and the table was written again from the same run.
 - On a15f5fc the transient with the sequencer's cells as transistors stopped the tgc bench's reader. At the load, t1 crossed the threshold about 1 ns after t2 to t7, so one sample showed no thermometer code. The reader now lets the lines of one step cross up to 1 ns apart.
 - OpenROAD's ``sta::max_fanout_violation_count`` crashed (signal 11) when the flow's measurement called it, with or without a max fanout set. The flow's count of violations therefore has no fanout term. Slew and capacitance violators are counted.
+
+Drawing the last leaves and stacking the capacitors
+---------------------------------------------------
+
+- The first stacked unit put the upper capacitor's cap layer short of the lower capacitor's contact, and Magic's DRC flagged cap2m.8, because the upper cap layer must cover that contact whole. The upper capacitor is now 0.34 um narrower than the lower one and still covers it, which holds both cap2m.8 and the 1.34 um of cap2m.11. The unit alone then passed DRC and LVS (``signoff run signoff/mim_stack.toml``).
+- In cs_stage the metal4 strip that joins plate b of every column ran 0.3 um from the plate-a pads, and the wide-metal4 spacing rule failed there. The row pitch of the Cc2 array went from 31.2 to 31.4 um, so the strip now passes 0.4 um clear.
+- Where two columns of Cc2 units face each other, their metal5 pads left slivers under the minimum width between them. The facing pads are now merged by one metal5 rectangle over the gap.
+- The metal3 band that lifts M2's gate to plate b came within 0.5 um of the capacitor above it (capm.11). It was moved down to keep 1.34 um from the unit.
+- The metal2 riser from cs_stage's drain node to the dcs pin was first 0.8 um wide and carried up to 0.7 mA at ss_hot and code 15, 0.87 mA/um against our 0.65 mA/um. It is now 1.4 um wide (0.50 mA/um).
+
+Compacting bias and the time-gain stage
+---------------------------------------
+
+The first drawings of bias (17 327 um2) and the stage (16 111 um2) left much of their boxes empty, so both were drawn again, to 15 646 and 10 862 um2 (``signoff run`` of each block's configuration). These were met on the way:
+
+- In bias, after the resistors were regrouped, metal2 drops from the nfet row crossed resistor-head drops (ssrc against dgain), and no offset of the row cleared them all in a scan from 4 to 12 um. A terminal of the nfet row now drops on metal4 wherever metal2 is taken.
+- Via pads on neighbouring 0.3 um tracks 0.7 um apart were only 0.29 um apart, and DRC failed m3.2 between a dbleed via3 pad and a dunit via2 pad. The script's overlap check had skipped them, because they are the metal3 parts of metal2 and metal4 drops. Pads are now checked and offset by 0.1 um, and pads of one net within 1 um are joined by a metal3 bar, which also closed a met3.2 notch on dunit.
+- The small vbp-to-vss MIM unit placed 0.5 um above the MIM row failed capm.2b, cap2m.2b, m5.2, capm.11 and cap2m.11. Units need the same 1.7 um gap vertically as side by side.
+- In the stage, the via stack that ties the first tail row to the vss riser landed on segment 4g's metal2 strap and shorted deg3_g to vss, which LVS found. The stack was moved clear of the strap, with its mirror.
+- The load's output-head metal3 pad overlapped the vss riser by 0.05 um and shorted on to vss (LVS). The loads were moved 0.55 um inwards.
+- A bare via2 on a 0.36 um cascode gate pad failed via2.4a and via2.5. It is now drawn with its pads.
+- Moving the s half of the string without mirroring its straps lengthened a metal2 strap over the dummies' t_d bars, and t5_d to dcs rose from 24.62 to 24.70 aF. The straps are now mirrored too, and the coupling stacks were raised 1.5 um, which cut every t-line coupling into the plates by about 40 % (worst 14.0 aF, t5_d and t6_d to dcs).
+- Turning both loads by 90 degrees put the s load's ring bar on its inner side, so its tie landed on bare local interconnect. DRC and LVS both passed this. The s load is now turned by 270 degrees, so that its ring is tied to vss.
