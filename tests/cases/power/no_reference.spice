@@ -1,0 +1,7 @@
+.subckt bias vdd vss iref vbsrc vbcg vbunit vbp vbsink vbcs vbg vbt
+X3 na na vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+X4 dgm na vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
+.ends bias
+.subckt lna vdd vss in outp outn iref trim0 trim1 trim2 trim3 t1 t2 t3 t4 t5 t6 t7
+xbias vdd vss iref vbsrc vbcg vbunit vbp vbsink vbcs vbg vbt bias
+.ends lna
