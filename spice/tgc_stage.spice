@@ -25,13 +25,21 @@ xmcs op vdd casc_s vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5
 * 20 units of the 3/2 um tail diode in bias, about 88 uA each at tt, on 1 k like the diode's 20 k.
 * The two tails are separate, so their noise is differential. The 1 k halves it.
 xmtg src_g vbt tail_g vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-xrtg tail_g vss vss sky130_fd_pr__res_high_po w=1.41 l=3.12
+* Each 1 k is four 3.9 k units in parallel, because a short segment's end resistance is poorly
+* matched (3.3 % of 255 ohm in the kit's model) and the tails' mismatch moves the output DC at every step.
+xrtg1 tail_g vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
+xrtg2 tail_g vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
+xrtg3 tail_g vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
+xrtg4 tail_g vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
 xmts src_s vbt tail_s vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-xrts tail_s vss vss sky130_fd_pr__res_high_po w=1.41 l=3.12
+xrts1 tail_s vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
+xrts2 tail_s vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
+xrts3 tail_s vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
+xrts4 tail_s vss vss sky130_fd_pr__res_high_po_1p41 l=15.875
 
 * LOADS, 2 x 2.9 k
-xrlg vdd on vss sky130_fd_pr__res_high_po w=1.41 l=11.4
-xrls vdd op vss sky130_fd_pr__res_high_po w=1.41 l=11.4
+xrlg vdd on vss sky130_fd_pr__res_high_po_1p41 l=11.21
+xrls vdd op vss sky130_fd_pr__res_high_po_1p41 l=11.21
 
 * DEGENERATION STRING
 * Two mirrored halves from each source to the centre, segment 7 next to the source.
@@ -39,22 +47,30 @@ xrls vdd op vss sky130_fd_pr__res_high_po w=1.41 l=11.4
 * Lengths come from simulations of the stage in the channel, not from the plain formula, because
 * the switches, the body effect and the source capacitance all move the steps. They are set so that
 * the errors at tt lie near -0.05 dB, between ss_hot (switches slow, up to +0.36 dB) and ff_cold (-0.17 dB).
-xr7g src_g deg6_g vss sky130_fd_pr__res_high_po w=1.41 l=20.51
-xr6g deg6_g deg5_g vss sky130_fd_pr__res_high_po w=1.41 l=13.93
-xr5g deg5_g deg4_g vss sky130_fd_pr__res_high_po w=1.41 l=9.31
-xr4g deg4_g deg3_g vss sky130_fd_pr__res_high_po w=1.41 l=6.11
-xr3g deg3_g deg2_g vss sky130_fd_pr__res_high_po w=1.41 l=3.9
-xr2g deg2_g deg1_g vss sky130_fd_pr__res_high_po w=1.41 l=2.37
-xr1g deg1_g deg0_g vss sky130_fd_pr__res_high_po w=1.41 l=1.35
-xr0g deg0_g centre vss sky130_fd_pr__res_high_po w=1.41 l=1.74
-xr7s src_s deg6_s vss sky130_fd_pr__res_high_po w=1.41 l=20.51
-xr6s deg6_s deg5_s vss sky130_fd_pr__res_high_po w=1.41 l=13.93
-xr5s deg5_s deg4_s vss sky130_fd_pr__res_high_po w=1.41 l=9.31
-xr4s deg4_s deg3_s vss sky130_fd_pr__res_high_po w=1.41 l=6.11
-xr3s deg3_s deg2_s vss sky130_fd_pr__res_high_po w=1.41 l=3.9
-xr2s deg2_s deg1_s vss sky130_fd_pr__res_high_po w=1.41 l=2.37
-xr1s deg1_s deg0_s vss sky130_fd_pr__res_high_po w=1.41 l=1.35
-xr0s deg0_s centre vss sky130_fd_pr__res_high_po w=1.41 l=1.74
+* The segments use the kit's 1.41 um model, which Magic extracts from the drawn resistor. Its end
+* resistance rises as a segment shortens, so the three shortest parts are two units in parallel.
+xr7g src_g deg6_g vss sky130_fd_pr__res_high_po_1p41 l=20.12
+xr6g deg6_g deg5_g vss sky130_fd_pr__res_high_po_1p41 l=13.675
+xr5g deg5_g deg4_g vss sky130_fd_pr__res_high_po_1p41 l=9.135
+xr4g deg4_g deg3_g vss sky130_fd_pr__res_high_po_1p41 l=5.975
+xr3g deg3_g deg2_g vss sky130_fd_pr__res_high_po_1p41 l=3.755
+xr2ga deg2_g deg1_g vss sky130_fd_pr__res_high_po_1p41 l=5.835
+xr2gb deg2_g deg1_g vss sky130_fd_pr__res_high_po_1p41 l=5.835
+xr1ga deg1_g deg0_g vss sky130_fd_pr__res_high_po_1p41 l=3.79
+xr1gb deg1_g deg0_g vss sky130_fd_pr__res_high_po_1p41 l=3.79
+xr0ga deg0_g centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
+xr0gb deg0_g centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
+xr7s src_s deg6_s vss sky130_fd_pr__res_high_po_1p41 l=20.12
+xr6s deg6_s deg5_s vss sky130_fd_pr__res_high_po_1p41 l=13.675
+xr5s deg5_s deg4_s vss sky130_fd_pr__res_high_po_1p41 l=9.135
+xr4s deg4_s deg3_s vss sky130_fd_pr__res_high_po_1p41 l=5.975
+xr3s deg3_s deg2_s vss sky130_fd_pr__res_high_po_1p41 l=3.755
+xr2sa deg2_s deg1_s vss sky130_fd_pr__res_high_po_1p41 l=5.835
+xr2sb deg2_s deg1_s vss sky130_fd_pr__res_high_po_1p41 l=5.835
+xr1sa deg1_s deg0_s vss sky130_fd_pr__res_high_po_1p41 l=3.79
+xr1sb deg1_s deg0_s vss sky130_fd_pr__res_high_po_1p41 l=3.79
+xr0sa deg0_s centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
+xr0sb deg0_s centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
 
 * SEGMENT SWITCHES
 * on while t_k is low, so step 0 has every segment shorted
