@@ -122,15 +122,20 @@ set y_switch 28.0
 set y_dummy 35.2
 set y_string 42.4
 set y_cap 47.0     ;# 1.5 um higher than the string needs, which cuts the plates' coupling to the t_d lines by 40 %
-set y_tail1 52.6
-set y_tail2 58.3
-set y_pair 64.0
-set y_top 82.0
+set y_tail1 54.7
+set y_tail2 60.4
+set y_pair 66.1
+set y_top 84.1
+set y_bias [expr {$y_tail2 + 4.0}]
+set y_source [expr {$y_pair + 5.0}]
+set cy_load [expr {$y_top - 4.8}]
 
 # DEGENERATION STRING, SWITCHES AND DUMMIES
 # Slices from the left: 7g to 1g, 0g, 0s, 1s to 7s. Each switch slice holds its
 # segment, its switch and the two dummies, with the two nodes on metal3 at its edges.
-set lengths {1.74 1.35 2.37 3.9 6.11 9.31 13.93 20.51}
+set lengths {4.575 3.79 5.835 3.755 5.975 9.135 13.675 20.12}
+set units {2 2 2 1 1 1 1 1}
+set pitch 1.89     ;# stripe pitch of the generator's nx
 set slices {}
 for {set k 7} {$k >= 1} {incr k -1} {
     lappend slices [list $k g [expr {$slice * (7 - $k)}] $slice]
@@ -149,26 +154,35 @@ foreach entry $slices {
     set x1 [expr {$x0 + $span}]
     set l [lindex $lengths $k]
 
-    # Segment: bottom head to the outer edge, top head down the inner edge. The s half is
+    # Segment: bottom heads to the outer edge, top heads down the inner edge. The s half is
     # a mirror image, so that the t_d bars below see the same strap on either side.
-    set inset [expr {$k > 0 ? 3.0 : 1.8}]
+    # Parts 0 to 2 are two stripes of one generator, strapped in parallel at both heads.
+    set count [lindex $units $k]
+    set spread [expr {($count - 1) * $pitch}]
     if {$side eq "g"} {
         lassign [list $x0 $x1 1] outer inner direction
     } else {
         lassign [list $x1 $x0 -1] outer inner direction
     }
-    set xr [expr {$outer + $direction * $inset}]
-    lassign [resistor sky130_fd_pr__res_high_po_1p41 xr$k$side $xr $y_string 1.41 $l] b1 b2 t1 t2
-    draw::contact via1 [expr {$xr - 0.5}] [expr {$b1 + 0.29}] [expr {$xr + 0.5}] [expr {$b2 - 0.16}]
-    draw::rect metal2 [expr {min($outer - $direction * 0.25, $xr + $direction * 0.55)}] [expr {$b1 + 0.19}] \
-        [expr {max($outer - $direction * 0.25, $xr + $direction * 0.55)}] [expr {$b2 - 0.11}]
-    draw::contact via1 [expr {$xr - 0.5}] [expr {$t1 + 0.2}] [expr {$xr + 0.5}] [expr {$t2 - 0.2}]
-    draw::rect metal2 [expr {min($xr - $direction * 0.55, $inner + $direction * 0.25)}] [expr {$t1 + 0.15}] \
-        [expr {max($xr - $direction * 0.55, $inner + $direction * 0.25)}] [expr {$t2 - 0.15}]
-    draw::rect metal2 [expr {$inner - 0.25}] [expr {$b1 + 0.19}] [expr {$inner + 0.25}] [expr {$t2 - 0.15}]
+    if {$k > 0} {
+        set xr [expr {$outer + $direction * (3.0 + $spread / 2.0)}]
+    } else {
+        set xr [expr {$inner - $direction * 2.8}]
+    }
+    set near [expr {$xr - $direction * $spread / 2.0}]
+    set far [expr {$xr + $direction * $spread / 2.0}]
+    lassign [resistor sky130_fd_pr__res_high_po_1p41 xr$k$side $xr $y_string 1.41 $l $count] b1 b2 t1 t2
+    draw::contact via1 [expr {min($near, $far) - 0.5}] [expr {$b1 + 0.29}] [expr {max($near, $far) + 0.5}] [expr {$b2 - 0.16}]
+    draw::rect metal2 [expr {min($outer - $direction * 0.25, $far + $direction * 0.55)}] [expr {$b1 + 0.19}] \
+        [expr {max($outer - $direction * 0.25, $far + $direction * 0.55)}] [expr {$b2 - 0.11}]
     if {$k == 0} {
+        set centre($side) [list $near $t1 $t2]
         continue
     }
+    draw::contact via1 [expr {min($near, $far) - 0.5}] [expr {$t1 + 0.2}] [expr {max($near, $far) + 0.5}] [expr {$t2 - 0.2}]
+    draw::rect metal2 [expr {min($near - $direction * 0.55, $inner + $direction * 0.25)}] [expr {$t1 + 0.15}] \
+        [expr {max($near - $direction * 0.55, $inner + $direction * 0.25)}] [expr {$t2 - 0.15}]
+    draw::rect metal2 [expr {$inner - 0.25}] [expr {$b1 + 0.19}] [expr {$inner + 0.25}] [expr {$t2 - 0.15}]
     lappend boundaries $x0 $x1
 
     if {$side eq "g"} {
@@ -220,6 +234,12 @@ foreach entry $slices {
     draw::contact via3 [expr {$xd - 0.16}] [expr {$y_switch - 0.16}] [expr {$xd + 0.16}] [expr {$y_switch + 0.16}]
     set stub_d($k,$side) [list $xd [expr {$y_switch + 0.22}]]
 }
+
+# The centre parts' top heads are joined on metal1, because a metal2 strap would meet
+# the deg0 columns beside them.
+lassign $centre(g) x_left y1 y2
+lassign $centre(s) x_right
+draw::rect metal1 [expr {$x_left - 0.5}] [expr {$y1 + 0.2}] [expr {$x_right + 0.5}] [expr {$y2 - 0.2}]
 
 # Node lines, up to the segment heads. They stop 1.34 um short of the stacks' plates.
 set y_head [expr {$y_string + 0.71}]
@@ -403,13 +423,37 @@ foreach y [list $y_tail1 $y_tail2] name {xmtg1 xmts2} {
     lift metal2 metal4 $x_mid [expr {$y_vbt + 0.93}]
 }
 
-# tail resistors beside the rows, the vss head below
-foreach name {xrtg xrts} x [list 43.5 [mirror 43.5]] net {tail_g tail_s} {
-    lassign [resistor sky130_fd_pr__res_high_po_1p41 $name $x $y_tail1 1.41 3.12] b1 b2 t1 t2
+# TAIL RESISTORS
+# Four units a side, as two pairs of stripes in the free columns of slices 5 and 4 beside
+# the string. The tail heads at the top meet the rows' tail track on metal2. The vss heads
+# at the bottom are joined on metal4 and rise on metal3 to the vss band, to avoid carrying
+# the tail current along the string's metal1 rail.
+set l_tail 15.875
+foreach side {g s} net {tail_g tail_s} {
+    set pairs {}
+    foreach name [list xrt${side}a xrt${side}b] x [list 27.25 36.95] {
+        if {$side eq "s"} {
+            set x [mirror $x]
+        }
+        lassign [resistor sky130_fd_pr__res_high_po_1p41 $name $x $y_string 1.41 $l_tail 2] b1 b2 t1 t2
+        set xa [expr {$x - $pitch / 2.0}]
+        set xb [expr {$x + $pitch / 2.0}]
+        draw::contact via1 [expr {$xa - 0.5}] [expr {$t1 + 0.2}] [expr {$xb + 0.5}] [expr {$t2 - 0.2}]
+        draw::rect metal1 [expr {$xa - 0.5}] [expr {$b1 + 0.2}] [expr {$xb + 0.5}] [expr {$b2 - 0.2}]
+        draw::stack metal1 metal4 [expr {$x - 1.0}] [expr {$b1 + 0.3}] [expr {$x + 1.0}] [expr {$b2 - 0.3}]
+        lappend pairs $x
+    }
+    lassign $pairs x_outer x_inner
+    set x_track [expr {$side eq "g" ? 43.5 : [mirror 43.5]}]
+    set sign [expr {$side eq "g" ? 1 : -1}]
+    draw::rect metal2 [expr {min($x_outer - $sign * 1.5, $x_track + $sign * 0.5)}] [expr {$t1 + 0.15}] \
+        [expr {max($x_outer - $sign * 1.5, $x_track + $sign * 0.5)}] [expr {$t2 - 0.15}]
     lassign $track_tail($net) o1 o2
-    draw::stack metal1 metal3 [expr {$x - 0.5}] [expr {$y_tail2 + $o1 + 0.03}] [expr {$x + 0.5}] [expr {$y_tail2 + $o2 - 0.03}]
-    draw::stack metal1 metal3 [expr {$x - 0.5}] [expr {$b1 + 0.4}] [expr {$x + 0.5}] [expr {$b2 - 0.4}]
-    draw::rect metal3 [expr {$x - 0.7}] 50.9 [expr {$x + 0.7}] [expr {$b2 - 0.35}]
+    draw::contact via2 [expr {$x_track - 0.4}] [expr {$y_tail2 + $o1 + 0.08}] [expr {$x_track + 0.4}] [expr {$y_tail2 + $o2 - 0.08}]
+    draw::rect metal4 [expr {min($x_outer, $x_inner) - 1.1}] [expr {$b1 + 0.2}] [expr {max($x_outer, $x_inner) + 1.1}] [expr {$b2 - 0.2}]
+    draw::rect metal3 [expr {$x_inner - 1.05}] [expr {$b1 + 0.25}] [expr {$x_inner + 1.05}] [expr {$y_tail1 - 0.1}]
+    set x_band [expr {$side eq "g" ? 39.0 : [mirror 39.0]}]
+    draw::rect metal3 [expr {min($x_inner, $x_band)}] [expr {$y_tail1 - 1.7}] [expr {max($x_inner, $x_band)}] [expr {$y_tail1 - 0.1}]
 }
 
 # rows joined on metal4, between the strips
@@ -417,7 +461,7 @@ foreach {net x} [list tail_g 48.71 src_g 51.0 tail_s [mirror 48.71] src_s [mirro
     lassign $track_tail($net) o1 o2
     set top [expr {$y_tail2 + $o2 + 0.02}]
     if {[string match src* $net]} {
-        set top 69.25
+        set top [expr {$y_pair + 5.25}]
     }
     draw::rect metal4 [expr {$x - 0.3}] [expr {$y_tail1 + $o1 - 0.02}] [expr {$x + 0.3}] $top
     drop $x [expr {$y_tail1 + $o1}]
@@ -478,9 +522,8 @@ proc turned_resistor {generator name cx cy w l angle} {
     select clear
     centre $name $cx $cy
 }
-set cy_load 77.2
-set l_load 11.4
-set x_load 47.6
+set l_load 11.21
+set x_load 47.505     ;# keeps the on head and the ring bar where the risers meet them
 set head_inner [expr {$l_load / 2.0 - 0.055 + 0.4}]
 set head_outer [expr {$l_load / 2.0 + 2.05 - 0.4}]
 foreach name {xrlg xrls} cx [list $x_load [mirror $x_load]] sign {-1 1} angle {90 270} {
@@ -513,8 +556,8 @@ foreach {name x side out x_out} [list xmcg 43.525 g on $x_on xmcs [mirror 43.525
     # gate up to the vdd run on metal3
     set y [gate_via $name top $x]
     draw::contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    draw::rect metal3 [expr {$x - 0.23}] [expr {$y - 0.19}] [expr {$x + 0.23}] 81.4
-    draw::stack metal1 metal3 [expr {$x - 0.13}] 81.07 [expr {$x + 0.13}] 81.33
+    draw::rect metal3 [expr {$x - 0.23}] [expr {$y - 0.19}] [expr {$x + 0.23}] [expr {$y_top - 0.6}]
+    draw::stack metal1 metal3 [expr {$x - 0.13}] [expr {$y_top - 0.93}] [expr {$x + 0.13}] [expr {$y_top - 0.67}]
 }
 rail $y_pair 38.7 [mirror 38.4]
 
@@ -527,7 +570,6 @@ draw::rect metal4 77.625 $y_strap 78.125 [expr {$y_gate_s + 0.22}]
 
 # SOURCE NODES
 # From the outer string ends under the stacks on metal2, then over the cascodes on metal4
-set y_source 69.0
 foreach x_end [list 0.0 $width] x_turn [list 36.0 [mirror 36.0]] x_link [list 51.0 [mirror 51.0]] {
     draw::rect metal3 [expr {$x_end - 0.25}] [expr {$y_switch + 0.8}] [expr {$x_end + 0.25}] [expr {$y_source + 0.25}]
     draw::rect via2 [expr {$x_end - 0.14}] [expr {$y_source - 0.14}] [expr {$x_end + 0.14}] [expr {$y_source + 0.14}]
@@ -540,7 +582,6 @@ foreach x_end [list 0.0 $width] x_turn [list 36.0 [mirror 36.0]] x_link [list 51
 # 500 k as 39 segments of 12.82 um over the stacks' inner parts: the gate end at
 # the top outer corner, vbg at the bottom inner corner.
 set l_bias 12.82
-set y_bias 62.3
 foreach {name xc side} [list xrbg 21.42 g xrbs [mirror 21.42] s] {
     lassign [resistor sky130_fd_pr__res_high_po_0p35 $name $xc $y_bias 0.35 $l_bias 39] b1 b2 t1 t2
     set top_parity [expr {$side eq "g" ? 1 : 0}]
@@ -558,24 +599,24 @@ foreach {name xc side} [list xrbg 21.42 g xrbs [mirror 21.42] s] {
     lift metal1 metal4 $x_gate [expr {($t1 + $t2) / 2.0}]
     draw::rect metal4 [expr {$x_gate - 0.25}] $y_strap [expr {$x_gate + 0.25}] [expr {($t1 + $t2) / 2.0 + 0.3}]
     draw::stack metal1 metal3 [expr {$x_vbg - 0.13}] [expr {$b1 + 0.5}] [expr {$x_vbg + 0.13}] [expr {$b2 - 0.4}]
-    draw::rect metal3 [expr {$x_vbg - 0.2}] [expr {$b1 + 0.45}] [expr {$x_vbg + 0.2}] 80.4
-    draw::rect via2 [expr {$x_vbg - 0.14}] 80.06 [expr {$x_vbg + 0.14}] 80.34
+    draw::rect metal3 [expr {$x_vbg - 0.2}] [expr {$b1 + 0.45}] [expr {$x_vbg + 0.2}] [expr {$y_top - 1.6}]
+    draw::rect via2 [expr {$x_vbg - 0.14}] [expr {$y_top - 1.94}] [expr {$x_vbg + 0.14}] [expr {$y_top - 1.66}]
     set vbg_end($side) $x_vbg
 }
 draw::rect metal4 77.625 $y_strap [expr {[mirror 5.65] + 0.25}] [expr {$y_strap + 0.8}]
-draw::rect metal2 [expr {$vbg_end(g) - 0.2}] 80.0 [expr {$vbg_end(s) + 0.2}] 80.4
+draw::rect metal2 [expr {$vbg_end(g) - 0.2}] [expr {$y_top - 2.0}] [expr {$vbg_end(s) + 0.2}] [expr {$y_top - 1.6}]
 set x_vbg_pin 77.0
-draw::rect metal2 [expr {$x_vbg_pin - 0.2}] 80.0 [expr {$x_vbg_pin + 0.2}] $y_top
+draw::rect metal2 [expr {$x_vbg_pin - 0.2}] [expr {$y_top - 2.0}] [expr {$x_vbg_pin + 0.2}] $y_top
 rail $y_bias $x_spine_vss 5.0
 rail $y_bias [mirror 38.7] [mirror 5.0]
 
 # SUPPLIES
-# The stage's current enters at the top and leaves through the tail resistors on wide
-# metal3, so that no metal1 or metal2 strap carries it.
+# The stage's current enters at the top and leaves the tail resistors' vss heads on
+# metal4 and wide metal3, so that no metal1 or metal2 strap carries it to vss.
 set x_vss [expr {$x_mid - 32.5}]
-draw::rect metal3 [expr {$x_vss - 0.7}] 50.9 [expr {[mirror $x_vss] + 0.7}] 52.5
-draw::rect metal3 [expr {$x_vss - 0.7}] 50.9 [expr {$x_vss + 0.7}] $y_top
-draw::rect metal3 [expr {[mirror $x_vss] - 0.7}] 50.9 [expr {[mirror $x_vss] + 0.7}] [expr {$cy_load + 1.4}]
+draw::rect metal3 [expr {$x_vss - 0.7}] [expr {$y_tail1 - 1.7}] [expr {[mirror $x_vss] + 0.7}] [expr {$y_tail1 - 0.1}]
+draw::rect metal3 [expr {$x_vss - 0.7}] [expr {$y_tail1 - 1.7}] [expr {$x_vss + 0.7}] $y_top
+draw::rect metal3 [expr {[mirror $x_vss] - 0.7}] [expr {$y_tail1 - 1.7}] [expr {[mirror $x_vss] + 0.7}] [expr {$cy_load + 1.4}]
 
 # the loads' rings, whose metal1 bar lies under the risers
 foreach x [list 39.255 [mirror 39.255]] {
@@ -584,7 +625,7 @@ foreach x [list 39.255 [mirror 39.255]] {
 foreach {x y} [list 41.0 $y_tail1 [mirror 41.0] $y_tail1 $x_vss $y_pair [mirror $x_vss] $y_pair] {
     draw::stack metal1 metal3 [expr {$x - 0.4}] [expr {$y - 0.1}] [expr {$x + 0.4}] [expr {$y + 0.16}]
 }
-draw::rect metal3 [expr {$x_spine_vss - 0.3}] 81.5 [expr {$x_vss + 0.7}] $y_top
+draw::rect metal3 [expr {$x_spine_vss - 0.3}] [expr {$y_top - 0.5}] [expr {$x_vss + 0.7}] $y_top
 draw::rect metal3 [expr {$x_spine_vss - 0.3}] [expr {$y_bias - 0.1}] [expr {$x_spine_vss + 0.3}] $y_top
 draw::rect metal2 [expr {$x_spine_vss - 0.3}] [expr {$y_nrail - 0.17}] [expr {$x_spine_vss + 0.3}] [expr {$y_bias + 0.23}]
 foreach y [list $y_nrail $y_switch $y_dummy $y_string $y_bias] {
@@ -597,10 +638,10 @@ draw::stack metal1 metal3 [expr {[mirror $x_vss] - 0.4}] [expr {$y_bias - 0.1}] 
 set x_vdd_pin 66.0
 draw::rect metal3 [expr {$x_vdd_g - 0.7}] [expr {$cy_load - 0.8}] [expr {$x_vdd_s + 0.7}] [expr {$cy_load + 0.8}]
 draw::rect metal3 [expr {$x_vdd_pin - 0.8}] $cy_load [expr {$x_vdd_pin + 0.8}] $y_top
-draw::rect metal3 [expr {$x_spine_vdd - 0.3}] [expr {$y_prail - 0.23}] [expr {$x_spine_vdd + 0.3}] 81.4
-draw::rect metal1 [expr {$x_spine_vdd - 0.3}] 81.0 [expr {[mirror 43.525] + 0.3}] 81.4
+draw::rect metal3 [expr {$x_spine_vdd - 0.3}] [expr {$y_prail - 0.23}] [expr {$x_spine_vdd + 0.3}] [expr {$y_top - 0.6}]
+draw::rect metal1 [expr {$x_spine_vdd - 0.3}] [expr {$y_top - 1.0}] [expr {[mirror 43.525] + 0.3}] [expr {$y_top - 0.6}]
 foreach x [list $x_spine_vdd $x_vdd_pin] {
-    draw::stack metal1 metal3 [expr {$x - 0.13}] 81.07 [expr {$x + 0.13}] 81.33
+    draw::stack metal1 metal3 [expr {$x - 0.13}] [expr {$y_top - 0.93}] [expr {$x + 0.13}] [expr {$y_top - 0.67}]
 }
 
 # tail bias up the centre
@@ -612,14 +653,14 @@ foreach x [list 16.75 [mirror 18.75]] {
 }
 
 # PINS
-draw::pin vdd metal3 [expr {$x_vdd_pin - 0.8}] 81.5 [expr {$x_vdd_pin + 0.8}] $y_top 1
-draw::pin vss metal3 [expr {$x_vss - 0.7}] 81.5 [expr {$x_vss + 0.7}] $y_top 2
-draw::pin dcg metal5 16.75 81.0 18.75 $y_top 3
-draw::pin dcs metal5 [mirror 18.75] 81.0 [mirror 16.75] $y_top 4
-draw::pin op metal3 [expr {$x_op - 0.2}] 81.5 [expr {$x_op + 0.2}] $y_top 5
-draw::pin on metal3 [expr {$x_on - 0.2}] 81.5 [expr {$x_on + 0.2}] $y_top 6
-draw::pin vbg metal2 [expr {$x_vbg_pin - 0.2}] 81.5 [expr {$x_vbg_pin + 0.2}] $y_top 7
-draw::pin vbt metal4 [expr {$x_mid - 0.25}] 81.5 [expr {$x_mid + 0.25}] $y_top 8
+draw::pin vdd metal3 [expr {$x_vdd_pin - 0.8}] [expr {$y_top - 0.5}] [expr {$x_vdd_pin + 0.8}] $y_top 1
+draw::pin vss metal3 [expr {$x_vss - 0.7}] [expr {$y_top - 0.5}] [expr {$x_vss + 0.7}] $y_top 2
+draw::pin dcg metal5 16.75 [expr {$y_top - 1.0}] 18.75 $y_top 3
+draw::pin dcs metal5 [mirror 18.75] [expr {$y_top - 1.0}] [mirror 16.75] $y_top 4
+draw::pin op metal3 [expr {$x_op - 0.2}] [expr {$y_top - 0.5}] [expr {$x_op + 0.2}] $y_top 5
+draw::pin on metal3 [expr {$x_on - 0.2}] [expr {$y_top - 0.5}] [expr {$x_on + 0.2}] $y_top 6
+draw::pin vbg metal2 [expr {$x_vbg_pin - 0.2}] [expr {$y_top - 0.5}] [expr {$x_vbg_pin + 0.2}] $y_top 7
+draw::pin vbt metal4 [expr {$x_mid - 0.25}] [expr {$y_top - 0.5}] [expr {$x_mid + 0.25}] $y_top 8
 for {set k 1} {$k <= 7} {incr k} {
     draw::pin t$k metal3 {*}$pin_t($k) [expr {8 + $k}]
 }
