@@ -931,7 +931,7 @@ The faults planted for CI are two circuit faults, one layout fault and three log
 Layout
 ------
 
-The core is drawn and extracted. Each of cg_stage, cs_stage, trim_dac and loads is drawn by one Magic script that places the PDK's device generators and paints the straps between them.
+Every leaf block is drawn by one Magic script that places the PDK's device generators and paints the straps between them, and every row is simulated with the seven leaves extracted (Magic, capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -940,23 +940,32 @@ The core is drawn and extracted. Each of cg_stage, cs_stage, trim_dac and loads 
    * - Block
      - Arrangement
      - Area (um2)
+   * - bias
+     - the reference and DAC-feed units in one common-centroid row with dummies, the 21 DAC unit diodes as one array, the replicas with their resistors as unit segments, the beta multiplier's nfets interdigitated, the stacked MIM filters over the vbcg MOS capacitor
+     - 15646
    * - cg_stage
      - M1 (24 fingers) over M3 (16 fingers), each with a dummy finger at each end of its own diffusion, tied off as a shorted device, and the four Rdeg segments side by side
      - 2262
    * - cs_stage
-     - one row of 46 fingers (a dummy, 20 of M2, the 4 replica fingers at the centre, 20 of M2, a dummy), Cc2 as 22 identical 30 x 30 um MIM units, and the bleed apart
-     - 25315
+     - one row of 46 fingers (a dummy, 20 of M2, the 4 replica fingers at the centre, 20 of M2, a dummy), Cc2 as 11 stacked 30 x 30 um MIM units over the devices, and the bleed apart
+     - 13412
    * - trim_dac
      - the 28 unit pfets in a 7 x 4 common-centroid array inside a ring of 26 dummies, with the switches and inverters below
      - 1947
    * - loads
      - one row of 11 identical segments, D A A A B A B A A A D (A of R_CG, B of R_CS, D dummy)
      - 700
+   * - tgc_stage
+     - the pair and cascodes interdigitated with end dummies, the string halves mirrored with each switch pair beside its segment, the tails in common centroid on four resistor units a side, the couplings stacked over the string, the switch lines under a vss shield
+     - 11168
+   * - follower
+     - the follower and its sink in one row, placed twice
+     - 332.5
 
-The areas are the cell areas that signoff reports for each block in the ``make test`` run, 30225 um2 for the drawn core. Each block passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration in that run. Every substrate tap is on vss and every n-well on vdd.
+The areas are the cell areas that signoff reports for each block's own configuration. With both followers the leaves add up to 45 800 um2, over the channel budget of 38 000 um2 before the wires between blocks are drawn. Each block passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration. Every substrate tap is on vss and every n-well on vdd. Every MIM capacitor is a stacked unit (cap_mim_m3_2 over cap_mim_m3_1, the upper one turned and held 1.34 um short of the lower one's contact), which gives 3.07 pF in 913 um2 at 27 x 27 um, where a single device gives 1.47 pF in about 791 um2.
 
-The bias block, the time-gain stage and the two followers are not drawn yet. They are simulated from their schematics, and the wires between blocks are estimated as capacitors on the nets of the top cell, for the blocks placed in one row 430 um long at 0.1 fF/um. The total area of the IP is not known until they are drawn.
+The wires between blocks are still estimated as capacitors on the nets of the top cell, for the blocks placed in one row 430 um long at 0.1 fF/um, until the channel is assembled as one cell.
 
 .. figure:: layout.png
 
-   The drawn core, from the GDS files that ``make layout`` writes, plotted by ``layout/plot.py`` (``make plot``).
+   The seven leaf blocks, from the GDS files that ``make layout`` writes, plotted by ``layout/plot.py`` (``make plot``).

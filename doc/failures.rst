@@ -193,3 +193,12 @@ The first drawings of bias (17 327 um2) and the stage (16 111 um2) left much of 
 - A bare via2 on a 0.36 um cascode gate pad failed via2.4a and via2.5. It is now drawn with its pads.
 - Moving the s half of the string without mirroring its straps lengthened a metal2 strap over the dummies' t_d bars, and t5_d to dcs rose from 24.62 to 24.70 aF. The straps are now mirrored too, and the coupling stacks were raised 1.5 um, which cut every t-line coupling into the plates by about 40 % (worst 14.0 aF, t5_d and t6_d to dcs).
 - Turning both loads by 90 degrees put the s load's ring bar on its inner side, so its tie landed on bare local interconnect. DRC and LVS both passed this. The s load is now turned by 270 degrees, so that its ring is tied to vss.
+
+The stage's resistors on the extracted model
+--------------------------------------------
+
+With every leaf extracted, the first ``signoff run signoff/lna.toml`` (on commit 03bb0a0) failed step_accuracy_slow (0.78 dB at ss_hot), jump_step and jump_start (1.20 and 3.54 mV at tt, sample 6) and glitch_start (4.41 mV at ss_cold). The same benches with only the stage taken from its schematic passed them all (``signoff sim`` of steps, glitch and jumps at ss_hot). Magic extracts a drawn 1.41 um poly resistor as the kit's fixed-width model ``sky130_fd_pr__res_high_po_1p41``, and the schematic had the generic ``sky130_fd_pr__res_high_po``. At 10 mV across them (ngspice operating points of single resistors at tt), the fixed-width model reads 1.7 % high for the long segments and 9 to 14 % high for the 1.35 and 1.74 um parts, because its end resistance rises as a segment gets shorter, and its end resistance varies by 3.3 % of 255 ohm from sample to sample. So the steps were fitted to resistances that the layout did not have, and the tails' 1 k, one short segment a side, carried a large share of the offset that a step moves.
+
+The stage's schematic now uses the fixed-width model, with every length fitted again to the resistance that the generic model gave at tt. Parts 0 to 2 are two units in parallel, because a single part could not be short enough, and each tail resistor is four 3.9 k units in parallel. On the stage's schematic with the other blocks extracted, the steps bench then gave 0.025, 0.131, 0.421 and 0.179 dB at tt, ss_cold, ss_hot and ff_cold, and the jumps sigma at tt fell from 0.53 mV (on the extraction before the change) to 0.135 mV (``signoff sim`` of steps, glitch and jumps at the four corners, on the stage's schematic).
+
+Redrawing the string for the new units, the centre part's metal2 strap ran into slice 1's deg0 column, and LVS merged deg0_g, centre and deg0_s. The centre heads are now joined on metal1.

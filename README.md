@@ -47,38 +47,47 @@ The nominal trim code is 6, the code that cancels at tt. The datasheet, `doc/dat
 
 ## Layout
 
-The two gain stages, the trim DAC and the loads are drawn, each by one Magic script in `layout/` that places the PDK's device generators and paints the straps between them. `make layout` writes the GDS into `build/layout/`. The plot below is made by `make plot` (`layout/plot.py`) from those files.
+Every leaf block is drawn, each by one Magic script in `layout/` that places the PDK's device generators and paints the straps between them. `make layout` writes the GDS into `build/layout/` and `make extract` the extracted netlists into `build/extracted/`. The plot below is made by `make plot` (`layout/plot.py`) from those files.
 
-![Core layout](doc/layout.png)
+![Leaf blocks](doc/layout.png)
 
 | Block | Matching | Area (um2) |
 |---|---|---|
+| bias | the reference and DAC-feed units in one common-centroid row with dummies, the 21 DAC unit diodes as one array, the replicas with their resistors as unit segments, the beta multiplier's two nfets interdigitated, the MIM filters stacked over the vbcg MOS capacitor | 15646 |
 | cg_stage | M1 (24 fingers) over M3 (16 fingers), each with a dummy finger at each end of its own diffusion, tied off as a shorted device, the four Rdeg segments side by side | 2262 |
-| cs_stage | one row of 46 fingers: a dummy, 20 of M2, the 4 replica fingers at the centre, 20 of M2, a dummy; Cc2 as 22 identical 30 x 30 um MIM units; the bleed apart | 25315 |
+| cs_stage | one row of 46 fingers: a dummy, 20 of M2, the 4 replica fingers at the centre, 20 of M2, a dummy; Cc2 as 11 stacked 30 x 30 um MIM units over the devices; the bleed apart | 13412 |
 | trim_dac | the 28 unit pfets in a 7 x 4 common-centroid array inside a ring of 26 dummies, switches and inverters below | 1947 |
 | loads | one row of 11 identical segments, D A A A B A B A A A D (A of R_CG, B of R_CS, D dummy) | 700 |
+| tgc_stage | the pair and the cascodes as interdigitated fingers with a dummy at each end, the two string halves mirrored about the centre with each switch pair beside its segment, the tails as one common-centroid array with four resistor units a side, the couplings stacked over the string, the switch lines under a vss shield | 11168 |
+| follower | the follower and its sink in one row (the channel holds two) | 332.5 |
 
-The areas are the `CELL.area_um2` figures of the block configurations in `signoff/`.
+The areas are the `CELL.area_um2` figures of the block configurations in `signoff/`. The seven leaves, with both followers, add up to 45 800 um2, against the plan's channel budget of 38 000 um2 with the wires between blocks still to come. cs_stage was 25 315 um2 with Cc2 as 22 single MIM units, and the first drawings of bias and the stage were 17 327 and 16 111 um2.
 
-Every strap of the drawn core that carries more than 100 uA is listed below with its current at ss_hot and code 15, the highest currents of the window, from one operating point on the schematics (the deck that `signoff sim signoff/lna.toml sat --corner ss_hot --schematic` writes, set to code 15 and printing the drain currents). Densities are held at or below 0.65 mA/um on metal1 and metal2. Where metal2 and metal3 run in parallel, the current is split by their sheet resistances (0.125 and 0.047 ohm/sq). cg_stage and trim_dac carry at most 86 uA and 73 uA and have no such strap.
+Every MIM capacitor of bias, tgc_stage and cs_stage is a stacked unit: cap_mim_m3_2 over cap_mim_m3_1 on one footprint, drawn once as its own cell (`draw::mim_stack` in `layout/common.tcl`). The upper capacitor is turned 180 degrees so that the two end contacts lie on opposite sides, and its plate is held 1.34 um short of the lower one's contact (cap2m.11), through which metal3 is joined to metal5. That joined plate faces the substrate, so it goes on the low-impedance node. `signoff/mim_stack.toml` checks one 27 x 27 um unit alone (DRC, LVS, and the ratio of its extracted capacitance to its two devices, between 1.0 and 1.1). At tt the unit measured 3.072 pF against 2.930 pF for its two devices, in 912.7 um2, where one single 27 x 27 um device takes about 791 um2 for 1.47 pF.
+
+Every strap that carries more than 100 uA is listed below with its current at ss_hot and code 15, the highest currents of the window, from operating points of the deck that `signoff sim signoff/lna.toml sat --corner ss_hot` writes, set to code 15 and printing the drain currents. Densities are held at or below 0.65 mA/um on metal1 and metal2. cg_stage and trim_dac carry at most 86 uA and 73 uA. In tgc_stage each side carries 85.5 uA, so only its vdd and vss (171 uA) exceed 100 uA, and both run on metal3.
 
 | Block | Strap | Layer | Width (um) | Current (uA) | Density (mA/um) |
 |---|---|---|---|---|---|
-| cs_stage | M2 and replica sources to vss | metal2 | 5.6 | 763 | 0.14 |
-| cs_stage | vss strap to the pin | metal2 | 6.0 | 763 | 0.13 |
-| cs_stage | M2 drain band, each half | metal2 | 5.5 | 347 | 0.06 |
-| cs_stage | drain node, M2 bands to the bleed and the dcs pin | metal3 | 3.5 | 693 | 0.20 |
-| cs_stage | dcs pin | metal3 | 0.8 | 356 | 0.45 |
-| cs_stage | bleed source strip, centre (two fingers) | metal2 | 0.5 | 169 | 0.34 |
-| cs_stage | bleed drain strip, each (two fingers) | metal2 | 0.5 | 169 | 0.34 |
-| cs_stage | bleed source band | metal2 | 1.0 | 337 | 0.34 |
-| cs_stage | vdd strap to the pin | metal2 | 1.0 | 337 | 0.34 |
+| cs_stage | M2 and replica sources to vss | metal2 | 6.0 | 763 | 0.13 |
+| cs_stage | drain riser above the bleed band, to the dcs pin | metal2 | 1.4 | 693 | 0.50 |
+| cs_stage | drain riser below the bleed band, to the pin | metal2 | 1.4 | 356 | 0.25 |
+| cs_stage | bleed drain band | metal2 | 1.2 | 337 | 0.28 |
+| cs_stage | bleed source and drain strips, each (two fingers) | metal2 | 0.5 | 169 | 0.34 |
+| cs_stage | bleed source band and vdd strap to the pin | metal2 | 1.0 | 337 | 0.34 |
 | loads | vdd rail, pin to R_CG and R_CS | metal2 | 1.0 | 442 | 0.44 |
 | loads | R_CS head to the rail | metal2 | 2.0 | 356 | 0.18 |
 | loads | R_CS series strap | metal2 under metal3 | 0.5 and 1.0 | 56 and 300 | 0.11 and 0.30 |
 | loads | dcs output | metal3 | 1.0 | 356 | 0.36 |
+| bias | pfet-row vdd rail at its drop | metal1 | 1.055 | 108 | 0.10 |
+| bias | vdd and vss tracks to the pins | metal3 | 1.2 | 108 and 118 | 0.09 and 0.10 |
+| tgc_stage | vdd pin stub | metal3 | 1.6 | 171 | 0.11 |
+| tgc_stage | vss riser and pin | metal3 | 1.4 | 171 | 0.12 |
+| follower | drain, source and sink straps | metal2 | 1.0 or wider | 150 | 0.15 or less |
 
-Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires between blocks are estimated in `spice/lna.spice` for the blocks placed in one row. Bias, the time-gain stage and the followers are not drawn yet and stay schematic, with estimated wire loads.
+The t lines and the switch drivers inside tgc_stage run under a vss-tied metal4 shield, away from the pair's gates and the coupling plates. In the stage's extraction with every coupling kept, the largest coupling from a t net to gate_g, gate_s, dcg or dcs is 14.0 aF (t6_d to dcs), against the 30 aF that the glitch row leaves room for.
+
+Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires between blocks are still estimated, as capacitors on the nets of the top cell in `spice/lna.spice`, until the channel is assembled as one cell.
 
 ## Results
 
