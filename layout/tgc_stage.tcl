@@ -133,7 +133,7 @@ set cy_load [expr {$y_top - 4.8}]
 # DEGENERATION STRING, SWITCHES AND DUMMIES
 # Slices from the left: 7g to 1g, 0g, 0s, 1s to 7s. Each switch slice holds its
 # segment, its switch and the two dummies, with the two nodes on metal3 at its edges.
-set lengths {4.575 3.79 5.835 3.755 5.975 9.135 13.675 20.12}
+set lengths {4.575 3.805 5.925 3.925 6.215 9.575 14.375 20.93}
 set units {2 2 2 1 1 1 1 1}
 set pitch 1.89     ;# stripe pitch of the generator's nx
 set slices {}

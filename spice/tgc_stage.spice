@@ -49,26 +49,28 @@ xrls vdd op vss sky130_fd_pr__res_high_po_1p41 l=11.21
 * the errors at tt lie near -0.05 dB, between ss_hot (switches slow, up to +0.36 dB) and ff_cold (-0.17 dB).
 * The segments use the kit's 1.41 um model, which Magic extracts from the drawn resistor. Its end
 * resistance rises as a segment shortens, so the three shortest parts are two units in parallel.
-xr7g src_g deg6_g vss sky130_fd_pr__res_high_po_1p41 l=20.12
-xr6g deg6_g deg5_g vss sky130_fd_pr__res_high_po_1p41 l=13.675
-xr5g deg5_g deg4_g vss sky130_fd_pr__res_high_po_1p41 l=9.135
-xr4g deg4_g deg3_g vss sky130_fd_pr__res_high_po_1p41 l=5.975
-xr3g deg3_g deg2_g vss sky130_fd_pr__res_high_po_1p41 l=3.755
-xr2ga deg2_g deg1_g vss sky130_fd_pr__res_high_po_1p41 l=5.835
-xr2gb deg2_g deg1_g vss sky130_fd_pr__res_high_po_1p41 l=5.835
-xr1ga deg1_g deg0_g vss sky130_fd_pr__res_high_po_1p41 l=3.79
-xr1gb deg1_g deg0_g vss sky130_fd_pr__res_high_po_1p41 l=3.79
+* Segments 1 to 7 were then fitted once more on the stage's extraction at tt, whose devices and wiring
+* capacitance made the high steps up to 0.29 dB short.
+xr7g src_g deg6_g vss sky130_fd_pr__res_high_po_1p41 l=20.93
+xr6g deg6_g deg5_g vss sky130_fd_pr__res_high_po_1p41 l=14.375
+xr5g deg5_g deg4_g vss sky130_fd_pr__res_high_po_1p41 l=9.575
+xr4g deg4_g deg3_g vss sky130_fd_pr__res_high_po_1p41 l=6.215
+xr3g deg3_g deg2_g vss sky130_fd_pr__res_high_po_1p41 l=3.925
+xr2ga deg2_g deg1_g vss sky130_fd_pr__res_high_po_1p41 l=5.925
+xr2gb deg2_g deg1_g vss sky130_fd_pr__res_high_po_1p41 l=5.925
+xr1ga deg1_g deg0_g vss sky130_fd_pr__res_high_po_1p41 l=3.805
+xr1gb deg1_g deg0_g vss sky130_fd_pr__res_high_po_1p41 l=3.805
 xr0ga deg0_g centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
 xr0gb deg0_g centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
-xr7s src_s deg6_s vss sky130_fd_pr__res_high_po_1p41 l=20.12
-xr6s deg6_s deg5_s vss sky130_fd_pr__res_high_po_1p41 l=13.675
-xr5s deg5_s deg4_s vss sky130_fd_pr__res_high_po_1p41 l=9.135
-xr4s deg4_s deg3_s vss sky130_fd_pr__res_high_po_1p41 l=5.975
-xr3s deg3_s deg2_s vss sky130_fd_pr__res_high_po_1p41 l=3.755
-xr2sa deg2_s deg1_s vss sky130_fd_pr__res_high_po_1p41 l=5.835
-xr2sb deg2_s deg1_s vss sky130_fd_pr__res_high_po_1p41 l=5.835
-xr1sa deg1_s deg0_s vss sky130_fd_pr__res_high_po_1p41 l=3.79
-xr1sb deg1_s deg0_s vss sky130_fd_pr__res_high_po_1p41 l=3.79
+xr7s src_s deg6_s vss sky130_fd_pr__res_high_po_1p41 l=20.93
+xr6s deg6_s deg5_s vss sky130_fd_pr__res_high_po_1p41 l=14.375
+xr5s deg5_s deg4_s vss sky130_fd_pr__res_high_po_1p41 l=9.575
+xr4s deg4_s deg3_s vss sky130_fd_pr__res_high_po_1p41 l=6.215
+xr3s deg3_s deg2_s vss sky130_fd_pr__res_high_po_1p41 l=3.925
+xr2sa deg2_s deg1_s vss sky130_fd_pr__res_high_po_1p41 l=5.925
+xr2sb deg2_s deg1_s vss sky130_fd_pr__res_high_po_1p41 l=5.925
+xr1sa deg1_s deg0_s vss sky130_fd_pr__res_high_po_1p41 l=3.805
+xr1sb deg1_s deg0_s vss sky130_fd_pr__res_high_po_1p41 l=3.805
 xr0sa deg0_s centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
 xr0sb deg0_s centre vss sky130_fd_pr__res_high_po_1p41 l=4.575
 
