@@ -208,7 +208,7 @@ R31 to R38 come from three reviews of the landed stage and sequencer, each in a 
    * - R32
      - The glitch row measured the mildest step. Step 1 to 0 gave 1.60 mV with the 1 mV tone (1.14 mV with none), against 0.44 mV for the 7 to 6 step that was measured.
      - Costs margin
-     - Each switch has a half-size dummy at each end, driven in step with it, and the drivers switch in about 1 ns. Switch charge alone (no tone) is now at most 0.35 mV at any single step and corner. With the tone, step 1 to 0 stays at 0.5 to 0.9 mV, because the channel's 7 MHz phase differs by about 2 degrees between steps 1 and 0 and the old tone is still at the output at the instant of the step. ``glitch_step`` is listed as unmet with its attempts.
+     - Each switch has a half-size dummy at each end, driven in step with it, and the drivers switch in about 1 ns. Switch charge alone (no tone) is now at most 0.35 mV at any single step and corner. The bench now places each step where the settled tones before and after it are equal. Its earlier instant, the zero crossing of their mean phase, is where the two tones differ most, and that added the 0.5 to 0.9 mV once put down to the channel's phase. On the seven extracted leaves, with the string's two halves drawn alike, a single step departs 0.59 to 0.65 mV and a start 2.86 to 4.29 mV. Both are listed as unmet with their attempts.
      - ``glitch_step`` and ``glitch_start`` over every single step at every corner; the no-tone figures of the ``glitch`` bench
    * - R33
      - At step 7 the tails leave saturation from about 15 mV EMF: HD3 -34.2 dBc at 20 mV EMF at tt and -29.8 dBc at ss_cold.
@@ -259,7 +259,7 @@ R31 to R38 come from three reviews of the landed stage and sequencer, each in a 
      - The channel's area budget of 0.030 mm2 cannot be met (about 0.039 mm2 before wiring).
      - A goal that fails
      - Stacked capacitors over devices and resistors, and a goal of 0.038 mm2.
-     - Not built yet (listed in ``signoff/pending``)
+     - Stacks drawn in bias, tgc_stage and cs_stage (each block's ``signoff run``, areas in the README); the seven leaves add up to 45 800 um2, and the channel's goal is not built yet (listed in ``signoff/pending``)
    * - R43
      - The locked start-up row and our own had one name, so ``signoff/lna.toml`` would not load.
      - Stops CI

@@ -142,7 +142,7 @@ Switch charge at the high-gain steps
 
 Each switch takes or gives about 0.1 pC of channel and overlap charge at a step. The injection is common mode, but the pair's gates see different impedances through their couplings (dcg is light, dcs carries M2's drain and the bleed), so part of it reaches the output differentially. The larger pair doubled that (step 1 to 0 went from 1.2 to 2.9 mV without a tone at tt). Faster drivers without dummies made it 13 mV. Half-size dummies at both ends of each switch, driven by an inverter from the switch's own gate, left 0.7 to 1.2 mV, because the dummies' edge lagged. The dummies' driver now takes its input one stage before the switch's driver, with a strong pfet and a weak nfet, so that the dummies let go of their charge while the switch takes its own and turn on while it lets go. Without a tone every single step is then at most 0.35 mV and a start at most 2.2 mV at the four corners (``signoff sim signoff/lna.toml glitch`` on commit e678251). The dummies add capacitance at the open taps, so step 7's output common mode at ss_hot went from -28 to -22 dB, still inside its -20 dB row.
 
-With the 1 mV tone, step 1 to 0 still departs 0.5 to 0.9 mV from its settled tone. The departure is already there at the instant of the step, before any switch moves: the channel's 7 MHz response lags about 2 degrees more at step 0 than at step 1, so the step-1 tone, phased to cross zero there at step 0, does not. That is a property of the stage's input capacitance, which changes with the degeneration, and not of switch charge. Three attempts (dummies with the switch's own gate as their drive, dummies with the split drive and faster drivers, and the first-cut pair with the split drive) all left 0.64 to 0.68 mV at tt, so ``glitch_step`` is listed as unmet.
+With the 1 mV tone, step 1 to 0 still departs 0.5 to 0.9 mV from its settled tone. The departure is already there at the instant of the step, before any switch moves: the channel's 7 MHz response lags about 2 degrees more at step 0 than at step 1, so the step-1 tone, phased to cross zero there at step 0, does not. That is a property of the stage's input capacitance, which changes with the degeneration, and not of switch charge. Three attempts (dummies with the switch's own gate as their drive, dummies with the split drive and faster drivers, and the first-cut pair with the split drive) all left 0.64 to 0.68 mV at tt, so ``glitch_step`` is listed as unmet. The section on the glitch bench's instant, further down, later showed that this departure comes from the instant the bench chose, where the two tones differ most, and not from the stage.
 
 The model picks a neighbouring code at ss_cold
 ----------------------------------------------
@@ -202,3 +202,100 @@ With every leaf extracted, the first ``signoff run signoff/lna.toml`` (on commit
 The stage's schematic now uses the fixed-width model, with every length fitted again to the resistance that the generic model gave at tt. Parts 0 to 2 are two units in parallel, because a single part could not be short enough, and each tail resistor is four 3.9 k units in parallel. On the stage's schematic with the other blocks extracted, the steps bench then gave 0.025, 0.131, 0.421 and 0.179 dB at tt, ss_cold, ss_hot and ff_cold, and the jumps sigma at tt fell from 0.53 mV (on the extraction before the change) to 0.135 mV (``signoff sim`` of steps, glitch and jumps at the four corners, on the stage's schematic).
 
 Redrawing the string for the new units, the centre part's metal2 strap ran into slice 1's deg0 column, and LVS merged deg0_g, centre and deg0_s. The centre heads are now joined on metal1.
+
+Steps and the start glitch on the extracted stage
+-------------------------------------------------
+
+On the stage's extraction with the fixed-width resistors (commit 38fde7b), the steps bench at tt still gave 0.286 dB at step 7, every step a little short, where the stage's schematic gave 0.025 dB, and the glitch bench gave 3.20 mV for a start with the tone against 0.46 mV (``signoff sim signoff/lna.toml steps glitch --corner tt``). To find the cause, the extracted netlist was simulated in place of the schematic with parts of its wiring capacitance deleted, each at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - Worst step error (dB)
+     - Start glitch, tone and none (mV)
+   * - whole
+     - 0.286
+     - 3.20, 2.01
+   * - without the capacitances between string nodes (src, deg and centre)
+     - 0.214
+     - 2.77, 1.90
+   * - without the capacitances from string nodes to other nets
+     - 0.173
+     - 2.79, 1.41
+   * - without any wiring capacitance
+     - 0.128
+     - 2.55, 1.27
+
+So about half of the step error comes from the wiring capacitance on the string (src_g to src_s alone is 24 fF) and half from the devices as drawn, and neither half explains the start glitch alone. The segments were then fitted once more on the whole extraction at tt, which brought tt to 0.036 dB, but the extraction spreads the corners further than the schematic did: +0.64 dB at ss_hot and -0.27 dB at ff_cold (``signoff sim signoff/lna.toml steps`` on commit 8e93ed1), a range of 0.9 dB, where the rows at ss_hot and ff_cold leave 0.82 dB together.
+
+The glitch bench's instant
+--------------------------
+
+The extraction's source-node capacitance makes the channel's 7 MHz output lag 13.6 to 20 degrees more at step 0 than at step 7 (the bench now prints this as ``phase_change_deg``). The bench put each step at the zero crossing of the mean of the two tones' phases. Two tones of unequal phase cross each other at the extremes of that mean tone, not at its zero crossings, so the instant chosen was where the two settled tones differ most. For a start, whose step-0 tone is 11 times the step-7 tone, that difference is about the step-0 amplitude times the sine of half the phase change: 4.8 mV at ss_cold, against 4.55 mV measured. The waveform showed the departure already there at the pin's edge, before any switch moved, which is the change of gain itself and not a glitch. The same error gave the 0.5 to 0.9 mV of the single steps that the section on switch charge puts down to the channel's phase.
+
+Each instant is now where the settled tones before and after the step are equal. From the AC amplitude and phase at every step, the tones' difference is Im(D exp(i w t)) with D = A_before exp(i p_before) - A_after exp(i p_after), and the instant is the zero of that difference nearest the nominal crossing. ngspice computes the instant in the deck. The bench reads back the amplitudes, phases and instants that the log prints, and fails if they disagree with its own formula (tests in ``tests/test_tgc.py``). What remains at a step is the switch charge, and the tone's slope times the drivers' delay from the pin's edge to the switches, about 1.2 mV/ns at a start.
+
+The transient now also keeps ngspice's own time points instead of the 0.5 ns grid of ``linearize``, so that a glitch of a nanosecond or two is not under-sampled. On the extraction at ss_cold the start went from 4.55 to 3.28 mV with the new instants, and to 3.34 mV with the denser points. The worst single step went from 1.07 to 0.68 and then 0.69 mV (``signoff sim signoff/lna.toml glitch --corner ss_cold`` on the stage's extraction of commit 8e93ed1).
+
+The string's two halves drawn alike
+-----------------------------------
+
+The extraction's couplings from the t_b and t_d lines into the string's nodes differed between the halves. Each t_k_b coupled 2.47 fF into the switch's outer node and 1.54 fF into its inner node on the g half, but the other way round on the s half. Each t_k_d coupled 3.12 and 2.44 fF on the g half, again the other way round on the s half. A start moves all fourteen lines at once, so that difference reaches the output as a differential charge. Two parts of each switch slice had been placed from the slice's left edge in both halves, although the s half is meant to be a mirror image:
+
+- the switch's lower metal2 band, along which its gate bar runs;
+- the metal1 bar that joins a short device's two gate bars (switch and dummies).
+
+The s half now takes its switch's lower band to its outer node, puts the joining bars on the right, and mirrors the gate stubs. The stubs' new places crossed two of the drivers' risers, so the driver row moved right from 36.75 to 38.25 um. Every coupling from a t line into a string node is now the same in both halves within 0.01 fF. ``signoff run signoff/tgc_stage.toml`` passes DRC, LVS and its gain row.
+
+``signoff sim signoff/lna.toml glitch steps`` at the four corners, in mV (start / worst single step, with the tone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - as drawn before, new instants
+     - 3.20 / 0.61
+     - 3.34 / 0.69
+     - 4.51 / 0.65
+     - 3.42 / 0.55
+   * - switch bands mirrored only
+     - 2.84 / 0.51
+     - 2.81 / 0.56
+     - 4.23 / 0.55
+     - 3.03 / 0.60
+   * - bands, joining bars and stubs mirrored (kept)
+     - 2.86 / 0.59
+     - 2.95 / 0.65
+     - 4.29 / 0.62
+     - 3.16 / 0.60
+
+The steps did not move by more than 0.01 dB. The fully mirrored layout is kept even though the partly mirrored one measured up to 0.09 mV lower. It puts equal charge into both halves at every corner and leaves no coupling difference to tune against.
+
+Attempts on the start glitch and the single steps
+-------------------------------------------------
+
+On the stage's extraction at ss_hot, the start glitch is about 2.4 mV of switch charge with no tone, plus about 1.9 mV from the tone's slope over the drivers' delay. The 2.5 mV row would need both parts smaller. Each attempt below is a ``signoff sim signoff/lna.toml glitch`` on the extracted netlist, edited in a copy and run in place of the cell, with the new instants:
+
+- Wiring couplings from every t net deleted, the most that any shield could give (ss_cold): start 3.34 to 2.68 mV, with 1.60 mV of it with no tone, and worst single step 0.69 to 0.59 mV. The couplings come from the devices' own gate bars beside their straps, so no shield can remove them. Making them equal in the two halves (above) gave 0.4 mV.
+- Dummy drivers' pfet halved and doubled, 2 and 8 um (ss_hot): start 5.46 and 13.1 mV, against 4.51 mV.
+- Switch drivers' nfet doubled, 4 um. At ss_hot the start went from 4.51 to 3.16 mV, but tt, ss_cold and ff_cold went to 5.28, 4.49 and 6.58 mV, because the dummies' timing was set against the old edge. Three and four times gave 3.74 and 3.96 mV at ss_hot.
+- Switch drivers' nfet doubled with the dummy drivers' pfet at 3 um, and the nfet at 3 um alone, on the mirrored string at the four corners. The first gave 4.80 to 11.2 mV. The second gave 2.53 mV at ss_hot, but 3.99, 4.40 and 4.92 mV at tt, ss_cold and ff_cold.
+- Switches and dummies 1.5 times wider, for the step error below: start 3.58 to 6.17 mV and single steps 0.72 to 1.61 mV.
+
+The charge of fourteen switches and twenty-eight dummies moves at a start within about a nanosecond. It balances only where the two drivers' edges line up, and their delays do not track over the corners. glitch_start and glitch_step are listed as unmet, with the mirrored string's figures.
+
+Attempts on the slow corners' step error
+----------------------------------------
+
+After the refit at tt the errors rise with the step at ss_hot (+0.17 dB at step 1 to +0.64 dB at step 7) and fall at ff_cold (to -0.27 dB). Each attempt is a ``signoff sim signoff/lna.toml steps`` on the extracted netlist edited in a copy:
+
+- The refit on the extraction at tt (commit 8e93ed1): ss_hot +0.638 dB, ff_cold -0.271 dB.
+- Every segment 2.5 % longer, to centre the corners: ss_hot +0.498 dB and ff_cold -0.418 dB. The two rows together leave 0.82 dB, and the spread of 0.92 dB does not fit inside.
+- Switches and dummies 1.5 times wider, which cuts the switches' share of R_deg(0): tt +0.19, ss_cold +0.64, ss_hot +0.84 and ff_cold -0.25 dB.
+
+Wider switches made the spread larger, not smaller. So the spread comes less from the switches' resistance than from the capacitance at the open taps (each on-dummy adds its channel) and from the pair's 1/gm, which moves with temperature against the poly. step_accuracy_slow is listed as unmet with its best figure, 0.646 dB at ss_hot on the mirrored string.

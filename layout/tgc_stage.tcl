@@ -22,8 +22,9 @@ proc place {generator name cx cy args} {
 
 # MOS DEVICES
 # Every gate is contacted at both ends. Under 0.3 um the kit alternates the
-# contacts between the ends, so both gate bars are joined inside the ring.
-proc mos {generator name cx cy w l nf ring} {
+# contacts between the ends, so both gate bars are joined inside the ring, on
+# the left or, for a device of the string's mirrored half, on the right.
+proc mos {generator name cx cy w l nf ring {joiner left}} {
     set tap [expr {$ring eq "bottom" ? "viagb" : "viagt"}]
     place $generator $name $cx $cy w $w l $l nf $nf topc 1 botc 1 $tap 100
     set p [expr {$l < 0.3 ? 0.48 : $l + 0.29}]
@@ -35,9 +36,12 @@ proc mos {generator name cx cy w l nf ring} {
     set left [expr {$cx + (0.5 - $nf / 2.0) * $p - $half}]
     set right [expr {$cx + ($nf / 2.0 - 0.5) * $p + $half}]
     set joined [expr {$l < 0.3 && $nf > 1}]
-    if {$joined} {
+    if {$joined && $joiner eq "left"} {
         set left [expr {$cx - $nf * $p / 2.0 - 0.505}]
         draw::rect metal1 $left [expr {$cy - $h - $inner - 0.26}] [expr {$left + 0.23}] [expr {$cy + $h + $inner + 0.26}]
+    } elseif {$joined} {
+        set right [expr {$cx + $nf * $p / 2.0 + 0.505}]
+        draw::rect metal1 [expr {$right - 0.23}] [expr {$cy - $h - $inner - 0.26}] $right [expr {$cy + $h + $inner + 0.26}]
     }
     draw::rect metal1 $left [expr {$cy + $h + $inner}] $right [expr {$cy + $h + $inner + 0.26}]
     draw::rect metal1 $left [expr {$cy - $h - $inner - 0.26}] $right [expr {$cy - $h - $inner}]
@@ -193,11 +197,19 @@ foreach entry $slices {
         set right_dummy xya$k$side
     }
     set xm [expr {$x0 + 4.85}]
-    mos sky130_fd_pr__nfet_01v8_lvt xs$k$side $xm $cy_switch 5 0.15 12 bottom
-    band xs$k$side lower even [list $x0]
-    band xs$k$side upper odd [list $x1]
-    mos sky130_fd_pr__nfet_01v8_lvt $left_dummy [expr {$x0 + 2.425}] $cy_dummy 5 0.15 6 bottom
-    mos sky130_fd_pr__nfet_01v8_lvt $right_dummy [expr {$x0 + 7.275}] $cy_dummy 5 0.15 6 bottom
+    # The switch's gate bar lies along its lower band, so the lower band takes the node on the
+    # string's outer side in both halves, and each t_b couples alike into the two halves.
+    if {$side eq "g"} {
+        lassign [list $x0 $x1] x_lower x_upper
+    } else {
+        lassign [list $x1 $x0] x_lower x_upper
+    }
+    set joiner [expr {$side eq "g" ? "left" : "right"}]
+    mos sky130_fd_pr__nfet_01v8_lvt xs$k$side $xm $cy_switch 5 0.15 12 bottom $joiner
+    band xs$k$side lower even [list $x_lower]
+    band xs$k$side upper odd [list $x_upper]
+    mos sky130_fd_pr__nfet_01v8_lvt $left_dummy [expr {$x0 + 2.425}] $cy_dummy 5 0.15 6 bottom $joiner
+    mos sky130_fd_pr__nfet_01v8_lvt $right_dummy [expr {$x0 + 7.275}] $cy_dummy 5 0.15 6 bottom $joiner
     foreach half {lower upper} parity {even odd} {
         band $left_dummy $half $parity [list $x0]
         band $right_dummy $half $parity [list $x1]
@@ -207,8 +219,8 @@ foreach entry $slices {
         set lower [list [expr {$cy - $h + 0.16}] [expr {$cy - 0.18}]]
         set upper [list [expr {$cy + 0.18}] [expr {$cy + $h - 0.16}]]
         if {$name eq "xs$k$side"} {
-            tap [list $x0] {*}$lower
-            tap [list $x1] {*}$upper
+            tap [list $x_lower] {*}$lower
+            tap [list $x_upper] {*}$upper
         } elseif {$name eq $left_dummy} {
             tap [list $x0] {*}$lower
             tap [list $x0] {*}$upper
@@ -218,8 +230,9 @@ foreach entry $slices {
         }
     }
 
-    # switch gate straight down on metal3 to its line
-    set xg [expr {$x0 + 3.0}]
+    # switch gate straight down on metal3 to its line; the s half mirrors the g half's stubs, so that
+    # each line couples the same charge into the same node of either half
+    set xg [expr {$side eq "g" ? $x0 + 3.0 : $x1 - 3.0}]
     set y [gate_via xs$k$side bottom $xg]
     draw::contact via2 [expr {$xg - 0.14}] [expr {$y - 0.14}] [expr {$xg + 0.14}] [expr {$y + 0.14}]
     set stub_b($k,$side) [list $xg [expr {$y + 0.19}]]
@@ -228,7 +241,7 @@ foreach entry $slices {
     # down to metal3 above the shield.
     set yb [bar $left_dummy bottom]
     draw::rect metal1 [expr {$x0 + 2.425}] [expr {$yb - 0.13}] [expr {$x0 + 7.275}] [expr {$yb + 0.13}]
-    set xd [expr {$x0 + 5.3}]
+    set xd [expr {$side eq "g" ? $x0 + 5.3 : $x1 - 5.3}]
     lift metal1 metal4 $xd $yb
     draw::rect metal4 [expr {$xd - 0.25}] [expr {$y_switch - 0.2}] [expr {$xd + 0.25}] [expr {$yb + 0.2}]
     draw::contact via3 [expr {$xd - 0.16}] [expr {$y_switch - 0.16}] [expr {$xd + 0.16}] [expr {$y_switch + 0.16}]
@@ -281,7 +294,7 @@ lift metal2 metal4 $x_spine_vss 26.8
 set y_base 7.5
 set y_nrail [expr {$y_base + 1.0}]
 set y_prail [expr {$y_base + 14.0}]
-set x_drivers 36.75
+set x_drivers 38.25
 set columns {
     {in 1.5 1 ip 4 1}
     {cn 1 1 cp 2 1}

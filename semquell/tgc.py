@@ -174,10 +174,13 @@ def cell_lines(root, vdd, folder):
             f'.include "{folder / "sequencer_cells.spice"}"', f"xsequencer {' '.join(names.get(port, port) for port in ports)} tgc_sequencer_cells"]
 
 
-def record(stop, name=WAVE, prelude=()):
+def record(stop, name=WAVE, prelude=(), linear=True):
+    """Control lines of the transient. linear=False keeps ngspice's own time points, which crowd at
+    the edges, so that a glitch of a nanosecond or two is not sampled on the 0.5 ns grid."""
     saves = " ".join(["v(outp)", "v(outn)", *(f"v(t{line})" for line in LINES)])
     lets = [f"let line{line} = v(t{line})" for line in LINES]
-    return [".control", *prelude, f"save {saves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", "linearize", "let out = v(outp) - v(outn)", *lets,
+    return [".control", *prelude, f"save {saves}", f"tran {STEP:g} {stop:g} 0 {STEP:g}", *(["linearize"] if linear else []),
+            "let out = v(outp) - v(outn)", *lets,
             "set wr_singlescale", "set wr_vecnames", f"wrdata {name} {' '.join(WAVE_COLUMNS)}", ".endc", ".end"]
 
 
@@ -208,33 +211,91 @@ def glitch_instant(line):
     return GLITCH_START + (FIRST + 1 - line) * GLITCH_SPACING
 
 
+def glitch_pairs():
+    """(name of the instant, step before, step after, nominal instant): the start, then t7 to t1 falling."""
+    return [("instant_start", 0, FIRST, GLITCH_START),
+            *((f"instant{line}", line, line - 1, glitch_instant(line)) for line in reversed(LINES))]
+
+
+def crossing_shift(before, after, hertz=steptone.SIGNAL_HZ):
+    """Seconds from a zero crossing of step 0's tone to the nearest instant where the settled tones
+    before and after a step are equal, so that the change of gain itself leaves no departure there.
+
+    before and after are (amplitude, phase in radians) of the output at the signal frequency, each
+    phase taken from step 0's. The tones' difference is Im(D exp(i w t)) with
+    D = A_b exp(i p_b) - A_a exp(i p_a), which is zero where w t = -arg D, modulo half a period.
+    """
+    (a_b, p_b), (a_a, p_a) = before, after
+    if a_b <= 0 or a_a <= 0:
+        raise ValueError("a tone's amplitude is not positive")
+    real = a_b * math.cos(p_b) - a_a * math.cos(p_a)
+    imaginary = a_b * math.sin(p_b) - a_a * math.sin(p_a)
+    if abs(real) <= 1e-9 * (a_b + a_a):
+        raise ValueError("the tones before and after differ by a quarter period, so no crossing is nearest")
+    return -math.atan(imaginary / real) / (2 * math.pi * hertz)
+
+
 def glitch_control():
-    """AC phases at every step, and each instant moved to where the output crosses zero."""
+    """AC amplitude and phase at every step, and each instant moved to where the settled tones before and
+    after it are equal."""
     lines = ["set numdgt=10"]
     for step in range(FIRST + 1):
         lines += [*(f"alterparam line{line}={int(line <= step)}" for line in LINES), "reset",
                   f"ac lin 1 {steptone.SIGNAL_HZ:g} {steptone.SIGNAL_HZ:g}", "let phase_now = cph(v(outp) - v(outn))",
-                  f"set phase{step} = $&phase_now", "destroy all"]
+                  "let mag_now = mag(v(outp) - v(outn))",
+                  f"set phase{step} = $&phase_now", f"set mag{step} = $&mag_now", "destroy all"]
 
     # The source is phased so that step 0 crosses zero a whole number of half periods from time zero.
-    # Each instant then moves by the mean phase of the steps before and after it, because the output
-    # lags up to 7 degrees less at the higher steps, which would leave about 0.4 mV of the tone at step 6.
+    # Each instant then moves to where the tones before and after it are equal (crossing_shift): the
+    # output lags up to 20 degrees more at step 0 than at step 7, so at step 0's own zero crossing
+    # the change of gain alone would show as a departure of the step-7 tone, and at the mean phase
+    # of the two it would show as a departure of the step-0 tone, 11 times larger.
     lines += [*(f"alterparam line{line}=0" for line in LINES), f"let omega = {2 * math.pi * steptone.SIGNAL_HZ:.12g}",
-              *(f"let phase{step} = $phase{step}" for step in range(FIRST + 1)), "let lag = -180 / pi * phase0",
-              f"let instant = {GLITCH_START:g} + (phase0 - (phase0 + phase{FIRST}) / 2) / omega", "alterparam glitch_start = $&instant"]
-    for line in reversed(LINES):
-        lines += [f"let instant = {glitch_instant(line):g} + (phase0 - (phase{line} + phase{line - 1}) / 2) / omega",
-                  f"alterparam glitch_fall{line} = $&instant"]
+              *(f"let phase{step} = $phase{step}" for step in range(FIRST + 1)),
+              *(f"let mag{step} = $mag{step}" for step in range(FIRST + 1)), "let lag = -180 / pi * phase0"]
+    for name, before, after, nominal in glitch_pairs():
+        real = f"mag{before} * cos(phase{before} - phase0) - mag{after} * cos(phase{after} - phase0)"
+        imaginary = f"mag{before} * sin(phase{before} - phase0) - mag{after} * sin(phase{after} - phase0)"
+        parameter = "glitch_start" if after == FIRST else f"glitch_fall{before}"
+        lines += [f"let {name} = {nominal:g} - atan(({imaginary}) / ({real})) / omega", f"alterparam {parameter} = $&{name}"]
     lines += ["reset", f"print {' '.join(f'phase{step}' for step in range(FIRST + 1))}",
+              f"print {' '.join(f'mag{step}' for step in range(FIRST + 1))}",
+              f"print {' '.join(name for name, _, _, _ in glitch_pairs())}",
               f"alter @vsrc[sin] = [ 0 {GLITCH_EMF:g} {steptone.SIGNAL_HZ:g} 0 0 $&lag ]"]
     return lines
+
+
+def check_instants(text):
+    """Each instant that ngspice set, against crossing_shift from the amplitudes and phases it printed.
+
+    Returns the phase change of the output from step 0 to step FIRST in degrees.
+    """
+    pairs = glitch_pairs()
+    names = [*(f"phase{step}" for step in range(FIRST + 1)), *(f"mag{step}" for step in range(FIRST + 1)), *(name for name, *_ in pairs)]
+    found = bench.assignments(text, "glitch", set(names))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"glitch: the log does not print {', '.join(missing)}")
+    value = {name: bench.number(found[name], name) for name in names}
+    if any(isinstance(each, complex) for each in value.values()):
+        raise BenchError("glitch: an amplitude, phase or instant is complex")
+    phases = [value[f"phase{step}"] for step in range(FIRST + 1)]
+    amplitudes = [value[f"mag{step}"] for step in range(FIRST + 1)]
+    for name, before, after, nominal in pairs:
+        try:
+            shift = crossing_shift((amplitudes[before], phases[before] - phases[0]), (amplitudes[after], phases[after] - phases[0]))
+        except ValueError as error:
+            raise BenchError(f"glitch: {name}: {error}") from None
+        if abs(value[name] - (nominal + shift)) > 1e-12:
+            raise BenchError(f"glitch: ngspice set {name} at {value[name]:.6g} s, not {nominal + shift:.6g} s")
+    return math.degrees(phases[FIRST] - phases[0])
 
 
 def glitch_deck(setting):
     lines = channel(setting, f"Semquell channel, glitch of a start and of every single step, corner {setting.corner}", GLITCH_EMF)
     lines += ["", "* TIME-GAIN LINES: ALL RISE, THEN T7 TO T1 FALL IN TURN", *glitch_lines()]
-    toned = record(GLITCH_STOP, prelude=glitch_control())
-    quiet = ["destroy all", f"alter @vsrc[sin] = [ 0 0 {steptone.SIGNAL_HZ:g} 0 0 0 ]", *record(GLITCH_STOP, QUIET_WAVE)[1:-2]]
+    toned = record(GLITCH_STOP, prelude=glitch_control(), linear=False)
+    quiet = ["destroy all", f"alter @vsrc[sin] = [ 0 0 {steptone.SIGNAL_HZ:g} 0 0 0 ]", *record(GLITCH_STOP, QUIET_WAVE, linear=False)[1:-2]]
     return lines + ["", *toned[:-2], *quiet, *toned[-2:]]
 
 
@@ -257,6 +318,7 @@ def main(argv=None):
             text = bench.run(setting, "glitch", glitch_deck(setting), MINUTES["glitch"])
             if bench.FALLBACK.search(text):
                 raise BenchError("an operating point fell back to ngspice's transient operating point")
+            phase_change = check_instants(text)
             toned, quiet = (glitch_figures(read_wave(bench.written(setting.folder / name), WAVE_COLUMNS), vdd / 2)
                             for name in (WAVE, QUIET_WAVE))
         else:
@@ -279,6 +341,7 @@ def main(argv=None):
             print(f"# worst single step{suffix.replace('_', ' ')}: {before} to {after}")
             print(f"glitch_start{suffix}_mv = {start * 1e3:.4f}")
             print(f"glitch_step{suffix}_mv = {step * 1e3:.4f}")
+        print(f"phase_change_deg = {phase_change:.3f}")
         return 0
     print(f"# step {FIRST} loaded {load:.2f} clocks after the start edge, steps {FIRST} to 1 of "
           f"{min(lengths):.2f} to {max(lengths):.2f} clocks")

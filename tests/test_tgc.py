@@ -242,3 +242,82 @@ def test_an_open_pin_of_a_tie_cell_gets_a_net_of_its_own():
     assert ".HI(_124_),\n    .LO(_234__lo_open)" in tied
     assert ".LO(_125_),\n    .HI(_235__hi_open)" in tied
     assert tgc.tie_both_pins(tied) == tied
+
+
+# INSTANTS OF THE GLITCH BENCH
+
+def tone_switch(before, after, at, delay=0.5e-9, step=0.05e-9, span=2e-6):
+    """Times and values of a tone that changes from before to after, each (amplitude, phase), a driver's
+    delay after the step's instant at."""
+    times = [index * step for index in range(round(span / step) + 1)]
+    values = [(before if t < at + delay else after)[0] * math.sin(2 * math.pi * HZ * t + (before if t < at + delay else after)[1])
+              for t in times]
+    return times, values
+
+
+def gap(before, after, t):
+    """Difference of the two settled tones at time t."""
+    return abs(before[0] * math.sin(2 * math.pi * HZ * t + before[1]) - after[0] * math.sin(2 * math.pi * HZ * t + after[1]))
+
+
+def test_the_shift_puts_the_step_where_both_tones_are_equal():
+    before, after = (0.03, 0.0), (0.003, 0.34)      # step 0 and step 7 of the extracted stage, roughly
+    shift = tgc.crossing_shift(before, after)
+    assert shift == pytest.approx(0.0368 / (2 * math.pi * HZ), rel=0.02)
+    at = 1e-6 + shift
+    values = [a * math.sin(2 * math.pi * HZ * at + p) for a, p in (before, after)]
+    assert values[0] == pytest.approx(values[1], abs=1e-9)
+
+
+def test_the_shift_does_not_depend_on_the_order_of_the_two_tones():
+    for one, other in (((0.03, 0.0), (0.003, 0.34)), ((0.021, -0.05), (0.015, 0.02))):
+        assert tgc.crossing_shift(one, other) == pytest.approx(tgc.crossing_shift(other, one), abs=1e-15)
+    assert tgc.crossing_shift((0.02, 0.0), (0.01, 0.0)) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_a_start_at_the_shifted_instant_leaves_only_the_drivers_delay_and_at_the_mean_phase_the_change_of_gain():
+    before, after = (0.03, 0.0), (0.003, 0.34)
+    mean = 1e-6 - 0.17 / (2 * math.pi * HZ)
+    shifted = 1e-6 + tgc.crossing_shift(before, after)
+    found = tgc.steptone.glitch(*tone_switch(before, after, shifted), shifted)
+    assert found == pytest.approx(gap(before, after, shifted + 0.5e-9), rel=0.1)
+    assert tgc.steptone.glitch(*tone_switch(before, after, mean), mean) == pytest.approx(gap(before, after, mean), rel=0.05)
+    assert gap(before, after, mean) > 5 * found
+
+
+def test_tones_a_quarter_period_apart_or_without_amplitude_fail():
+    with pytest.raises(ValueError, match="quarter period"):
+        tgc.crossing_shift((0.01, 0.5), (0.01, -0.5))
+    with pytest.raises(ValueError, match="amplitude"):
+        tgc.crossing_shift((0.0, 0.0), (0.01, 0.1))
+
+
+def instants_log(phases, amplitudes, moved=None):
+    """The lines that the glitch deck prints, with one instant moved by 'moved' = (name, seconds)."""
+    lines = [f"phase{step} = {phase:.9e}" for step, phase in enumerate(phases)]
+    lines += [f"mag{step} = {amplitude:.9e}" for step, amplitude in enumerate(amplitudes)]
+    for name, before, after, nominal in tgc.glitch_pairs():
+        value = nominal + tgc.crossing_shift((amplitudes[before], phases[before] - phases[0]), (amplitudes[after], phases[after] - phases[0]))
+        value += moved[1] if moved and moved[0] == name else 0
+        lines.append(f"{name} = {value:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+PHASES = [-0.2774, -0.2251, -0.1639, -0.0958, -0.0262, 0.0358, 0.0746, 0.0638]
+AMPLITUDES = [0.0286 * 10 ** (-3 * step / 20) for step in range(8)]
+
+
+def test_the_instants_that_ngspice_set_are_checked():
+    assert tgc.check_instants(instants_log(PHASES, AMPLITUDES)) == pytest.approx(math.degrees(0.0638 + 0.2774))
+    with pytest.raises(BenchError, match="instant4"):
+        tgc.check_instants(instants_log(PHASES, AMPLITUDES, moved=("instant4", 50e-12)))
+
+
+def test_a_missing_or_garbled_instant_line_fails():
+    text = instants_log(PHASES, AMPLITUDES)
+    with pytest.raises(BenchError, match="does not print mag3"):
+        tgc.check_instants(text.replace("mag3 =", "mag 3 ="))
+    with pytest.raises(BenchError, match="instant3 appears twice"):
+        tgc.check_instants(text + text.splitlines()[-3] + "\n")
+    with pytest.raises(BenchError, match="not a number"):
+        tgc.check_instants(text.replace("phase2 = ", "phase2 = nan-"))
