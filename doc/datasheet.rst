@@ -144,7 +144,7 @@ The two mismatch rows are judged over 30 fixed-seed samples at each of the four 
 Results
 -------
 
-Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff run`` of ``signoff/lna.toml`` ended SIGNOFF OPEN, with the two rows of our own named below listed as unmet) on a clean clone of commit f7af9ce, at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each, with the time-gain stage at step 0 unless the row steps it. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics with estimated wire loads. "After trim" means at the code that the trim search chose in the same run, at that corner or sample.
+Every figure below comes from ``signoff run signoff/lna.toml --only spec`` on commit cabb1f4, at the four corners and, where a row says so, over 30 fixed-seed mismatch samples at each, with the time-gain stage at step 0 unless the row steps it. That run ended SIGNOFF PARTIAL, because it left out the faults; its four unmet rows of our own are named below. All seven leaf blocks are simulated from their extracted netlists (Magic, capacitance only), and only the wires between blocks are estimated, as capacitors in the top cell. "After trim" means at the code that the trim search chose in the same run, at that corner or sample. The README compares every row with the run on the schematics of bias, the stage and the followers (the ``.ci/run`` on commit f7af9ce).
 
 .. list-table::
    :header-rows: 1
@@ -162,105 +162,105 @@ Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff ru
      - 27.20 dB
      - ff_cold
      - after
-     - core extracted
+     - seven leaves extracted
      - trim
    * - bandwidth
      - at least 15 MHz
-     - 29.0 MHz
+     - 27.7 MHz
      - ss_hot
      - after
-     - core extracted
+     - seven leaves extracted
      - trim
    * - noise_figure
      - at most 4.5 dB
      - 3.10 dB
      - ss_hot
      - after
-     - core extracted
+     - seven leaves extracted
      - trim
    * - s11
      - at most -10 dB
-     - -16.1 dB
+     - -16.0 dB
      - ss_hot
      - after
-     - core extracted
+     - seven leaves extracted
      - trim
    * - output_cm
      - at most -20 dB
-     - -41.7 dB
+     - -39.3 dB
      - ss_hot
      - after
-     - core extracted
+     - seven leaves extracted
      - trim
    * - output_cm_mismatch
      - at most -20 dB
-     - -40.0 dB
-     - ss_hot, sample 25
+     - -38.2 dB
+     - ss_hot, sample 24
      - after
-     - core extracted
+     - seven leaves extracted
      - trim, 30 seeds a corner
    * - trim_range
      - 1 to 14
-     - 3 to 12
+     - 3 to 11
      - ff_cold, ss_hot
      - after
-     - core extracted
+     - seven leaves extracted
      - trim
    * - trim_range_mismatch
      - 1 to 14
-     - 3 to 12
-     - ff_cold, ss_hot
+     - 3 to 13
+     - ff_cold, ss_hot sample 16
      - after
-     - core extracted
+     - seven leaves extracted
      - trim, 30 seeds a corner
    * - power
      - at most 3 mW
      - 2.65 mW
      - tt
      - code 15
-     - core extracted
+     - seven leaves extracted
      - power
    * - saturation
      - at least 0 mV
      - 92.2 mV
      - ss_cold
      - all 16 codes
-     - core extracted
+     - seven leaves extracted
      - sat
    * - function_typical
      - at least 20 dB
-     - 28.7 dB
+     - 28.6 dB
      - tt
      - code 6
-     - core extracted
+     - seven leaves extracted
      - tran
    * - function
      - at least 20 dB
      - 27.7 dB
      - ff_cold
      - code 6
-     - core extracted
+     - seven leaves extracted
      - tran
    * - stability
      - 0 to 1 dB
      - 0 dB
      - every corner
      - code 6
-     - core extracted
+     - seven leaves extracted
      - ac
    * - tgc_function_typical
      - at most 1 dB
-     - 0.041 dB
+     - 0.071 dB
      - tt
      - code 6
-     - core extracted
+     - seven leaves extracted
      - tgc
    * - tgc_function
      - at most 1 dB
-     - 0.382 dB
+     - 0.673 dB
      - ss_hot
      - code 6
-     - core extracted
+     - seven leaves extracted
      - tgc
    * - logic_bench, logic_reset
      - 0
@@ -292,29 +292,29 @@ Every figure below comes from one ``.ci/run`` (``make test``, whose ``signoff ru
      - flow
    * - model
      - at most 0.5 dB
-     - 0.024 dB
+     - 0.030 dB
      - ss_hot
      - all 16 codes
-     - model and core extracted
+     - model and seven leaves extracted
      - model
    * - noise_figure_typical (stretch)
      - at most 3 dB
-     - 2.90 dB
+     - 2.88 dB
      - tt
      - after
-     - core extracted
+     - seven leaves extracted
      - trim
    * - hd2 (stretch)
      - at most -40 dBc
-     - -51.2 dBc
+     - -50.6 dBc
      - tt
      - code 6
-     - core extracted
+     - seven leaves extracted
      - tran
 
-Our model rows hold the model to the same transistors: its noise figure at the trim search's code within 0.5 dB (worst 0.042 dB, ff_cold), its choice of code (the same at tt, ss_hot and ff_cold; at ss_cold it picks 5 where the search picks 6, because M1's noise at the two codes is equal within 0.01 % on the transistors, so this row is listed as unmet), its fundamental at 0.05 to 0.2 V EMF at step 0 and at 10 to 40 mV EMF at step 7 within 1.5 dB (worst 0.64 dB, ss_hot) and its gain at each step within 0.5 dB (worst 0.023 dB, ss_hot). The locked ``startup`` row holds the constant-gm reference's current after vdd and iref ramp from zero to 2.5 to 8 uA, and it came up to 3.57 to 5.01 uA. Our rows for the steps, the offsets, the glitch, step 7's distortion and the supply are given under Time-gain steps and Supply rejection. Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
+Our model rows hold the model to the same transistors. Its noise figure at the trim search's code is within 0.5 dB (worst 0.037 dB, ff_cold). Its choice of code is the same at tt, ss_cold and ff_cold. At ss_hot it picks 12 where the search picks 11, because M1's noise at the two codes differs by only 0.6 % on the transistors, so this row is listed as unmet. Its fundamental at 0.05 to 0.2 V EMF at step 0 and at 10 to 40 mV EMF at step 7 is within 1.5 dB (worst 0.87 dB, ss_hot), and its gain at each step within 0.5 dB (worst 0.028 dB, ss_cold). The locked ``startup`` row holds the constant-gm reference's current after vdd and iref ramp from zero to 2.5 to 8 uA, and it came up to 3.47 to 5.00 uA. Our rows for the steps, the offsets, the glitch, step 7's distortion and the supply are given under Time-gain steps and Supply rejection. Every gain and noise figure is at 7 MHz, and every noise figure is from ``.noise`` (see Trim).
 
-Each drawn block passes its own configuration in the same run, with DRC and LVS clean and one row judged with that block extracted: s11 -16.1 dB (cg_stage), noise figure 3.10 dB (cs_stage), codes 3 to 12 (trim_dac) and gain 27.20 dB (loads).
+Each drawn block passes its own configuration (``signoff run signoff/<block>.toml`` on commit cabb1f4), with DRC and LVS clean and one row judged with that block extracted: noise figure 3.10 dB (bias), s11 -16.0 dB (cg_stage), noise figure 3.10 dB (cs_stage), codes 3 to 11 (trim_dac), gain 27.20 dB (loads), gain 27.20 dB (tgc_stage) and bandwidth 27.7 MHz (follower). Each row's worst corner is ss_hot, or ff_cold for the codes and the gains. The stacked MIM unit passes its own (``signoff/mim_stack.toml``), with its extracted capacitance 1.043 to 1.055 times its two devices'.
 
 Plots
 ~~~~~
@@ -343,7 +343,7 @@ Finding the code in simulation
 
 The search is the ``trim`` bench. ``signoff sim signoff/lna.toml trim --corner tt`` runs it at one corner. It prints the chosen code with the gain, bandwidth, noise figure, S11 and output common mode at that code, and writes all 16 codes with M1's share and the total output noise into ``trim_codes.csv`` in the run folder. The codes are stepped with ``alterparam`` and ``reset`` in one ngspice run, so a mismatch sample keeps its draw across the codes. M1 is found by its nets, as every transistor in cg_stage with drain and source on dcg and in, so a device that extraction splits into fingers is summed as a whole.
 
-In the ``.ci/run`` on a clean clone of commit f7af9ce, with the repaired time-gain stage, the search chose the codes below. ss_cold moved from 5 to 6 and ss_hot from 11 to 12 against the first cut of the stage (commit 95aed97). The crossings' codes come from the ``make crossings`` run on commit 626af31, on the same circuit.
+In the run named under Results, with the seven leaves extracted, the search chose the codes below. The schematics of bias, the stage and the followers gave 6, 6, 12 and 3 without mismatch (the ``.ci/run`` on commit f7af9ce). The crossings' codes come from the ``make crossings`` run on commit 626af31, on the schematics of those three blocks.
 
 .. list-table::
    :header-rows: 1
@@ -354,13 +354,13 @@ In the ``.ci/run`` on a clean clone of commit f7af9ce, with the repaired time-ga
      - 30 seeds
    * - tt
      - 6
-     - 5 to 6
+     - 5 to 7
    * - ss_cold
-     - 6
+     - 5
      - 5 to 6
    * - ss_hot
-     - 12
-     - 11 to 12
+     - 11
+     - 11 to 13
    * - ff_cold
      - 3
      - 3 to 4
@@ -412,7 +412,7 @@ Each switch has a half-size dummy at each end, which is on while the switch is o
 
 The stage adds about 5 dB at step 0 and costs 0.12 dB of noise figure at tt (2.78 dB before it, 2.90 dB with it, from the ``steps`` runs below against the ``make test`` run on commit ec921eb). On the first cut of the stage it made 7.2 % of the amplifier's own output noise at tt (commit 95aed97, see the README), and that summary was not run again on the repaired stage. Power at code 15 at tt is 2.65 mW against 2.64 mW before the stage, because the followers' 2 x 250 uA became 2 x 150 uA and the stage's tails add 2 x 88 uA. The stage's pair also rejects the common mode that the noise-cancelling stage leaves, so the output common mode after trim fell from -23.1 dB to about -42 dB at ss_hot.
 
-Static steps at the trim code (``signoff sim signoff/lna.toml steps`` at the four corners on commit e678251, core extracted, the other blocks schematic). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
+Static steps at the trim code (the ``steps`` bench of the run named under Results, seven leaves extracted). The error is the step's 7 MHz gain less step 0's gain less 3 dB a step:
 
 .. list-table::
    :header-rows: 1
@@ -426,30 +426,30 @@ Static steps at the trim code (``signoff sim signoff/lna.toml steps`` at the fou
      - NF at step 0
    * - tt
      - 6
-     - 0.070 dB
-     - -31.8 dB
-     - 33.8 MHz
-     - 2.90 dB
+     - 0.041 dB
+     - -29.1 dB
+     - 32.2 MHz
+     - 2.88 dB
    * - ss_cold
-     - 6
-     - 0.066 dB
-     - -29.7 dB
-     - 32.1 MHz
-     - 2.60 dB
+     - 5
+     - 0.349 dB
+     - -29.1 dB
+     - 30.4 MHz
+     - 2.59 dB
    * - ss_hot
-     - 12
-     - 0.358 dB
-     - -22.3 dB
-     - 29.0 MHz
+     - 11
+     - 0.646 dB, not met
+     - -20.9 dB
+     - 27.7 MHz
      - 3.10 dB
    * - ff_cold
      - 3
-     - 0.174 dB
-     - -39.5 dB
-     - 38.2 MHz
-     - 2.87 dB
+     - 0.269 dB
+     - -38.0 dB
+     - 36.6 MHz
+     - 2.85 dB
 
-The same steps with the sequencer acting, in one transient of the whole channel (``signoff sim signoff/lna.toml tgc`` at the four corners on the same commit, code 6, 3 mV EMF at 7 MHz, first = 7, dwell = 40). Each step's tone is measured over its whole cycles after the first 250 ns of the step:
+The same steps with the sequencer acting, in one transient of the whole channel (the ``tgc`` bench of the same run, code 6, 3 mV EMF at 7 MHz, first = 7, dwell = 40). Each step's tone is measured over its whole cycles after the first 250 ns of the step:
 
 .. list-table::
    :header-rows: 1
@@ -465,45 +465,45 @@ The same steps with the sequencer acting, in one transient of the whole channel 
      - Step 7
      - Worst
    * - tt
-     - -0.026
-     - -0.021
-     - -0.024
-     - -0.026
-     - -0.025
-     - -0.029
-     - -0.041
-     - 0.041 dB
+     - +0.016
+     - +0.023
+     - +0.024
+     - +0.032
+     - +0.044
+     - +0.059
+     - +0.071
+     - 0.071 dB
    * - ss_cold
-     - -0.005
-     - +0.020
-     - +0.039
      - +0.064
-     - +0.092
-     - +0.109
-     - +0.101
-     - 0.109 dB
+     - +0.116
+     - +0.167
+     - +0.232
+     - +0.305
+     - +0.368
+     - +0.396
+     - 0.396 dB
    * - ss_hot
-     - +0.139
-     - +0.245
-     - +0.304
-     - +0.344
-     - +0.373
-     - +0.382
-     - +0.361
-     - 0.382 dB
+     - +0.185
+     - +0.312
+     - +0.415
+     - +0.507
+     - +0.591
+     - +0.655
+     - +0.673
+     - 0.673 dB
    * - ff_cold
-     - -0.079
-     - -0.101
-     - -0.119
-     - -0.133
-     - -0.142
-     - -0.149
-     - -0.148
-     - 0.149 dB
+     - -0.053
+     - -0.096
+     - -0.150
+     - -0.191
+     - -0.225
+     - -0.245
+     - -0.236
+     - 0.245 dB
 
-The switches' resistance tracks neither the poly nor temperature, and the pair's gm follows its poly only as far as the constant-gm reference makes it, which leaves the static steps up to 0.36 dB off at the four corners and up to 0.85 dB off over the crossings (ss, 85 C, res low; ``crossings/results.md``, ``make crossings`` on commit 626af31). The locked rows hold every step of the transient to 1 dB. Our own rows hold the static steps to 0.5 dB at tt, to 0.47 dB at ss_cold and ss_hot and to 0.35 dB at ff_cold (the first measurement plus at most 0.2 dB), the output common mode to -20 dB and f-3dB to 25 MHz at every step.
+The switches' resistance tracks neither the poly nor temperature. The pair's gm follows its poly only as far as the constant-gm reference makes it, and the capacitance at the string's open taps shunts the high steps. Together these leave the static steps between -0.27 and +0.65 dB at the four corners on the extracted stage. On the schematic the range was -0.17 to +0.36 dB, and up to 0.85 dB over the crossings (ss, 85 C, res low; ``crossings/results.md``, ``make crossings`` on commit 626af31, schematic stage). The error at ss_hot misses our slow row, and the attempts to narrow the spread are recorded in ``doc/failures.rst``. The locked rows hold every step of the transient to 1 dB. Our own rows hold the static steps to 0.5 dB at tt, to 0.47 dB at ss_cold and ss_hot and to 0.35 dB at ff_cold (the first measurement plus at most 0.2 dB), the output common mode to -20 dB and f-3dB to 25 MHz at every step.
 
-Offset at a step. Under mismatch the pair's offset reaches the output through the stage's gain, so every step moves the output's DC level, most at the high-gain end. The ``jumps`` bench takes the operating point at steps 0 to 7 in one run of one die at code 6. Over 30 fixed seeds (``make jumps`` on commit 5e7937e, ``sweeps/jumps.md``), in mV, with sigma the root mean square over the seeds:
+Offset at a step. Under mismatch the pair's offset reaches the output through the stage's gain, so every step moves the output's DC level, most at the high-gain end. The ``jumps`` bench takes the operating point at steps 0 to 7 in one run of one die at code 6. With the seven leaves extracted, the run named under Results gives a worst single step of 0.89 mV and a worst start of 2.66 mV over 30 fixed seeds at tt (sample 27), with root-mean-square values of 0.39 and 1.19 mV. The other corners were run on the schematic stage, over the same 30 seeds (``make jumps`` on commit 5e7937e, ``sweeps/jumps.md``), in mV, with sigma the root mean square over the seeds:
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +537,7 @@ Offset at a step. Under mismatch the pair's offset reaches the output through th
 
 The first cut of the stage, with a pair of a quarter of the area, gave 1.50 to 1.63 mV and 4.76 to 4.92 mV on the same seeds (``make jumps`` on commit 9f0eb1c). Our rows hold the worst of the 30 seeds at tt to 1 mV for a single step and 3 mV for a start.
 
-A step glitch is the largest departure of the differential output from the tone that it settles to, within 200 ns of the step, with 1 mV EMF at 7 MHz (``glitch`` bench). One transient runs a start (step 0 to 7, every switch pair at once) and then every single step from 7 to 6 down to 1 to 0, and a second one does the same with no tone. Each step is placed where the output crosses zero, midway between the zero crossings of the step before and the step after, because the output's phase at 7 MHz moves by about 2 degrees a step (it lags 14 degrees at step 0 and 2 to 3 degrees at steps 6 and 7). The figures below come from ``signoff sim signoff/lna.toml glitch`` at the four corners on commit e678251, each cell giving the glitch with the tone and then with none, in mV:
+A step glitch is the largest departure of the differential output from the tone that it settles to, within 200 ns of the step, with 1 mV EMF at 7 MHz (``glitch`` bench). One transient runs a start (step 0 to 7, every switch pair at once) and then every single step from 7 to 6 down to 1 to 0. A second transient does the same with no tone. Each step's pin edge is placed where the settled tones before and after the step are equal, so that the change of gain alone leaves no departure there. The instant comes from each step's AC amplitude and phase: the output lags 13.7 to 20.0 degrees more at step 0 than at step 7 on the extracted stage. The figures below come from the run named under Results (seven leaves extracted), each cell giving the glitch with the tone and then with none, in mV:
 
 .. list-table::
    :header-rows: 1
@@ -549,47 +549,47 @@ A step glitch is the largest departure of the differential output from the tone 
      - ss_hot
      - ff_cold
    * - 0 to 7
-     - 1.87, 1.23
-     - 1.76, 1.12
-     - 1.71, 2.16
-     - 1.32, 1.10
+     - 2.86, 1.64
+     - 2.95, 1.86
+     - 4.29, 2.41
+     - 3.16, 2.38
    * - 7 to 6
-     - 0.28, 0.33
-     - 0.22, 0.28
-     - 0.22, 0.29
-     - 0.31, 0.34
+     - 0.44, 0.50
+     - 0.31, 0.27
+     - 0.44, 0.54
+     - 0.60, 0.63
    * - 6 to 5
-     - 0.27, 0.24
-     - 0.22, 0.20
-     - 0.27, 0.24
-     - 0.29, 0.26
+     - 0.28, 0.32
+     - 0.30, 0.22
+     - 0.31, 0.38
+     - 0.41, 0.43
    * - 5 to 4
-     - 0.31, 0.17
-     - 0.27, 0.15
-     - 0.36, 0.19
-     - 0.31, 0.21
+     - 0.22, 0.25
+     - 0.29, 0.19
+     - 0.23, 0.30
+     - 0.32, 0.34
    * - 4 to 3
-     - 0.38, 0.15
-     - 0.35, 0.11
-     - 0.44, 0.14
-     - 0.36, 0.20
+     - 0.25, 0.21
+     - 0.29, 0.17
+     - 0.25, 0.25
+     - 0.27, 0.32
    * - 3 to 2
-     - 0.46, 0.11
-     - 0.49, 0.07
-     - 0.51, 0.12
-     - 0.37, 0.13
+     - 0.32, 0.21
+     - 0.33, 0.14
+     - 0.33, 0.22
+     - 0.33, 0.29
    * - 2 to 1
-     - 0.58, 0.09
-     - 0.71, 0.10
-     - 0.68, 0.11
-     - 0.41, 0.13
+     - 0.45, 0.24
+     - 0.44, 0.16
+     - 0.48, 0.22
+     - 0.44, 0.29
    * - 1 to 0
-     - 0.64, 0.06
-     - 0.85, 0.13
-     - 0.78, 0.10
-     - 0.47, 0.10
+     - 0.59, 0.23
+     - 0.65, 0.18
+     - 0.62, 0.21
+     - 0.54, 0.25
 
-Switch charge alone (no tone) is at most 0.35 mV at a single step. With the tone, the high-gain steps depart further because the step-1 and step-0 tones differ in phase by about 2 degrees at the instant of the step, before any switch has moved. That phase walk comes from the pair's gate capacitance, which the sources bootstrap less at low degeneration. Our row holds the worst single step to 0.6 mV, which step 1 to 0 misses at tt and at both slow corners, so the row is listed as unmet with three attempts (``doc/failures.rst``). The start stays under its 2.5 mV row.
+With no tone a single step departs at most 0.63 mV (7 to 6 at ff_cold), and a start 1.6 to 2.4 mV. With the tone a step departs further by about the tone's slope times the drivers' delay from the pin's edge to the switches: 1.2 mV/ns for a start, and a quarter of that between steps 1 and 0. Our rows hold a start to 2.5 mV and the worst single step to 0.6 mV. On the extracted stage a start misses at every corner and a single step at ss_cold, ss_hot and ff_cold, and both rows are listed as unmet with their attempts (``doc/failures.rst``). On the schematics, with the earlier instants (the zero crossing of the mean phase of the two tones, where they differ most), a start gave 1.32 to 1.87 mV and step 1 to 0 gave 0.47 to 0.85 mV.
 
 Noise figure at each step, after trim, in dB (the ``steps`` runs above). Above step 0 the stage's own noise, the followers and the bias set an output floor of about 18 nV/sqrt(Hz), so NF rises as the gain falls:
 
@@ -607,45 +607,45 @@ Noise figure at each step, after trim, in dB (the ``steps`` runs above). Above s
      - Step 6
      - Step 7
    * - tt
-     - 2.90
-     - 3.00
-     - 3.21
-     - 3.58
-     - 4.24
-     - 5.31
-     - 6.88
-     - 8.94
+     - 2.88
+     - 2.99
+     - 3.19
+     - 3.56
+     - 4.22
+     - 5.28
+     - 6.83
+     - 8.87
    * - ss_cold
-     - 2.60
-     - 2.69
+     - 2.59
+     - 2.68
      - 2.86
      - 3.18
      - 3.74
-     - 4.68
-     - 6.09
-     - 8.02
+     - 4.67
+     - 6.07
+     - 7.96
    * - ss_hot
      - 3.10
      - 3.21
-     - 3.40
+     - 3.41
      - 3.77
-     - 4.41
-     - 5.44
-     - 6.98
-     - 9.02
+     - 4.40
+     - 5.42
+     - 6.91
+     - 8.91
    * - ff_cold
-     - 2.87
-     - 2.99
-     - 3.22
-     - 3.64
-     - 4.37
+     - 2.85
+     - 2.97
+     - 3.20
+     - 3.62
+     - 4.36
      - 5.54
-     - 7.21
-     - 9.34
+     - 7.23
+     - 9.37
 
-At step 7 the string is nearly open and the sources follow the gates, so the tails must keep their saturation over the whole swing that the front end delivers. With 20 mV EMF at 7 MHz (``distortion`` bench, ``signoff sim`` at the four corners on commit e678251) HD3 is -57.4, -53.8, -50.8 and -57.4 dBc at tt, ss_cold, ss_hot and ff_cold, against our row of -40 dBc, and HD2 is -36.9, -36.0, -35.3 and -36.1 dBc. The first cut gave HD3 of -32.8 dBc at tt and -28.1 dBc at ss_cold. HD2 at step 7 is the common-mode distortion of the front end, which the pair rejects less when it is heavily degenerated.
+At step 7 the string is nearly open and the sources follow the gates, so the tails must keep their saturation over the whole swing that the front end delivers. With 20 mV EMF at 7 MHz (``distortion`` bench of the run named under Results, seven leaves extracted) HD3 is -56.3, -52.0, -50.8 and -56.5 dBc at tt, ss_cold, ss_hot and ff_cold, against our row of -40 dBc, and HD2 is -36.2, -35.1, -34.5 and -35.6 dBc. On the schematics they were -57.4, -53.8, -50.8 and -57.4 dBc and -36.9, -36.0, -35.3 and -36.1 dBc. The first cut gave HD3 of -32.8 dBc at tt and -28.1 dBc at ss_cold. HD2 at step 7 is the common-mode distortion of the front end, which the pair rejects less when it is heavily degenerated.
 
-The linear input range is the largest source EMF at 7 MHz at which both HD2 and HD3 of the differential output stay at or below -40 dBc, at code 6 (``make linear-range`` on commit 5e7937e, ``sweeps/linear_range.md``, found by bisection to within 2.7 %), in mV:
+The linear input range is the largest source EMF at 7 MHz at which both HD2 and HD3 of the differential output stay at or below -40 dBc, at code 6 (``make linear-range`` on commit 5e7937e, ``sweeps/linear_range.md``, found by bisection to within 2.7 %). It was run on the schematics of bias, the stage and the followers, and not yet on the extracted leaves. In mV:
 
 .. list-table::
    :header-rows: 1
@@ -688,7 +688,7 @@ HD3 of the pair sets the range at step 0, and HD2 of the front end at every othe
 Supply rejection
 ----------------
 
-Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the repaired stage the figure is 63.1, 60.2, 55.1 and 54.8 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench in the ``.ci/run`` on commit f7af9ce), against our row of 50 dB. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
+Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the seven leaves extracted the figure is 57.7, 55.3, 50.4 and 72.6 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench of the run named under Results), against our row of 50 dB. On the schematics it was 63.1, 60.2, 55.1 and 54.8 dB (the ``.ci/run`` on commit f7af9ce). The extraction moves the two drains' balance, and ss_hot keeps 0.4 dB of margin. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
 
 The noise figure at tt is about 2.9 dB (F = 1.95), so the source's own 2.83 nV/sqrt(Hz) gives an input noise of 3.96 nV/sqrt(Hz) in all. Supply noise referred to the input must stay below 0.6 nV/sqrt(Hz) to cost less than 0.1 dB. At the row's 50 dB that allows about 190 nV/sqrt(Hz) on vdd at 7 MHz, and at the worst measured 54.8 dB about 330 nV/sqrt(Hz). The output common mode follows the supply much more closely (about 30 dB below the gain), because the stage's loads return to vdd, so a receiver must reject it.
 
@@ -773,7 +773,7 @@ The bench fits every parameter at its own corner in every run. It wires the bloc
 
 The high steps need their own curve. There the pair's sources follow its gates, so the tail on the low side leaves saturation, and the gain expands by about 3 dB at 40 mV EMF before it saturates, while HD3 rises by 13 to 16 dB for each doubling of the tone. Terms fitted at step 0 and scaled with each step's gain cannot show this, and a cubic cannot follow the onset, so the curve has terms up to the seventh order. The bench then runs the model and the extracted transistors at the 16 codes at step 0, and at the eight steps at the trim search's code (``model_steps``, at most 0.5 dB).
 
-In the ``.ci/run`` on a clean clone of commit f7af9ce, on the repaired stage, the model agreed with the transistors as follows:
+In the run named under Results, with the seven leaves extracted, the model agreed with the transistors as follows:
 
 .. list-table::
    :header-rows: 1
@@ -786,29 +786,29 @@ In the ``.ci/run`` on a clean clone of commit f7af9ce, on the repaired stage, th
      - Fundamental, six tones at steps 0 and 7
      - Gain, worst of 8 steps
    * - tt
-     - 0.020 dB
-     - 0.031 dB
+     - 0.026 dB
+     - 0.027 dB
      - 6, the same
-     - 0.62 dB
-     - 0.018 dB
-   * - ss_cold
-     - 0.022 dB
-     - 0.029 dB
-     - 6, the model 5
-     - 0.56 dB
-     - 0.022 dB
-   * - ss_hot
-     - 0.024 dB
-     - 0.025 dB
-     - 12, the same
-     - 0.64 dB
+     - 0.74 dB
      - 0.023 dB
+   * - ss_cold
+     - 0.028 dB
+     - 0.022 dB
+     - 5, the same
+     - 0.66 dB
+     - 0.028 dB
+   * - ss_hot
+     - 0.030 dB
+     - 0.023 dB
+     - 11, the model 12
+     - 0.87 dB
+     - 0.027 dB
    * - ff_cold
-     - 0.020 dB
-     - 0.042 dB
+     - 0.024 dB
+     - 0.037 dB
      - 3, the same
-     - 0.56 dB
-     - 0.018 dB
+     - 0.66 dB
+     - 0.023 dB
 
 On the first cut of the stage, with the curve at each step (``signoff sim signoff/lna.toml model --corner tt`` and ``--corner ss_hot`` on commit 8df9edc, 124 s and 100 s), every model row was met:
 
@@ -963,6 +963,8 @@ Every leaf block is drawn by one Magic script that places the PDK's device gener
      - 332.5
 
 The areas are the cell areas that signoff reports for each block's own configuration. With both followers the leaves add up to 45 800 um2, over the channel budget of 38 000 um2 before the wires between blocks are drawn. Each block passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration. Every substrate tap is on vss and every n-well on vdd. Every MIM capacitor is a stacked unit (cap_mim_m3_2 over cap_mim_m3_1, the upper one turned and held 1.34 um short of the lower one's contact), which gives 3.07 pF in 913 um2 at 27 x 27 um, where a single device gives 1.47 pF in about 791 um2.
+
+The time-gain stage's two string halves are mirror images down to each switch's metal2 bands, the metal1 bars that join its gates and the gate stubs, so every coupling from a t line into a string node is the same in both halves within 0.01 fF. Each switch line couples about 2.5 fF into its outer node and 1.5 fF into its inner one, through the device's own gate bar.
 
 The wires between blocks are still estimated as capacitors on the nets of the top cell, for the blocks placed in one row 430 um long at 0.1 fF/um, until the channel is assembled as one cell.
 

@@ -85,74 +85,88 @@ Every strap that carries more than 100 uA is listed below with its current at ss
 | tgc_stage | vss riser and pin | metal3 | 1.4 | 171 | 0.12 |
 | follower | drain, source and sink straps | metal2 | 1.0 or wider | 150 | 0.15 or less |
 
-The t lines and the switch drivers inside tgc_stage run under a vss-tied metal4 shield, away from the pair's gates and the coupling plates. In the stage's extraction with every coupling kept, the largest coupling from a t net to gate_g, gate_s, dcg or dcs is 14.0 aF (t6_d to dcs), against the 30 aF that the glitch row leaves room for.
+The t lines and the switch drivers inside tgc_stage run under a vss-tied metal4 shield, away from the pair's gates and the coupling plates. In the stage's extraction with every coupling kept, the largest coupling from a t net to gate_g, gate_s, dcg or dcs is 14.0 aF (t6_d to dcs), against the 30 aF that the glitch row leaves room for. Inside the string, each switch's gate line couples about 2.5 fF into its outer node and 1.5 fF into its inner one through the device's own gate bar, and each dummy line 3.1 and 2.4 fF. The two halves are drawn as mirror images down to the switches' bands, the bars that join their gates and the gate stubs, so that every coupling from a t line into a string node is the same in both halves within 0.01 fF, and the charge a start couples in stays common mode.
 
 Every substrate tap of a block is on vss, and its n-wells are on vdd. The wires between blocks are still estimated, as capacitors on the nets of the top cell in `spice/lna.spice`, until the channel is assembled as one cell.
 
 ## Results
 
-The figures below come from one `.ci/run` (`make test`) on a clean clone of commit f7af9ce, at the four corners of the specification, with the time-gain stage at step 0 unless a row says otherwise. The four core blocks are simulated from their extracted netlists (Magic, capacitance only), and bias, the time-gain stage and the followers from their schematics. signoff labels such rows "met on the schematic", because three blocks have no layout. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
+The figures below come from `signoff run signoff/lna.toml --only spec` on commit cabb1f4. That run used the four corners of the specification, with the time-gain stage at step 0 unless a row says otherwise. All seven leaf blocks were simulated from their extracted netlists (Magic, capacitance only), and only the wires between blocks were estimated, as capacitors in `spice/lna.spice`. The `.ci/run` of the final commit repeats the run with the faults. "Worst" is the worst corner, or the worst of 30 fixed-seed mismatch samples at each of the four corners. "After trim" means at the code that the trim search picked in that run.
 
-| Row | Figure | Limit | Worst | Where | Trim | Netlist |
+The "Schematics" column is the `.ci/run` on a clean clone of commit f7af9ce. There, bias, the time-gain stage and the followers were schematics with estimated wire loads, and the stage's resistors used the generic model.
+
+| Row | Figure | Limit | Worst, seven leaves extracted | Where | Schematics | Trim |
 |---|---|---|---|---|---|---|
-| gain | differential gain from the source at 7 MHz | at least 20 dB | 27.20 dB | ff_cold | after | core extracted |
-| bandwidth | upper -3 dB frequency | at least 15 MHz | 29.0 MHz | ss_hot | after | core extracted |
-| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 3.10 dB | ss_hot | after | core extracted |
-| s11 | input S11 at 7 MHz | at most -10 dB | -16.1 dB | ss_hot | after | core extracted |
-| output_cm | output common mode over differential | at most -20 dB | -41.7 dB | ss_hot | after | core extracted |
-| output_cm_mismatch | the same, 30 samples at each corner | at most -20 dB | -40.0 dB | ss_hot | after | core extracted |
-| trim_range | chosen code | 1 to 14 | 3 to 12 | ff_cold, ss_hot | after | core extracted |
-| trim_range_mismatch | chosen code, 30 samples at each corner | 1 to 14 | 3 to 12 | ff_cold, ss_hot | after | core extracted |
-| power | supply power at code 15 | at most 3 mW | 2.65 mW | tt | code 15 | core extracted |
-| saturation | least Vds - Vdsat over 16 codes | at least 0 mV | 92.2 mV | ss_cold | every code | core extracted |
-| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 28.7 dB | tt | code 6 | core extracted |
-| function | the same at every corner | at least 20 dB | 27.7 dB | ff_cold | code 6 | core extracted |
-| stability | peaking above the 7 MHz gain | 0 to 1 dB | 0 dB | every corner | code 6 | core extracted |
-| startup | constant-gm reference's current after vdd and iref ramp from zero | 2.5 to 8 uA | 3.57 to 5.01 uA | ss_cold, ff_cold | code 15 | core extracted |
-| tgc_function_typical | step error with the sequencer acting | at most 1 dB | 0.041 dB | tt | code 6 | core extracted |
-| tgc_function | the same at every corner | at most 1 dB | 0.382 dB | ss_hot | code 6 | core extracted |
-| logic_bench, logic_reset | sequencer bench failures, unknowns after reset | 0 | 0, 0 | | | RTL |
-| flow_violations | DRC, antenna, routing, slew and capacitance violations | 0 | 0 | | | routed sequencer |
-| slack_slow, hold_slow | setup and hold slack at the slow corner | at least 0 | 4.390 ns, 0.324 ns | | | routed sequencer |
-| slack_fast, hold_fast | setup and hold slack at the fast corner | at least 0 | 4.808 ns, 0.158 ns | | | routed sequencer |
-| model | model against transistors, gain at 7 MHz, worst of 16 codes | at most 0.5 dB | 0.024 dB | ss_hot | every code | model and core extracted |
-| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.90 dB | tt | after | core extracted |
-| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -51.2 dBc | tt | code 6 | core extracted |
+| gain | differential gain from the source at 7 MHz | at least 20 dB | 27.20 dB | ff_cold | 27.20 dB | after |
+| bandwidth | upper -3 dB frequency | at least 15 MHz | 27.7 MHz | ss_hot | 29.0 MHz | after |
+| noise_figure | noise figure at 7 MHz | at most 4.5 dB | 3.10 dB | ss_hot | 3.10 dB | after |
+| s11 | input S11 at 7 MHz | at most -10 dB | -16.0 dB | ss_hot | -16.1 dB | after |
+| output_cm | output common mode over differential | at most -20 dB | -39.3 dB | ss_hot | -41.7 dB | after |
+| output_cm_mismatch | the same, 30 samples at each corner | at most -20 dB | -38.2 dB | ss_hot, sample 24 | -40.0 dB | after |
+| trim_range | chosen code | 1 to 14 | 3 to 11 | ff_cold, ss_hot | 3 to 12 | after |
+| trim_range_mismatch | chosen code, 30 samples at each corner | 1 to 14 | 3 to 13 | ff_cold, ss_hot sample 16 | 3 to 12 | after |
+| power | supply power at code 15 | at most 3 mW | 2.653 mW | tt | 2.653 mW | code 15 |
+| saturation | least Vds - Vdsat over 16 codes | at least 0 mV | 92.2 mV | ss_cold | 92.2 mV | every code |
+| function_typical | transient gain of a 7 MHz tone | at least 20 dB | 28.6 dB | tt | 28.7 dB | code 6 |
+| function | the same at every corner | at least 20 dB | 27.7 dB | ff_cold | 27.7 dB | code 6 |
+| stability | peaking above the 7 MHz gain | 0 to 1 dB | 0 dB | every corner | 0 dB | code 6 |
+| startup | constant-gm reference's current after vdd and iref ramp from zero | 2.5 to 8 uA | 3.47 to 5.00 uA | ss_cold, ff_cold | 3.57 to 5.01 uA | code 15 |
+| tgc_function_typical | step error with the sequencer acting | at most 1 dB | 0.071 dB | tt | 0.041 dB | code 6 |
+| tgc_function | the same at every corner | at most 1 dB | 0.673 dB | ss_hot | 0.382 dB | code 6 |
+| logic_bench, logic_reset | sequencer bench failures, unknowns after reset | 0 | 0, 0 | | 0, 0 | |
+| flow_violations | DRC, antenna, routing, slew and capacitance violations | 0 | 0 | | 0 | |
+| slack_slow, hold_slow | setup and hold slack at the slow corner | at least 0 | 4.390 ns, 0.324 ns | | the same | |
+| slack_fast, hold_fast | setup and hold slack at the fast corner | at least 0 | 4.808 ns, 0.158 ns | | the same | |
+| model | model against transistors, gain at 7 MHz, worst of 16 codes | at most 0.5 dB | 0.030 dB | ss_hot | 0.024 dB | every code |
+| noise_figure_typical (stretch) | noise figure at tt | at most 3 dB | 2.88 dB | tt | 2.90 dB | after |
+| hd2 (stretch) | second harmonic at 100 mV output | at most -40 dBc | -50.6 dBc | tt | -51.2 dBc | code 6 |
 
-The setup slack at both corners is now the 5 ns bound on the asynchronous start, not a clocked path (15.05 and 18.44 ns between flip-flops). Our own rows, from the same run:
+The logic, reset and flow rows do not depend on the netlists of the analog blocks. The setup slack at both corners is the 5 ns bound on the asynchronous start, not a clocked path (15.05 and 18.44 ns between flip-flops). Our own rows, from the same run:
 
-| Row | Figure | Limit | Worst | Where |
+| Row | Figure | Limit | Worst, seven leaves extracted | Where | Schematics |
+|---|---|---|---|---|---|
+| step_accuracy_typical | static step error at the trim code | at most 0.5 dB | 0.041 dB | tt | 0.070 dB |
+| step_accuracy_slow | the same at ss_cold and ss_hot | at most 0.47 dB | 0.646 dB, not met | ss_hot, step 7 | 0.358 dB |
+| step_accuracy_fast | the same at ff_cold | at most 0.35 dB | 0.269 dB | ff_cold, step 6 | 0.174 dB |
+| step_output_cm | output common mode, worst step | at most -20 dB | -20.9 dB | ss_hot, step 7 | -22.3 dB |
+| step_bandwidth | f-3dB, least of the steps | at least 25 MHz | 27.7 MHz | ss_hot, step 0 | 29.0 MHz |
+| jump_step | output DC change at one single step, 30 samples at tt | at most 1 mV | 0.89 mV | tt, sample 27 | 0.82 mV |
+| jump_start | output DC change from step 0 to 7, 30 samples at tt | at most 3 mV | 2.66 mV | tt, sample 27 | 2.48 mV |
+| step7_hd3 | HD3 at step 7, 20 mV EMF | at most -40 dBc | -50.8 dBc | ss_hot | -50.8 dBc |
+| glitch_start | departure from the settled tone within 200 ns of a start | at most 2.5 mV | 4.29 mV, not met | ss_hot | 1.87 mV (earlier instants) |
+| glitch_step | the same, worst of the seven single steps | at most 0.6 mV | 0.65 mV, not met | ss_cold, step 1 to 0 | 0.85 mV (earlier instants) |
+| supply_rejection | differential output from vdd ripple, referred to the gain | at least 50 dB | 50.4 dB | ss_hot | 54.8 dB |
+| model_noise_figure | model against transistors, NF at the chosen code | at most 0.5 dB | 0.037 dB | ff_cold | 0.042 dB |
+| model_trim_code | the model picks the trim search's code | the same code | 12 against 11, not met | ss_hot | 5 against 6, ss_cold |
+| model_compression | model against transistors, fundamental at 0.05 to 0.2 V EMF at step 0 and 10 to 40 mV EMF at step 7 | at most 1.5 dB | 0.87 dB | ss_hot | 0.64 dB |
+| model_steps | model against transistors, gain at each step | at most 0.5 dB | 0.028 dB | ss_cold | 0.023 dB |
+
+What the extraction moved:
+
+- Steps and supply. The stage's extraction widens the corner spread of the steps: -0.27 dB at ff_cold to +0.65 dB at ss_hot, against -0.17 to +0.36 dB on the schematic. It also lowers the supply rejection at ss_hot to 50.4 dB, and it costs 1.3 MHz of bandwidth at ss_hot.
+- Glitch. The glitch figures are not comparable across the two runs. The bench now places each step where the settled tones before and after it are equal, and its earlier instants, used in the schematics run, added a departure of their own.
+- Unmet rows. step_accuracy_slow, glitch_start and glitch_step each have three recorded attempts (`doc/failures.rst`, "Attempts on the start glitch and the single steps" and "Attempts on the slow corners' step error"). model_trim_code now misses at ss_hot. There M1's noise at codes 11 and 12 differs by 0.6 % on the transistors, and the model (within 0.03 dB of the transistors' gain) picks the other code, as it did at ss_cold on the schematics.
+
+`signoff/lna.toml` therefore ends SIGNOFF OPEN. These four rows are listed in `signoff/pending` with their reasons, and so is the channel's configuration, which is not built yet.
+
+On the stage's extraction the channel's 7 MHz output lags 13.7 to 20.0 degrees more at step 0 than at step 7 (the glitch bench's `phase_change_deg`). The largest part comes from the capacitance of the string's nodes, which shunts the degeneration more at the high steps. For a start the departure is about 1.7 to 2.4 mV of switch charge with no tone. The rest is the step-0 tone's slope, 1.2 mV/ns, over the drivers' delay from the pin's edge to the switches.
+
+The chosen codes over the 30 seeds reach 3 at ff_cold and 13 at ss_hot, against 6, 5, 11 and 3 without mismatch at tt, ss_cold, ss_hot and ff_cold. Each drawn block also passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration, with one row judged with that block extracted and its neighbours as named in the bench's command. All eight end SIGNOFF PASS in `signoff run signoff/<block>.toml` on commit cabb1f4:
+
+| Configuration | Row | Worst | Where | Area (um2) |
 |---|---|---|---|---|
-| step_accuracy_typical | static step error at the trim code | at most 0.5 dB | 0.070 dB | tt |
-| step_accuracy_slow | the same at ss_cold and ss_hot | at most 0.47 dB | 0.358 dB | ss_hot |
-| step_accuracy_fast | the same at ff_cold | at most 0.35 dB | 0.174 dB | ff_cold |
-| step_output_cm | output common mode, worst step | at most -20 dB | -22.3 dB | ss_hot |
-| step_bandwidth | f-3dB, least of the steps | at least 25 MHz | 29.0 MHz | ss_hot |
-| jump_step | output DC change at one single step, 30 samples at tt | at most 1 mV | 0.82 mV | tt, sample 8 |
-| jump_start | output DC change from step 0 to 7, 30 samples at tt | at most 3 mV | 2.48 mV | tt, sample 8 |
-| step7_hd3 | HD3 at step 7, 20 mV EMF | at most -40 dBc | -50.8 dBc | ss_hot |
-| glitch_start | departure from the settled tone within 200 ns of a start | at most 2.5 mV | 1.87 mV | tt |
-| glitch_step | the same, worst of the seven single steps | at most 0.6 mV | 0.85 mV, not met | ss_cold, step 1 to 0 |
-| supply_rejection | differential output from vdd ripple, referred to the gain | at least 50 dB | 54.8 dB | ff_cold |
-| model_noise_figure | model against transistors, NF at the chosen code | at most 0.5 dB | 0.042 dB | ff_cold |
-| model_trim_code | the model picks the trim search's code | the same code | 5 against 6, not met | ss_cold |
-| model_compression | model against transistors, fundamental at 0.05 to 0.2 V EMF at step 0 and 10 to 40 mV EMF at step 7 | at most 1.5 dB | 0.64 dB | ss_hot |
-| model_steps | model against transistors, gain at each step | at most 0.5 dB | 0.023 dB | ss_hot |
-
-`signoff/lna.toml` therefore ends SIGNOFF OPEN: glitch_step and model_trim_code are listed in `signoff/pending` with their reasons, and so are the configurations of bias, tgc_stage, the follower and the channel, which are not built yet. The glitch of step 1 to 0 with no tone is 0.06 to 0.13 mV, and the rest is the change of the channel's 7 MHz phase between steps 1 and 0 (see the datasheet and `doc/failures.rst`). At ss_cold M1's noise at codes 5 and 6 is equal within 0.01 % on the transistors, and the model picks the other one of the two.
-
-The chosen codes over the 30 seeds reach 3 at ff_cold and 12 at ss_hot, against 6, 6, 12 and 3 without mismatch at tt, ss_cold, ss_hot and ff_cold. Each drawn block also passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS in its own configuration, with one row judged with that block extracted and its neighbours as named in the bench's command. From the same `.ci/run`, all four SIGNOFF PASS:
-
-| Configuration | Row | Worst | Where |
-|---|---|---|---|
-| `signoff/cg_stage.toml` | s11 | -16.1 dB | ss_hot |
-| `signoff/cs_stage.toml` | noise_figure | 3.10 dB | ss_hot |
-| `signoff/trim_dac.toml` | trim_range | codes 3 to 12 | ff_cold, ss_hot |
-| `signoff/loads.toml` | gain | 27.20 dB | ff_cold |
+| `signoff/bias.toml` | noise_figure | 3.10 dB | ss_hot | 15646 |
+| `signoff/cg_stage.toml` | s11 | -16.0 dB | ss_hot | 2262 |
+| `signoff/cs_stage.toml` | noise_figure | 3.10 dB | ss_hot | 13412 |
+| `signoff/trim_dac.toml` | trim_range | codes 3 to 11 | ff_cold, ss_hot | 1947 |
+| `signoff/loads.toml` | gain | 27.20 dB | ff_cold | 700 |
+| `signoff/tgc_stage.toml` | gain | 27.20 dB | ff_cold | 11168 |
+| `signoff/follower.toml` | bandwidth | 27.7 MHz | ss_hot | 332.5 |
+| `signoff/mim_stack.toml` | stack_capacitance, extracted over the two devices | 1.043 to 1.055 | ss_cold | 912.7 |
 
 ![Stepped tone](doc/tgc_steps.png)
 
-All six planted faults are caught:
+All six planted faults are caught, in the faults phase of `signoff run signoff/lna.toml` on commit 8e93ed1 (whose logic, trim and model benches and circuit faults are unchanged since) and in `signoff run signoff/loads.toml` on cabb1f4:
 
 - R_CS built from one of its two segments, planted in both the schematic and the layout script, pushes the code to 15 at every corner and fails trim_range in `signoff/lna.toml`.
 - The loads wired to the wrong drains in the top cell leave every block as it was, so the model, fitted from the blocks, still puts R_CG on dcg, and it disagrees with the transistors on the model row.
@@ -177,20 +191,20 @@ The `model` bench (`semquell/model.py`) fits the parameters at its own corner in
 
 The bench then runs the model and the transistors at the 16 codes at step 0 and prints the largest gain difference, the noise-figure difference at the trim search's code and whether the model picks that code. At that code it steps t1..t7 with alterparam on both, as the `steps` bench does, and prints the largest difference in the 7 MHz gain over the eight steps as `step_error_db` (row `model_steps`, at most 0.5 dB). Last, it runs a 7 MHz tone through 500 ohm at that code on both, at 0.05, 0.1 and 0.2 V EMF at step 0 and at 10, 20 and 40 mV EMF at step 7. The step-7 tones give the pair's gates about 0.18 to 0.7 V of differential swing at tt. It prints the largest difference in the fundamental's gain over the six tones as `compression_error_db` (row `model_compression`, at most 1.5 dB), and the largest at each step as a comment line. The card it fitted is left in the run folder as `lna_fit.model`.
 
-In the `.ci/run` on a clean clone of commit f7af9ce (core extracted, bias, tgc_stage and followers from schematics), on the repaired time-gain stage:
+In `signoff run signoff/lna.toml --only spec` on commit cabb1f4, with the seven leaves extracted:
 
 | Corner | Gain, worst of 16 codes | NF at the chosen code | Code, transistors and model | Compression, worst of six tones | Steps, worst of 8 |
 |---|---|---|---|---|---|
-| tt | 0.0204 dB | 0.0314 dB | 6, 6 | 0.618 dB | 0.0184 dB |
-| ss_cold | 0.0219 dB | 0.0285 dB | 6, 5 | 0.562 dB | 0.0217 dB |
-| ss_hot | 0.0238 dB | 0.0253 dB | 12, 12 | 0.641 dB | 0.0233 dB |
-| ff_cold | 0.0199 dB | 0.0424 dB | 3, 3 | 0.564 dB | 0.0178 dB |
+| tt | 0.0256 dB | 0.0265 dB | 6, 6 | 0.742 dB | 0.0232 dB |
+| ss_cold | 0.0280 dB | 0.0224 dB | 5, 5 | 0.663 dB | 0.0275 dB |
+| ss_hot | 0.0299 dB | 0.0231 dB | 11, 12 | 0.873 dB | 0.0270 dB |
+| ff_cold | 0.0241 dB | 0.0367 dB | 3, 3 | 0.662 dB | 0.0226 dB |
 
-At ss_cold the model picks code 5 where the trim search picks 6, because M1's noise at the two codes is equal within 0.01 % on the transistors, so `model_trim_code` is listed as unmet. Three attempts to fit M2's branch more closely (a cubic transfer, code-dependent capacitances, a cubic output conductance) still picked code 5, and are recorded in `doc/failures.rst`. On the first cut of the stage, before it had a curve at each step, the same bench in the `.ci/run` on commit 95aed97 gave 0.015 to 0.019 dB of gain error and 0.31 to 0.41 dB of compression at step 0, with the same code at every corner.
+At ss_hot the model picks code 12 where the trim search picks 11. M1's noise at the two codes differs by 0.6 % on the transistors (1.523e-17 and 1.532e-17 V2/Hz), and the model puts them 0.3 % apart the other way. So `model_trim_code` is listed as unmet, as it was at ss_cold on the schematics (the `.ci/run` on commit f7af9ce: the search 6, the model 5, with the noise at codes 5 and 6 equal within 0.01 %). Three attempts to fit M2's branch more closely (a cubic transfer, code-dependent capacitances, a cubic output conductance) still picked the other code at ss_cold, and they are recorded in `doc/failures.rst`. The worst compression difference is at step 0 in every corner, and at step 7 it is at most 0.18 dB. On the first cut of the stage, before it had a curve at each step, the same bench in the `.ci/run` on commit 95aed97 gave 0.015 to 0.019 dB of gain error and 0.31 to 0.41 dB of compression at step 0, with the same code at every corner.
 
 The figure `compression_error_db` is the larger of the two compression columns.
 
-In the same run the fault `tests/faults/loads_swapped_drains.patch`, applied to a copy, gave gain errors of 8.6 to 14.7 dB over the four corners (14.7 dB at ss_hot), so the fault fails the model row by a real disagreement.
+In `signoff run signoff/lna.toml` on commit 8e93ed1, with the seven leaves extracted, the fault `tests/faults/loads_swapped_drains.patch`, applied to a copy, gave gain errors of 8.5 to 14.7 dB over the four corners (14.7 dB at ss_hot). So the fault fails the model row by a real disagreement.
 
 ## Long sweeps
 
@@ -204,7 +218,7 @@ Records too long for CI are make targets whose tables are committed with the run
 | `make curves` | `doc/data/` | gain, NF and S11 against frequency at the four corners after trim, and the codes over the seeds, for the datasheet |
 | `make tgc-cells` | `sweeps/tgc_cells.md` | the `tgc` transient at tt with the sequencer's cells as transistors, from the kit's cell netlists |
 
-Every long sweep was run again on the repaired time-gain stage, each on its own, with other sweeps sharing the machine. `make crossings` ran on commit 626af31, `make jumps` and `make linear-range` on 5e7937e, and `make codes` and `make model-sweeps` were also started on 5e7937e, but their tables, written when the runs ended, name f7af9ce (the model's f7af9ce-dirty), whose circuit and benches are the same. `make tgc-cells` ran on 626af31, whose table was written again by hand with its script after the script was mended for the tgc bench's new timing line. Every one passed. The sweep of `make curves` (`signoff run sweeps/curves.toml`) was started on 5cb00c4, and `sweeps/collect.py` then took the codes over the seeds from the `.ci/run` on f7af9ce. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics.
+Every long sweep was run again on the repaired time-gain stage, each on its own, with other sweeps sharing the machine. `make crossings` ran on commit 626af31, `make jumps` and `make linear-range` on 5e7937e, and `make codes` and `make model-sweeps` were also started on 5e7937e, but their tables, written when the runs ended, name f7af9ce (the model's f7af9ce-dirty), whose circuit and benches are the same. `make tgc-cells` ran on 626af31, whose table was written again by hand with its script after the script was mended for the tgc bench's new timing line. Every one passed. The sweep of `make curves` (`signoff run sweeps/curves.toml`) was started on 5cb00c4, and `sweeps/collect.py` then took the codes over the seeds from the `.ci/run` on f7af9ce. The figures below are after trim (at the code the search chose), with the core extracted and bias, the time-gain stage and the followers from schematics. None of the long sweeps has been run on the seven extracted leaves yet, so their tables still describe the schematics of bias, the stage and the followers.
 
 - With the sequencer's cells as transistors (`make tgc-cells`), the transient took 2031 s at tt with other sweeps on the machine and gave a worst step error of 0.042 dB, against 0.041 dB for the `tgc` bench at tt with the sequencer in Icarus.
 - Over temperature and supply at tt (`make codes`), the search chose 4 at 0 C to 9 at 85 C (1.8 V), and up to 10 at 85 C and low supply, as before the repair. The worst NF is 3.26 dB and the worst output common mode -45.7 dB, both at 85 C.
