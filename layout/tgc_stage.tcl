@@ -199,15 +199,10 @@ foreach entry $slices {
     set xm [expr {$x0 + 4.85}]
     # The switch's gate bar lies along its lower band, so the lower band takes the node on the
     # string's outer side in both halves, and each t_b couples alike into the two halves.
-    if {$side eq "g"} {
-        lassign [list $x0 $x1] x_lower x_upper
-    } else {
-        lassign [list $x1 $x0] x_lower x_upper
-    }
-    set joiner [expr {$side eq "g" ? "left" : "right"}]
+    set joiner [expr {$direction > 0 ? "left" : "right"}]
     mos sky130_fd_pr__nfet_01v8_lvt xs$k$side $xm $cy_switch 5 0.15 12 bottom $joiner
-    band xs$k$side lower even [list $x_lower]
-    band xs$k$side upper odd [list $x_upper]
+    band xs$k$side lower even [list $outer]
+    band xs$k$side upper odd [list $inner]
     mos sky130_fd_pr__nfet_01v8_lvt $left_dummy [expr {$x0 + 2.425}] $cy_dummy 5 0.15 6 bottom $joiner
     mos sky130_fd_pr__nfet_01v8_lvt $right_dummy [expr {$x0 + 7.275}] $cy_dummy 5 0.15 6 bottom $joiner
     foreach half {lower upper} parity {even odd} {
@@ -219,8 +214,8 @@ foreach entry $slices {
         set lower [list [expr {$cy - $h + 0.16}] [expr {$cy - 0.18}]]
         set upper [list [expr {$cy + 0.18}] [expr {$cy + $h - 0.16}]]
         if {$name eq "xs$k$side"} {
-            tap [list $x_lower] {*}$lower
-            tap [list $x_upper] {*}$upper
+            tap [list $outer] {*}$lower
+            tap [list $inner] {*}$upper
         } elseif {$name eq $left_dummy} {
             tap [list $x0] {*}$lower
             tap [list $x0] {*}$upper
@@ -232,7 +227,7 @@ foreach entry $slices {
 
     # switch gate straight down on metal3 to its line; the s half mirrors the g half's stubs, so that
     # each line couples the same charge into the same node of either half
-    set xg [expr {$side eq "g" ? $x0 + 3.0 : $x1 - 3.0}]
+    set xg [expr {$outer + $direction * 3.0}]
     set y [gate_via xs$k$side bottom $xg]
     draw::contact via2 [expr {$xg - 0.14}] [expr {$y - 0.14}] [expr {$xg + 0.14}] [expr {$y + 0.14}]
     set stub_b($k,$side) [list $xg [expr {$y + 0.19}]]
@@ -241,7 +236,7 @@ foreach entry $slices {
     # down to metal3 above the shield.
     set yb [bar $left_dummy bottom]
     draw::rect metal1 [expr {$x0 + 2.425}] [expr {$yb - 0.13}] [expr {$x0 + 7.275}] [expr {$yb + 0.13}]
-    set xd [expr {$side eq "g" ? $x0 + 5.3 : $x1 - 5.3}]
+    set xd [expr {$outer + $direction * 5.3}]
     lift metal1 metal4 $xd $yb
     draw::rect metal4 [expr {$xd - 0.25}] [expr {$y_switch - 0.2}] [expr {$xd + 0.25}] [expr {$yb + 0.2}]
     draw::contact via3 [expr {$xd - 0.16}] [expr {$y_switch - 0.16}] [expr {$xd + 0.16}] [expr {$y_switch + 0.16}]
