@@ -688,9 +688,9 @@ HD3 of the pair sets the range at step 0, and HD2 of the front end at every othe
 Supply rejection
 ----------------
 
-Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the seven leaves extracted the figure is 57.7, 55.3, 50.4 and 72.6 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench of the run named under Results), against our row of 50 dB. On the schematics it was 63.1, 60.2, 55.1 and 54.8 dB (the ``.ci/run`` on commit f7af9ce). The extraction moves the two drains' balance, and ss_hot keeps 0.4 dB of margin. It falls to 47 to 58 dB at codes 0 and 15 in hand runs of the same deck on the schematics, because the cancellation of ro2 is exact at one bleed current only.
+Supply ripple at 7 MHz reaches the differential output through any difference in how the two drains follow vdd. The ``supply`` bench puts 10 mV at 7 MHz on vdd through 1 ohm with the input terminated, at code 6, and refers the differential output to the 7 MHz gain. M2's output resistance takes current from dcs to ground, so at first dcs followed vdd by 0.74 where dcg followed it by 0.90, and the figure was about 41 dB (design review, case R24). A 0.2 pF MIM capacitor from the bleed's gate line (vbp) to vss now lets the bleed's gate follow vdd by about 93 %, so the bleed's current rises with the supply and makes up for ro2. With the seven leaves extracted the figure is 57.7, 55.3, 50.4 and 72.6 dB at tt, ss_cold, ss_hot and ff_cold (the ``supply`` bench of the run named under Results), against our row of 50 dB. On the schematics it was 63.1, 60.2, 55.1 and 54.8 dB (the ``.ci/run`` on commit f7af9ce). The extraction moves the two drains' balance, and ss_hot keeps 0.4 dB of margin. The cancellation of ro2 is exact at one bleed current only, so the figure moves with the code. Hand runs of the same deck on the schematics gave 47 to 58 dB at codes 0 and 15. On the extracted leaves code 0 at ss_hot falls below the 50 dB of the row, to 44.0 dB, and code 15 gives 56.1 dB (hand runs of the same deck at ss_hot on commit e82500f).
 
-The noise figure at tt is about 2.9 dB (F = 1.95), so the source's own 2.83 nV/sqrt(Hz) gives an input noise of 3.96 nV/sqrt(Hz) in all. Supply noise referred to the input must stay below 0.6 nV/sqrt(Hz) to cost less than 0.1 dB. At the row's 50 dB that allows about 190 nV/sqrt(Hz) on vdd at 7 MHz, and at the worst measured 54.8 dB about 330 nV/sqrt(Hz). The output common mode follows the supply much more closely (about 30 dB below the gain), because the stage's loads return to vdd, so a receiver must reject it.
+The noise figure at tt is about 2.9 dB (F = 1.95), so the source's own 2.83 nV/sqrt(Hz) gives an input noise of 3.96 nV/sqrt(Hz) in all. Supply noise referred to the input must stay below 0.6 nV/sqrt(Hz) to cost less than 0.1 dB. At the row's 50 dB that allows about 190 nV/sqrt(Hz) on vdd at 7 MHz. The output common mode follows the supply much more closely (about 30 dB below the gain), because the stage's loads return to vdd, so a receiver must reject it.
 
 Changes from the 0.35 um resistive-feedback design
 --------------------------------------------------

@@ -265,3 +265,8 @@ R31 to R38 come from three reviews of the landed stage and sequencer, each in a 
      - Stops CI
      - Our own start-up row was dropped when the lock was copied again. The locked row has the same bench and limits.
      - ``signoff run signoff/lna.toml``
+   * - R44
+     - The datasheet budgeted supply noise on the schematics' 54.8 dB. Extracted, ss_hot gives 50.4 dB at code 6, 44.0 dB at code 0.
+     - Documents
+     - Budget on the row's 50 dB; code 0 stated.
+     - The datasheet; supply deck by hand
